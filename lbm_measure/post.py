@@ -1,0 +1,176 @@
+"""Post scripts of the mixer benches: read what a deck wrote, print "name = value".
+
+Usage, from the project's root: python3 -m lbm_measure.post BENCH [FOLDER]
+FOLDER defaults to $SIGNOFF_DIR, the run folder of the deck.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import compression_point, worst
+from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, mean, read_table, tone
+
+# every tone of every bench repeats within this window
+WINDOW = 100e-9
+IF_FREQUENCY = 20e6
+BAND = (2.40e9, 2.45e9, 2.50e9)
+LO_DBM = -5.0
+LOAD_OHMS = 2 * 5e3
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 50.0
+
+RF_IN = "v(rf_in)"
+IF_P = "v(if_p)"
+IF_N = "v(if_n)"
+LO_GP = "v(xdut.xcore.xgil.lo_gp)"
+LO_GN = "v(xdut.xcore.xgil.lo_gn)"
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def last_window(table):
+    times = table["time"]
+    stop = times[-1]
+    return stop - WINDOW, stop
+
+
+def tag(frequency):
+    return f"{round(frequency / 1e6)}"
+
+
+def conversion(folder):
+    gains = []
+    for frequency in BAND:
+        columns = [RF_IN, IF_P, IF_N]
+        table = read_table(folder / f"conversion_{tag(frequency)}.txt", columns)
+        start, stop = last_window(table)
+        rf = tone(table["time"], table[RF_IN], frequency, start, stop)
+        output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
+        gains.append(gain_db(output, rf))
+        report("gain_db", gains[-1])
+    report("gain_worst_db", worst(gains, "min"))
+
+    # idle levels over the 2.45 GHz window
+    supply = "i(vdd)"
+    headroom = ["v(xdut.xcore.xrf.cg_gate)", "v(xdut.xcore.xlo.cg_gate)"]
+    table = read_table(folder / "conversion_levels.txt", [supply, "v(vdd)", IF_P, IF_N] + headroom)
+    start, stop = last_window(table)
+    times = table["time"]
+    report("idd_ma", -1e3 * mean(times, table[supply], start, stop))
+    report("if_cm_v", mean(times, 0.5 * (table[IF_P] + table[IF_N]), start, stop))
+    for name, node in zip(("rf_cg_headroom_v", "lo_cg_headroom_v"), headroom):
+        report(name, mean(times, table["v(vdd)"] - table[node], start, stop))
+
+
+def lo_balun(folder):
+    names = ["lo_gp_re", "lo_gp_im", "lo_gn_re", "lo_gn_im"]
+    table = read_table(folder / "lo_balun_ac.txt", names)
+    amplitudes, phases = [], []
+    for index in range(len(table["frequency"])):
+        positive = complex(table["lo_gp_re"][index], table["lo_gp_im"][index])
+        negative = complex(table["lo_gn_re"][index], table["lo_gn_im"][index])
+        amplitude, phase = imbalance(positive, negative)
+        amplitudes.append(amplitude)
+        phases.append(phase)
+    report("ac_amplitude_imbalance_db", worst(amplitudes, "max"))
+    report("ac_phase_imbalance_deg", worst(phases, "max"))
+
+    for frequency in BAND:
+        table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [LO_GP, LO_GN])
+        start, stop = last_window(table)
+        positive = tone(table["time"], table[LO_GP], frequency, start, stop)
+        negative = tone(table["time"], table[LO_GN], frequency, start, stop)
+        amplitude, phase = imbalance(positive, negative)
+        amplitudes.append(amplitude)
+        phases.append(phase)
+        common = tone(table["time"], 0.5 * (table[LO_GP] + table[LO_GN]), frequency, start, stop)
+        report("lo_diff_peak_v", abs(positive - negative))
+        report("lo_cm_peak_v", abs(common))
+
+    report("amplitude_imbalance_db", worst(amplitudes, "max"))
+    report("phase_imbalance_deg", worst(phases, "max"))
+
+
+def isolation(folder):
+    frequency = 2.43e9
+    table = read_table(folder / "isolation.txt", [IF_P, IF_N])
+    start, stop = last_window(table)
+    leak = tone(table["time"], table[IF_P] - table[IF_N], frequency, start, stop)
+    report("lo_if_dbm", dbm_from_peak(abs(leak), LOAD_OHMS))
+    report("lo_if_isolation_db", LO_DBM - dbm_from_peak(abs(leak), LOAD_OHMS))
+
+
+def compression(folder):
+    frequency = 2.45e9
+    levels = sorted(folder.glob("compression_*.txt"))
+    if len(levels) < 2:
+        raise MeasureError(f"{folder}: fewer than two compression steps")
+    powers, gains = [], []
+    for path in levels:
+        power = -float(path.stem.split("_m")[-1])
+        table = read_table(path, [RF_IN, IF_P, IF_N])
+        start, stop = last_window(table)
+        rf = tone(table["time"], table[RF_IN], frequency, start, stop)
+        output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
+        powers.append(power)
+        gains.append(gain_db(output, rf))
+    for power, gain in sorted(zip(powers, gains)):
+        print(f"step {power:g} dBm: gain {gain:.3f} dB")
+    report("ip1db_dbm", compression_point(powers, gains))
+
+
+def noise(folder):
+    # Each state is the mixer held at one LO extreme, an LTI circuit, with
+    # .noise at the RF frequency and the output at the quad drains. The held
+    # figure weights the noise of the loads as if the gain were the held
+    # gain; in the switching mixer the signal gain is 2/pi of that in each
+    # sideband, which at most raises the DSB factor by pi^2/8.
+    factors = []
+    for state in ("a", "b"):
+        table = read_table(folder / f"noise_{state}.txt", ["inoise_spectrum"])
+        density = table["inoise_spectrum"][0]
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
+        factor = 1 + (density**2 - source) / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
+        report(f"nf_held_{state}_db", 10 * math.log10(factor))
+        factors.append(factor)
+    report("nf_dsb_db", 10 * math.log10(np.mean(factors) * math.pi**2 / 8))
+
+
+BENCHES = {
+    "conversion": conversion,
+    "lo_balun": lo_balun,
+    "isolation": isolation,
+    "compression": compression,
+    "noise": noise,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m lbm_measure.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

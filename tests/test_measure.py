@@ -1,0 +1,295 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lbm_measure import post
+from lbm_measure.figures import compression_point, worst
+from lbm_measure.tones import (
+    MeasureError,
+    dbm_from_peak,
+    gain_db,
+    imbalance,
+    peak_from_dbm,
+    read_table,
+    tone,
+)
+
+CASES = Path(__file__).parent / "cases"
+STEP = 10e-12
+
+
+def samples(stop):
+    return np.arange(0.0, stop + STEP / 2, STEP)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+
+
+# coherent DFT
+
+
+def test_tone_amplitude_and_phase():
+    times = samples(300e-9)
+    values = 0.37 * np.cos(2 * math.pi * 2.45e9 * times + math.radians(40))
+    result = tone(times, values, 2.45e9, 200e-9, 300e-9)
+    assert abs(result) == pytest.approx(0.37, rel=1e-6)
+    assert math.degrees(np.angle(result)) == pytest.approx(40.0, abs=1e-4)
+
+
+def test_tone_rejects_other_tones_and_offset():
+    times = samples(300e-9)
+    values = (
+        0.8
+        + 0.05 * np.cos(2 * math.pi * 20e6 * times)
+        + 0.3 * np.sin(2 * math.pi * 2.43e9 * times)
+        + 0.002 * np.cos(2 * math.pi * 2.45e9 * times)
+    )
+    assert abs(tone(times, values, 20e6, 200e-9, 300e-9)) == pytest.approx(0.05, rel=1e-6)
+    assert abs(tone(times, values, 2.45e9, 200e-9, 300e-9)) == pytest.approx(0.002, rel=1e-5)
+
+
+def test_tone_sign_is_half_a_turn():
+    times = samples(100e-9)
+    positive = tone(times, np.cos(2 * math.pi * 2.4e9 * times), 2.4e9, 0, 100e-9)
+    negative = tone(times, -np.cos(2 * math.pi * 2.4e9 * times), 2.4e9, 0, 100e-9)
+    assert math.degrees(np.angle(positive)) == pytest.approx(0.0, abs=1e-6)
+    assert abs(math.degrees(np.angle(negative))) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_tone_needs_whole_periods():
+    times = samples(300e-9)
+    values = np.cos(2 * math.pi * 2.45e9 * times)
+    with pytest.raises(MeasureError, match="periods"):
+        tone(times, values, 2.45e9, 200e-9, 290.1e-9)
+
+
+def test_tone_needs_uniform_samples():
+    times = samples(100e-9)
+    times[500] += 3e-12
+    with pytest.raises(MeasureError, match="uniform"):
+        tone(times, np.cos(2 * math.pi * 2.45e9 * times), 2.45e9, 0, 100e-9)
+
+
+def test_tone_needs_the_whole_window():
+    times = samples(150e-9)
+    with pytest.raises(MeasureError, match="samples"):
+        tone(times, np.cos(2 * math.pi * 2.45e9 * times), 2.45e9, 100e-9, 200e-9)
+
+
+# gains and imbalance
+
+
+def test_gain_db_ratio_and_sign():
+    assert gain_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert gain_db(0.5j, -1.0) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(MeasureError):
+        gain_db(1.0, 0.0)
+
+
+def test_imbalance_is_absolute_in_both_orders():
+    positive = 1.0
+    negative = 10 ** (-1 / 20) * np.exp(1j * math.radians(-175))
+    forward = imbalance(positive, negative)
+    backward = imbalance(negative, positive)
+    assert forward[0] == pytest.approx(1.0, abs=1e-9)
+    assert forward[1] == pytest.approx(5.0, abs=1e-9)
+    assert backward == pytest.approx(forward)
+
+
+def test_imbalance_of_a_perfect_pair_is_zero():
+    assert imbalance(0.3, -0.3) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_dbm_conversions():
+    assert dbm_from_peak(1.0, 50.0) == pytest.approx(10.0, abs=1e-9)
+    assert peak_from_dbm(-5.0, 50.0) == pytest.approx(0.17783, abs=1e-5)
+    assert dbm_from_peak(peak_from_dbm(-30.0, 50.0), 50.0) == pytest.approx(-30.0)
+
+
+# worst case and compression
+
+
+@pytest.mark.parametrize("values", [[3.0, -7.0, 5.0], [5.0, -7.0, 3.0]])
+def test_worst_of_an_upper_limit_is_largest_magnitude(values):
+    assert worst(values, "max") == 7.0
+
+
+@pytest.mark.parametrize("values", [[2.5, 1.2, 3.0], [3.0, 1.2, 2.5]])
+def test_worst_of_a_lower_limit_is_lowest(values):
+    assert worst(values, "min") == 1.2
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        worst([], "min")
+    with pytest.raises(MeasureError):
+        worst([1.0, float("nan")], "max")
+    with pytest.raises(MeasureError):
+        worst([1.0], "mean")
+
+
+def test_compression_point_interpolates():
+    powers = [-30, -28, -26, -24, -22, -20, -18, -16, -14, -12]
+    gains = [10.0, 10.0, 10.0, 10.0, 10.0, 9.9, 9.8, 9.7, 9.5, 8.5]
+    assert compression_point(powers, gains) == pytest.approx(-13.0)
+    assert compression_point(powers[::-1], gains[::-1]) == pytest.approx(-13.0)
+
+
+def test_compression_point_from_gain_expansion_uses_lowest_step():
+    powers = [-30, -28, -26, -24]
+    gains = [10.0, 10.5, 9.0, 8.0]
+    assert compression_point(powers, gains) == pytest.approx(-26.0)
+
+
+def test_compression_point_must_be_reached():
+    with pytest.raises(MeasureError, match="never falls"):
+        compression_point([-30, -28, -26], [10.0, 9.8, 9.6])
+
+
+# files
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(tmp_path / "none.txt", ["v(rf_in)"])
+
+
+@pytest.mark.parametrize("case", ["garbled_wrdata.txt", "short_row_wrdata.txt"])
+def test_read_table_refuses_a_damaged_file(case):
+    with pytest.raises(MeasureError):
+        read_table(CASES / case, ["v(rf_in)", "v(if_p)", "v(if_n)"])
+
+
+def test_read_table_refuses_a_missing_column():
+    with pytest.raises(MeasureError, match="no column"):
+        read_table(CASES / "lo_balun_ac_5deg.txt", ["v(if_p)"])
+
+
+def test_read_table_refuses_an_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        read_table(tmp_path / "empty.txt", ["v(if_p)"])
+
+
+# bench post scripts
+
+
+def conversion_folder(folder, gains_db):
+    times = samples(300e-9)
+    for frequency, gain in zip(post.BAND, gains_db):
+        rf = 0.01 * np.cos(2 * math.pi * frequency * times)
+        output = 0.01 * 10 ** (gain / 20) * np.cos(2 * math.pi * 20e6 * times + 1.0)
+        write_table(
+            folder / f"conversion_{post.tag(frequency)}.txt",
+            {"time": times, "v(rf_in)": rf, "v(if_p)": 0.5 + output / 2, "v(if_n)": 0.5 - output / 2},
+        )
+    write_table(
+        folder / "conversion_levels.txt",
+        {
+            "time": times,
+            "i(vdd)": np.full_like(times, -0.018),
+            "v(vdd)": np.full_like(times, 1.8),
+            "v(if_p)": np.full_like(times, 0.45),
+            "v(if_n)": np.full_like(times, 0.55),
+            "v(xdut.xcore.xrf.cg_gate)": np.full_like(times, 1.3),
+            "v(xdut.xcore.xlo.cg_gate)": np.full_like(times, 1.4),
+        },
+    )
+
+
+def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
+    conversion_folder(tmp_path, [12.0, 9.0, 11.0])
+    assert post.main(["post", "conversion", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line.split(" = ") for line in lines]
+    gains = [float(value) for name, value in figures if name == "gain_db"]
+    assert gains == pytest.approx([12.0, 9.0, 11.0], abs=1e-4)
+    values = dict(figures)
+    assert float(values["gain_worst_db"]) == pytest.approx(9.0, abs=1e-4)
+    assert float(values["idd_ma"]) == pytest.approx(18.0)
+    assert float(values["if_cm_v"]) == pytest.approx(0.5)
+    assert float(values["rf_cg_headroom_v"]) == pytest.approx(0.5)
+    assert float(values["lo_cg_headroom_v"]) == pytest.approx(0.4)
+
+
+def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):
+    conversion_folder(tmp_path, [12.0, 9.0, 11.0])
+    (tmp_path / "conversion_2450.txt").unlink()
+    assert post.main(["post", "conversion", str(tmp_path)]) == 1
+
+
+def test_conversion_post_fails_on_a_garbled_file(tmp_path):
+    conversion_folder(tmp_path, [12.0, 9.0, 11.0])
+    shutil.copy(CASES / "garbled_wrdata.txt", tmp_path / "conversion_2500.txt")
+    assert post.main(["post", "conversion", str(tmp_path)]) == 1
+
+
+def test_lo_balun_post_takes_the_worst_of_ac_and_transient(tmp_path, capsys):
+    shutil.copy(CASES / "lo_balun_ac_5deg.txt", tmp_path / "lo_balun_ac.txt")
+    times = samples(200e-9)
+    for frequency in post.BAND:
+        phase = math.radians(177.0)
+        write_table(
+            tmp_path / f"lo_balun_{post.tag(frequency)}.txt",
+            {
+                "time": times,
+                post.LO_GP: 1.2 + 0.30 * np.cos(2 * math.pi * frequency * times),
+                post.LO_GN: 1.2 + 0.28 * np.cos(2 * math.pi * frequency * times + phase),
+            },
+        )
+    assert post.main(["post", "lo_balun", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["ac_phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-5)
+    assert float(values["ac_amplitude_imbalance_db"]) == pytest.approx(1.0, abs=1e-5)
+    assert float(values["phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-5)
+    assert float(values["amplitude_imbalance_db"]) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_isolation_post_refers_to_the_load(tmp_path, capsys):
+    times = samples(200e-9)
+    # 0.1 V peak into 10 kohm is 0.5 uW, -33 dBm
+    leak = 0.1 * np.cos(2 * math.pi * 2.43e9 * times)
+    write_table(tmp_path / "isolation.txt", {"time": times, "v(if_p)": leak / 2, "v(if_n)": -leak / 2})
+    assert post.main(["post", "isolation", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["lo_if_isolation_db"]) == pytest.approx(28.0103, abs=1e-3)
+
+
+def test_compression_post_finds_the_step(tmp_path, capsys):
+    times = samples(200e-9)
+    for power, gain in [(30, 10.0), (28, 10.0), (26, 9.6), (24, 8.6)]:
+        rf = 0.01 * np.cos(2 * math.pi * 2.45e9 * times)
+        output = 0.01 * 10 ** (gain / 20) * np.cos(2 * math.pi * 20e6 * times)
+        write_table(
+            tmp_path / f"compression_m{power}.txt",
+            {"time": times, "v(rf_in)": rf, "v(if_p)": output, "v(if_n)": 0 * output},
+        )
+    assert post.main(["post", "compression", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "ip1db_dbm = -24.8\n" in out
+
+
+def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(290.0 - 273.15))
+    source = math.sqrt(4 * post.BOLTZMANN * post.T0 * post.SOURCE_OHMS)
+    for state in ("a", "b"):
+        write_table(
+            tmp_path / f"noise_{state}.txt",
+            {"frequency": np.array([2.45e9, 2.46e9]), "inoise_spectrum": np.array([source * math.sqrt(2), 0.0])},
+        )
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["nf_held_a_db"]) == pytest.approx(3.0103, abs=1e-3)
+    assert float(values["nf_dsb_db"]) == pytest.approx(3.0103 + 10 * math.log10(math.pi**2 / 8), abs=1e-3)
+
+
+def test_post_refuses_an_unknown_bench(tmp_path):
+    assert post.main(["post", "nokit", str(tmp_path)]) == 2
