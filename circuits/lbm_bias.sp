@@ -1,0 +1,21 @@
+* lbm_bias: reference mirror and power-down of every bias current
+.subckt lbm_bias vdd vss iref pd ib_rf ib_lo ib_gm ib_sw ib_buf
+
+* reference diode, 50 uA from the pin
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ L=1 for matching, Vov near 0.1 V
+xmcopy nsw iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 $ twice the reference, 100 uA
+xmnsw pbias pdb nsw vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ opens the copy in power-down
+
+* pfet mirror, 100 uA each output
+xmpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ Vsg 1.36 V at ss_cold
+xmprf ib_rf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ 1:1
+xmplo ib_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ 1:1
+xmpgm ib_gm pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ 1:1
+xmpsw ib_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ 1:1
+xmpbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96 $ 1:1
+
+* power-down
+xmpup pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the mirror gates to vdd
+xminvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pd inverter
+xminvn pdb pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd inverter
+.ends lbm_bias

@@ -1,0 +1,10 @@
+* lbm_core: both baluns and the Gilbert cell, the part that is drawn
+.include lbm_rf_balun.sp
+.include lbm_lo_balun.sp
+.include lbm_gilbert.sp
+
+.subckt lbm_core vdd vss rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw
+xrf vdd vss rf_in rf_p rf_n ib_rf lbm_rf_balun
+xlo vdd vss lo_in lo_p lo_n ib_lo lbm_lo_balun
+xgil vdd vss rf_p rf_n lo_p lo_n ifx_p ifx_n ib_gm ib_sw lbm_gilbert
+.ends lbm_core

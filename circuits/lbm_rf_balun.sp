@@ -1,0 +1,66 @@
+* lbm_rf_balun: paired common-gate / common-source balun and RF port match
+
+.subckt lbm_rf_balun vdd vss in out_p out_n ib
+
+* bias reference
+xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmref pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* pfet mirror, 6.25 uA a finger
+* The rf_x sink takes its reference from this mirror too, so a mirror error
+* scales the CG and CS currents alike and their ratio holds over the corners.
+xppdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 169 uA, one CG finger
+xpcgrep cg_gate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=1 nf=27 ad=20.3 as=20.3 pd=148.1 ps=148.1
+* 188 uA, one CS finger plus the level-shift current
+xpcsrep cs_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* 100 uA, sink reference
+xpsink sink_gate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* CG gate replica
+* one CG finger, source lifted to the rf_x level
+xmcgrep cg_gate cg_gate replica_x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 1.8 kohm, 0.3 V at 167 uA
+xrrep replica_x vss vss sky130_fd_pr__res_high_po w=1.41 l=8.04
+* CG gate decoupling, 2 pF
+xccg cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* CS gate replica
+* The replica drain sits 0.4 V above its gate, close to the out_n level, because
+* a plain diode at L = 0.15 um runs 20 to 45 percent below the CS current density.
+xmcsrep cs_replica cs_bias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 20 kohm at 20 uA
+xrshift cs_replica cs_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.4
+xmshift cs_bias ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 10 kohm bias feed
+xrcsbias cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+
+* input coupling, 6 pF
+xcin in rf_x sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* CS gate coupling, 2 pF
+xccs rf_x cs_gate sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* rf_x sink, 20 x its reference
+xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
+
+* balun pair
+* CG, 20 mS gm+gmb at 2 mA
+xmcg out_p cg_gate rf_x vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=9.135 pd=57.48 ps=67.06
+* CS, 22/18 of the CG for its missing gmb
+xmcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.15 nf=14 ad=9.135 as=10.44 pd=67.06 ps=76.64
+
+* loads, 2 x 330 ohm a side
+xrloadp1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=4.61
+xrloadp2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=4.61
+xrloadn1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
+xrloadn2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
+
+* wire loads, estimated
+cw_in in vss 10f
+cw_rf_x rf_x vss 15f
+cw_cs_gate cs_gate vss 8f
+cw_out_p out_p vss 15f
+cw_out_n out_n vss 15f
+
+.ends lbm_rf_balun
