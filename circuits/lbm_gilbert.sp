@@ -3,21 +3,21 @@
 .subckt lbm_gilbert vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw
 
 * tail mirror
-xref_gm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 100 uA reference, 1/16 of tail
-xtail tail ib_gm vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66 $ 1.6 mA tail, low Vdsat
+xref_gm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA reference
+xtail tail ib_gm vss vss sky130_fd_pr__nfet_01v8 w=430 l=0.5 nf=86 ad=62.35 as=63.8 pd=454.94 ps=465.52 $ 1.6 mA, ratio trimmed for CLM at low Vds
 
 * pfet legs for replica and bleeders
-xleg pmir ib_gm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 100 uA into pfet diode
+xleg pmir ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA into pfet diode
 xpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vov for bleeder headroom
 xprep rf_bias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 100 uA into pair replica
-xbleed_p if_p pmir vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 200 uA bleeder
-xbleed_n if_n pmir vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 200 uA bleeder
+xbleed_p if_p pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 250 uA bleeder
+xbleed_n if_n pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 250 uA bleeder
 
 * pair gate bias
 * The replica runs at the pair current density, and its source resistor stands for the
 * degeneration drop plus about 0.3 V of tail Vds, so the tail tracks the resistor corner.
 xrep rf_bias rf_bias rep_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/8 of pair
-xrrep rep_src vss vss sky130_fd_pr__res_high_po w=1 l=11.8 $ 4.2k
+xrrep rep_src vss vss sky130_fd_pr__res_high_po w=1 l=12.68 $ 4.5k
 xrgp rf_bias rf_gp vss sky130_fd_pr__res_high_po w=1 l=30 $ 10k gate feed
 xrgn rf_bias rf_gn vss sky130_fd_pr__res_high_po w=1 l=30 $ 10k gate feed
 
@@ -36,7 +36,7 @@ xrdeg_n src_n tail vss sky130_fd_pr__res_high_po w=5 l=1.03 $ 150 ohm degenerati
 * quad Vds does not depend on the supply.
 xref_sw ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA reference
 xsw_mir lo_bias ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA pull-down
-xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2 l=3.69 $ 800 ohm, 80 mV drop
+xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2 l=1.84 $ 500 ohm, 50 mV drop
 xrlgp lo_bias lo_gp vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5k gate feed
 xrlgn lo_bias lo_gn vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5k gate feed
 
@@ -45,15 +45,15 @@ xclo_p lo_gp lo_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 xclo_n lo_gn lo_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 
 * switching quad
-xsw1 if_p lo_gp sw_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ low Vgs at 0.3 V peak LO
+xsw1 if_p lo_gp sw_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 0.4 mA each at the LO crossing
 xsw2 if_n lo_gn sw_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xsw3 if_p lo_gn sw_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xsw4 if_n lo_gp sw_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * loads and IF capacitor
-xrl_p vdd if_p vss sky130_fd_pr__res_high_po w=2 l=2.46 $ 600 ohm
-xrl_n vdd if_n vss sky130_fd_pr__res_high_po w=2 l=2.46 $ 600 ohm
-xcif if_p if_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, IF pole near 250 MHz
+xrl_p vdd if_p vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 700 ohm
+xrl_n vdd if_n vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 700 ohm
+xcif if_p if_n sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF, IF pole near 250 MHz
 
 * estimated wire loads
 cw_rf_p rf_p vss 10f

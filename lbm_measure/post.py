@@ -131,20 +131,20 @@ def compression(folder):
 
 def noise(folder):
     # Each state is the mixer held at one LO extreme, an LTI circuit, with
-    # .noise at the RF frequency and the output at the quad drains. The held
+    # .noise over the band and the output at the quad drains. The held
     # figure weights the noise of the loads as if the gain were the held
     # gain; in the switching mixer the signal gain is 2/pi of that in each
     # sideband, which at most raises the DSB factor by pi^2/8.
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
     factors = []
     for state in ("a", "b"):
         table = read_table(folder / f"noise_{state}.txt", ["inoise_spectrum"])
-        density = table["inoise_spectrum"][0]
-        temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-        source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
-        factor = 1 + (density**2 - source) / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
-        report(f"nf_held_{state}_db", 10 * math.log10(factor))
-        factors.append(factor)
-    report("nf_dsb_db", 10 * math.log10(np.mean(factors) * math.pi**2 / 8))
+        density = table["inoise_spectrum"] ** 2
+        held = 1 + (density - source) / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
+        report(f"nf_held_{state}_db", 10 * math.log10(worst(held, "max")))
+        factors.append(held)
+    report("nf_dsb_db", 10 * math.log10(worst(np.mean(factors, axis=0), "max") * math.pi**2 / 8))
 
 
 BENCHES = {

@@ -1,0 +1,27 @@
+* conversion: gain over 2.40 to 2.50 GHz with the LO 20 MHz below, supply current, levels
+.param rf_dbm = -30 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.43e9 lo_ac = 0
+.include mixer_fixture.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+let rf_amp = sqrt(8*50*1e-3*10^(-30/10))
+let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
+
+* 200 ns to settle, then one 100 ns window of whole periods
+foreach tag 2400 2450 2500
+  let rf_f = $tag * 1e6
+  let lo_f = rf_f - 20e6
+  alter @vrf[sin] = [ 0 $&rf_amp $&rf_f ]
+  alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
+  save v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate)
+  tran 10p 300n 0 10p
+  linearize v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate)
+  wrdata conversion_{$tag}.txt v(rf_in) v(if_p) v(if_n)
+  if $tag = 2450
+    wrdata conversion_levels.txt i(vdd) v(vdd) v(if_p) v(if_n) v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate)
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,13 @@
+* isolation: LO-frequency power at the IF loads with the LO alone at -5 dBm, RF port terminated
+.param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.43e9 lo_ac = 0
+.include mixer_fixture.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n)
+tran 10p 200n 0 10p
+linearize v(if_p) v(if_n)
+wrdata isolation.txt v(if_p) v(if_n)
+.endc
+.end

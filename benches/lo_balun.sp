@@ -1,0 +1,30 @@
+* lo_balun: LO balance at the quad gates, small-signal and at -5 dBm, RF port terminated
+.param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.45e9 lo_ac = 1
+.include mixer_fixture.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* small-signal, 11 points over the band
+ac lin 11 2.40e9 2.50e9
+let lo_gp_re = real(v(xdut.xcore.xgil.lo_gp))
+let lo_gp_im = imag(v(xdut.xcore.xgil.lo_gp))
+let lo_gn_re = real(v(xdut.xcore.xgil.lo_gn))
+let lo_gn_im = imag(v(xdut.xcore.xgil.lo_gn))
+wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
+destroy all
+
+* -5 dBm, 100 ns to settle and one 100 ns window
+let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
+foreach tag 2400 2450 2500
+  let lo_f = $tag * 1e6
+  alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
+  save v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+  tran 10p 200n 0 10p
+  linearize v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+  wrdata lo_balun_{$tag}.txt v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+  destroy all
+end
+.endc
+.end

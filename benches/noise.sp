@@ -1,0 +1,45 @@
+* noise: double-sideband noise figure estimate, quad held at each LO extreme
+.param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 1 lo_dbm = -5 lo_freq = 2.43e9 lo_ac = 0
+.include mixer_fixture.sp
+
+* hold sources on the quad gates, left open until the swing is known
+rhold_p xdut.xcore.xgil.lo_gp hold_p 1e12
+rhold_n xdut.xcore.xgil.lo_gn hold_n 1e12
+vhold_p hold_p 0 dc 0
+vhold_n hold_n 0 dc 0
+
+.control
+* swing at the quad gates from a -5 dBm LO
+save v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+tran 10p 200n 0 10p
+meas tran gate_mean avg v(xdut.xcore.xgil.lo_gp) from=100n to=200n
+meas tran gate_pp pp v(xdut.xcore.xgil.lo_gp) from=100n to=200n
+let high = gate_mean + gate_pp/2
+let low = gate_mean - gate_pp/2
+set hold_high = "$&high"
+set hold_low = "$&low"
+echo "quad_gate_swing_v = $&gate_pp"
+destroy all
+delete all
+
+* LO off, quad gates forced to one extreme and then the other
+alter @vlo[sin] = [ 0 0 2.43e9 ]
+alter rhold_p = 1m
+alter rhold_n = 1m
+set wr_singlescale
+set wr_vecnames
+
+alter vhold_p dc = $hold_high
+alter vhold_n dc = $hold_low
+noise v(xdut.ifx_p, xdut.ifx_n) vrf lin 3 2.40e9 2.50e9
+setplot noise1
+wrdata noise_a.txt inoise_spectrum
+destroy all
+
+alter vhold_p dc = $hold_low
+alter vhold_n dc = $hold_high
+noise v(xdut.ifx_p, xdut.ifx_n) vrf lin 3 2.40e9 2.50e9
+setplot noise1
+wrdata noise_b.txt inoise_spectrum
+.endc
+.end
