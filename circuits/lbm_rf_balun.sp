@@ -21,34 +21,37 @@ xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 a
 * CG gate replica
 * one CG finger, source lifted to the rf_x level
 xmcgrep cg_gate cg_gate replica_x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* 1.8 kohm, 0.3 V at 167 uA
+* 2.1 kohm, rf_x near 0.35 V
 xrrep replica_x vss vss sky130_fd_pr__res_high_po w=1.41 l=8.04
 * CG gate decoupling, 2 pF
 xccg cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * CS gate replica
-* The replica drain sits 0.4 V above its gate, close to the out_n level, because
-* a plain diode at L = 0.15 um runs 20 to 45 percent below the CS current density.
+* The replica drain sits about 0.36 V above its gate, near the out_n level. A plain
+* diode at L = 0.15 um left the CS 10 to 25 percent above its density through DIBL.
 xmcsrep cs_replica cs_bias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* 20 kohm at 20 uA
+* 20 kohm, level shift at 18 uA
 xrshift cs_replica cs_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.4
 xmshift cs_bias ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * 10 kohm bias feed
 xrcsbias cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.69 l=20.5
 
-* input coupling, 6 pF
-xcin in rf_x sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-* CS gate coupling, 2 pF
-xccs rf_x cs_gate sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* input coupling, 6 pF, bottom plate on the pin
+xcin rf_x in sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* CS gate coupling, 2 pF, bottom plate on rf_x
+xccs cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* rf_x sink, 20 x its reference
+* rf_x sink, 23 x its reference in width for 2 mA at the low rf_x level
 xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
 
 * balun pair
 * CG, 20 mS gm+gmb at 2 mA
 xmcg out_p cg_gate rf_x vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=9.135 pd=57.48 ps=67.06
-* CS, 22/18 of the CG for its missing gmb
+* CS, 14/12 of the CG, for gmb/gm of 0.12 and the coupling loss
 xmcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.15 nf=14 ad=9.135 as=10.44 pd=67.06 ps=76.64
+
+* out_p leads by about 0.9 degrees without this 7 fF trim
+xcphase out_p vss sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
 
 * loads, 2 x 330 ohm a side
 xrloadp1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=4.61
@@ -57,8 +60,8 @@ xrloadn1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
 xrloadn2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
 
 * wire loads, estimated
-cw_in in vss 10f
-cw_rf_x rf_x vss 15f
+cw_in in vss 20f
+cw_rf_x rf_x vss 20f
 cw_cs_gate cs_gate vss 8f
 cw_out_p out_p vss 15f
 cw_out_n out_n vss 15f
