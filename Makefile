@@ -2,9 +2,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion lo_balun isolation compression noise
-BLOCKS := $(wildcard benches/blocks/*.toml)
+BLOCKS := $(filter-out %/crossings.toml %/mixer.toml,$(wildcard benches/blocks/*.toml))
+CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low
 
-.PHONY: mixer test blocks deps tools
+.PHONY: mixer test corners blocks crossings deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
@@ -18,13 +19,21 @@ test: deps
 		signoff run $$config || exit 1; \
 	done
 
-# block benches at the four corners, for the design notes
+# rows stated at tt alone, run at every corner without mismatch
+corners: deps
+	signoff sim signoff/mixer.toml compression isolation --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+
+# block benches at the four corners and the crossings
 blocks: deps
 	@for config in $(BLOCKS); do \
 		benches=$$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); \
 		echo "== $$config: $$benches"; \
 		signoff sim $$config $$benches || exit 1; \
 	done
+
+# the whole mixer at the crossings that the sign-off corners leave out
+crossings: deps
+	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS)
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import compression_point, worst
-from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, mean, read_table, tone
+from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, mean, read_table, tone, window
 
 # every tone of every bench repeats within this window
 WINDOW = 100e-9
@@ -30,6 +30,7 @@ IF_P = "v(if_p)"
 IF_N = "v(if_n)"
 LO_GP = "v(xdut.xcore.xgil.lo_gp)"
 LO_GN = "v(xdut.xcore.xgil.lo_gn)"
+QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.xgil.sw_p)", "v(xdut.xcore.xgil.sw_n)"]
 
 
 def report(name, value):
@@ -63,13 +64,23 @@ def conversion(folder):
     # idle levels over the 2.45 GHz window
     supply = "i(vdd)"
     headroom = ["v(xdut.xcore.xrf.cg_gate)", "v(xdut.xcore.xlo.cg_gate)"]
-    table = read_table(folder / "conversion_levels.txt", [supply, "v(vdd)", IF_P, IF_N] + headroom)
+    table = read_table(folder / "conversion_levels.txt", [supply, "v(vdd)", IF_P, IF_N] + headroom + QUAD)
     start, stop = last_window(table)
     times = table["time"]
     report("idd_ma", -1e3 * mean(times, table[supply], start, stop))
     report("if_cm_v", mean(times, 0.5 * (table[IF_P] + table[IF_N]), start, stop))
     for name, node in zip(("rf_cg_headroom_v", "lo_cg_headroom_v"), headroom):
         report(name, mean(times, table["v(vdd)"] - table[node], start, stop))
+
+    # quad drain to source, each of the four devices, over the window
+    selected = window(times, start, stop)
+    drains, sources = QUAD[:2], QUAD[2:]
+    lowest = min(
+        float(np.min(table[drain][selected] - table[source][selected]))
+        for drain in drains
+        for source in sources
+    )
+    report("quad_vds_min_v", lowest)
 
 
 def lo_balun(folder):

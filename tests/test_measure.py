@@ -201,6 +201,10 @@ def conversion_folder(folder, gains_db):
             "v(if_n)": np.full_like(times, 0.55),
             "v(xdut.xcore.xrf.cg_gate)": np.full_like(times, 1.3),
             "v(xdut.xcore.xlo.cg_gate)": np.full_like(times, 1.4),
+            "v(xdut.ifx_p)": 1.2 + 0.1 * np.cos(2 * math.pi * 20e6 * times),
+            "v(xdut.ifx_n)": np.full_like(times, 1.25),
+            "v(xdut.xcore.xgil.sw_p)": np.full_like(times, 0.9),
+            "v(xdut.xcore.xgil.sw_n)": 0.8 + 0.2 * np.cos(2 * math.pi * 2.43e9 * times),
         },
     )
 
@@ -218,6 +222,7 @@ def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     assert float(values["if_cm_v"]) == pytest.approx(0.5)
     assert float(values["rf_cg_headroom_v"]) == pytest.approx(0.5)
     assert float(values["lo_cg_headroom_v"]) == pytest.approx(0.4)
+    assert float(values["quad_vds_min_v"]) == pytest.approx(0.1, abs=1e-3)
 
 
 def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading it against the specification and working cases by hand. A second reading of the plan added one more case (Q1). Each finding below has its failing case, its severity, the fix that the schematic now carries, and the run that covers it or the open item that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the CS gate tied to rf_x, the CG gate would need 1.55 to 1.72 V at ss_cold, above what a pfet-fed replica reaches, and the CS branch would starve.
+     - serious
+     - In both baluns the CS gate is coupled from the input node through its own MIM and biased from a CS replica through res_high_po. The input node sits near 0.3 V and the CG gate near 1.2 V.
+     - conversion and lo_balun at ss_cold; conversion prints ``rf_cg_headroom_v`` and ``lo_cg_headroom_v`` at every corner
+   * - R2
+     - At -5 dBm the matched LO pin carries 0.178 V peak, which cuts the CG off for a third of each cycle, while an ``.ac`` sweep still reads balanced.
+     - serious
+     - A resistive attenuator (272 ohm shunt, 25 ohm series) holds the CG source near 0.1 V peak, so the CG never cuts off and both branches compress alike.
+     - lo_balun prints each figure for the ``.ac`` sweep and for a -5 dBm transient at 2.40, 2.45 and 2.50 GHz; the row takes the worst
+   * - R3
+     - Equal CS and CG devices on equal loads differ by the body effect, 1.5 to 2.3 dB by the plan's estimate.
+     - serious
+     - The CS is scaled in width and current with equal loads. The kit gives gmb/gm of only 0.09 to 0.14 here, so the ratio was set by simulation (14/12 in the RF balun, 1.36 in the LO balun, which also covers the CS coupling loss).
+     - lo_balun at every corner; ``rf_balun_ac`` block bench
+   * - R4
+     - The phase budget assumed 40 fF of Cgs, where a 20 mS device has 60 to 100 fF.
+     - serious
+     - Equal load resistance and equal drain capacitance on each balun, and a 7 fF trim on the RF balun's CG drain, which leads by 0.9 degrees without it.
+     - lo_balun at every corner; ``rf_balun_ac`` block bench
+   * - R5
+     - Model parameters taken from schematic blocks would be compared with an extracted whole, an error near 1.5 dB against the 1 dB row.
+     - serious
+     - Every model parameter is to come from the netlist that signoff supplies at the corner, probing the core's labelled nets.
+     - not built: the model and its bench are open items in ``signoff/pending``
+   * - R6
+     - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
+     - serious
+     - A pfet opened by pd sits in series with the follower drains, so the outputs fall to vss through the loads.
+     - not built: the power-down bench is an open item in ``signoff/pending``
+   * - R7
+     - The drawn core's configuration, of kind analog, could not include the locked limits of kind models.
+     - serious
+     - A separate locked limits file of kind analog for the core, to exist before the core is drawn.
+     - not built: the core layout and its configuration are open items in ``signoff/pending``
+   * - R8
+     - The IF follower's gain and output level left out body effect.
+     - moderate
+     - The budget carries -2 dB for the buffer, and the sink is sized for 0.25 V of Vds at ss_cold.
+     - conversion prints ``if_cm_v`` at every corner
+   * - R9
+     - LO common mode at the quad gates lifts the quad sources and leaves the stack no margin at ss_cold.
+     - moderate
+     - The LO balun's balanced limiting keeps the common-mode fundamental near 5 to 15 mV; pfet bleeders take 250 uA a side out of the Gilbert loads.
+     - lo_balun prints ``lo_cm_peak_v``; the project row ``quad_headroom`` on conversion at every corner
+   * - Q1
+     - At ss_cold the quad sources sit near 0.62 V and the quad needs about 1.53 V of gate with 0.1 V of overdrive, more than a replica plus its pfet source can give, so the quad and pair rows of the headroom table cannot both hold.
+     - serious
+     - The quad gate bias is taken from a res_high_po hung from vdd, through which an nfet mirror of ib_sw pulls 100 uA, so the quad gates sit 50 mV below vdd and the quad sources follow vdd.
+     - the project row ``quad_headroom`` on conversion at every corner; ``gilbert_op`` and ``gilbert_lin`` block benches

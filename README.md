@@ -1,0 +1,88 @@
+# lumpless-balun-mixer
+
+lumpless-balun-mixer is an inductorless double-balanced downconversion mixer for the 2.4 GHz receive chain of a WLAN radio on SKY130, delivered as transistor-level IP. It takes single-ended RF and LO inputs through 50 ohm and gives a differential low IF at 20 MHz into 0.5 pF and 5 kohm per side. Neither port has a matching network. Each port enters a paired balun, a common-gate nfet and a common-source nfet driven from one input node, so the common-gate device sets the 50 ohm input and the pair turns the single-ended signal into a differential one. The RF balun drives a degenerated gm pair under a switching quad, the LO balun drives the quad, source followers buffer the IF, and a mirror network makes every bias current from a 50 uA reference and turns them all off with the power-down pin.
+
+```
+            +------------------------------ lbm_core --------------------------------+
+ rf_in -----| lbm_rf_balun --rf_p/rf_n--> lbm_gilbert --ifx_p/ifx_n------------------|--> lbm_if_buffer --> if_p, if_n
+ lo_in -----| lbm_lo_balun --lo_p/lo_n--> (quad gates lo_gp/lo_gn, via MIM)          |
+            +-------------------------------------^----------------------------------+
+ iref, pd --> lbm_bias --- ib_rf, ib_lo, ib_gm, ib_sw, ib_buf (100 uA each) ----------+
+```
+
+## Results
+
+Every figure below is from the schematic, with estimated wire loads, from `signoff run signoff/mixer.toml` (the benches under `benches/`, at the corner named in the column) unless the cell says otherwise. Every figure is untrimmed, and the mismatch figure is taken before any trim. The core is not drawn yet, so no figure is from an extracted layout, although several rows of the specification ask for one. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_gain_typ | at least 2 dB | 14.60 dB | | | | conversion | met (schematic) |
+| conversion_gain | at least 2 dB, extracted | 14.60 dB | 15.76 dB | 11.39 dB | 12.74 dB | conversion | met on the schematic; extraction pending |
+| lo_balun_phase | at most 5 deg, extracted | 1.31 deg | 2.18 deg | 1.92 deg | 0.44 deg | lo_balun | met on the schematic; extraction pending |
+| lo_balun_amplitude | at most 1 dB, extracted | 0.17 dB | 0.51 dB | 0.30 dB | 0.62 dB | lo_balun | met on the schematic; extraction pending |
+| lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 65.8 dB | 95.7 dB (nominal) | 101.0 dB (nominal) | 92.2 dB (nominal) | isolation | met (tt, 30 samples); other corners nominal, from `make corners` |
+| input_p1db | at least -18 dBm, tt | -12.52 dBm | -13.48 dBm | -11.93 dBm | -11.79 dBm | compression | met (tt); other corners from `make corners` |
+| supply_current | at most 25 mA, tt | 15.00 mA | 13.31 mA | 14.68 mA | 16.71 mA | conversion | met (tt) |
+| model_gain_error | at most 1 dB | | | | | model | pending: the model is not built |
+| lo_balun_phase_stretch | at most 3 deg (stretch) | 1.31 deg | 2.18 deg | 1.92 deg | 0.44 deg | lo_balun | met on the schematic |
+| noise_figure_dsb | at most 12 dB (stretch), estimate | 12.03 dB | 10.92 dB | 13.67 dB | 13.13 dB | noise | missed, listed in `signoff/pending` |
+| quad_headroom (project row) | at least 0.1 V | 0.198 V | 0.181 V | 0.302 V | 0.213 V | conversion | met |
+
+The conversion bench also prints these levels at each corner (same run):
+
+| Level | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IF output common mode | 0.63 V | 0.38 V | 0.50 V | 0.89 V |
+| RF balun CG gate headroom to vdd | 0.56 V | 0.34 V | 0.41 V | 0.80 V |
+| LO balun CG gate headroom to vdd | 0.60 V | 0.37 V | 0.45 V | 0.84 V |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics.
+
+Open items, rows missed and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## Blocks
+
+One subcircuit a file under `circuits/`, hand-written SPICE on sky130_fd_pr__nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with the reason for each size beside the device.
+
+| Cell | Ports | What it is |
+|---|---|---|
+| lbm_rf_balun | vdd vss in out_p out_n ib | 6 pF input MIM to rf_x, CG (54 um, 2 mA, 20 mS) on rf_x, CS (63 um) gate coupled from rf_x by its own MIM, 165 ohm loads |
+| lbm_lo_balun | vdd vss in out_p out_n ib | the same pair behind a 272 ohm shunt and 25 ohm series attenuator, so both branches limit alike at -5 dBm, 257 ohm loads |
+| lbm_gilbert | vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw | MIM-coupled gm pair with 150 ohm split degeneration on a 1.6 mA tail, quad of four 32 um nfets, 700 ohm loads with 250 uA pfet bleeders, 0.55 pF IF capacitor |
+| lbm_if_buffer | vdd vss in_p in_n out_p out_n ib pd | nfet followers on 0.4 mA sinks, with a pfet opened by pd in series with their drains |
+| lbm_bias | vdd vss iref pd ib_rf ib_lo ib_gm ib_sw ib_buf | 50 uA reference diode, pfet mirror of five 100 uA outputs, all off when pd is high |
+| lbm_core | vdd vss rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw | both baluns and the Gilbert cell, the part to be drawn |
+| lbm_mixer | vdd vss rf_in lo_in if_p if_n iref pd | the top level |
+
+iref takes 50 uA from the user's source, which is not counted in the supply current. pd is active high at the vdd level.
+
+## Running it
+
+```
+make            # the whole mixer at tt, every bench once, figures printed
+make test       # pytest on the measurement code, then signoff run on each configuration in signoff/
+make corners    # the rows that the specification states at tt alone, run at every corner
+make blocks     # every block bench at the four corners and at the crossings of benches/blocks/crossings.toml
+make crossings  # the whole mixer's conversion and lo_balun benches at those crossings
+```
+
+Both `make` and `make test` install their Python packages (numpy, pytest, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
+
+- `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN.
+- ngspice 45 and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| Folder | What it holds |
+|---|---|
+| circuits | the subcircuits |
+| benches | the mixer benches (plain ngspice decks) and their shared fixture |
+| benches/blocks | block benches and their configurations, used while designing |
+| lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, and the benches' post scripts |
+| tests | pytest tests of the measurement code, with their inputs in tests/cases |
+| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc | the design review table, the design failures met on the way, and the runs at the crossings |
+
+## References
+
+The paired balun comes from Lee, Roh and Seo, "Design of Double Band Down Converting Mixer Using Embedded Balun Type" (2008, in Korean), section 2.2.1, whose equations (1) to (3) give the transmission phase of each branch and their difference.
