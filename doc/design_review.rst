@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - R9
      - LO common mode at the quad gates lifts the quad sources and leaves the stack no margin at ss_cold.
      - moderate
-     - The LO balun's balanced limiting keeps the common-mode fundamental near 5 to 15 mV; pfet bleeders take 250 uA a side out of the Gilbert loads.
+     - The LO balun's balanced limiting keeps the LO-frequency common mode at the quad gates between 5 and 13 mV over the four corners (lo_balun bench, schematic), and pfet bleeders take 250 uA a side out of the Gilbert loads.
      - lo_balun prints ``lo_cm_peak_v``; the project row ``quad_headroom`` on conversion at every corner
    * - Q1
      - At ss_cold the quad sources sit near 0.62 V and the quad needs about 1.53 V of gate with 0.1 V of overdrive, more than a replica plus its pfet source can give, so the quad and pair rows of the headroom table cannot both hold.

@@ -36,6 +36,13 @@ The conversion bench also prints these levels at each corner (same run):
 | RF balun CG gate headroom to vdd | 0.56 V | 0.34 V | 0.41 V | 0.80 V |
 | LO balun CG gate headroom to vdd | 0.60 V | 0.37 V | 0.45 V | 0.84 V |
 
+The lo_balun bench prints the LO at the quad gates at -5 dBm (same run, least swing and largest common mode of 2.40, 2.45 and 2.50 GHz):
+
+| LO at the quad gates | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| differential swing, peak | 0.76 V | 0.80 V | 0.64 V | 0.71 V |
+| common mode at the LO frequency, peak | 5.5 mV | 8.5 mV | 5.2 mV | 12.8 mV |
+
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics.
 
 Open items, rows missed and parts not yet built are listed in `signoff/pending`, which CI prints.
