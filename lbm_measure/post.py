@@ -49,15 +49,19 @@ def tag(frequency):
     return f"{round(frequency / 1e6)}"
 
 
+def conversion_gain(path, frequency):
+    """Gain from the RF tone at the input pin to the IF tone at the loads."""
+    table = read_table(path, [RF_IN, IF_P, IF_N])
+    start, stop = last_window(table)
+    rf = tone(table["time"], table[RF_IN], frequency, start, stop)
+    output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
+    return gain_db(output, rf)
+
+
 def conversion(folder):
     gains = []
     for frequency in BAND:
-        columns = [RF_IN, IF_P, IF_N]
-        table = read_table(folder / f"conversion_{tag(frequency)}.txt", columns)
-        start, stop = last_window(table)
-        rf = tone(table["time"], table[RF_IN], frequency, start, stop)
-        output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
-        gains.append(gain_db(output, rf))
+        gains.append(conversion_gain(folder / f"conversion_{tag(frequency)}.txt", frequency))
         report("gain_db", gains[-1])
     report("gain_worst_db", worst(gains, "min"))
 
@@ -128,13 +132,8 @@ def compression(folder):
         raise MeasureError(f"{folder}: fewer than two compression steps")
     powers, gains = [], []
     for path in levels:
-        power = -float(path.stem.split("_m")[-1])
-        table = read_table(path, [RF_IN, IF_P, IF_N])
-        start, stop = last_window(table)
-        rf = tone(table["time"], table[RF_IN], frequency, start, stop)
-        output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
-        powers.append(power)
-        gains.append(gain_db(output, rf))
+        powers.append(-float(path.stem.split("_m")[-1]))
+        gains.append(conversion_gain(path, frequency))
     for power, gain in sorted(zip(powers, gains)):
         print(f"step {power:g} dBm: gain {gain:.3f} dB")
     report("ip1db_dbm", compression_point(powers, gains))
