@@ -14,12 +14,12 @@ foreach tag 2400 2450 2500
   let lo_f = rf_f - 20e6
   alter @vrf[sin] = [ 0 $&rf_amp $&rf_f ]
   alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
-  save v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.xgil.sw_p) v(xdut.xcore.xgil.sw_n)
+  save v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.rf_cg) v(xdut.xcore.lo_cg) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.sw_p) v(xdut.xcore.sw_n)
   tran 10p 300n 0 10p
-  linearize v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.xgil.sw_p) v(xdut.xcore.xgil.sw_n)
+  linearize v(rf_in) v(if_p) v(if_n) v(vdd) vdd#branch v(xdut.xcore.rf_cg) v(xdut.xcore.lo_cg) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.sw_p) v(xdut.xcore.sw_n)
   wrdata conversion_{$tag}.txt v(rf_in) v(if_p) v(if_n)
   if $tag = 2450
-    wrdata conversion_levels.txt i(vdd) v(vdd) v(if_p) v(if_n) v(xdut.xcore.xrf.cg_gate) v(xdut.xcore.xlo.cg_gate) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.xgil.sw_p) v(xdut.xcore.xgil.sw_n)
+    wrdata conversion_levels.txt i(vdd) v(vdd) v(if_p) v(if_n) v(xdut.xcore.rf_cg) v(xdut.xcore.lo_cg) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.sw_p) v(xdut.xcore.sw_n)
   end
   destroy all
 end

@@ -8,10 +8,10 @@ set wr_vecnames
 
 * small-signal, 11 points over the band
 ac lin 11 2.40e9 2.50e9
-let lo_gp_re = real(v(xdut.xcore.xgil.lo_gp))
-let lo_gp_im = imag(v(xdut.xcore.xgil.lo_gp))
-let lo_gn_re = real(v(xdut.xcore.xgil.lo_gn))
-let lo_gn_im = imag(v(xdut.xcore.xgil.lo_gn))
+let lo_gp_re = real(v(xdut.xcore.lo_gp))
+let lo_gp_im = imag(v(xdut.xcore.lo_gp))
+let lo_gn_re = real(v(xdut.xcore.lo_gn))
+let lo_gn_im = imag(v(xdut.xcore.lo_gn))
 wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
 destroy all
 
@@ -20,10 +20,10 @@ let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
 foreach tag 2400 2450 2500
   let lo_f = $tag * 1e6
   alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
-  save v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+  save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   tran 10p 200n 0 10p
-  linearize v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
-  wrdata lo_balun_{$tag}.txt v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+  linearize v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
+  wrdata lo_balun_{$tag}.txt v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   destroy all
 end
 .endc

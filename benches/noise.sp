@@ -3,17 +3,17 @@
 .include mixer_fixture.sp
 
 * hold sources on the quad gates, left open until the swing is known
-rhold_p xdut.xcore.xgil.lo_gp hold_p 1e12
-rhold_n xdut.xcore.xgil.lo_gn hold_n 1e12
+rhold_p xdut.xcore.lo_gp hold_p 1e12
+rhold_n xdut.xcore.lo_gn hold_n 1e12
 vhold_p hold_p 0 dc 0
 vhold_n hold_n 0 dc 0
 
 .control
 * swing at the quad gates from a -5 dBm LO
-save v(xdut.xcore.xgil.lo_gp) v(xdut.xcore.xgil.lo_gn)
+save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
 tran 10p 200n 0 10p
-meas tran gate_mean avg v(xdut.xcore.xgil.lo_gp) from=100n to=200n
-meas tran gate_pp pp v(xdut.xcore.xgil.lo_gp) from=100n to=200n
+meas tran gate_mean avg v(xdut.xcore.lo_gp) from=100n to=200n
+meas tran gate_pp pp v(xdut.xcore.lo_gp) from=100n to=200n
 let high = gate_mean + gate_pp/2
 let low = gate_mean - gate_pp/2
 set hold_high = "$&high"

@@ -1,6 +1,6 @@
 * lbm_gilbert: degenerated gm pair, switching quad and resistor loads
 
-.subckt lbm_gilbert vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw
+.subckt lbm_gilbert vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw rf_gp rf_gn lo_gp lo_gn sw_p sw_n src_p src_n
 
 * tail mirror
 xref_gm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA reference
@@ -17,9 +17,9 @@ xbleed_n if_n pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as
 * The replica runs at the pair current density, and its source resistor stands for the
 * degeneration drop plus about 0.3 V of tail Vds, so the tail tracks the resistor corner.
 xrep rf_bias rf_bias rep_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1/8 of pair
-xrrep rep_src vss vss sky130_fd_pr__res_high_po w=1 l=12.68 $ 4.5k
-xrgp rf_bias rf_gp vss sky130_fd_pr__res_high_po w=1 l=30 $ 10k gate feed
-xrgn rf_bias rf_gn vss sky130_fd_pr__res_high_po w=1 l=30 $ 10k gate feed
+xrrep rep_src vss vss sky130_fd_pr__res_high_po w=1.41 l=18.33 $ 4.5k
+xrgp rf_bias rf_gp vss sky130_fd_pr__res_high_po w=0.69 l=20.38 $ 10k gate feed
+xrgn rf_bias rf_gn vss sky130_fd_pr__res_high_po w=0.69 l=20.38 $ 10k gate feed
 
 * rf coupling
 xcrf_p rf_gp rf_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
@@ -28,17 +28,17 @@ xcrf_n rf_gn rf_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 * gm pair
 xgm_p sw_p rf_gp src_p vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ about 10 mS at 0.8 mA
 xgm_n sw_n rf_gn src_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ about 10 mS at 0.8 mA
-xrdeg_p src_p tail vss sky130_fd_pr__res_high_po w=5 l=1.03 $ 150 ohm degeneration
-xrdeg_n src_n tail vss sky130_fd_pr__res_high_po w=5 l=1.03 $ 150 ohm degeneration
+xrdeg_p src_p tail vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm degeneration
+xrdeg_n src_n tail vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm degeneration
 
 * quad gate bias
 * The gate bias hangs from vdd by a fixed drop, so the quad sources follow vdd and the
 * quad Vds does not depend on the supply.
 xref_sw ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA reference
 xsw_mir lo_bias ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA pull-down
-xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2 l=1.84 $ 500 ohm, 50 mV drop
-xrlgp lo_bias lo_gp vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5k gate feed
-xrlgn lo_bias lo_gn vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5k gate feed
+xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ 500 ohm, 50 mV drop
+xrlgp lo_bias lo_gp vss sky130_fd_pr__res_high_po w=0.69 l=9.48 $ 5k gate feed
+xrlgn lo_bias lo_gn vss sky130_fd_pr__res_high_po w=0.69 l=9.48 $ 5k gate feed
 
 * lo coupling
 xclo_p lo_gp lo_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
@@ -51,22 +51,8 @@ xsw3 if_p lo_gn sw_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8
 xsw4 if_n lo_gp sw_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * loads and IF capacitor
-xrl_p vdd if_p vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 700 ohm
-xrl_n vdd if_n vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 700 ohm
+xrl_p vdd if_p vss sky130_fd_pr__res_high_po w=2.85 l=4.88 $ 700 ohm
+xrl_n vdd if_n vss sky130_fd_pr__res_high_po w=2.85 l=4.88 $ 700 ohm
 xcif if_p if_n sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF, IF pole near 250 MHz
-
-* estimated wire loads
-cw_rf_p rf_p vss 10f
-cw_rf_n rf_n vss 10f
-cw_rf_gp rf_gp vss 10f
-cw_rf_gn rf_gn vss 10f
-cw_lo_p lo_p vss 10f
-cw_lo_n lo_n vss 10f
-cw_lo_gp lo_gp vss 10f
-cw_lo_gn lo_gn vss 10f
-cw_sw_p sw_p vss 8f
-cw_sw_n sw_n vss 8f
-cw_if_p if_p vss 15f
-cw_if_n if_n vss 15f
 
 .ends lbm_gilbert

@@ -3,13 +3,13 @@
 * A resistive attenuator keeps lo_x near 0.1 V peak at -5 dBm, so the CG
 * never cuts off and both branches compress alike.
 
-.subckt lbm_lo_balun vdd vss in out_p out_n ib
+.subckt lbm_lo_balun vdd vss in out_p out_n ib lo_x cg_gate cs_gate
 
 * Bias reference
 * The cascode gates sit one resistor drop above the mirror gate, so the
 * reference and pull fingers run at about the lo_x level like the sink.
 * 4.1 kohm level shift, reference drain near lo_x
-xref_shift ib bias_d vss sky130_fd_pr__res_high_po w=1 l=11.5
+xref_shift ib bias_d vss sky130_fd_pr__res_high_po w=1.41 l=16.66
 * one CG finger at the CG density
 xref_casc bias_d ib ref_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -39,9 +39,10 @@ xbias_pcs cs_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4
 xcg_replica cg_gate cg_gate cg_rep_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3.3 kohm, puts lo_x near 0.3 V
-xcg_rep_r cg_rep_s vss vss sky130_fd_pr__res_high_po w=1 l=9
-* 2 pF gate decoupling
-xcg_dec cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcg_rep_r cg_rep_s vss vss sky130_fd_pr__res_high_po w=1.41 l=13.14
+* 2 x 1 pF gate decoupling
+xcg_dec1 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcg_dec2 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * CS gate replica and bias feed
 * one CS finger at the CG density
@@ -52,13 +53,22 @@ xcs_bias_r cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * Input attenuator and coupling
 * 272 ohm shunt, completes the 50 ohm match
-xin_shunt in vss vss sky130_fd_pr__res_high_po w=3 l=1.25
-* 25 ohm series, lo_x swing about 0.6 of the pin
-xin_series in lo_s vss sky130_fd_pr__res_high_po w=30 l=1
-* 5 pF input coupling, bottom plate on lo_s
-xin_cap lo_x lo_s sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 2 pF CS gate coupling, bottom plate on lo_x
-xcs_cap cs_gate lo_x sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xin_shunt in vss vss sky130_fd_pr__res_high_po w=5.73 l=3.51
+* 25 ohm series, lo_x swing about 0.6 of the pin, six 150 ohm in parallel
+xin_series1 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xin_series2 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xin_series3 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xin_series4 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xin_series5 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xin_series6 in lo_s vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+* 4 x 1.25 pF input coupling, bottom plates on lo_s
+xin_cap1 lo_x lo_s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xin_cap2 lo_x lo_s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xin_cap3 lo_x lo_s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xin_cap4 lo_x lo_s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 2 x 1 pF CS gate coupling, bottom plates on lo_x
+xcs_cap1 cs_gate lo_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcs_cap2 cs_gate lo_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Source sink
 * 2.8 mA, 28 reference fingers
@@ -74,18 +84,10 @@ xcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=114 l=0.15 nf=38
 + ad=16.53 as=17.4 pd=125 ps=131.6
 
 * Loads
-* 257 ohm each, head end on vdd
-xload_p vdd out_p vss sky130_fd_pr__res_high_po w=10 l=6.6
-xload_n vdd out_n vss sky130_fd_pr__res_high_po w=10 l=6.6
-
-* Estimated wire loads
-cw_out_p out_p vss 15f
-cw_out_n out_n vss 15f
-* route plus the CS coupling cap bottom plate
-cw_lo_x lo_x vss 25f
-cw_in in vss 10f
-* route plus the input cap bottom plate
-cw_lo_s lo_s vss 40f
-cw_cs_gate cs_gate vss 5f
+* 257 ohm each side, two 513 ohm in parallel, head end on vdd
+xload_p1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=7.77
+xload_p2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=7.77
+xload_n1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=7.77
+xload_n2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=7.77
 
 .ends lbm_lo_balun

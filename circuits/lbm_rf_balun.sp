@@ -1,6 +1,6 @@
 * lbm_rf_balun: paired common-gate / common-source balun and RF port match
 
-.subckt lbm_rf_balun vdd vss in out_p out_n ib
+.subckt lbm_rf_balun vdd vss in out_p out_n ib rf_x cg_gate cs_gate
 
 * bias reference
 xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -23,8 +23,9 @@ xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 a
 xmcgrep cg_gate cg_gate replica_x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * 2.1 kohm, rf_x near 0.35 V
 xrrep replica_x vss vss sky130_fd_pr__res_high_po w=1.41 l=8.04
-* CG gate decoupling, 2 pF
-xccg cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* CG gate decoupling, 2 x 1 pF
+xccg1 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccg2 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * CS gate replica
 * The replica drain sits about 0.36 V above its gate, near the out_n level. A plain
@@ -36,10 +37,14 @@ xmshift cs_bias ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 nf=1 ad=0.464 as=
 * 10 kohm bias feed
 xrcsbias cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.69 l=20.5
 
-* input coupling, 6 pF, bottom plate on the pin
-xcin rf_x in sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-* CS gate coupling, 2 pF, bottom plate on rf_x
-xccs cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* input coupling, 4 x 1.5 pF, bottom plates on the pin
+xcin1 rf_x in sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcin2 rf_x in sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcin3 rf_x in sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcin4 rf_x in sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* CS gate coupling, 2 x 1 pF, bottom plates on rf_x
+xccs1 cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccs2 cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * rf_x sink, 23 x its reference in width for 2 mA at the low rf_x level
 xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
@@ -50,20 +55,12 @@ xmcg out_p cg_gate rf_x vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as
 * CS, 14/12 of the CG, for gmb/gm of 0.12 and the coupling loss
 xmcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.15 nf=14 ad=9.135 as=10.44 pd=67.06 ps=76.64
 
-* out_p leads by about 0.9 degrees without this 7 fF trim
-xcphase out_p vss sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
+* out_p leads by about 0.9 degrees without this trim, the smallest MIM the kit draws
+xcphase out_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * loads, 2 x 330 ohm a side
 xrloadp1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=4.61
 xrloadp2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=4.61
 xrloadn1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
 xrloadn2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.61
-
-* wire loads, estimated
-cw_in in vss 20f
-cw_rf_x rf_x vss 20f
-cw_cs_gate cs_gate vss 8f
-cw_out_p out_p vss 15f
-cw_out_n out_n vss 15f
-
 .ends lbm_rf_balun

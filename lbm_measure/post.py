@@ -28,9 +28,9 @@ SOURCE_OHMS = 50.0
 RF_IN = "v(rf_in)"
 IF_P = "v(if_p)"
 IF_N = "v(if_n)"
-LO_GP = "v(xdut.xcore.xgil.lo_gp)"
-LO_GN = "v(xdut.xcore.xgil.lo_gn)"
-QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.xgil.sw_p)", "v(xdut.xcore.xgil.sw_n)"]
+LO_GP = "v(xdut.xcore.lo_gp)"
+LO_GN = "v(xdut.xcore.lo_gn)"
+QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.sw_p)", "v(xdut.xcore.sw_n)"]
 
 
 def report(name, value):
@@ -67,7 +67,7 @@ def conversion(folder):
 
     # idle levels over the 2.45 GHz window
     supply = "i(vdd)"
-    headroom = ["v(xdut.xcore.xrf.cg_gate)", "v(xdut.xcore.xlo.cg_gate)"]
+    headroom = ["v(xdut.xcore.rf_cg)", "v(xdut.xcore.lo_cg)"]
     table = read_table(folder / "conversion_levels.txt", [supply, "v(vdd)", IF_P, IF_N] + headroom + QUAD)
     start, stop = last_window(table)
     times = table["time"]

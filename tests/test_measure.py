@@ -199,12 +199,12 @@ def conversion_folder(folder, gains_db):
             "v(vdd)": np.full_like(times, 1.8),
             "v(if_p)": np.full_like(times, 0.45),
             "v(if_n)": np.full_like(times, 0.55),
-            "v(xdut.xcore.xrf.cg_gate)": np.full_like(times, 1.3),
-            "v(xdut.xcore.xlo.cg_gate)": np.full_like(times, 1.4),
+            "v(xdut.xcore.rf_cg)": np.full_like(times, 1.3),
+            "v(xdut.xcore.lo_cg)": np.full_like(times, 1.4),
             "v(xdut.ifx_p)": 1.2 + 0.1 * np.cos(2 * math.pi * 20e6 * times),
             "v(xdut.ifx_n)": np.full_like(times, 1.25),
-            "v(xdut.xcore.xgil.sw_p)": np.full_like(times, 0.9),
-            "v(xdut.xcore.xgil.sw_n)": 0.8 + 0.2 * np.cos(2 * math.pi * 2.43e9 * times),
+            "v(xdut.xcore.sw_p)": np.full_like(times, 0.9),
+            "v(xdut.xcore.sw_n)": 0.8 + 0.2 * np.cos(2 * math.pi * 2.43e9 * times),
         },
     )
 

@@ -24,7 +24,7 @@ rlo_n lo_src_n lo_n 150
 cif_p if_p 0 30f
 cif_n if_n 0 30f
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw lbm_gilbert
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw rf_gp rf_gn lo_gp lo_gn sw_p sw_n src_p src_n lbm_gilbert
 
 .control
 save rf_p rf_n lo_p lo_n if_p if_n vvdd#branch

@@ -23,10 +23,10 @@ rlo_n lo_src_n lo_n 150
 cif_p if_p 0 30f
 cif_n if_n 0 30f
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw lbm_gilbert
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw rf_gp rf_gn lo_gp lo_gn sw_p sw_n src_p src_n lbm_gilbert
 
 .control
-save rf_p rf_n if_p if_n xdut.sw_p xdut.sw_n xdut.src_p xdut.src_n xdut.tail
+save rf_p rf_n if_p if_n sw_p sw_n src_p src_n xdut.tail
 save @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
 let f_rf = 2.45e9
 let f_if = 20e6
@@ -50,11 +50,11 @@ while k < 2
   * stack margins over the large-signal window, IF swing included
   if k = 1
     let tail_margin = v(xdut.tail) - @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-    let pair_margin_p = v(xdut.sw_p) - v(xdut.src_p) - @m.xdut.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]
-    let pair_margin_n = v(xdut.sw_n) - v(xdut.src_n) - @m.xdut.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
+    let pair_margin_p = v(sw_p) - v(src_p) - @m.xdut.xgm_p.msky130_fd_pr__nfet_01v8[vdsat]
+    let pair_margin_n = v(sw_n) - v(src_n) - @m.xdut.xgm_n.msky130_fd_pr__nfet_01v8[vdsat]
     let const.tail_margin_min = vecmin(tail_margin)
     let const.pair_margin_min = min(vecmin(pair_margin_p), vecmin(pair_margin_n))
-    let const.quad_vds_min = min(min(vecmin(v(if_p) - v(xdut.sw_p)), vecmin(v(if_n) - v(xdut.sw_p))), min(vecmin(v(if_p) - v(xdut.sw_n)), vecmin(v(if_n) - v(xdut.sw_n))))
+    let const.quad_vds_min = min(min(vecmin(v(if_p) - v(sw_p)), vecmin(v(if_n) - v(sw_p))), min(vecmin(v(if_p) - v(sw_n)), vecmin(v(if_n) - v(sw_n))))
     let const.if_swing = max(vecmax(v(if_p)) - vecmin(v(if_p)), vecmax(v(if_n)) - vecmin(v(if_n))) / 2
     let const.if_min = min(vecmin(v(if_p)), vecmin(v(if_n)))
   end

@@ -26,15 +26,15 @@ cif_n if_n 0 30f
 * the pole of the loads alone.
 iif if_n if_p dc 0 ac 1
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw lbm_gilbert
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw rf_gp rf_gn lo_gp lo_gn sw_p sw_n src_p src_n lbm_gilbert
 
 .control
 op
 
 * stack voltages
 let v_if = v(if_p)
-let v_sw = v(xdut.sw_p)
-let v_src = v(xdut.src_p)
+let v_sw = v(sw_p)
+let v_src = v(src_p)
 let v_tail = v(xdut.tail)
 let v_lo_bias = v(xdut.lo_bias)
 let v_rf_bias = v(xdut.rf_bias)

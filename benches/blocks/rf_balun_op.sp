@@ -8,7 +8,7 @@ rsource source in 50
 vrf source 0 0
 cload_p out_p 0 100f
 cload_n out_n 0 100f
-xdut vdd 0 in out_p out_n ib lbm_rf_balun
+xdut vdd 0 in out_p out_n ib rf_x cg_gate cs_gate lbm_rf_balun
 
 .control
 op
@@ -16,9 +16,9 @@ op
 * supply and node levels
 * idd_ma is the vdd pin alone, without the 100 uA that the bench feeds into ib.
 let idd_ma = -i(vsupply) * 1000 - 0.1
-let rf_x_v = v(xdut.rf_x)
-let cg_gate_headroom_v = v(vdd) - v(xdut.cg_gate)
-let sink_vds_v = v(xdut.rf_x)
+let rf_x_v = v(rf_x)
+let cg_gate_headroom_v = v(vdd) - v(cg_gate)
+let sink_vds_v = v(rf_x)
 let out_p_v = v(out_p)
 let out_n_v = v(out_n)
 let ib_headroom_v = v(vdd) - v(ib)
@@ -45,12 +45,12 @@ echo "cg_gmb_ratio = $&cg_gmb_ratio"
 echo "cs_cg_current_ratio = $&cs_cg_current_ratio"
 
 * saturation margins, vds minus vdsat
-let sink_margin_v = v(xdut.rf_x) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
-let cg_margin_v = v(out_p) - v(xdut.rf_x) - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_v = v(rf_x) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let cg_margin_v = v(out_p) - v(rf_x) - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
 let cs_margin_v = v(out_n) - @m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
-let cg_overdrive_v = v(xdut.cg_gate) - v(xdut.rf_x) - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vth]
-let cs_overdrive_v = v(xdut.cs_gate) - @m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vth]
-let pfet_cg_margin_v = v(vdd) - v(xdut.cg_gate) - abs(@m.xdut.xpcgrep.msky130_fd_pr__pfet_01v8[vdsat])
+let cg_overdrive_v = v(cg_gate) - v(rf_x) - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[vth]
+let cs_overdrive_v = v(cs_gate) - @m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vth]
+let pfet_cg_margin_v = v(vdd) - v(cg_gate) - abs(@m.xdut.xpcgrep.msky130_fd_pr__pfet_01v8[vdsat])
 let pfet_cs_margin_v = v(vdd) - v(xdut.cs_replica) - abs(@m.xdut.xpcsrep.msky130_fd_pr__pfet_01v8[vdsat])
 let pfet_sink_margin_v = v(vdd) - v(xdut.sink_gate) - abs(@m.xdut.xpsink.msky130_fd_pr__pfet_01v8[vdsat])
 echo "sink_margin_v = $&sink_margin_v"
