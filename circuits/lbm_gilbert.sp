@@ -36,7 +36,7 @@ xrdeg_n src_n tail vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm degener
 * quad Vds does not depend on the supply.
 xref_sw ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA reference
 xsw_mir lo_bias ib_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA pull-down
-xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2.85 l=3.13 $ 500 ohm, 50 mV drop
+xrlob vdd lo_bias vss sky130_fd_pr__res_high_po w=2.85 l=8.40 $ 1.1k, 110 mV drop keeps the quad Vds at fast silicon with high resistors
 xrlgp lo_bias lo_gp vss sky130_fd_pr__res_high_po w=0.69 l=9.48 $ 5k gate feed
 xrlgn lo_bias lo_gn vss sky130_fd_pr__res_high_po w=0.69 l=9.48 $ 5k gate feed
 

@@ -84,10 +84,10 @@ xcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=114 l=0.15 nf=38
 + ad=16.53 as=17.4 pd=125 ps=131.6
 
 * Loads
-* 257 ohm each side, two 513 ohm in parallel, head end on vdd
-xload_p1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=7.77
-xload_p2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=7.77
-xload_n1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=7.77
-xload_n2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=7.77
+* 230 ohm each side, two 460 ohm in parallel, head end on vdd
+xload_p1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=6.84
+xload_p2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=6.84
+xload_n1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
+xload_n2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 
 .ends lbm_lo_balun
