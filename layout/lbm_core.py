@@ -59,7 +59,8 @@ def grow(box, minimum):
     return x1 - dx, y1 - dy, x2 + dx, y2 + dy
 
 
-def cuts(cell, lower, x1, y1, x2, y2):
+def cuts(cell, lower, x1, y1, x2, y2, pad=True):
+    """Cut array filling the box between metal lower and the next, with both metals drawn over it."""
     name, size, space, below, above = CUTS[lower]
     margin = max(below, above)
     columns = max(1, int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6))
@@ -73,18 +74,25 @@ def cuts(cell, lower, x1, y1, x2, y2):
             cx = left + column * (size + space)
             cy = bottom + row * (size + space)
             rect(cell, name, cx, cy, cx + size, cy + size)
-    array = (left, bottom, left + span_x, bottom + span_y)
     upper = METALS[METALS.index(lower) + 1]
+    drawn = {}
     for metal, enclosure in ((lower, below), (upper, above)):
-        a = (array[0] - enclosure, array[1] - enclosure, array[2] + enclosure, array[3] + enclosure)
-        a = grow(a, PAD[metal])
-        rect(cell, metal, min(a[0], x1), min(a[1], y1), max(a[2], x2), max(a[3], y2))
+        box = (left - enclosure, bottom - enclosure, left + span_x + enclosure, bottom + span_y + enclosure)
+        if pad:
+            box = grow(box, PAD[metal])
+        box = (min(box[0], x1), min(box[1], y1), max(box[2], x2), max(box[3], y2))
+        rect(cell, metal, *box)
+        drawn[metal] = box
+    return drawn
 
 
 def via(cell, lower, upper, x1, y1, x2, y2):
     """Cut stack from metal lower to metal upper filling the box, with pads on every metal between."""
+    drawn = {}
     for index in range(METALS.index(lower), METALS.index(upper)):
-        cuts(cell, METALS[index], *grow((x1, y1, x2, y2), 0))
+        for metal, box in cuts(cell, METALS[index], x1, y1, x2, y2).items():
+            drawn[metal] = box if metal not in drawn else tuple(f(a, b) for f, a, b in zip((min, min, max, max), drawn[metal], box))
+    return drawn
 
 
 def wire(cell, name, points, width=None):
@@ -267,8 +275,11 @@ def mos(kind, w, l, nf):
         for name in ("d", "s"):
             rect(cell, "met2", *bars[name])
 
-        cuts(cell, "met1", *guard)
-        bars["b"] = guard
+        drawn = cuts(cell, "met1", *guard)
+        rail = (bars["ring"][0], drawn["met2"][1], bars["ring"][2], drawn["met2"][3])
+        rect(cell, "met1", *rail)
+        rect(cell, "met2", *rail)
+        bars["b"] = rail
         return Tile(cell, bars, bars["ring"])
 
     return tile_of((kind, w, l, nf), build)
@@ -309,16 +320,378 @@ def put(parent, tile, x, y, mirror=False):
     return Placed(tile, x, y, mirror)
 
 
-def row(parent, tiles, x, y, mirrors=None):
-    """Tiles side by side with shared guard-ring edges, centred on x, origins at height y."""
+def row(parent, tiles, x, y, mirrors=None, gap=None):
+    """Tiles side by side, centred on x with origins at height y. Without a gap they share guard-ring edges."""
     offsets, position = [], 0.0
     for index, tile in enumerate(tiles):
         if index:
             previous = tiles[index - 1]
-            position += previous.ring[2] - 0.17 - tile.ring[0]
+            step = gap + 0.0 if gap is not None else -0.17
+            position += previous.ring[2] + step - tile.ring[0]
         offsets.append(position)
     start = offsets[0] + tiles[0].ring[0]
     end = offsets[-1] + tiles[-1].ring[2]
     shift = x - (start + end) / 2
     mirrors = mirrors or [False] * len(tiles)
     return [put(parent, tile, shift + offset, y, flip) for tile, offset, flip in zip(tiles, offsets, mirrors)]
+
+
+# routing: met3 runs vertically, met4 horizontally, and every routed shape belongs to a net
+
+SPACE = {"met3": 0.3, "met4": 0.3, "met5": 1.6}
+
+
+def apart(a, b):
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+
+
+class Router:
+    def __init__(self, cell):
+        self.cell = cell
+        self.owned = []
+
+    def claim(self, metal, net, box):
+        for other_metal, other_net, other in list(self.owned):
+            if other_metal != metal or apart(box, other) >= SPACE[metal] - 1e-6:
+                continue
+            if other_net == net:
+                self.bridge(metal, box, other)
+                continue
+            raise ValueError("%s of %s at %s is too close to %s at %s" % (
+                    metal, net, tuple(round(v, 3) for v in box), other_net, tuple(round(v, 3) for v in other)))
+        self.owned.append((metal, net, box))
+
+    def bridge(self, metal, a, b):
+        """Fill the notch between two nearby shapes of one net, which would otherwise break the spacing rule."""
+        if apart(a, b) <= 0:
+            return
+        low, high = max(a[1], b[1]), min(a[3], b[3])
+        if low < high:
+            rect(self.cell, metal, min(a[2], b[2]), low, max(a[0], b[0]), high)
+            return
+        low, high = max(a[0], b[0]), min(a[2], b[2])
+        if low < high:
+            rect(self.cell, metal, low, min(a[3], b[3]), high, max(a[1], b[1]))
+            return
+        raise ValueError("%s shapes %s and %s of one net meet at a corner" % (metal, a, b))
+
+    def fill(self, metal, net, box):
+        self.claim(metal, net, box)
+        rect(self.cell, metal, *box)
+
+    def line(self, net, x, y1, y2, bars=(), ends=(), width=0.3):
+        """Vertical met3 at x from y1 to y2, dropping a via2 on each (placed, bar) and a via3 at each end height."""
+        self.fill("met3", net, (x - width / 2, min(y1, y2), x + width / 2, max(y1, y2)))
+        for placed, name in bars:
+            bar = placed.bar(name)
+            drawn = cuts(self.cell, "met2", x - 0.15, bar[1], x + 0.15, bar[3], pad=False)
+            self.claim("met3", net, drawn["met3"])
+        for y in ends:
+            self.step(net, x, y)
+
+    def step(self, net, x, y):
+        drawn = cuts(self.cell, "met3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, pad=False)
+        self.claim("met3", net, drawn["met3"])
+        self.claim("met4", net, drawn["met4"])
+
+    def track(self, net, y, x1, x2, width=0.4):
+        self.fill("met4", net, (min(x1, x2) - 0.25, y - width / 2, max(x1, x2) + 0.25, y + width / 2))
+
+    def tap(self, net, x, y, x_span=1.2):
+        """Via4 from a met4 track up to a met5 strap."""
+        drawn = via(self.cell, "met4", "met5", x - x_span / 2, y - 0.6, x + x_span / 2, y + 0.6)
+        self.claim("met4", net, drawn["met4"])
+
+    def plate(self, net, placed, name, metal):
+        self.claim(metal, net, placed.bar(name))
+
+
+# blocks
+
+def gilbert():
+    cell = layout.create_cell("lbm_gilbert")
+    r = Router(cell)
+    gap, stack, pitch, edge = 0.8, 0.8, 0.8, 30.5
+
+    quad = mos("nfet", 4, 0.15, 4)
+    pair = mos("nfet", 4, 0.15, 8)
+    small = mos("nfet", 4, 0.15, 2)
+    tail = mos("nfet", 5, 0.5, 43)
+    mirror = mos("nfet", 5, 0.5, 5)
+    bias = mos("nfet", 5, 0.5, 2)
+    bleed = mos("pfet", 5, 0.5, 15)
+    diode = mos("pfet", 5, 0.5, 12)
+    rgate, rrep, rdeg = res(0.69, 20.38), res(1.41, 18.33), res(5.73, 1.36)
+    rlob, rlo, rload = res(2.85, 3.13), res(0.69, 9.48), res(2.85, 4.88)
+    crf, clo, cif = mim(22.4, 22.4), mim(15.8, 15.8), mim(16.6, 16.6)
+
+    def tracks(bottom, names):
+        return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
+
+    # rf caps and gate feed
+    c0 = {"rf_bias": 1.0}
+    y_r = 2.0 + rgate.ring[3]
+    rrep_at = put(cell, rrep, 0, y_r)
+    x_rg = pair.ring[2] - 0.085 + 0.8
+    rg_p, rg_n = put(cell, rgate, -x_rg, y_r), put(cell, rgate, x_rg, y_r, True)
+    x_crf = x_rg + rgate.ring[2] + 0.85 + crf.ring[2]
+    crf_p, crf_n = put(cell, crf, -x_crf, y_r, True), put(cell, crf, x_crf, y_r)
+    top_r = y_r + rgate.ring[3]
+
+    # substrate tie and vss strap between the rf input and the tail
+    y_vss1 = top_r + 1.2
+    c1 = {"vss": y_vss1, "ib_gm": y_vss1 + 1.2}
+    tie(cell, -27.5, y_vss1 - 0.45, 27.5, y_vss1 + 0.45)
+
+    # tail mirror and degeneration
+    y_t1 = c1["ib_gm"] + 0.6 + tail.ring[3]
+    y_t2 = y_t1 + tail.ring[3] + stack + rdeg.ring[3]
+    t_low = put(cell, tail, 0, y_t1)
+    t_up = put(cell, tail, 0, y_t2)
+    x_mirror = tail.ring[2] + gap + mirror.ring[2]
+    ref_gm, leg = put(cell, mirror, -x_mirror, y_t1), put(cell, mirror, x_mirror, y_t1, True)
+    x_rdeg = tail.ring[2] + gap + rdeg.ring[2]
+    rdeg_p, rdeg_n = put(cell, rdeg, -x_rdeg, y_t2), put(cell, rdeg, x_rdeg, y_t2, True)
+    top_t = y_t2 + rdeg.ring[3]
+    c2 = tracks(top_t, ["rf_gp", "rf_gn", "rf_bias", "rep_src", "tail", "src_p", "src_n", "pmir", "vss"])
+
+    # gm pair as a cross-coupled pair of halves, dummies and the replica at the ends
+    y_m1 = max(c2.values()) + pitch + pair.ring[3]
+    y_m2 = y_m1 + 2 * pair.ring[3] + stack
+    m_low = row(cell, [small, small, pair, pair, small, small], 0, y_m1)
+    m_up = row(cell, [small, small, pair, pair, small, small], 0, y_m2)
+    top_m = y_m2 + pair.ring[3]
+    c3 = tracks(top_m, ["vss", "sw_p", "sw_n"])
+
+    # switching quad as a cross-quad, gate rows [1 2 4 3] over [3 4 2 1]
+    y_q1 = max(c3.values()) + pitch + quad.ring[3]
+    y_q2 = y_q1 + 2 * quad.ring[3] + stack
+    q_low = row(cell, [quad] * 4, 0, y_q1)
+    q_up = row(cell, [quad] * 4, 0, y_q2)
+    top_q = y_q2 + quad.ring[3]
+
+    # pfet mirror columns, bleeders over the diode (right) and the replica feed (left)
+    x_bleed = 10.0 + bleed.ring[2]
+    x_diode = 10.0 + diode.ring[2]
+    y_b2 = top_q - bleed.ring[3]
+    y_b1 = y_b2 - 2 * bleed.ring[3] - stack
+    y_d = y_b1 - 2 * bleed.ring[3] - stack
+    bleed_p = [put(cell, bleed, -x_bleed, y, True) for y in (y_b2, y_b1)]
+    bleed_n = [put(cell, bleed, x_bleed, y) for y in (y_b2, y_b1)]
+    prep, pdio = put(cell, diode, -x_diode, y_d, True), put(cell, diode, x_diode, y_d)
+    for side in (-1, 1):
+        rect(cell, "nwell", side * 9.8, y_d - diode.ring[3] - 0.2, side * (x_bleed + bleed.ring[2] + 0.2), top_q + 0.2)
+
+    # loads
+    x_load = x_bleed + bleed.ring[2] + 0.9 + rload.ring[2]
+    y_load = (y_q1 - quad.ring[3] + top_q) / 2
+    rl_p, rl_n = put(cell, rload, -x_load, y_load, True), put(cell, rload, x_load, y_load)
+    c4 = tracks(top_q, ["if_p", "if_n", "lo_gp", "lo_gn", "vss"])
+    c4["vdd"] = c4["vss"] + 1.2
+
+    # quad gate bias
+    y_bias = c4["vdd"] + 1.2 + rlo.ring[3]
+    x_rlo = 5.8
+    rlo_p, rlo_n = put(cell, rlo, -x_rlo, y_bias), put(cell, rlo, x_rlo, y_bias, True)
+    rlob_at = put(cell, rlob, 0, c4["vdd"] + 1.2 + rlob.ring[3])
+    top_b = y_bias + rlo.ring[3]
+    ref_sw, sw_mir = row(cell, [bias, bias], -22.64, top_b - bias.ring[3])
+    c5 = tracks(top_b, ["lo_bias", "ib_sw"])
+
+    # lo and if caps
+    y_step = max(c5.values()) + 0.9
+    y_l = y_step + 1.6 + cif.ring[3]
+    cif_at = put(cell, cif, 0, y_l)
+    x_clo = cif.ring[2] + 1.6 + clo.ring[2]
+    clo_p, clo_n = put(cell, clo, -x_clo, y_l, True), put(cell, clo, x_clo, y_l)
+    top = y_l + cif.ring[3] + 1.0
+
+    for net, cap in (("rf", crf_p), ("rf", crf_n), ("lo", clo_p), ("lo", clo_n)):
+        side = "_p" if cap.x < 0 else "_n"
+        r.plate(net + side, cap, "ring", "met3")
+        r.plate(net + side, cap, "bottom", "met4")
+        r.plate(net + "_g" + side[1], cap, "top", "met4")
+    r.plate("if_n", cif_at, "ring", "met3")
+    r.plate("if_n", cif_at, "bottom", "met4")
+    r.plate("if_p", cif_at, "top", "met4")
+
+    # rf input: pins at the bottom edge, plates to the gate feeds
+    for side, cap, rg, net in ((-1, crf_p, rg_p, "p"), (1, crf_n, rg_n, "n")):
+        strip = cap.bar("bottom")
+        r.fill("met4", "rf_" + net, (strip[0], 0, strip[2], strip[1]))
+        pin(cell, "met4", "rf_" + net, strip[0], 0, strip[2], 0.6)
+        x = rg.x
+        y_join = rg.bar("a")[1] + 0.45
+        r.fill("met4", "rf_g" + net, (min(x, cap.bar("top")[2 if side < 0 else 0]) - 0.25, y_join - 0.25,
+                                       max(x, cap.bar("top")[2 if side < 0 else 0]) + 0.25, y_join + 0.25))
+        r.line("rf_g" + net, x, rg.bar("a")[1], c2["rf_g" + net], bars=[(rg, "a")], ends=[y_join, c2["rf_g" + net]])
+        r.line("rf_bias", x, rg.bar("b")[3], c0["rf_bias"], bars=[(rg, "b")], ends=[c0["rf_bias"]])
+        r.line("vss", x - side * 0.8, rg.bar("sub")[1], c1["vss"], bars=[(rg, "sub")], ends=[c1["vss"]])
+    r.track("rf_bias", c0["rf_bias"], -x_rg, x_rg)
+    r.line("rf_bias", -0.55, c0["rf_bias"], c2["rf_bias"], ends=[c0["rf_bias"], c2["rf_bias"]])
+    r.line("rep_src", 0.6, rrep_at.bar("a")[1], c2["rep_src"], bars=[(rrep_at, "a")], ends=[c2["rep_src"]])
+    r.line("vss", 0.2, rrep_at.bar("sub")[1], rrep_at.bar("b")[3], bars=[(rrep_at, "sub"), (rrep_at, "b")])
+    r.line("vss", -1.25, rrep_at.bar("sub")[1], c1["vss"], bars=[(rrep_at, "sub")], ends=[c1["vss"]])
+
+    # tail: shared lines through both rows
+    for x in (-14.0, -10.0, -5.0, 5.0, 10.0, 14.0):
+        r.line("tail", x, t_low.bar("d")[1], c2["tail"], bars=[(t_low, "d"), (t_up, "d")], ends=[c2["tail"]])
+    for x in (-15.5, -12.0, -6.5, 6.5, 12.0, 15.5):
+        r.line("vss", x, t_up.bar("s")[3], c1["vss"], bars=[(t, b) for t in (t_up, t_low) for b in ("s", "b")], ends=[c1["vss"]])
+    for x in (-16.9, 16.9):
+        r.line("ib_gm", x, t_up.bar("g")[3], c1["ib_gm"], bars=[(t_up, "g"), (t_low, "g")], ends=[c1["ib_gm"]])
+    r.line("ib_gm", ref_gm.x + 0.8, ref_gm.bar("g")[3], c1["ib_gm"], bars=[(ref_gm, "g"), (ref_gm, "d")], ends=[c1["ib_gm"]])
+    r.line("ib_gm", leg.x, leg.bar("g")[3], c1["ib_gm"], bars=[(leg, "g")], ends=[c1["ib_gm"]])
+    r.line("pmir", leg.x - 1.6, leg.bar("d")[1], c2["pmir"], bars=[(leg, "d")], ends=[c2["pmir"]])
+    for placed, rd, side in ((ref_gm, rdeg_p, -1), (leg, rdeg_n, 1)):
+        x = placed.x - 0.8 if side < 0 else placed.x + 1.6
+        r.line("vss", x, rd.bar("sub")[3], c1["vss"], bars=[(rd, "sub"), (placed, "s"), (placed, "b")], ends=[c1["vss"]])
+        net = "src_" + ("p" if side < 0 else "n")
+        r.line(net, rd.x + side * 1.5, rd.bar("a")[1], c2[net], bars=[(rd, "a")], ends=[c2[net]])
+        r.line("tail", rd.x - side * 1.5, rd.bar("b")[1], c2["tail"], bars=[(rd, "b")], ends=[c2["tail"]])
+    r.track("ib_gm", c1["ib_gm"], -edge, leg.x)
+    pin(cell, "met4", "ib_gm", -edge, c1["ib_gm"] - 0.2, -edge + 0.5, c1["ib_gm"] + 0.2)
+    r.track("tail", c2["tail"], -rdeg_n.x + 1.5, rdeg_n.x - 1.5)
+
+    # gm pair: column A holds gm_p over gm_n, column B gm_n over gm_p
+    for column, side in ((2, -1), (3, 1)):
+        up, low = m_up[column], m_low[column]
+        p_up = side < 0
+        up_nets = ("rf_gp", "sw_p", "src_p") if p_up else ("rf_gn", "sw_n", "src_n")
+        low_nets = ("rf_gn", "sw_n", "src_n") if p_up else ("rf_gp", "sw_p", "src_p")
+        at = lambda offset: up.x + side * offset
+        r.line(low_nets[1], at(1.6), low.bar("d")[1], c3[low_nets[1]], bars=[(low, "d")], ends=[c3[low_nets[1]]])
+        r.line(up_nets[0], at(0.8), up.bar("g")[3], c2[up_nets[0]], bars=[(up, "g")], ends=[c2[up_nets[0]]])
+        r.line(up_nets[2], at(0.0), up.bar("s")[3], c2[up_nets[2]], bars=[(up, "s")], ends=[c2[up_nets[2]]])
+        r.line(up_nets[1], at(-0.8), up.bar("d")[1], c3[up_nets[1]], bars=[(up, "d")], ends=[c3[up_nets[1]]])
+        r.line(low_nets[0], at(-0.8), low.bar("g")[3], c2[low_nets[0]], bars=[(low, "g")], ends=[c2[low_nets[0]]])
+        r.line(low_nets[2], at(-1.6), low.bar("s")[3], c2[low_nets[2]], bars=[(low, "s")], ends=[c2[low_nets[2]]])
+    for column in (1, 4, 5):
+        bars = [(t[column], b) for t in (m_up, m_low) for b in ("g", "d", "s", "b")]
+        r.line("vss", m_up[column].x, m_up[column].bar("g")[3], c2["vss"], bars=bars, ends=[c2["vss"]])
+    corner, rep = m_up[0], m_low[0]
+    r.line("vss", corner.x, corner.bar("g")[3], corner.bar("b")[1], bars=[(corner, b) for b in ("g", "d", "s", "b")])
+    r.line("rf_bias", rep.x - 0.4, rep.bar("g")[3], c2["rf_bias"], bars=[(rep, "g"), (rep, "d")], ends=[c2["rf_bias"]])
+    r.line("rep_src", rep.x + 0.4, rep.bar("s")[3], c2["rep_src"], bars=[(rep, "s")], ends=[c2["rep_src"]])
+
+    # quad: drains shared by column, gates up to the lo tracks, sources down to the sw tracks
+    up_devices, low_devices = (1, 2, 4, 3), (3, 4, 2, 1)
+    gate = {1: "lo_gp", 4: "lo_gp", 2: "lo_gn", 3: "lo_gn"}
+    drain = {1: "if_p", 3: "if_p", 2: "if_n", 4: "if_n"}
+    source = {1: "sw_p", 2: "sw_p", 3: "sw_n", 4: "sw_n"}
+    for column in range(4):
+        up, low = q_up[column], q_low[column]
+        side = 1 if column < 2 else -1
+        at = lambda offset: up.x + side * offset
+        a, b = up_devices[column], low_devices[column]
+        r.line(drain[a], at(-0.365), low.bar("d")[1], c4[drain[a]], bars=[(low, "d"), (up, "d")], ends=[c4[drain[a]]])
+        r.line(gate[a], at(1.1), up.bar("g")[1], c4[gate[a]], bars=[(up, "g")], ends=[c4[gate[a]]])
+        r.line(gate[b], at(0.365), low.bar("g")[1], c4[gate[b]], bars=[(low, "g")], ends=[c4[gate[b]]])
+        r.line(source[a], at(-1.1), up.bar("s")[3], c3[source[a]], bars=[(up, "s")], ends=[c3[source[a]]])
+        r.line(source[b], at(1.1), low.bar("s")[3], c3[source[b]], bars=[(low, "s")], ends=[c3[source[b]]])
+    rail_end = q_up[3].bar("b")[2]
+    for side in (-1, 1):
+        for t in (q_up, q_low):
+            rail = t[0].bar("b")
+            rect(cell, "met2", side * (rail_end - 0.1), rail[1], side * (rail_end + 0.55), rail[3])
+        x = side * (rail_end + 0.35)
+        r.line("vss", x, q_up[0].bar("b")[3], c3["vss"], bars=[], ends=[c3["vss"]])
+        for t in (q_up, q_low):
+            rail = t[0].bar("b")
+            cuts(cell, "met2", x - 0.15, rail[1], x + 0.15, rail[3], pad=False)
+
+    # pfet columns
+    for side, column, base, net in ((-1, bleed_p, prep, "if_p"), (1, bleed_n, pdio, "if_n")):
+        x0 = column[0].x
+        stack = column + [base]
+        r.line("pmir", x0 - side * 4.0, column[0].bar("g")[3], c2["pmir"],
+               bars=[(t, "g") for t in stack] + ([(base, "d")] if side > 0 else []), ends=[c2["pmir"]])
+        for offset in (-2.0, 2.0):
+            r.line("vdd", x0 + offset, base.bar("b")[1], c4["vdd"], bars=[(t, b) for t in stack for b in ("s", "b")], ends=[c4["vdd"]])
+        for offset in (0.0, 4.5):
+            r.line(net, x0 + side * offset, column[1].bar("d")[1], c4[net], bars=[(t, "d") for t in column], ends=[c4[net]])
+    r.line("rf_bias", prep.x - 1.185, prep.bar("d")[3], c2["rf_bias"], bars=[(prep, "d")], ends=[c2["rf_bias"]])
+
+    # loads
+    for side, load, net in ((-1, rl_p, "if_p"), (1, rl_n, "if_n")):
+        r.line("vdd", load.x + side * 0.8, load.bar("a")[1], c4["vdd"], bars=[(load, "a")], ends=[c4["vdd"]])
+        r.line(net, load.x - side * 0.8, load.bar("b")[1], c4[net], bars=[(load, "b")], ends=[c4[net]])
+        r.line("vss", load.x, load.bar("sub")[1], c4["vss"], bars=[(load, "sub")], ends=[c4["vss"]])
+
+    # quad gate bias: the bias resistor takes vdd at the tap itself
+    for side, rl, net in ((-1, rlo_p, "lo_gp"), (1, rlo_n, "lo_gn")):
+        r.line("lo_bias", rl.x, rl.bar("a")[1], c5["lo_bias"], bars=[(rl, "a")], ends=[c5["lo_bias"]])
+        r.line(net, rl.x, rl.bar("b")[3], c4[net], bars=[(rl, "b")], ends=[c4[net]])
+        r.line("vss", rl.x - side * 0.75, rl.bar("sub")[3], c4["vss"], bars=[(rl, "sub")], ends=[c4["vss"]])
+    r.line("lo_bias", 0, rlob_at.bar("a")[1], c5["lo_bias"], bars=[(rlob_at, "a")], ends=[c5["lo_bias"]])
+    r.line("vdd", -0.8, rlob_at.bar("b")[3], c4["vdd"], bars=[(rlob_at, "b")], ends=[c4["vdd"]])
+    r.line("vss", 0.8, rlob_at.bar("sub")[3], c4["vss"], bars=[(rlob_at, "sub")], ends=[c4["vss"]])
+    r.line("ib_sw", ref_sw.x - 0.4, ref_sw.bar("d")[1], c5["ib_sw"], bars=[(ref_sw, "d"), (ref_sw, "g")], ends=[c5["ib_sw"]])
+    r.line("vss", ref_sw.x + 0.4, ref_sw.bar("s")[3], c4["vss"], bars=[(ref_sw, "s"), (ref_sw, "b")], ends=[c4["vss"]])
+    r.line("ib_sw", sw_mir.x - 0.4, sw_mir.bar("g")[1], c5["ib_sw"], bars=[(sw_mir, "g")], ends=[c5["ib_sw"]])
+    r.line("lo_bias", sw_mir.x + 0.4, sw_mir.bar("d")[1], c5["lo_bias"], bars=[(sw_mir, "d")], ends=[c5["lo_bias"]])
+    r.line("vss", sw_mir.x - 0.4, sw_mir.bar("s")[3], c4["vss"], bars=[(sw_mir, "s"), (sw_mir, "b")], ends=[c4["vss"]])
+    r.track("lo_bias", c5["lo_bias"], sw_mir.x + 0.4, rlo_n.x)
+    r.track("ib_sw", c5["ib_sw"], -edge, sw_mir.x - 0.4)
+    pin(cell, "met4", "ib_sw", -edge, c5["ib_sw"] - 0.2, -edge + 0.5, c5["ib_sw"] + 0.2)
+
+    # lo and if caps: lines up from the c4 tracks, then met4 onto the plates
+    for net, x, cap in (("lo_gp", -11.0, clo_p), ("lo_gn", 11.0, clo_n), ("if_p", -7.0, cif_at)):
+        r.line(net, x, c4[net], y_step, ends=[c4[net], y_step])
+        r.fill("met4", net, (x - 0.25, y_step - 0.25, x + 0.25, cap.bar("top")[1] + 0.5))
+    strip = cif_at.bar("bottom")
+    r.line("if_n", (strip[0] + strip[2]) / 2, c4["if_n"], cif_at.bar("ring")[1] + 0.5, ends=[c4["if_n"]])
+    for cap, net in ((clo_p, "lo_p"), (clo_n, "lo_n")):
+        strip = cap.bar("bottom")
+        r.fill("met4", net, (strip[0], strip[3], strip[2], top))
+        pin(cell, "met4", net, strip[0], top - 0.6, strip[2], top)
+
+    # tracks
+    for net in ("sw_p", "sw_n"):
+        r.track(net, c3[net], -5.69, 5.69)
+    r.track("rf_gp", c2["rf_gp"], -3.3, 1.7)
+    r.track("rf_gn", c2["rf_gn"], -1.7, 3.3)
+    r.track("src_p", c2["src_p"], rdeg_p.x - 1.5, 0.9)
+    r.track("src_n", c2["src_n"], -0.9, rdeg_n.x + 1.5)
+    r.track("rf_bias", c2["rf_bias"], prep.x - 1.185, -0.55)
+    r.track("rep_src", c2["rep_src"], rep.x + 0.4, 0.6)
+    r.track("pmir", c2["pmir"], -x_bleed + 4.0, leg.x - 1.6)
+    r.track("lo_gp", c4["lo_gp"], -11.0, 4.3)
+    r.track("lo_gn", c4["lo_gn"], -4.3, 11.0)
+    r.track("if_p", c4["if_p"], -edge, 4.96)
+    r.track("if_n", c4["if_n"], -1.9, edge)
+    pin(cell, "met4", "if_p", -edge, c4["if_p"] - 0.2, -edge + 0.5, c4["if_p"] + 0.2)
+    pin(cell, "met4", "if_n", edge - 0.5, c4["if_n"] - 0.2, edge, c4["if_n"] + 0.2)
+
+    # supplies: vss spines at both sides, one vdd tap on the axis
+    for name, y in (("c1", c1["vss"]), ("c2", c2["vss"]), ("c3", c3["vss"]), ("c4", c4["vss"])):
+        r.track("vss", y, -29.5, 29.5, width=1.2 if name == "c1" else 0.4)
+    for x in (-29.5, 29.5):
+        r.line("vss", x, c1["vss"], c4["vss"], ends=[c2["vss"], c3["vss"], c4["vss"]])
+        r.step("vss", x, c1["vss"])
+    r.track("vdd", c4["vdd"], -x_load - 0.8, x_load + 0.8, width=1.2)
+    r.tap("vdd", 0, c4["vdd"])
+    rect(cell, "met5", -edge, c4["vdd"] - 0.8, edge, c4["vdd"] + 0.8)
+    rect(cell, "met5", -edge, c1["vss"] - 0.8, edge, c1["vss"] + 0.8)
+    for x in (-25.0, -18.0, -8.5, 8.5, 18.0, 25.0):
+        r.tap("vss", x, c1["vss"])
+        drawn = via(cell, "met1", "met4", x - 0.5, c1["vss"] - 0.4, x + 0.5, c1["vss"] + 0.4)
+        r.claim("met3", "vss", drawn["met3"])
+    pin(cell, "met5", "vdd", -edge, c4["vdd"] - 0.8, -edge + 1.6, c4["vdd"] + 0.8)
+    pin(cell, "met5", "vss", -edge, c1["vss"] - 0.8, -edge + 1.6, c1["vss"] + 0.8)
+
+    # inner nets that benches probe
+    for net, y, x in (("rf_gp", c2["rf_gp"], -1.0), ("rf_gn", c2["rf_gn"], 1.0), ("src_p", c2["src_p"], -12.0),
+                      ("src_n", c2["src_n"], 12.0), ("sw_p", c3["sw_p"], -3.0), ("sw_n", c3["sw_n"], 3.0),
+                      ("lo_gp", c4["lo_gp"], -8.0), ("lo_gn", c4["lo_gn"], 8.0)):
+        pin(cell, "met4", net, x - 0.25, y - 0.2, x + 0.25, y + 0.2)
+    return cell
+
+
+def main():
+    cell = gilbert()
+    write(cell, os.path.join(OUT, "lbm_gilbert.gds"))
+
+
+if __name__ == "__main__":
+    main()
