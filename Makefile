@@ -5,7 +5,7 @@ BENCHES := conversion lo_balun isolation compression noise
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low
 
-.PHONY: mixer test corners blocks crossings deps tools
+.PHONY: mixer test corners blocks crossings layout deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
@@ -34,6 +34,10 @@ blocks: deps
 # the whole mixer at the crossings that the sign-off corners leave out
 crossings: deps
 	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS)
+
+# core layout from the kit's Magic device generators, written to build/layout
+layout:
+	$(PYTHON) layout/lbm_core.py
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

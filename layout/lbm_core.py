@@ -382,15 +382,18 @@ class Router:
     def line(self, net, x, y1, y2, bars=(), ends=(), width=0.3):
         """Vertical met3 at x from y1 to y2, dropping a via2 on each (placed, bar) and a via3 at each end height."""
         self.fill("met3", net, (x - width / 2, min(y1, y2), x + width / 2, max(y1, y2)))
+        half = max(0.15, width / 2 - 0.065)
         for placed, name in bars:
             bar = placed.bar(name)
-            drawn = cuts(self.cell, "met2", x - 0.15, bar[1], x + 0.15, bar[3], pad=False)
+            drawn = cuts(self.cell, "met2", x - half, bar[1], x + half, bar[3], pad=False)
             self.claim("met3", net, drawn["met3"])
         for y in ends:
-            self.step(net, x, y)
+            self.step(net, x, y, width)
 
-    def step(self, net, x, y):
-        drawn = cuts(self.cell, "met3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, pad=False)
+    def step(self, net, x, y, width=0.3, height=0.3):
+        """Via3 from a met3 line onto a met4 track; a wide line on a wide track gets a cut array."""
+        half = max(0.15, width / 2)
+        drawn = cuts(self.cell, "met3", x - half, y - height / 2, x + half, y + height / 2, pad=False)
         self.claim("met3", net, drawn["met3"])
         self.claim("met4", net, drawn["met4"])
 
@@ -614,8 +617,9 @@ def gilbert():
 
     # loads
     for side, load, net in ((-1, rl_p, "if_p"), (1, rl_n, "if_n")):
-        r.line("vdd", load.x + side * 0.8, load.bar("a")[1], c4["vdd"], bars=[(load, "a")], ends=[c4["vdd"]])
-        r.line(net, load.x - side * 0.8, load.bar("b")[1], c4[net], bars=[(load, "b")], ends=[c4[net]])
+        r.line("vdd", load.x + side * 0.95, load.bar("a")[1], c4["vdd"], bars=[(load, "a")], width=0.9)
+        r.step("vdd", load.x + side * 0.95, c4["vdd"], 0.9, 0.9)
+        r.line(net, load.x - side * 0.95, load.bar("b")[1], c4[net], bars=[(load, "b")], ends=[c4[net]], width=0.9)
         r.line("vss", load.x, load.bar("sub")[1], c4["vss"], bars=[(load, "sub")], ends=[c4["vss"]])
 
     # quad gate bias: the bias resistor takes vdd at the tap itself
@@ -669,7 +673,7 @@ def gilbert():
     for x in (-29.5, 29.5):
         r.line("vss", x, c1["vss"], c4["vss"], ends=[c2["vss"], c3["vss"], c4["vss"]])
         r.step("vss", x, c1["vss"])
-    r.track("vdd", c4["vdd"], -x_load - 0.8, x_load + 0.8, width=1.2)
+    r.track("vdd", c4["vdd"], -x_load - 1.15, x_load + 1.15, width=1.2)
     r.tap("vdd", 0, c4["vdd"])
     rect(cell, "met5", -edge, c4["vdd"] - 0.8, edge, c4["vdd"] + 0.8)
     rect(cell, "met5", -edge, c1["vss"] - 0.8, edge, c1["vss"] + 0.8)
