@@ -200,10 +200,10 @@ def write(cell, path):
 # device tiles: every terminal brought to a met2 bar across the device
 
 class Tile:
-    def __init__(self, cell, bars, ring):
+    def __init__(self, cell, bars):
         self.cell = cell
         self.bars = bars
-        self.ring = ring
+        self.ring = bars["ring"]
 
 
 class Placed:
@@ -215,9 +215,6 @@ class Placed:
         if self.mirror:
             x1, x2 = -x2, -x1
         return (self.x + x1, self.y + y1, self.x + x2, self.y + y2)
-
-    def box(self):
-        return self.bar("ring")
 
 
 TILES = {}
@@ -280,7 +277,7 @@ def mos(kind, w, l, nf):
         rect(cell, "met1", *rail)
         rect(cell, "met2", *rail)
         bars["b"] = rail
-        return Tile(cell, bars, bars["ring"])
+        return Tile(cell, bars)
 
     return tile_of((kind, w, l, nf), build)
 
@@ -297,7 +294,7 @@ def res(w, l):
         for name, box in (("a", high), ("b", low), ("sub", guard)):
             cuts(cell, "met1", *box)
             bars[name] = box
-        return Tile(cell, bars, bars["ring"])
+        return Tile(cell, bars)
 
     return tile_of(("res", w, l), build)
 
@@ -310,7 +307,7 @@ def mim(w, l):
         place(cell, dev, 0, 0)
         met4 = sorted(boxes(dev, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         bars = {"top": met4[-1], "bottom": met4[0], "ring": boxes(dev, "met3")[0]}
-        return Tile(cell, bars, bars["ring"])
+        return Tile(cell, bars)
 
     return tile_of(("mim", w, l), build)
 
@@ -320,20 +317,14 @@ def put(parent, tile, x, y, mirror=False):
     return Placed(tile, x, y, mirror)
 
 
-def row(parent, tiles, x, y, mirrors=None, gap=None):
-    """Tiles side by side, centred on x with origins at height y. Without a gap they share guard-ring edges."""
-    offsets, position = [], 0.0
-    for index, tile in enumerate(tiles):
-        if index:
-            previous = tiles[index - 1]
-            step = gap + 0.0 if gap is not None else -0.17
-            position += previous.ring[2] + step - tile.ring[0]
+def row(parent, tiles, x, y):
+    """Tiles side by side sharing their guard-ring edges, centred on x, with origins at height y."""
+    offsets, position = [0.0], 0.0
+    for previous, tile in zip(tiles, tiles[1:]):
+        position += previous.ring[2] - 0.17 - tile.ring[0]
         offsets.append(position)
-    start = offsets[0] + tiles[0].ring[0]
-    end = offsets[-1] + tiles[-1].ring[2]
-    shift = x - (start + end) / 2
-    mirrors = mirrors or [False] * len(tiles)
-    return [put(parent, tile, shift + offset, y, flip) for tile, offset, flip in zip(tiles, offsets, mirrors)]
+    shift = x - (offsets[0] + tiles[0].ring[0] + offsets[-1] + tiles[-1].ring[2]) / 2
+    return [put(parent, tile, shift + offset, y) for tile, offset in zip(tiles, offsets)]
 
 
 # routing: met3 runs vertically, met4 horizontally, and every routed shape belongs to a net
@@ -358,7 +349,7 @@ class Router:
                 self.bridge(metal, box, other)
                 continue
             raise ValueError("%s of %s at %s is too close to %s at %s" % (
-                    metal, net, tuple(round(v, 3) for v in box), other_net, tuple(round(v, 3) for v in other)))
+                metal, net, tuple(round(v, 3) for v in box), other_net, tuple(round(v, 3) for v in other)))
         self.owned.append((metal, net, box))
 
     def bridge(self, metal, a, b):
@@ -420,7 +411,7 @@ def gilbert():
     pair = mos("nfet", 4, 0.15, 8)
     small = mos("nfet", 4, 0.15, 2)
     tail = mos("nfet", 5, 0.5, 43)
-    mirror = mos("nfet", 5, 0.5, 5)
+    reference = mos("nfet", 5, 0.5, 5)
     bias = mos("nfet", 5, 0.5, 2)
     bleed = mos("pfet", 5, 0.5, 15)
     diode = mos("pfet", 5, 0.5, 12)
@@ -451,8 +442,8 @@ def gilbert():
     y_t2 = y_t1 + tail.ring[3] + stack + rdeg.ring[3]
     t_low = put(cell, tail, 0, y_t1)
     t_up = put(cell, tail, 0, y_t2)
-    x_mirror = tail.ring[2] + gap + mirror.ring[2]
-    ref_gm, leg = put(cell, mirror, -x_mirror, y_t1), put(cell, mirror, x_mirror, y_t1, True)
+    x_reference = tail.ring[2] + gap + reference.ring[2]
+    ref_gm, leg = put(cell, reference, -x_reference, y_t1), put(cell, reference, x_reference, y_t1, True)
     x_rdeg = tail.ring[2] + gap + rdeg.ring[2]
     rdeg_p, rdeg_n = put(cell, rdeg, -x_rdeg, y_t2), put(cell, rdeg, x_rdeg, y_t2, True)
     top_t = y_t2 + rdeg.ring[3]
@@ -596,7 +587,7 @@ def gilbert():
     for side in (-1, 1):
         for t in (q_up, q_low):
             rail = t[0].bar("b")
-            rect(cell, "met2", side * (rail_end - 0.1), rail[1], side * (rail_end + 0.55), rail[3])
+            wire(cell, "met2", [(side * (rail_end - 0.1), (rail[1] + rail[3]) / 2), (side * (rail_end + 0.4), (rail[1] + rail[3]) / 2)], rail[3] - rail[1])
         x = side * (rail_end + 0.35)
         r.line("vss", x, q_up[0].bar("b")[3], c3["vss"], bars=[], ends=[c3["vss"]])
         for t in (q_up, q_low):
@@ -606,11 +597,11 @@ def gilbert():
     # pfet columns
     for side, column, base, net in ((-1, bleed_p, prep, "if_p"), (1, bleed_n, pdio, "if_n")):
         x0 = column[0].x
-        stack = column + [base]
+        tiles = column + [base]
         r.line("pmir", x0 - side * 4.0, column[0].bar("g")[3], c2["pmir"],
-               bars=[(t, "g") for t in stack] + ([(base, "d")] if side > 0 else []), ends=[c2["pmir"]])
+               bars=[(t, "g") for t in tiles] + ([(base, "d")] if side > 0 else []), ends=[c2["pmir"]])
         for offset in (-2.0, 2.0):
-            r.line("vdd", x0 + offset, base.bar("b")[1], c4["vdd"], bars=[(t, b) for t in stack for b in ("s", "b")], ends=[c4["vdd"]])
+            r.line("vdd", x0 + offset, base.bar("b")[1], c4["vdd"], bars=[(t, b) for t in tiles for b in ("s", "b")], ends=[c4["vdd"]])
         for offset in (0.0, 4.5):
             r.line(net, x0 + side * offset, column[1].bar("d")[1], c4[net], bars=[(t, "d") for t in column], ends=[c4[net]])
     r.line("rf_bias", prep.x - 1.185, prep.bar("d")[3], c2["rf_bias"], bars=[(prep, "d")], ends=[c2["rf_bias"]])
