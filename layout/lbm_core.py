@@ -531,7 +531,8 @@ def gilbert():
     for x in (-14.0, -10.0, -5.0, 5.0, 10.0, 14.0):
         r.line("tail", x, t_low.bar("d")[1], c2["tail"], bars=[(t_low, "d"), (t_up, "d")], ends=[c2["tail"]])
     for x in (-15.5, -12.0, -6.5, 6.5, 12.0, 15.5):
-        r.line("vss", x, t_up.bar("s")[3], c1["vss"], bars=[(t, b) for t in (t_up, t_low) for b in ("s", "b")], ends=[c1["vss"]])
+        r.line("vss", x, t_up.bar("s")[3], c1["vss"], bars=[(t, b) for t in (t_up, t_low) for b in ("s", "b")], width=0.9)
+        r.step("vss", x, c1["vss"], 0.9, 0.9)
     for x in (-16.9, 16.9):
         r.line("ib_gm", x, t_up.bar("g")[3], c1["ib_gm"], bars=[(t_up, "g"), (t_low, "g")], ends=[c1["ib_gm"]])
     r.line("ib_gm", ref_gm.x + 0.8, ref_gm.bar("g")[3], c1["ib_gm"], bars=[(ref_gm, "g"), (ref_gm, "d")], ends=[c1["ib_gm"]])
