@@ -56,3 +56,35 @@ Benches
 
 Noise bench with no data
    ``save`` from the swing transient stayed in force for the ``.noise`` run, which then had nothing to write, and a ``let`` vector did not survive ``destroy all``. The deck now clears the save list with ``delete all`` and keeps the hold levels in control variables.
+
+Layout
+------
+
+These were met while the Gilbert cell was drawn, and each fix is in ``layout/lbm_core.py``. DRC items name the rule as the KLayout deck or Magic reports it.
+
+Empty device files from Magic
+   The first device script called ``magic::gencell`` right after loading its cell, and Magic wrote a GDS file with no shapes in it. The generator needs the box tool, which ``-dnull`` leaves undefined. The script now sets ``box 0 0 0 0`` before it calls the generator.
+
+Gate join against the strip pads (met1.2)
+   In the trial cell the met1 join of the alternating gate contacts sat 0.15 um from the first source/drain strip, but the via1 pads on the strips are 0.32 um wide and came within 0.105 um of it. The join now sits 0.37 um west of the first strip.
+
+Floating gates of xleg (LVS)
+   The layout had one net more than the schematic, the gates of xleg, and both decks found a met4 pad under the minimum area. The ib_gm track ended at the tail's gate line, so the line from xleg ended on nothing. The track now runs on to xleg.
+
+Implant spacing between tiles (nsdm.1, psdm.1)
+   Rows stacked 0.5 um apart and tiles placed 0.6 um apart left 0.25 to 0.35 um between their implant rings, against 0.38 um. Both gaps are now 0.8 um. The substrate tie under the vss strap was also too close to the gate-feed resistors' implant and was moved up by 0.25 um.
+
+MIM plates too close (capm.2b, capm.2b_a, capm.11)
+   The LO and IF caps were 0.6 um apart, and the lines that feed their top plates ended 0.5 um below the plates. The bottom plates must be 1.2 um apart and 1.2 um from any other met3, and Magic asks 1.34 um between a cap and unrelated met3. The caps are now 1.6 um apart and the lines stop 1.6 um below the plates, where a met4 stub takes over.
+
+Guard rails of abutted tiles (met1.2, met2.2, via.2)
+   The generator's met1 on the bottom side of a guard ring stops 0.11 um short of the ring's end, so two abutted tiles left 0.05 um between their rails. Once the rails were drawn to the ring's end, the via1 arrays of neighbours met at the shared edge 0.1 um apart. The rails now run to the ring's end on met1 and met2, and the via1 cuts stay over the generator's own strip.
+
+Two via3 cuts 0.145 um apart (via3.2)
+   The line up from each RF gate-feed resistor and the pair's gate line landed on the same track 0.345 um apart. The gate-feed resistors now sit under the pair's gate lines, which makes the two lines one.
+
+Lines of one net too close at a track (m3.2)
+   Two sw_n lines ended on their track 0.6 um apart, and their via pads left 0.22 um of met3 between them. The script's own spacing check compared different nets only. It now fills the gap between near shapes of one net.
+
+Quad gate feeds crossing the quad's gate lines
+   The script's check stopped the run because the line from xrlgp down to the lo_gp track passed 0.35 um from a quad gate line of lo_gn, which runs up past it to the lo_gn track. The gate-feed resistors were moved out to 5.8 um from the axis, beyond the quad's lines.
