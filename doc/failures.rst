@@ -78,7 +78,7 @@ MIM plates too close (capm.2b, capm.2b_a, capm.11)
    The LO and IF caps were 0.6 um apart, and the lines that feed their top plates ended 0.5 um below the plates. The bottom plates must be 1.2 um apart and 1.2 um from any other met3, and Magic asks 1.34 um between a cap and unrelated met3. The caps are now 1.6 um apart and the lines stop 1.6 um below the plates, where a met4 stub takes over.
 
 Guard rails of abutted tiles (met1.2, met2.2, via.2)
-   The generator's met1 on the bottom side of a guard ring stops 0.11 um short of the ring's end, so two abutted tiles left 0.05 um between their rails. Once the rails were drawn to the ring's end, the via1 arrays of neighbours met at the shared edge 0.1 um apart. The rails now run to the ring's end on met1 and met2, and the via1 cuts stay over the generator's own strip.
+   The generator's met1 on the bottom side of a guard ring stops 0.11 um short of the ring's end, so two abutted tiles left 0.05 um between their rails. Once the rails were drawn to the ring's end, the via1 arrays of neighbours met at the shared edge closer than the 0.17 um via1 spacing. The rails now run to the ring's end on met1 and met2, and the via1 cuts stay over the generator's own strip.
 
 Two via3 cuts 0.145 um apart (via3.2)
    The line up from each RF gate-feed resistor and the pair's gate line landed on the same track 0.345 um apart. The gate-feed resistors now sit under the pair's gate lines, which makes the two lines one.
@@ -87,4 +87,4 @@ Lines of one net too close at a track (m3.2)
    Two sw_n lines ended on their track 0.6 um apart, and their via pads left 0.22 um of met3 between them. The script's own spacing check compared different nets only. It now fills the gap between near shapes of one net.
 
 Quad gate feeds crossing the quad's gate lines
-   The script's check stopped the run because the line from xrlgp down to the lo_gp track passed 0.35 um from a quad gate line of lo_gn, which runs up past it to the lo_gn track. The gate-feed resistors were moved out to 5.8 um from the axis, beyond the quad's lines.
+   The script's check stopped the run because the line from xrlgp down to the lo_gp track passed 0.2 um from a quad gate line of lo_gn, which runs up past it to the lo_gn track. The gate-feed resistors were moved out to 5.8 um from the axis, beyond the quad's lines.
