@@ -36,7 +36,7 @@ crossings: deps
 	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS)
 
 # core layout from the kit's Magic device generators, written to build/layout
-layout:
+layout: deps
 	$(PYTHON) layout/lbm_core.py
 
 deps: tools
