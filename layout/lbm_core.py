@@ -604,14 +604,14 @@ def gilbert():
         for offset in (-2.0, 2.0):
             r.line("vdd", x0 + offset, base.bar("b")[1], c4["vdd"], bars=[(t, b) for t in tiles for b in ("s", "b")], ends=[c4["vdd"]])
         for offset in (0.0, 4.5):
-            r.line(net, x0 + side * offset, column[1].bar("d")[1], c4[net], bars=[(t, "d") for t in column], ends=[c4[net]])
+            r.line(net, x0 + side * offset, column[1].bar("d")[1], c4["if_p"], bars=[(t, "d") for t in column], ends=[c4["if_p"]])
     r.line("rf_bias", prep.x - 1.185, prep.bar("d")[3], c2["rf_bias"], bars=[(prep, "d")], ends=[c2["rf_bias"]])
 
     # loads
     for side, load, net in ((-1, rl_p, "if_p"), (1, rl_n, "if_n")):
         r.line("vdd", load.x + side * 0.95, load.bar("a")[1], c4["vdd"], bars=[(load, "a")], width=0.9)
         r.step("vdd", load.x + side * 0.95, c4["vdd"], 0.9, 0.9)
-        r.line(net, load.x - side * 0.95, load.bar("b")[1], c4[net], bars=[(load, "b")], ends=[c4[net]], width=0.9)
+        r.line(net, load.x - side * 0.95, load.bar("b")[1], c4["if_p"], bars=[(load, "b")], ends=[c4["if_p"]], width=0.9)
         r.line("vss", load.x, load.bar("sub")[1], c4["vss"], bars=[(load, "sub")], ends=[c4["vss"]])
 
     # quad gate bias: the bias resistor takes vdd at the tap itself
@@ -635,8 +635,10 @@ def gilbert():
     for net, x, cap in (("lo_gp", -11.0, clo_p), ("lo_gn", 11.0, clo_n), ("if_p", -7.0, cif_at)):
         r.line(net, x, c4[net], y_step, ends=[c4[net], y_step])
         r.fill("met4", net, (x - 0.25, y_step - 0.25, x + 0.25, cap.bar("top")[1] + 0.5))
+    # if_n drops to the if_p height east of the quad, so that both IF sides leave at one height
     strip = cif_at.bar("bottom")
-    r.line("if_n", (strip[0] + strip[2]) / 2, c4["if_n"], cif_at.bar("ring")[1] + 0.5, ends=[c4["if_n"]])
+    x_if = (strip[0] + strip[2]) / 2
+    r.line("if_n", x_if, c4["if_p"], cif_at.bar("ring")[1] + 0.5, ends=[c4["if_n"], c4["if_p"]])
     for cap, net in ((clo_p, "lo_p"), (clo_n, "lo_n")):
         strip = cap.bar("bottom")
         r.fill("met4", net, (strip[0], strip[3], strip[2], top))
@@ -655,9 +657,10 @@ def gilbert():
     r.track("lo_gp", c4["lo_gp"], -11.0, 4.3)
     r.track("lo_gn", c4["lo_gn"], -4.3, 11.0)
     r.track("if_p", c4["if_p"], -edge, 4.96)
-    r.track("if_n", c4["if_n"], -1.9, edge)
+    r.track("if_n", c4["if_n"], -1.9, x_if)
+    r.track("if_n", c4["if_p"], x_if, edge)
     pin(cell, "met4", "if_p", -edge, c4["if_p"] - 0.2, -edge + 0.5, c4["if_p"] + 0.2)
-    pin(cell, "met4", "if_n", edge - 0.5, c4["if_n"] - 0.2, edge, c4["if_n"] + 0.2)
+    pin(cell, "met4", "if_n", edge - 0.5, c4["if_p"] - 0.2, edge, c4["if_p"] + 0.2)
 
     # supplies: vss spines at both sides, one vdd tap on the axis
     for name, y in (("c1", c1["vss"]), ("c2", c2["vss"]), ("c3", c3["vss"]), ("c4", c4["vss"])):
