@@ -122,7 +122,7 @@ Ports
      - top edge, at x = -28.2 and 28.2 um
    * - if_p, if_n
      - met4
-     - west and east edges, at y = 81.45 and 82.25 um
+     - west and east edges, both at y = 81.45 um
    * - ib_gm, ib_sw
      - met4
      - west edge, at y = 30.24 and 103.59 um
@@ -168,7 +168,7 @@ The block bench ``gilbert_conv`` was run at tt on the schematic and, with the bl
      - 2.096 mA
    * - LO leakage at the IF
      - -291 dB
-     - -60.7 dB
+     - -60.9 dB
 
 The extraction holds 855 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
 
