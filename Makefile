@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion lo_balun isolation compression noise
-BLOCKS := $(filter-out %/crossings.toml %/mixer.toml,$(wildcard benches/blocks/*.toml))
-CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low
+BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
+CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
@@ -38,6 +38,10 @@ crossings: deps
 # LO balance against extra capacitance on each LO net
 lo-budget: deps
 	signoff sim benches/blocks/lo_budget.toml lo_cap_budget --corner ss_cold,ff_hot --schematic
+
+# core layout from the kit's Magic device generators, written to build/layout
+layout: deps
+	$(PYTHON) layout/lbm_core.py
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
