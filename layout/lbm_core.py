@@ -197,6 +197,36 @@ def write(cell, path):
     layout.write(path, options)
 
 
+# device sizes, read from the schematic so that the drawing follows it
+
+def sizes(block):
+    """Parameters (w, l, nf) of every device instance of a block's schematic, by instance name."""
+    found = {}
+    with open(os.path.join(ROOT, "circuits", block + ".sp")) as netlist:
+        lines = []
+        for line in netlist:
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        found[words[0]] = {key: float(params[key]) for key in ("w", "l", "nf") if key in params}
+    return found
+
+
+def fingers(size, parts=1):
+    """Finger width, length and fingers per part of a MOSFET split into equal parts."""
+    nf = int(size["nf"])
+    if nf % parts:
+        sys.exit("%d fingers do not split into %d parts" % (nf, parts))
+    return round(size["w"] / nf, 3), size["l"], nf // parts
+
+
 # device tiles: every terminal brought to a met2 bar across the device
 
 class Tile:
@@ -407,17 +437,18 @@ def gilbert():
     r = Router(cell)
     gap, stack, pitch, edge = 0.8, 0.8, 0.8, 30.5
 
-    quad = mos("nfet", 4, 0.15, 4)
-    pair = mos("nfet", 4, 0.15, 8)
-    small = mos("nfet", 4, 0.15, 2)
-    tail = mos("nfet", 5, 0.5, 43)
-    reference = mos("nfet", 5, 0.5, 5)
-    bias = mos("nfet", 5, 0.5, 2)
-    bleed = mos("pfet", 5, 0.5, 15)
-    diode = mos("pfet", 5, 0.5, 12)
-    rgate, rrep, rdeg = res(0.69, 20.38), res(1.41, 18.33), res(5.73, 1.36)
-    rlob, rlo, rload = res(2.85, 3.13), res(0.69, 9.48), res(2.85, 4.88)
-    crf, clo, cif = mim(22.4, 22.4), mim(15.8, 15.8), mim(16.6, 16.6)
+    size = sizes("lbm_gilbert")
+    quad = mos("nfet", *fingers(size["xsw1"], 2))
+    pair = mos("nfet", *fingers(size["xgm_p"], 2))
+    small = mos("nfet", *fingers(size["xrep"]))
+    tail = mos("nfet", *fingers(size["xtail"], 2))
+    reference = mos("nfet", *fingers(size["xref_gm"]))
+    bias = mos("nfet", *fingers(size["xref_sw"]))
+    bleed = mos("pfet", *fingers(size["xbleed_p"], 2))
+    diode = mos("pfet", *fingers(size["xpdio"]))
+    rgate, rrep, rdeg = (res(size[name]["w"], size[name]["l"]) for name in ("xrgp", "xrrep", "xrdeg_p"))
+    rlob, rlo, rload = (res(size[name]["w"], size[name]["l"]) for name in ("xrlob", "xrlgp", "xrl_p"))
+    crf, clo, cif = (mim(size[name]["w"], size[name]["l"]) for name in ("xcrf_p", "xclo_p", "xcif"))
 
     def tracks(bottom, names):
         return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
