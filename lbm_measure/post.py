@@ -88,6 +88,14 @@ def conversion(folder):
 
 
 def lo_balun(folder):
+    lo_balance(folder, LO_GP, LO_GN)
+
+
+def core_lo_balun(folder):
+    lo_balance(folder, "v(xdut.lo_gp)", "v(xdut.lo_gn)")
+
+
+def lo_balance(folder, gate_p, gate_n):
     names = ["lo_gp_re", "lo_gp_im", "lo_gn_re", "lo_gn_im"]
     table = read_table(folder / "lo_balun_ac.txt", names)
     amplitudes, phases = [], []
@@ -101,14 +109,14 @@ def lo_balun(folder):
     report("ac_phase_imbalance_deg", worst(phases, "max"))
 
     for frequency in BAND:
-        table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [LO_GP, LO_GN])
+        table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [gate_p, gate_n])
         start, stop = last_window(table)
-        positive = tone(table["time"], table[LO_GP], frequency, start, stop)
-        negative = tone(table["time"], table[LO_GN], frequency, start, stop)
+        positive = tone(table["time"], table[gate_p], frequency, start, stop)
+        negative = tone(table["time"], table[gate_n], frequency, start, stop)
         amplitude, phase = imbalance(positive, negative)
         amplitudes.append(amplitude)
         phases.append(phase)
-        common = tone(table["time"], 0.5 * (table[LO_GP] + table[LO_GN]), frequency, start, stop)
+        common = tone(table["time"], 0.5 * (table[gate_p] + table[gate_n]), frequency, start, stop)
         report("lo_diff_peak_v", abs(positive - negative))
         report("lo_cm_peak_v", abs(common))
 
@@ -160,6 +168,7 @@ def noise(folder):
 BENCHES = {
     "conversion": conversion,
     "lo_balun": lo_balun,
+    "core_lo_balun": core_lo_balun,
     "isolation": isolation,
     "compression": compression,
     "noise": noise,
