@@ -46,7 +46,7 @@ No stack margin at the slow corners
    At ss_hot the tail had 0.04 V over Vdsat and the bleeders 0.06 V. The tail was widened, the pair replica's source resistor raised to 4.5 kohm (tail near 0.28 V at tt), and the pfets widened by half. At ss_cold the quad gate now hangs 50 mV below vdd and 250 uA bleeders take the load drop from about 0.55 V to 0.44 V.
 
 No quad Vds at fast silicon with high passives
-   At the crossings of fast silicon with high resistors and capacitors (1.98 V, -40 C and 105 C), the least quad Vds in the conversion bench was 0.05 V, under the 0.1 V of the quad headroom row. High resistors raise both the load drop and the LO balun's gain, so the LO reached 0.46 V peak a side at the quad gates, while fast silicon lowers the quad's Vgs and lifts its sources. The quad gate bias now hangs 110 mV below vdd instead of 50 mV (xrlob 1.1 kohm), and the LO balun loads are 230 ohm instead of 257 ohm. The least quad Vds is now 0.12 V and 0.11 V at the two crossings and 0.24 V at ss_cold, while the pair's least margin over Vdsat at ss_cold with a 0.19 V peak RF drive fell to 0.02 V (``gilbert_lin``), still in saturation.
+   At the crossings of fast silicon with high resistors and capacitors (1.98 V, -40 C and 105 C), the least quad Vds in the conversion bench was 0.05 V, under the 0.1 V of the quad headroom row. High resistors raise both the load drop and the LO balun's gain, so the LO reached 0.46 V peak a side at the quad gates, while fast silicon lowers the quad's Vgs and lifts its sources. The quad gate bias now hangs 110 mV below vdd instead of 50 mV (xrlob 1.1 kohm), and the LO balun loads are 230 ohm instead of 257 ohm. The least quad Vds is now 0.12 V and 0.11 V at the two crossings and 0.23 V at ss_cold (conversion bench, schematic), while the pair's least margin over Vdsat at ss_cold with a 0.19 V peak RF drive fell to 0.02 V (``gilbert_lin``), still in saturation.
 
 Bias network
 ------------
