@@ -290,6 +290,10 @@ def mos(kind, w, l, nf):
             rect(cell, "met1", join, low - 0.32, join + 0.17, gate_y + 0.32)
         cuts(cell, "met1", join, gate_y, right, gate_y + 0.32)
         bars["g"] = (join, gate_y, right, gate_y + 0.32)
+        if bottom and nf == 1:
+            # a single finger's bottom contact is a lone pad under the met1 minimum area
+            pad = bottom[0]
+            rect(cell, "met1", pad[0] - 0.06, pad[1], pad[2] + 0.06, pad[3])
 
         # source and drain bars over the diffusion
         middle = (diff[1] + diff[3]) / 2
@@ -718,9 +722,298 @@ def gilbert():
     return cell
 
 
+
+
+
+def rf_balun():
+    cell = layout.create_cell("lbm_rf_balun")
+    r = Router(cell)
+    gap, stack, pitch, spread = 0.8, 0.8, 0.8, 1.6
+
+    size = sizes("lbm_rf_balun")
+    cg = mos("nfet", *fingers(size["xmcg"]))
+    cs = mos("nfet", *fingers(size["xmcs"]))
+    cg_rep = mos("nfet", *fingers(size["xmcgrep"]))
+    cs_rep = mos("nfet", *fingers(size["xmcsrep"]))
+    sink = mos("nfet", *fingers(size["xmsink"], 2))
+    sink_ref = mos("nfet", *fingers(size["xmsinkdiode"]))
+    ref, ref_out, shift = (mos("nfet", *fingers(size[name])) for name in ("xmdiode", "xmref", "xmshift"))
+    pcg, pcs, pdiode, psink = (mos("pfet", *fingers(size[name])) for name in ("xpcgrep", "xpcsrep", "xppdiode", "xpsink"))
+    rload, rrep, rshift, rbias = (res(size[name]["w"], size[name]["l"]) for name in ("xrloadp1", "xrrep", "xrshift", "xrcsbias"))
+    cin, ccg, ccs, cphase = (mim(size[name]["w"], size[name]["l"]) for name in ("xcin1", "xccg1", "xccs1", "xcphase"))
+    trim_capm = boxes(device("mim", w=size["xcphase"]["w"], l=size["xcphase"]["l"]), "capm")[0]
+
+    def join(placed, first, second):
+        """met2 inside a tile between two of its bars, at the east end of their common span."""
+        a, b = placed.bar(first), placed.bar(second)
+        x2 = min(a[2], b[2])
+        rect(cell, "met2", x2 - 0.28, min(a[1], b[1]), x2, max(a[3], b[3]))
+
+    def link(west, east, name):
+        """met2 between the same bar of two abutted tiles."""
+        a, b = west.bar(name), east.bar(name)
+        rect(cell, "met2", a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3]))
+
+    # input coupling row: bottom plates meet in pairs near x = -30 and 30, top plates across the axis
+    y_in = 1.2 + cin.ring[3]
+    x_in = cin.ring[2] + spread / 2
+    x_out = x_in + 2 * cin.ring[2] + spread
+    caps = [put(cell, cin, -x_out, y_in), put(cell, cin, -x_in, y_in, True),
+            put(cell, cin, x_in, y_in), put(cell, cin, x_out, y_in, True)]
+    edge = x_out + cin.ring[2]
+    top_in = y_in + cin.ring[3]
+    for cap in caps:
+        r.plate("rf_x", cap, "top", "met4")
+        r.plate("in", cap, "bottom", "met4")
+        r.plate("in", cap, "ring", "met3")
+
+    # gate caps: CG decoupling at the west, CS coupling at the east, bottom strips at the edges
+    x_col = edge - ccg.ring[2]
+    y_c1 = top_in + spread + ccg.ring[3]
+    y_c2 = y_c1 + 2 * ccg.ring[3] + spread
+    cgs = [put(cell, ccg, -x_col, y, True) for y in (y_c1, y_c2)]
+    css = [put(cell, ccs, x_col, y) for y in (y_c1, y_c2)]
+    for cap in cgs:
+        r.plate("cg_gate", cap, "top", "met4")
+        r.plate("vss", cap, "bottom", "met4")
+        r.plate("vss", cap, "ring", "met3")
+    for cap in css:
+        r.plate("cs_gate", cap, "top", "met4")
+        r.plate("rf_x", cap, "bottom", "met4")
+        r.plate("rf_x", cap, "ring", "met3")
+    top = y_c2 + ccg.ring[3]
+
+    # sink with its reference between the halves, CG and CS outside with their replicas
+    y_r1 = top_in + 2.2
+    sinks = row(cell, [sink, sink_ref, sink], 0, y_r1 - sink.ring[1])
+    x_pair = sinks[2].x + sink.ring[2] + gap + max(cg.ring[2], cs.ring[2])
+    cg_at = put(cell, cg, -x_pair, y_r1 - cg.ring[1])
+    cs_at = put(cell, cs, x_pair, y_r1 - cs.ring[1], True)
+    cg_rep_at = put(cell, cg_rep, cg_at.x + cg.ring[0] + 0.17 - cg_rep.ring[2], y_r1 - cg_rep.ring[1])
+    cs_rep_at = put(cell, cs_rep, cs_at.x + cs.ring[2] - 0.17 - cs_rep.ring[0], y_r1 - cs_rep.ring[1])
+    top_r1 = y_r1 + 2 * max(cg.ring[3], cs.ring[3])
+    y_land = top_in + 1.65
+    y_vss = y_r1 + 3.1
+    tie(cell, cg_rep_at.x + cg_rep.ring[0], top_in + 0.8, cs_rep_at.x + cs_rep.ring[2], top_in + 1.4)
+
+    # loads interdigitated p n p n over the output tracks
+    c1 = {name: top_r1 + pitch * (index + 1) for index, name in
+          enumerate(["cg_gate", "cs_replica", "shield_p", "out_p", "out_n", "shield_n"])}
+    y_load = c1["shield_n"] + 0.6 - rload.ring[1]
+    x_loads = [(index - 1.5) * (2 * rload.ring[2] + gap) for index in range(4)]
+    loads = [put(cell, rload, x, y_load) for x in x_loads]
+    top_load = y_load + rload.ring[3]
+    c2 = {"vdd": top_load + 0.8, "pmirror": top_load + 2.0}
+
+    # pfet mirror rows: CS feed, then the sink feed beside the reference diode, then the CG feed
+    y_p1 = top_load + spread - pcs.ring[1]
+    p1 = put(cell, pcs, 0, y_p1)
+    y_p2 = y_p1 + pcs.ring[3] + stack - pdiode.ring[1]
+    p2_sink, p2_ref = row(cell, [psink, pdiode], 0, y_p2)
+    y_p3 = y_p2 + pdiode.ring[3] + stack - pcg.ring[1]
+    p3 = put(cell, pcg, 0, y_p3)
+    rect(cell, "nwell", p2_sink.x + psink.ring[0] - 0.2, y_p1 + pcs.ring[1] - 0.2,
+         p2_ref.x + pdiode.ring[2] + 0.2, y_p3 + pcg.ring[3] + 0.2)
+
+    # side columns: phase trim and CG replica resistor at the west, CS bias chain and reference at the east
+    x_riser = 28.6
+    x_trim = -x_riser - 0.15 - 1.25 - cphase.ring[2]
+    trim = put(cell, cphase, x_trim, c1["out_p"], True)
+    y_res = y_vss + 0.9
+    x_rrep = x_trim + cphase.ring[0] - 0.45 - 0.35
+    rrep_at = put(cell, rrep, x_rrep, y_res - rrep.ring[1])
+    x_rbias = edge - 2 * ccs.ring[2] - 0.9 - rbias.ring[2]
+    x_rshift = x_rbias + rbias.ring[0] - gap - rshift.ring[2]
+    rshift_at = put(cell, rshift, x_rshift, y_res - rshift.ring[1])
+    rbias_at = put(cell, rbias, x_rbias, y_res - rbias.ring[1])
+    y_bias = y_res + 2 * rbias.ring[3]
+    x_ref = x_riser + 2.1
+    shift_at = put(cell, shift, x_ref, y_bias + stack - shift.ring[1], True)
+    y_ref = y_bias + stack + 2 * shift.ring[3] + stack - ref.ring[1]
+    ref_at = put(cell, ref, x_ref, y_ref)
+    ref_out_at = put(cell, ref_out, x_ref + ref.ring[2] - 0.17 - ref_out.ring[0], y_ref)
+
+    def drop(net, x, box):
+        """via2 from a met2 box outside the tiles onto a met3 line at x."""
+        drawn = cuts(cell, "met2", x - 0.15, box[1], x + 0.15, box[3], pad=False)
+        r.claim("met3", net, drawn["met3"])
+
+    # input: bottom-plate strips of each pair joined and run down to a bus along the bottom edge
+    west, east = caps[0].bar("bottom"), caps[3].bar("bottom")
+    for first, second in ((caps[0], caps[1]), (caps[2], caps[3])):
+        a, b = first.bar("bottom"), second.bar("bottom")
+        r.fill("met4", "in", (a[0], a[1], b[2], a[3]))
+        r.fill("met4", "in", (a[0], 0.5, b[2], a[1] + 0.1))
+    r.fill("met4", "in", (west[0], 0, east[2], 1.0))
+    pin(cell, "met4", "in", -0.85, 0, 0.85, 0.6)
+
+    # rf_x: top plates bridged across the axis and over each strip pair, the CS caps joined at the east edge
+    a, b = caps[1].bar("top"), caps[2].bar("top")
+    r.fill("met4", "rf_x", (a[2] - 0.3, a[1], b[0] + 0.3, a[3]))
+    y_bridge = caps[0].bar("bottom")[3] + 0.35
+    for first, second in ((caps[0], caps[1]), (caps[2], caps[3])):
+        a, b = first.bar("top"), second.bar("top")
+        r.fill("met4", "rf_x", (a[2] - 0.8, a[3] - 0.3, a[2], y_bridge + 0.5))
+        r.fill("met4", "rf_x", (b[0], b[3] - 0.3, b[0] + 0.8, y_bridge + 0.5))
+        r.fill("met4", "rf_x", (a[2] - 0.8, y_bridge, b[0] + 0.8, y_bridge + 0.5))
+    plate_top = caps[1].bar("top")[3]
+    strip = css[0].bar("bottom")
+    r.fill("met4", "rf_x", (caps[3].bar("top")[2] - 0.5, plate_top - 0.5, strip[2], strip[1] + 0.5))
+    r.fill("met4", "rf_x", (strip[0], strip[3] - 0.1, strip[2], css[1].bar("bottom")[1] + 0.1))
+    rf_lines = [cg_at.x - 0.8, cg_at.x - 2.4] + [s.x + offset for s in (sinks[0], sinks[2]) for offset in (-3.0, 3.0)]
+    for x in rf_lines:
+        placed = cg_at if x < cg_at.x + cg.ring[2] else sinks[0] if x < 0 else sinks[2]
+        bar = "s" if placed is cg_at else "d"
+        r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], ends=[y_land])
+        r.fill("met4", "rf_x", (x - 0.25, plate_top - 0.3, x + 0.25, y_land + 0.2))
+    x = sinks[0].x + 3.0
+    pin(cell, "met4", "rf_x", x - 0.25, y_land - 0.6, x + 0.25, y_land - 0.2)
+
+    # row one: gate links, diode joins and the vss lines
+    link(cg_rep_at, cg_at, "g")
+    join(cg_rep_at, "d", "g")
+    join(sinks[1], "d", "g")
+    join(cs_rep_at, "s", "b")
+    g0, g2 = sinks[0].bar("g"), sinks[2].bar("g")
+    rect(cell, "met2", g0[2] - 0.1, g0[1], g2[0] + 0.1, g0[3])
+    r.line("vss", cg_at.x - 1.6, cg_at.bar("b")[1], y_vss, bars=[(cg_at, "b")], ends=[y_vss])
+    for x in (cs_at.x + 0.8, cs_at.x + 2.4):
+        r.line("vss", x, cs_at.bar("b")[1], y_vss, bars=[(cs_at, "s"), (cs_at, "b")], ends=[y_vss])
+    for placed in (sinks[0], sinks[2]):
+        for offset in (-5.0, 0.0, 5.0):
+            r.line("vss", placed.x + offset, placed.bar("b")[1], y_vss, bars=[(placed, "s"), (placed, "b")], ends=[y_vss])
+    for placed in (sinks[0], sinks[2], cg_at, cs_at):
+        rect(cell, "met1", placed.x - 0.25, top_in + 1.3, placed.x + 0.25, y_r1 + 0.1)
+
+    # CG replica source through xrrep
+    x = cg_rep_at.x - 0.15
+    r.line("replica_x", x, cg_rep_at.bar("s")[3], y_land, bars=[(cg_rep_at, "s")], ends=[y_land])
+    r.line("replica_x", x_rrep + 0.35, rrep_at.bar("b")[3], y_land, bars=[(rrep_at, "b")], ends=[y_land])
+    r.track("replica_x", y_land, x_rrep + 0.35, x)
+    r.line("vss", x_rrep - 0.35, rrep_at.bar("sub")[3], y_vss, bars=[(rrep_at, "sub")], ends=[y_vss])
+    a, sub = rrep_at.bar("a"), rrep_at.bar("sub")
+    rect(cell, "met2", sub[0] + 0.06, sub[1], sub[0] + 0.34, a[3])
+    rect(cell, "met2", sub[0] + 0.06, a[1], a[0] + 0.1, a[3])
+
+    # outputs: drains and loads onto a mirrored pair of tracks, risers to the pins at the top edge
+    r.line("out_p", cg_at.x + 0.8, cg_at.bar("d")[1], c1["out_p"], bars=[(cg_at, "d")], ends=[c1["out_p"]])
+    r.line("out_n", cs_at.x - 0.8, cs_at.bar("d")[1], c1["out_n"], bars=[(cs_at, "d")], ends=[c1["out_n"]])
+    for load, net in zip(loads, ("out_p", "out_n", "out_p", "out_n")):
+        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], ends=[c1[net]])
+        r.line("vdd", load.x, load.bar("a")[1], c2["vdd"], bars=[(load, "a")], width=0.9)
+        r.step("vdd", load.x, c2["vdd"], 0.9, 0.9)
+        side = 1 if load.x > 0 else -1
+        r.line("vss", load.x + side * 2.2, load.bar("sub")[3], c1["shield_n"], bars=[(load, "sub")], ends=[c1["shield_n"]])
+    r.plate("out_p", trim, "top", "met4")
+    r.plate("vss", trim, "bottom", "met4")
+    r.plate("vss", trim, "ring", "met3")
+    r.track("out_p", c1["out_p"], trim.bar("top")[2] - 0.5, loads[2].x)
+    r.track("out_n", c1["out_n"], loads[1].x, x_riser)
+    strip = trim.bar("bottom")
+    r.fill("met4", "vss", (strip[0], y_vss, strip[2], strip[1] + 0.1))
+    for side, net in ((-1, "out_p"), (1, "out_n")):
+        r.line(net, side * x_riser, c1[net], top - 0.5, ends=[c1[net], top - 0.5])
+        r.fill("met4", net, (side * 29.135 - 0.85, top - 1.0, side * 29.135 + 0.85, top))
+        pin(cell, "met4", net, side * 29.135 - 0.85, top - 0.6, side * 29.135 + 0.85, top)
+
+    # shields under out_p and over out_n, tied down to the vss track
+    for net in ("shield_p", "shield_n"):
+        r.track("vss", c1[net], -16.0, 16.0)
+    r.line("vss", sinks[1].x, sinks[1].bar("b")[1], c1["shield_n"], bars=[(sinks[1], "s"), (sinks[1], "b")],
+           ends=[y_vss, c1["shield_p"], c1["shield_n"]])
+
+    # CG gate: replica and CG gates to the decoupling caps and up to the CG feed
+    x_spine = -17.0
+    r.line("cg_gate", cg_at.x + 2.4, cg_at.bar("g")[1], c1["cg_gate"], bars=[(cg_at, "g")], ends=[c1["cg_gate"]])
+    r.track("cg_gate", c1["cg_gate"], cg_at.x + 2.4, x_spine)
+    r.line("cg_gate", x_spine, c1["cg_gate"], p3.bar("d")[3], bars=[(p3, "d")], ends=[c1["cg_gate"], y_p3])
+    r.track("cg_gate", y_p3, cgs[1].bar("top")[2] - 0.5, x_spine)
+    a, b = cgs[0].bar("top"), cgs[1].bar("top")
+    r.fill("met4", "cg_gate", (a[2] - 1.0, a[3] - 0.3, a[2], b[1] + 0.3))
+    pin(cell, "met4", "cg_gate", x_spine - 0.75, c1["cg_gate"] - 0.2, x_spine - 0.25, c1["cg_gate"] + 0.2)
+
+    # CS gate: coupling caps, bias feed and the CS gate
+    r.line("cs_gate", cs_at.x - 2.4, cs_at.bar("g")[1], c1["cg_gate"], bars=[(cs_at, "g")], ends=[c1["cg_gate"]])
+    r.line("cs_gate", x_rbias, rbias_at.bar("b")[1], c1["cg_gate"], bars=[(rbias_at, "b")], ends=[c1["cg_gate"]])
+    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.4, css[0].bar("top")[0] + 0.5)
+    a, b = css[0].bar("top"), css[1].bar("top")
+    r.fill("met4", "cs_gate", (a[0], a[3] - 0.3, a[0] + 1.0, b[1] + 0.3))
+    pin(cell, "met4", "cs_gate", -x_spine + 0.75, c1["cg_gate"] - 0.2, -x_spine + 1.25, c1["cg_gate"] + 0.2)
+    r.line("vss", x_rbias, rbias_at.bar("sub")[3], y_vss, bars=[(rbias_at, "sub")], ends=[y_vss])
+
+    # sink gate out past the loads and up to its feed
+    g = sinks[0].bar("g")
+    x = -16.0
+    rect(cell, "met2", x - 0.3, g[1], g[0] + 0.1, g[3])
+    drop("sink_gate", x, (x - 0.3, g[1], x + 0.3, g[3]))
+    r.line("sink_gate", x, g[1], p2_sink.bar("d")[3], bars=[(p2_sink, "d")])
+
+    # CS replica: drain to the level-shift resistor and up to its feed
+    x_feed = 19.0
+    r.line("cs_replica", cs_rep_at.x, cs_rep_at.bar("d")[1], c1["cs_replica"], bars=[(cs_rep_at, "d")], ends=[c1["cs_replica"]])
+    r.line("cs_replica", x_rshift, rshift_at.bar("b")[1], c1["cs_replica"], bars=[(rshift_at, "b")], ends=[c1["cs_replica"]])
+    r.line("cs_replica", x_feed, c1["cs_replica"], p1.bar("d")[3], bars=[(p1, "d")], ends=[c1["cs_replica"]])
+    r.track("cs_replica", c1["cs_replica"], x_feed, x_rshift)
+
+    # CS bias: replica gate, both resistor tops and the level-shift sink
+    g = cs_rep_at.bar("g")
+    x_bias = cs_rep_at.x + cs_rep.ring[2] + 0.45
+    rect(cell, "met2", g[2] - 0.1, g[1], x_bias + 0.3, g[3])
+    drop("cs_bias", x_bias, (x_bias - 0.3, g[1], x_bias + 0.3, g[3]))
+    a_shift, a_bias = rshift_at.bar("a"), rbias_at.bar("a")
+    y_cb = (max(a_shift[1], a_bias[1]) + min(a_shift[3], a_bias[3])) / 2
+    r.line("cs_bias", x_bias, g[1], y_cb, ends=[y_cb])
+    d = shift_at.bar("d")
+    rect(cell, "met2", d[0] + 0.1, d[1], x_rshift + 0.3, d[3])
+    r.line("cs_bias", x_rshift, a_shift[1], d[3], bars=[(rshift_at, "a")], ends=[y_cb])
+    drop("cs_bias", x_rshift, (x_rshift - 0.3, d[1], x_rshift + 0.3, d[3]))
+    r.line("cs_bias", x_rbias, a_bias[1], y_cb, bars=[(rbias_at, "a")], ends=[y_cb])
+    r.track("cs_bias", y_cb, x_bias, x_rbias)
+
+    # bias reference: ib through the diode, the pfet reference and the level-shift sink
+    link(ref_at, ref_out_at, "g")
+    join(ref_out_at, "s", "b")
+    join(shift_at, "s", "b")
+    x_ib = x_ref - 0.13
+    r.line("ib", x_ib, shift_at.bar("g")[1], top - 0.5, bars=[(shift_at, "g"), (ref_at, "g"), (ref_at, "d")], ends=[top - 0.5])
+    r.fill("met4", "ib", (x_ib - 0.25, top - 1.0, x_ib + 0.25, top))
+    pin(cell, "met4", "ib", x_ib - 0.25, top - 0.6, x_ib + 0.25, top)
+    r.line("vss", x_ref + 0.55, ref_at.bar("s")[3], y_vss,
+           bars=[(ref_at, "s"), (ref_at, "b"), (shift_at, "b"), (rshift_at, "sub")], ends=[y_vss])
+
+    # pfet mirror: gates, the reference diode and xmref's drain
+    link(p2_sink, p2_ref, "g")
+    x_mirror = 5.0
+    r.line("pmirror", x_mirror, c2["pmirror"], p3.bar("g")[3],
+           bars=[(p1, "g"), (p2_ref, "g"), (p2_ref, "d"), (p3, "g")], ends=[c2["pmirror"]])
+    x = ref_out_at.x + 0.3
+    r.line("pmirror", x, ref_out_at.bar("d")[3], c2["pmirror"], bars=[(ref_out_at, "d")], ends=[c2["pmirror"]])
+    r.track("pmirror", c2["pmirror"], x_mirror, x)
+    for x in (-7.83, -1.0, 1.0, 7.83):
+        bars = [(placed, name) for placed in (p1, p2_sink if x < 0 else p2_ref, p3) for name in ("b", "s")]
+        r.line("vdd", x, c2["vdd"], p3.bar("s")[3], bars=bars, ends=[c2["vdd"]], width=0.9)
+
+    # supplies: vss strap over row one, vdd strap between the loads and the pfet rows
+    r.track("vss", y_vss, x_rrep - 0.35, x_rbias, width=1.2)
+    r.track("vdd", c2["vdd"], -14.0, 14.0, width=1.2)
+    rect(cell, "met5", -edge, y_vss - 0.8, edge, y_vss + 0.8)
+    rect(cell, "met5", -edge, c2["vdd"] - 0.8, edge, c2["vdd"] + 0.8)
+    for x in (-26.0, -12.0, 0.0, 12.0, 26.0):
+        r.tap("vss", x, y_vss)
+    r.tap("vss", cgs[0].bar("bottom")[0] + 0.6, y_vss)
+    a, b = cgs[0].bar("bottom"), cgs[1].bar("bottom")
+    r.fill("met4", "vss", (a[0], a[3] - 0.1, a[2], b[1] + 0.1))
+    for x in (-7.0, 0.0, 7.0):
+        r.tap("vdd", x, c2["vdd"])
+    pin(cell, "met5", "vdd", -edge, c2["vdd"] - 0.8, -edge + 1.6, c2["vdd"] + 0.8)
+    pin(cell, "met5", "vss", -edge, y_vss - 0.8, -edge + 1.6, y_vss + 0.8)
+    return cell
+
+
 def main():
     cell = gilbert()
     write(cell, os.path.join(OUT, "lbm_gilbert.gds"))
+    write(rf_balun(), os.path.join(OUT, "lbm_rf_balun.gds"))
 
 
 if __name__ == "__main__":
