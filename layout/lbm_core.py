@@ -792,18 +792,20 @@ def rf_balun():
     cg_rep_at = put(cell, cg_rep, cg_at.x + cg.ring[0] + 0.17 - cg_rep.ring[2], y_r1 - cg_rep.ring[1])
     cs_rep_at = put(cell, cs_rep, cs_at.x + cs.ring[2] - 0.17 - cs_rep.ring[0], y_r1 - cs_rep.ring[1])
     top_r1 = y_r1 + 2 * max(cg.ring[3], cs.ring[3])
-    y_land = top_in + 1.65
-    y_vss = y_r1 + 3.1
+    y_land = top_in + 1.75
+    y_vss = y_r1 + 1.0
     tie(cell, cg_rep_at.x + cg_rep.ring[0], top_in + 0.8, cs_rep_at.x + cs_rep.ring[2], top_in + 1.4)
 
     # loads interdigitated p n p n over the output tracks
-    c1 = {name: top_r1 + pitch * (index + 1) for index, name in
-          enumerate(["cg_gate", "cs_replica", "shield_p", "out_p", "out_n", "shield_n"])}
+    c1 = {"cg_gate": top_r1 + pitch, "cs_replica": top_r1 + 2 * pitch, "shield_p": top_r1 + 3 * pitch}
+    c1["out_p"] = c1["shield_p"] + 1.0
+    c1["out_n"] = c1["out_p"] + 1.2
+    c1["shield_n"] = c1["out_n"] + 1.0
     y_load = c1["shield_n"] + 0.6 - rload.ring[1]
     x_loads = [(index - 1.5) * (2 * rload.ring[2] + gap) for index in range(4)]
     loads = [put(cell, rload, x, y_load) for x in x_loads]
     top_load = y_load + rload.ring[3]
-    c2 = {"vdd": top_load + 0.8, "pmirror": top_load + 2.0}
+    c2 = {"vdd": top_load + 0.8}
 
     # pfet mirror rows: CS feed, then the sink feed beside the reference diode, then the CG feed
     y_p1 = top_load + spread - pcs.ring[1]
@@ -826,12 +828,13 @@ def rf_balun():
     x_rshift = x_rbias + rbias.ring[0] - gap - rshift.ring[2]
     rshift_at = put(cell, rshift, x_rshift, y_res - rshift.ring[1])
     rbias_at = put(cell, rbias, x_rbias, y_res - rbias.ring[1])
-    y_bias = y_res + 2 * rbias.ring[3]
-    x_ref = x_riser + 2.1
-    shift_at = put(cell, shift, x_ref, y_bias + stack - shift.ring[1], True)
-    y_ref = y_bias + stack + 2 * shift.ring[3] + stack - ref.ring[1]
+    x_ref = x_rbias + rbias.ring[0] - 0.78
+    y_shift = y_res + 2 * rbias.ring[3] + stack - shift.ring[1]
+    shift_at = put(cell, shift, x_ref, y_shift, True)
+    y_ref = y_shift + shift.ring[3] + stack - ref.ring[1]
     ref_at = put(cell, ref, x_ref, y_ref)
-    ref_out_at = put(cell, ref_out, x_ref + ref.ring[2] - 0.17 - ref_out.ring[0], y_ref)
+    y_ref_out = y_ref + ref.ring[3] + stack - ref_out.ring[1]
+    ref_out_at = put(cell, ref_out, x_ref, y_ref_out)
 
     def drop(net, x, box):
         """via2 from a met2 box outside the tiles onto a met3 line at x."""
@@ -860,14 +863,15 @@ def rf_balun():
     strip = css[0].bar("bottom")
     r.fill("met4", "rf_x", (caps[3].bar("top")[2] - 0.5, plate_top - 0.5, strip[2], strip[1] + 0.5))
     r.fill("met4", "rf_x", (strip[0], strip[3] - 0.1, strip[2], css[1].bar("bottom")[1] + 0.1))
-    rf_lines = [cg_at.x - 0.8, cg_at.x - 2.4] + [s.x + offset for s in (sinks[0], sinks[2]) for offset in (-3.0, 3.0)]
-    for x in rf_lines:
-        placed = cg_at if x < cg_at.x + cg.ring[2] else sinks[0] if x < 0 else sinks[2]
-        bar = "s" if placed is cg_at else "d"
-        r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], ends=[y_land])
-        r.fill("met4", "rf_x", (x - 0.25, plate_top - 0.3, x + 0.25, y_land + 0.2))
-    x = sinks[0].x + 3.0
-    pin(cell, "met4", "rf_x", x - 0.25, y_land - 0.6, x + 0.25, y_land - 0.2)
+    # Each drain line leaves upwards and each source line downwards, so the two share their x.
+    drains = [cg_at.x - 1.5, cg_at.x + 0.6]
+    rf_lines = [(cg_at, "s", x) for x in drains] + [(s, "d", s.x + offset) for s in (sinks[0], sinks[2]) for offset in (-2.75, 2.75)]
+    for placed, bar, x in rf_lines:
+        r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], width=0.9)
+        r.step("rf_x", x, y_land, 0.9, 0.9)
+        r.fill("met4", "rf_x", (x - 0.5, plate_top - 0.3, x + 0.5, y_land + 0.45))
+    x = sinks[0].x + 2.75
+    pin(cell, "met4", "rf_x", x - 0.5, plate_top - 0.2, x + 0.5, plate_top + 0.4)
 
     # row one: gate links, diode joins and the vss lines
     link(cg_rep_at, cg_at, "g")
@@ -876,12 +880,10 @@ def rf_balun():
     join(cs_rep_at, "s", "b")
     g0, g2 = sinks[0].bar("g"), sinks[2].bar("g")
     rect(cell, "met2", g0[2] - 0.1, g0[1], g2[0] + 0.1, g0[3])
-    r.line("vss", cg_at.x - 1.6, cg_at.bar("b")[1], y_vss, bars=[(cg_at, "b")], ends=[y_vss])
-    for x in (cs_at.x + 0.8, cs_at.x + 2.4):
-        r.line("vss", x, cs_at.bar("b")[1], y_vss, bars=[(cs_at, "s"), (cs_at, "b")], ends=[y_vss])
-    for placed in (sinks[0], sinks[2]):
-        for offset in (-5.0, 0.0, 5.0):
-            r.line("vss", placed.x + offset, placed.bar("b")[1], y_vss, bars=[(placed, "s"), (placed, "b")], ends=[y_vss])
+    sources = [(cs_at, -x) for x in drains] + [(s, s.x + offset) for s in (sinks[0], sinks[2]) for offset in (-5.5, 0.0, 5.5)]
+    for placed, x in sources:
+        r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=0.9)
+        r.step("vss", x, y_vss, 0.9, 0.9)
     for placed in (sinks[0], sinks[2], cg_at, cs_at):
         rect(cell, "met1", placed.x - 0.25, top_in + 1.3, placed.x + 0.25, y_r1 + 0.1)
 
@@ -896,10 +898,13 @@ def rf_balun():
     rect(cell, "met2", sub[0] + 0.06, a[1], a[0] + 0.1, a[3])
 
     # outputs: drains and loads onto a mirrored pair of tracks, risers to the pins at the top edge
-    r.line("out_p", cg_at.x + 0.8, cg_at.bar("d")[1], c1["out_p"], bars=[(cg_at, "d")], ends=[c1["out_p"]])
-    r.line("out_n", cs_at.x - 0.8, cs_at.bar("d")[1], c1["out_n"], bars=[(cs_at, "d")], ends=[c1["out_n"]])
+    for side, placed, net in ((1, cg_at, "out_p"), (-1, cs_at, "out_n")):
+        for x in drains:
+            r.line(net, side * x, placed.bar("d")[1], c1[net], bars=[(placed, "d")], width=0.9)
+            r.step(net, side * x, c1[net], 0.9, 0.8)
     for load, net in zip(loads, ("out_p", "out_n", "out_p", "out_n")):
-        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], ends=[c1[net]])
+        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], width=0.9)
+        r.step(net, load.x, c1[net], 0.9, 0.8)
         r.line("vdd", load.x, load.bar("a")[1], c2["vdd"], bars=[(load, "a")], width=0.9)
         r.step("vdd", load.x, c2["vdd"], 0.9, 0.9)
         side = 1 if load.x > 0 else -1
@@ -907,8 +912,8 @@ def rf_balun():
     r.plate("out_p", trim, "top", "met4")
     r.plate("vss", trim, "bottom", "met4")
     r.plate("vss", trim, "ring", "met3")
-    r.track("out_p", c1["out_p"], trim.bar("top")[2] - 0.5, loads[2].x)
-    r.track("out_n", c1["out_n"], loads[1].x, x_riser)
+    r.track("out_p", c1["out_p"], trim.bar("top")[2] - 0.5, loads[2].x, width=0.8)
+    r.track("out_n", c1["out_n"], loads[1].x, x_riser, width=0.8)
     strip = trim.bar("bottom")
     r.fill("met4", "vss", (strip[0], y_vss, strip[2], strip[1] + 0.1))
     for side, net in ((-1, "out_p"), (1, "out_n")):
@@ -920,12 +925,13 @@ def rf_balun():
     for net in ("shield_p", "shield_n"):
         r.track("vss", c1[net], -16.0, 16.0)
     r.line("vss", sinks[1].x, sinks[1].bar("b")[1], c1["shield_n"], bars=[(sinks[1], "s"), (sinks[1], "b")],
-           ends=[y_vss, c1["shield_p"], c1["shield_n"]])
+           ends=[c1["shield_p"], c1["shield_n"]])
+    r.step("vss", sinks[1].x, y_vss, 0.3, 0.9)
 
     # CG gate: replica and CG gates to the decoupling caps and up to the CG feed
     x_spine = -17.0
-    r.line("cg_gate", cg_at.x + 2.4, cg_at.bar("g")[1], c1["cg_gate"], bars=[(cg_at, "g")], ends=[c1["cg_gate"]])
-    r.track("cg_gate", c1["cg_gate"], cg_at.x + 2.4, x_spine)
+    r.line("cg_gate", cg_at.x + 2.55, cg_at.bar("g")[1], c1["cg_gate"], bars=[(cg_at, "g")], ends=[c1["cg_gate"]])
+    r.track("cg_gate", c1["cg_gate"], cg_at.x + 2.55, x_spine)
     r.line("cg_gate", x_spine, c1["cg_gate"], p3.bar("d")[3], bars=[(p3, "d")], ends=[c1["cg_gate"], y_p3])
     r.track("cg_gate", y_p3, cgs[1].bar("top")[2] - 0.5, x_spine)
     a, b = cgs[0].bar("top"), cgs[1].bar("top")
@@ -933,9 +939,9 @@ def rf_balun():
     pin(cell, "met4", "cg_gate", x_spine - 0.75, c1["cg_gate"] - 0.2, x_spine - 0.25, c1["cg_gate"] + 0.2)
 
     # CS gate: coupling caps, bias feed and the CS gate
-    r.line("cs_gate", cs_at.x - 2.4, cs_at.bar("g")[1], c1["cg_gate"], bars=[(cs_at, "g")], ends=[c1["cg_gate"]])
+    r.line("cs_gate", cs_at.x - 2.55, cs_at.bar("g")[1], c1["cg_gate"], bars=[(cs_at, "g")], ends=[c1["cg_gate"]])
     r.line("cs_gate", x_rbias, rbias_at.bar("b")[1], c1["cg_gate"], bars=[(rbias_at, "b")], ends=[c1["cg_gate"]])
-    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.4, css[0].bar("top")[0] + 0.5)
+    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.55, css[0].bar("top")[0] + 0.5)
     a, b = css[0].bar("top"), css[1].bar("top")
     r.fill("met4", "cs_gate", (a[0], a[3] - 0.3, a[0] + 1.0, b[1] + 0.3))
     pin(cell, "met4", "cs_gate", -x_spine + 0.75, c1["cg_gate"] - 0.2, -x_spine + 1.25, c1["cg_gate"] + 0.2)
@@ -964,31 +970,35 @@ def rf_balun():
     y_cb = (max(a_shift[1], a_bias[1]) + min(a_shift[3], a_bias[3])) / 2
     r.line("cs_bias", x_bias, g[1], y_cb, ends=[y_cb])
     d = shift_at.bar("d")
-    rect(cell, "met2", d[0] + 0.1, d[1], x_rshift + 0.3, d[3])
+    rect(cell, "met2", x_rshift - 0.3, d[1], d[0] + 0.1, d[3])
     r.line("cs_bias", x_rshift, a_shift[1], d[3], bars=[(rshift_at, "a")], ends=[y_cb])
     drop("cs_bias", x_rshift, (x_rshift - 0.3, d[1], x_rshift + 0.3, d[3]))
     r.line("cs_bias", x_rbias, a_bias[1], y_cb, bars=[(rbias_at, "a")], ends=[y_cb])
     r.track("cs_bias", y_cb, x_bias, x_rbias)
 
-    # bias reference: ib through the diode, the pfet reference and the level-shift sink
-    link(ref_at, ref_out_at, "g")
-    join(ref_out_at, "s", "b")
+    # bias reference column: one ib line through the level-shift sink, the diode and xmref
     join(shift_at, "s", "b")
     x_ib = x_ref - 0.13
-    r.line("ib", x_ib, shift_at.bar("g")[1], top - 0.5, bars=[(shift_at, "g"), (ref_at, "g"), (ref_at, "d")], ends=[top - 0.5])
+    r.line("ib", x_ib, shift_at.bar("g")[1], top - 0.5,
+           bars=[(shift_at, "g"), (ref_at, "g"), (ref_at, "d"), (ref_out_at, "g")], ends=[top - 0.5])
     r.fill("met4", "ib", (x_ib - 0.25, top - 1.0, x_ib + 0.25, top))
     pin(cell, "met4", "ib", x_ib - 0.25, top - 0.6, x_ib + 0.25, top)
-    r.line("vss", x_ref + 0.55, ref_at.bar("s")[3], y_vss,
-           bars=[(ref_at, "s"), (ref_at, "b"), (shift_at, "b"), (rshift_at, "sub")], ends=[y_vss])
+    r.line("vss", x_ref + 0.55, ref_out_at.bar("s")[3], y_vss,
+           bars=[(ref_out_at, "s"), (ref_out_at, "b"), (ref_at, "s"), (ref_at, "b"), (shift_at, "b")], ends=[y_vss])
+    r.line("vss", x_rshift, rshift_at.bar("sub")[3], y_vss, bars=[(rshift_at, "sub")], ends=[y_vss])
 
     # pfet mirror: gates, the reference diode and xmref's drain
     link(p2_sink, p2_ref, "g")
     x_mirror = 5.0
-    r.line("pmirror", x_mirror, c2["pmirror"], p3.bar("g")[3],
-           bars=[(p1, "g"), (p2_ref, "g"), (p2_ref, "d"), (p3, "g")], ends=[c2["pmirror"]])
-    x = ref_out_at.x + 0.3
-    r.line("pmirror", x, ref_out_at.bar("d")[3], c2["pmirror"], bars=[(ref_out_at, "d")], ends=[c2["pmirror"]])
-    r.track("pmirror", c2["pmirror"], x_mirror, x)
+    d = ref_out_at.bar("d")
+    y_mirror = (d[1] + d[3]) / 2
+    r.line("pmirror", x_mirror, p1.bar("g")[1], p3.bar("g")[3],
+           bars=[(p1, "g"), (p2_ref, "g"), (p2_ref, "d"), (p3, "g")], ends=[y_mirror])
+    x = x_ref - 1.6
+    rect(cell, "met2", x - 0.3, d[1], d[0] + 0.1, d[3])
+    drop("pmirror", x, (x - 0.3, d[1], x + 0.3, d[3]))
+    r.line("pmirror", x, d[1], d[3], ends=[y_mirror])
+    r.track("pmirror", y_mirror, x_mirror, x)
     for x in (-7.83, -1.0, 1.0, 7.83):
         bars = [(placed, name) for placed in (p1, p2_sink if x < 0 else p2_ref, p3) for name in ("b", "s")]
         r.line("vdd", x, c2["vdd"], p3.bar("s")[3], bars=bars, ends=[c2["vdd"]], width=0.9)
@@ -1000,7 +1010,7 @@ def rf_balun():
     rect(cell, "met5", -edge, c2["vdd"] - 0.8, edge, c2["vdd"] + 0.8)
     for x in (-26.0, -12.0, 0.0, 12.0, 26.0):
         r.tap("vss", x, y_vss)
-    r.tap("vss", cgs[0].bar("bottom")[0] + 0.6, y_vss)
+    r.tap("vss", -edge + 0.8, y_vss)
     a, b = cgs[0].bar("bottom"), cgs[1].bar("bottom")
     r.fill("met4", "vss", (a[0], a[3] - 0.1, a[2], b[1] + 0.1))
     for x in (-7.0, 0.0, 7.0):
