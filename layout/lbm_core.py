@@ -728,7 +728,8 @@ def gilbert():
 def rf_balun():
     cell = layout.create_cell("lbm_rf_balun")
     r = Router(cell)
-    gap, stack, pitch, spread = 0.8, 0.8, 0.8, 1.6
+    gap, stack, pitch, cap_gap = 0.8, 0.8, 0.8, 1.6
+    x_pin = 29.135
 
     size = sizes("lbm_rf_balun")
     cg = mos("nfet", *fingers(size["xmcg"]))
@@ -741,7 +742,6 @@ def rf_balun():
     pcg, pcs, pdiode, psink = (mos("pfet", *fingers(size[name])) for name in ("xpcgrep", "xpcsrep", "xppdiode", "xpsink"))
     rload, rrep, rshift, rbias = (res(size[name]["w"], size[name]["l"]) for name in ("xrloadp1", "xrrep", "xrshift", "xrcsbias"))
     cin, ccg, ccs, cphase = (mim(size[name]["w"], size[name]["l"]) for name in ("xcin1", "xccg1", "xccs1", "xcphase"))
-    trim_capm = boxes(device("mim", w=size["xcphase"]["w"], l=size["xcphase"]["l"]), "capm")[0]
 
     def join(placed, first, second):
         """met2 inside a tile between two of its bars, at the east end of their common span."""
@@ -754,36 +754,42 @@ def rf_balun():
         a, b = west.bar(name), east.bar(name)
         rect(cell, "met2", a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3]))
 
-    # input coupling row: bottom plates meet in pairs near x = -30 and 30, top plates across the axis
+    def reach(net, bar, x):
+        """A bar drawn on in met2 to x, with a via2 there for a met3 line."""
+        rect(cell, "met2", min(x - 0.3, bar[0] + 0.1), bar[1], max(x + 0.3, bar[2] - 0.1), bar[3])
+        drawn = cuts(cell, "met2", x - 0.15, bar[1], x + 0.15, bar[3], pad=False)
+        r.claim("met3", net, drawn["met3"])
+
+    # input coupling row
     y_in = 1.2 + cin.ring[3]
-    x_in = cin.ring[2] + spread / 2
-    x_out = x_in + 2 * cin.ring[2] + spread
-    caps = [put(cell, cin, -x_out, y_in), put(cell, cin, -x_in, y_in, True),
-            put(cell, cin, x_in, y_in), put(cell, cin, x_out, y_in, True)]
+    x_in = cin.ring[2] + cap_gap / 2
+    x_out = x_in + 2 * cin.ring[2] + cap_gap
+    in_caps = [put(cell, cin, -x_out, y_in), put(cell, cin, -x_in, y_in, True),
+               put(cell, cin, x_in, y_in), put(cell, cin, x_out, y_in, True)]
     edge = x_out + cin.ring[2]
     top_in = y_in + cin.ring[3]
-    for cap in caps:
+    for cap in in_caps:
         r.plate("rf_x", cap, "top", "met4")
         r.plate("in", cap, "bottom", "met4")
         r.plate("in", cap, "ring", "met3")
 
-    # gate caps: CG decoupling at the west, CS coupling at the east, bottom strips at the edges
+    # CG decoupling and CS coupling columns
     x_col = edge - ccg.ring[2]
-    y_c1 = top_in + spread + ccg.ring[3]
-    y_c2 = y_c1 + 2 * ccg.ring[3] + spread
-    cgs = [put(cell, ccg, -x_col, y, True) for y in (y_c1, y_c2)]
-    css = [put(cell, ccs, x_col, y) for y in (y_c1, y_c2)]
-    for cap in cgs:
+    y_c1 = top_in + cap_gap + ccg.ring[3]
+    y_c2 = y_c1 + 2 * ccg.ring[3] + cap_gap
+    cg_caps = [put(cell, ccg, -x_col, y, True) for y in (y_c1, y_c2)]
+    cs_caps = [put(cell, ccs, x_col, y) for y in (y_c1, y_c2)]
+    for cap in cg_caps:
         r.plate("cg_gate", cap, "top", "met4")
         r.plate("vss", cap, "bottom", "met4")
         r.plate("vss", cap, "ring", "met3")
-    for cap in css:
+    for cap in cs_caps:
         r.plate("cs_gate", cap, "top", "met4")
         r.plate("rf_x", cap, "bottom", "met4")
         r.plate("rf_x", cap, "ring", "met3")
     top = y_c2 + ccg.ring[3]
 
-    # sink with its reference between the halves, CG and CS outside with their replicas
+    # row one: sink halves around their reference, CG and CS with their replicas outside
     y_r1 = top_in + 2.2
     sinks = row(cell, [sink, sink_ref, sink], 0, y_r1 - sink.ring[1])
     x_pair = sinks[2].x + sink.ring[2] + gap + max(cg.ring[2], cs.ring[2])
@@ -795,35 +801,39 @@ def rf_balun():
     y_land = top_in + 1.75
     y_vss = y_r1 + 1.0
     tie(cell, cg_rep_at.x + cg_rep.ring[0], top_in + 0.8, cs_rep_at.x + cs_rep.ring[2], top_in + 1.4)
+    for placed in (sinks[0], sinks[2], cg_at, cs_at):
+        rect(cell, "met1", placed.x - 0.25, top_in + 1.3, placed.x + 0.25, y_r1 + 0.1)
 
-    # loads interdigitated p n p n over the output tracks
+    # loads, p n p n
     c1 = {"cg_gate": top_r1 + pitch, "cs_replica": top_r1 + 2 * pitch, "shield_p": top_r1 + 3 * pitch}
     c1["out_p"] = c1["shield_p"] + 1.0
     c1["out_n"] = c1["out_p"] + 1.2
     c1["shield_n"] = c1["out_n"] + 1.0
     y_load = c1["shield_n"] + 0.6 - rload.ring[1]
-    x_loads = [(index - 1.5) * (2 * rload.ring[2] + gap) for index in range(4)]
-    loads = [put(cell, rload, x, y_load) for x in x_loads]
+    loads = [put(cell, rload, (index - 1.5) * (2 * rload.ring[2] + gap), y_load) for index in range(4)]
     top_load = y_load + rload.ring[3]
-    c2 = {"vdd": top_load + 0.8}
+    y_vdd = top_load + 0.8
 
-    # pfet mirror rows: CS feed, then the sink feed beside the reference diode, then the CG feed
-    y_p1 = top_load + spread - pcs.ring[1]
-    p1 = put(cell, pcs, 0, y_p1)
+    # pfet mirror: CS feed, sink feed beside the reference diode, CG feed
+    y_p1 = top_load + cap_gap - pcs.ring[1]
+    cs_feed = put(cell, pcs, 0, y_p1)
     y_p2 = y_p1 + pcs.ring[3] + stack - pdiode.ring[1]
-    p2_sink, p2_ref = row(cell, [psink, pdiode], 0, y_p2)
+    sink_feed, diode_at = row(cell, [psink, pdiode], 0, y_p2)
     y_p3 = y_p2 + pdiode.ring[3] + stack - pcg.ring[1]
-    p3 = put(cell, pcg, 0, y_p3)
-    rect(cell, "nwell", p2_sink.x + psink.ring[0] - 0.2, y_p1 + pcs.ring[1] - 0.2,
-         p2_ref.x + pdiode.ring[2] + 0.2, y_p3 + pcg.ring[3] + 0.2)
+    cg_feed = put(cell, pcg, 0, y_p3)
+    rect(cell, "nwell", sink_feed.x + psink.ring[0] - 0.2, y_p1 + pcs.ring[1] - 0.2,
+         diode_at.x + pdiode.ring[2] + 0.2, y_p3 + pcg.ring[3] + 0.2)
 
-    # side columns: phase trim and CG replica resistor at the west, CS bias chain and reference at the east
-    x_riser = 28.6
+    # west column: phase trim on out_p, CG replica resistor
+    # The trim's bottom plate keeps 1.2 um from the riser, and the resistor's lines 1.2 um from the plate.
+    x_riser = x_pin - 0.5
     x_trim = -x_riser - 0.15 - 1.25 - cphase.ring[2]
     trim = put(cell, cphase, x_trim, c1["out_p"], True)
     y_res = y_vss + 0.9
-    x_rrep = x_trim + cphase.ring[0] - 0.45 - 0.35
+    x_rrep = x_trim + cphase.ring[0] - 0.8
     rrep_at = put(cell, rrep, x_rrep, y_res - rrep.ring[1])
+
+    # east column: CS bias resistors, then the level-shift sink, the ib diode and xmref
     x_rbias = edge - 2 * ccs.ring[2] - 0.9 - rbias.ring[2]
     x_rshift = x_rbias + rbias.ring[0] - gap - rshift.ring[2]
     rshift_at = put(cell, rshift, x_rshift, y_res - rshift.ring[1])
@@ -833,39 +843,36 @@ def rf_balun():
     shift_at = put(cell, shift, x_ref, y_shift, True)
     y_ref = y_shift + shift.ring[3] + stack - ref.ring[1]
     ref_at = put(cell, ref, x_ref, y_ref)
-    y_ref_out = y_ref + ref.ring[3] + stack - ref_out.ring[1]
-    ref_out_at = put(cell, ref_out, x_ref, y_ref_out)
+    ref_out_at = put(cell, ref_out, x_ref, y_ref + ref.ring[3] + stack - ref_out.ring[1])
 
-    def drop(net, x, box):
-        """via2 from a met2 box outside the tiles onto a met3 line at x."""
-        drawn = cuts(cell, "met2", x - 0.15, box[1], x + 0.15, box[3], pad=False)
-        r.claim("met3", net, drawn["met3"])
-
-    # input: bottom-plate strips of each pair joined and run down to a bus along the bottom edge
-    west, east = caps[0].bar("bottom"), caps[3].bar("bottom")
-    for first, second in ((caps[0], caps[1]), (caps[2], caps[3])):
+    # input strips paired at the gaps, down to a bus on the bottom edge
+    west, east = in_caps[0].bar("bottom"), in_caps[3].bar("bottom")
+    for first, second in ((in_caps[0], in_caps[1]), (in_caps[2], in_caps[3])):
         a, b = first.bar("bottom"), second.bar("bottom")
         r.fill("met4", "in", (a[0], a[1], b[2], a[3]))
         r.fill("met4", "in", (a[0], 0.5, b[2], a[1] + 0.1))
     r.fill("met4", "in", (west[0], 0, east[2], 1.0))
     pin(cell, "met4", "in", -0.85, 0, 0.85, 0.6)
 
-    # rf_x: top plates bridged across the axis and over each strip pair, the CS caps joined at the east edge
-    a, b = caps[1].bar("top"), caps[2].bar("top")
+    # rf_x plates: bridged across the axis, over each strip pair, and up the CS coupling strips
+    a, b = in_caps[1].bar("top"), in_caps[2].bar("top")
     r.fill("met4", "rf_x", (a[2] - 0.3, a[1], b[0] + 0.3, a[3]))
-    y_bridge = caps[0].bar("bottom")[3] + 0.35
-    for first, second in ((caps[0], caps[1]), (caps[2], caps[3])):
+    y_bridge = in_caps[0].bar("bottom")[3] + 0.35
+    for first, second in ((in_caps[0], in_caps[1]), (in_caps[2], in_caps[3])):
         a, b = first.bar("top"), second.bar("top")
         r.fill("met4", "rf_x", (a[2] - 0.8, a[3] - 0.3, a[2], y_bridge + 0.5))
         r.fill("met4", "rf_x", (b[0], b[3] - 0.3, b[0] + 0.8, y_bridge + 0.5))
         r.fill("met4", "rf_x", (a[2] - 0.8, y_bridge, b[0] + 0.8, y_bridge + 0.5))
-    plate_top = caps[1].bar("top")[3]
-    strip = css[0].bar("bottom")
-    r.fill("met4", "rf_x", (caps[3].bar("top")[2] - 0.5, plate_top - 0.5, strip[2], strip[1] + 0.5))
-    r.fill("met4", "rf_x", (strip[0], strip[3] - 0.1, strip[2], css[1].bar("bottom")[1] + 0.1))
-    # Each drain line leaves upwards and each source line downwards, so the two share their x.
+    plate_top = in_caps[1].bar("top")[3]
+    strip = cs_caps[0].bar("bottom")
+    r.fill("met4", "rf_x", (in_caps[3].bar("top")[2] - 0.5, plate_top - 0.5, strip[2], strip[1] + 0.5))
+    r.fill("met4", "rf_x", (strip[0], strip[3] - 0.1, strip[2], cs_caps[1].bar("bottom")[1] + 0.1))
+
+    # rf_x lines from the CG source and the sink drains straight down onto the plates
+    # Drain lines leave upwards and source lines downwards, so a drain and a source share each x.
     drains = [cg_at.x - 1.5, cg_at.x + 0.6]
-    rf_lines = [(cg_at, "s", x) for x in drains] + [(s, "d", s.x + offset) for s in (sinks[0], sinks[2]) for offset in (-2.75, 2.75)]
+    rf_lines = [(cg_at, "s", x) for x in drains]
+    rf_lines += [(placed, "d", placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-2.75, 2.75)]
     for placed, bar, x in rf_lines:
         r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], width=0.9)
         r.step("rf_x", x, y_land, 0.9, 0.9)
@@ -873,19 +880,18 @@ def rf_balun():
     x = sinks[0].x + 2.75
     pin(cell, "met4", "rf_x", x - 0.5, plate_top - 0.2, x + 0.5, plate_top + 0.4)
 
-    # row one: gate links, diode joins and the vss lines
+    # row one: gates, diodes and sources
     link(cg_rep_at, cg_at, "g")
     join(cg_rep_at, "d", "g")
     join(sinks[1], "d", "g")
     join(cs_rep_at, "s", "b")
     g0, g2 = sinks[0].bar("g"), sinks[2].bar("g")
     rect(cell, "met2", g0[2] - 0.1, g0[1], g2[0] + 0.1, g0[3])
-    sources = [(cs_at, -x) for x in drains] + [(s, s.x + offset) for s in (sinks[0], sinks[2]) for offset in (-5.5, 0.0, 5.5)]
+    sources = [(cs_at, -x) for x in drains]
+    sources += [(placed, placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-5.5, 0.0, 5.5)]
     for placed, x in sources:
         r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=0.9)
         r.step("vss", x, y_vss, 0.9, 0.9)
-    for placed in (sinks[0], sinks[2], cg_at, cs_at):
-        rect(cell, "met1", placed.x - 0.25, top_in + 1.3, placed.x + 0.25, y_r1 + 0.1)
 
     # CG replica source through xrrep
     x = cg_rep_at.x - 0.15
@@ -897,7 +903,7 @@ def rf_balun():
     rect(cell, "met2", sub[0] + 0.06, sub[1], sub[0] + 0.34, a[3])
     rect(cell, "met2", sub[0] + 0.06, a[1], a[0] + 0.1, a[3])
 
-    # outputs: drains and loads onto a mirrored pair of tracks, risers to the pins at the top edge
+    # outputs
     for side, placed, net in ((1, cg_at, "out_p"), (-1, cs_at, "out_n")):
         for x in drains:
             r.line(net, side * x, placed.bar("d")[1], c1[net], bars=[(placed, "d")], width=0.9)
@@ -905,8 +911,8 @@ def rf_balun():
     for load, net in zip(loads, ("out_p", "out_n", "out_p", "out_n")):
         r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], width=0.9)
         r.step(net, load.x, c1[net], 0.9, 0.8)
-        r.line("vdd", load.x, load.bar("a")[1], c2["vdd"], bars=[(load, "a")], width=0.9)
-        r.step("vdd", load.x, c2["vdd"], 0.9, 0.9)
+        r.line("vdd", load.x, load.bar("a")[1], y_vdd, bars=[(load, "a")], width=0.9)
+        r.step("vdd", load.x, y_vdd, 0.9, 0.9)
         side = 1 if load.x > 0 else -1
         r.line("vss", load.x + side * 2.2, load.bar("sub")[3], c1["shield_n"], bars=[(load, "sub")], ends=[c1["shield_n"]])
     r.plate("out_p", trim, "top", "met4")
@@ -918,65 +924,61 @@ def rf_balun():
     r.fill("met4", "vss", (strip[0], y_vss, strip[2], strip[1] + 0.1))
     for side, net in ((-1, "out_p"), (1, "out_n")):
         r.line(net, side * x_riser, c1[net], top - 0.5, ends=[c1[net], top - 0.5])
-        r.fill("met4", net, (side * 29.135 - 0.85, top - 1.0, side * 29.135 + 0.85, top))
-        pin(cell, "met4", net, side * 29.135 - 0.85, top - 0.6, side * 29.135 + 0.85, top)
+        r.fill("met4", net, (side * x_pin - 0.85, top - 1.0, side * x_pin + 0.85, top))
+        pin(cell, "met4", net, side * x_pin - 0.85, top - 0.6, side * x_pin + 0.85, top)
 
-    # shields under out_p and over out_n, tied down to the vss track
+    # shields under out_p and over out_n, tied through the sink reference's source line
     for net in ("shield_p", "shield_n"):
         r.track("vss", c1[net], -16.0, 16.0)
     r.line("vss", sinks[1].x, sinks[1].bar("b")[1], c1["shield_n"], bars=[(sinks[1], "s"), (sinks[1], "b")],
            ends=[c1["shield_p"], c1["shield_n"]])
     r.step("vss", sinks[1].x, y_vss, 0.3, 0.9)
 
-    # CG gate: replica and CG gates to the decoupling caps and up to the CG feed
+    # CG gate
     x_spine = -17.0
     r.line("cg_gate", cg_at.x + 2.55, cg_at.bar("g")[1], c1["cg_gate"], bars=[(cg_at, "g")], ends=[c1["cg_gate"]])
     r.track("cg_gate", c1["cg_gate"], cg_at.x + 2.55, x_spine)
-    r.line("cg_gate", x_spine, c1["cg_gate"], p3.bar("d")[3], bars=[(p3, "d")], ends=[c1["cg_gate"], y_p3])
-    r.track("cg_gate", y_p3, cgs[1].bar("top")[2] - 0.5, x_spine)
-    a, b = cgs[0].bar("top"), cgs[1].bar("top")
+    r.line("cg_gate", x_spine, c1["cg_gate"], cg_feed.bar("d")[3], bars=[(cg_feed, "d")], ends=[c1["cg_gate"], y_p3])
+    r.track("cg_gate", y_p3, cg_caps[1].bar("top")[2] - 0.5, x_spine)
+    a, b = cg_caps[0].bar("top"), cg_caps[1].bar("top")
     r.fill("met4", "cg_gate", (a[2] - 1.0, a[3] - 0.3, a[2], b[1] + 0.3))
     pin(cell, "met4", "cg_gate", x_spine - 0.75, c1["cg_gate"] - 0.2, x_spine - 0.25, c1["cg_gate"] + 0.2)
 
-    # CS gate: coupling caps, bias feed and the CS gate
+    # CS gate
     r.line("cs_gate", cs_at.x - 2.55, cs_at.bar("g")[1], c1["cg_gate"], bars=[(cs_at, "g")], ends=[c1["cg_gate"]])
     r.line("cs_gate", x_rbias, rbias_at.bar("b")[1], c1["cg_gate"], bars=[(rbias_at, "b")], ends=[c1["cg_gate"]])
-    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.55, css[0].bar("top")[0] + 0.5)
-    a, b = css[0].bar("top"), css[1].bar("top")
+    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.55, cs_caps[0].bar("top")[0] + 0.5)
+    a, b = cs_caps[0].bar("top"), cs_caps[1].bar("top")
     r.fill("met4", "cs_gate", (a[0], a[3] - 0.3, a[0] + 1.0, b[1] + 0.3))
     pin(cell, "met4", "cs_gate", -x_spine + 0.75, c1["cg_gate"] - 0.2, -x_spine + 1.25, c1["cg_gate"] + 0.2)
     r.line("vss", x_rbias, rbias_at.bar("sub")[3], y_vss, bars=[(rbias_at, "sub")], ends=[y_vss])
 
-    # sink gate out past the loads and up to its feed
-    g = sinks[0].bar("g")
+    # sink gate, out past the loads to its feed
     x = -16.0
-    rect(cell, "met2", x - 0.3, g[1], g[0] + 0.1, g[3])
-    drop("sink_gate", x, (x - 0.3, g[1], x + 0.3, g[3]))
-    r.line("sink_gate", x, g[1], p2_sink.bar("d")[3], bars=[(p2_sink, "d")])
+    reach("sink_gate", sinks[0].bar("g"), x)
+    r.line("sink_gate", x, sinks[0].bar("g")[1], sink_feed.bar("d")[3], bars=[(sink_feed, "d")])
 
-    # CS replica: drain to the level-shift resistor and up to its feed
+    # CS replica
     x_feed = 19.0
     r.line("cs_replica", cs_rep_at.x, cs_rep_at.bar("d")[1], c1["cs_replica"], bars=[(cs_rep_at, "d")], ends=[c1["cs_replica"]])
     r.line("cs_replica", x_rshift, rshift_at.bar("b")[1], c1["cs_replica"], bars=[(rshift_at, "b")], ends=[c1["cs_replica"]])
-    r.line("cs_replica", x_feed, c1["cs_replica"], p1.bar("d")[3], bars=[(p1, "d")], ends=[c1["cs_replica"]])
+    r.line("cs_replica", x_feed, c1["cs_replica"], cs_feed.bar("d")[3], bars=[(cs_feed, "d")], ends=[c1["cs_replica"]])
     r.track("cs_replica", c1["cs_replica"], x_feed, x_rshift)
 
-    # CS bias: replica gate, both resistor tops and the level-shift sink
+    # CS bias
     g = cs_rep_at.bar("g")
     x_bias = cs_rep_at.x + cs_rep.ring[2] + 0.45
-    rect(cell, "met2", g[2] - 0.1, g[1], x_bias + 0.3, g[3])
-    drop("cs_bias", x_bias, (x_bias - 0.3, g[1], x_bias + 0.3, g[3]))
+    reach("cs_bias", g, x_bias)
     a_shift, a_bias = rshift_at.bar("a"), rbias_at.bar("a")
-    y_cb = (max(a_shift[1], a_bias[1]) + min(a_shift[3], a_bias[3])) / 2
-    r.line("cs_bias", x_bias, g[1], y_cb, ends=[y_cb])
+    y_bias = (max(a_shift[1], a_bias[1]) + min(a_shift[3], a_bias[3])) / 2
+    r.line("cs_bias", x_bias, g[1], y_bias, ends=[y_bias])
     d = shift_at.bar("d")
-    rect(cell, "met2", x_rshift - 0.3, d[1], d[0] + 0.1, d[3])
-    r.line("cs_bias", x_rshift, a_shift[1], d[3], bars=[(rshift_at, "a")], ends=[y_cb])
-    drop("cs_bias", x_rshift, (x_rshift - 0.3, d[1], x_rshift + 0.3, d[3]))
-    r.line("cs_bias", x_rbias, a_bias[1], y_cb, bars=[(rbias_at, "a")], ends=[y_cb])
-    r.track("cs_bias", y_cb, x_bias, x_rbias)
+    reach("cs_bias", d, x_rshift)
+    r.line("cs_bias", x_rshift, a_shift[1], d[3], bars=[(rshift_at, "a")], ends=[y_bias])
+    r.line("cs_bias", x_rbias, a_bias[1], y_bias, bars=[(rbias_at, "a")], ends=[y_bias])
+    r.track("cs_bias", y_bias, x_bias, x_rbias)
 
-    # bias reference column: one ib line through the level-shift sink, the diode and xmref
+    # bias reference: one ib line through the level-shift sink, the diode and xmref
     join(shift_at, "s", "b")
     x_ib = x_ref - 0.13
     r.line("ib", x_ib, shift_at.bar("g")[1], top - 0.5,
@@ -987,35 +989,34 @@ def rf_balun():
            bars=[(ref_out_at, "s"), (ref_out_at, "b"), (ref_at, "s"), (ref_at, "b"), (shift_at, "b")], ends=[y_vss])
     r.line("vss", x_rshift, rshift_at.bar("sub")[3], y_vss, bars=[(rshift_at, "sub")], ends=[y_vss])
 
-    # pfet mirror: gates, the reference diode and xmref's drain
-    link(p2_sink, p2_ref, "g")
+    # pfet mirror
+    link(sink_feed, diode_at, "g")
     x_mirror = 5.0
     d = ref_out_at.bar("d")
     y_mirror = (d[1] + d[3]) / 2
-    r.line("pmirror", x_mirror, p1.bar("g")[1], p3.bar("g")[3],
-           bars=[(p1, "g"), (p2_ref, "g"), (p2_ref, "d"), (p3, "g")], ends=[y_mirror])
+    r.line("pmirror", x_mirror, cs_feed.bar("g")[1], cg_feed.bar("g")[3],
+           bars=[(cs_feed, "g"), (diode_at, "g"), (diode_at, "d"), (cg_feed, "g")], ends=[y_mirror])
     x = x_ref - 1.6
-    rect(cell, "met2", x - 0.3, d[1], d[0] + 0.1, d[3])
-    drop("pmirror", x, (x - 0.3, d[1], x + 0.3, d[3]))
+    reach("pmirror", d, x)
     r.line("pmirror", x, d[1], d[3], ends=[y_mirror])
     r.track("pmirror", y_mirror, x_mirror, x)
     for x in (-7.83, -1.0, 1.0, 7.83):
-        bars = [(placed, name) for placed in (p1, p2_sink if x < 0 else p2_ref, p3) for name in ("b", "s")]
-        r.line("vdd", x, c2["vdd"], p3.bar("s")[3], bars=bars, ends=[c2["vdd"]], width=0.9)
+        bars = [(placed, name) for placed in (cs_feed, sink_feed if x < 0 else diode_at, cg_feed) for name in ("b", "s")]
+        r.line("vdd", x, y_vdd, cg_feed.bar("s")[3], bars=bars, ends=[y_vdd], width=0.9)
 
     # supplies: vss strap over row one, vdd strap between the loads and the pfet rows
     r.track("vss", y_vss, x_rrep - 0.35, x_rbias, width=1.2)
-    r.track("vdd", c2["vdd"], -14.0, 14.0, width=1.2)
+    r.track("vdd", y_vdd, -14.0, 14.0, width=1.2)
     rect(cell, "met5", -edge, y_vss - 0.8, edge, y_vss + 0.8)
-    rect(cell, "met5", -edge, c2["vdd"] - 0.8, edge, c2["vdd"] + 0.8)
+    rect(cell, "met5", -edge, y_vdd - 0.8, edge, y_vdd + 0.8)
     for x in (-26.0, -12.0, 0.0, 12.0, 26.0):
         r.tap("vss", x, y_vss)
     r.tap("vss", -edge + 0.8, y_vss)
-    a, b = cgs[0].bar("bottom"), cgs[1].bar("bottom")
+    a, b = cg_caps[0].bar("bottom"), cg_caps[1].bar("bottom")
     r.fill("met4", "vss", (a[0], a[3] - 0.1, a[2], b[1] + 0.1))
     for x in (-7.0, 0.0, 7.0):
-        r.tap("vdd", x, c2["vdd"])
-    pin(cell, "met5", "vdd", -edge, c2["vdd"] - 0.8, -edge + 1.6, c2["vdd"] + 0.8)
+        r.tap("vdd", x, y_vdd)
+    pin(cell, "met5", "vdd", -edge, y_vdd - 0.8, -edge + 1.6, y_vdd + 0.8)
     pin(cell, "met5", "vss", -edge, y_vss - 0.8, -edge + 1.6, y_vss + 0.8)
     return cell
 
