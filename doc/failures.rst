@@ -88,3 +88,35 @@ Lines of one net too close at a track (m3.2)
 
 Quad gate feeds crossing the quad's gate lines
    The script's check stopped the run because the line from xrlgp down to the lo_gp track passed 0.2 um from a quad gate line of lo_gn, which runs up past it to the lo_gn track. The gate-feed resistors were moved out to 5.8 um from the axis, beyond the quad's lines.
+
+The RF balun added these.
+
+Loads sharing a guard ring (rpm.2, met1.2, met2.2)
+   The four loads were first abutted like the transistor tiles. Neighbouring res_high_po tiles then put their resistor implants 0.73 um apart against 0.84 um, and their guard met1 came 0.05 um apart. The loads now keep 0.8 um between their rings.
+
+Lone bottom gate contact (m1.6, met1.6)
+   The one-finger replicas xmcgrep and xmcsrep have 0.15 um gates, and the generator gave each a bottom gate contact with a met1 pad of 0.067 um2, under the 0.083 um2 minimum. Asking the generator for top contacts only changed the tile's height, and the licon arrays of the guard ring that the replica shares with its main device no longer lined up (licon.2). The tile now keeps the contact and widens its met1 by 0.06 um on each side.
+
+Port label beside its track (LVS, m4.4a)
+   The cs_gate label was drawn 0.4 um west of the end of its track. LVS found the port on a lone met4 pad with no devices and the real net unnamed. The label now sits on the track.
+
+Phase trim against the out_p riser (capm.2b_a)
+   xcphase was placed 1.34 um from the riser, as Magic asks between a cap and unrelated met3. The KLayout deck also holds the bottom plate itself 1.2 um from other met3, and the plate reaches 0.2 um beyond the cap. The trim now keeps 1.25 um between its plate and the riser.
+
+Overlapping via3 arrays (via3.1, via3.2)
+   The pfet vdd lines landed on the vdd track 0.6 um from the load vdd lines, and their two by two via3 arrays overlapped. The pfet lines moved to x = -7.83, -1.0, 1.0 and 7.83 um, between the loads.
+
+Floating end of xrrep (LVS)
+   xrrep's top end is tied to its guard rail by met2 inside the tile, and the first jumper ran up beside the end bar without touching it. A short met2 piece now joins the two.
+
+Bar extension drawn the wrong way (met2.2)
+   The met2 that carries xmshift's drain over to the cs_bias line was written for a line east of the device. Once the reference column moved east of that line, the piece ran away from it and ended 0.115 um from the via pad. The extension now spans from the bar to the line on either side.
+
+East column lines too close
+   The script's check stopped the run twice where the lines of the reference column came 0.29 um from those of xrshift. The CS bias resistors and the column were moved 0.1 um apart.
+
+Single via cuts on the drain lines
+   No check covers current density. The first drawing landed the CG and CS drain lines and the rf_x lines with one via3 cut each, against the kit's 0.48 mA a cut and 2.1 to 2.9 mA at ff_hot. These lines are now 0.9 um wide with two by two arrays, and the output tracks 0.8 um wide.
+
+ib pin inside the Gilbert cell's width
+   The first ib pin sat at x = 30.6 um on the top edge, within the width of the Gilbert cell above it, so the core could not have brought it out straight. The reference devices now stand in one column and the pin is at x = 32.66 um.

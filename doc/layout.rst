@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell as the cell ``lbm_gilbert`` (``build/layout/lbm_gilbert.gds``). The RF balun, the LO balun and the top cell ``lbm_core`` will be added as three more functions beside ``gilbert()``, using the same primitives.
+The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell as the cell ``lbm_gilbert`` (``build/layout/lbm_gilbert.gds``) and the RF balun as ``lbm_rf_balun`` (``build/layout/lbm_rf_balun.gds``). The LO balun and the top cell ``lbm_core`` will be added as two more functions beside ``gilbert()`` and ``rf_balun()``, using the same primitives.
 
 How the script is built
 -----------------------
@@ -24,7 +24,7 @@ Tiles
       * - ``mim``
         - ``top`` plate (met4), ``bottom`` plate strip (met4 at the east side), ``ring`` the met3 bottom plate
 
-   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones.
+   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. A single finger has nothing to join, so the tile widens its lone bottom contact to the met1 minimum area. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones.
 
 Placement
    ``put(cell, tile, x, y, mirror)`` places a tile by its centre, mirrored about its own vertical axis if asked, and returns a handle whose ``bar(name)`` gives that bar in the block's coordinates. ``row(cell, tiles, x, y)`` abuts tiles so that neighbours share one guard-ring edge. Separate tiles keep 0.8 um between rings, and stacked rows keep 0.8 um as well, because of the implant spacing.
@@ -194,3 +194,204 @@ The differential pairs that the design review asked to hold to a budget come out
      - 45.4 fF
 
 The LO pairs differ by 0.4 fF, well inside the 6 fF of room that the LO balun has at ss_cold.
+
+RF balun
+--------
+
+Floorplan
+~~~~~~~~~
+
+The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Input coupling
+     - xcin1 to xcin4 in one row, with the ``in`` bus under them along the bottom edge
+   * - Row one
+     - xmcgrep and xmcg at the west, the two sink halves with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
+   * - Outputs and loads
+     - the output channel, then the loads p n p n, with xcphase and xrrep at the west and xrshift and xrcsbias at the east
+   * - pfet mirror
+     - xpcsrep, then xpsink beside xppdiode, then xpcgrep, all in one nwell, with xmshift, xmdiode and xmref in a column at the east
+
+The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end.
+
+The input node rf_x is kept short. Its metal is the four top plates of the input units, bridged across the axis and over the two pairs of bottom-plate strips, and the CG source and the sink drains come straight down onto those plates on their own met3 lines. The bottom strips of xccs1 and xccs2, which the schematic puts on rf_x, drop onto the east plate at the east edge. No track carries rf_x. In row one each drain line leaves its device upwards and each source line downwards, so a drain and a source line share each x position, and the vss track runs under the source bars.
+
+Matching
+~~~~~~~~
+
+xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. The sink is split into two halves of 23 fingers with xmsinkdiode between them, so its reference sits on its centroid.
+
+The four loads stand in one row, p n p n from the west. The axis maps each p load onto an n load, so the output wiring can be drawn as a mirrored pair. The loads keep 0.8 um between their guard rings, because abutted res_high_po tiles put their implants 0.73 um apart against the 0.84 um rule.
+
+out_p and out_n run on two 0.8 um met4 tracks, out_p below out_n, from the drains and the loads to risers at x = -28.6 and 28.6 um, which meet the pins at the top edge. A vss shield runs under out_p and another over out_n, both over the same 32 um, so each output has one shield and the other output as its neighbours over equal lengths. The out_p track runs on for 2 um to the top plate of xcphase, west of its riser. The CG and CS gate lines and the replica and bias lines are placed as mirror images as far as their devices allow.
+
+The input units form a row and the CG and CS gate units two columns that mirror each other about the axis. The bias reference column holds xmshift, xmdiode and xmref in one orientation, and a single ib line runs through their three gates and up to the pin.
+
+Supplies
+~~~~~~~~
+
+The balun takes vdd from its own met5 strap, which runs between the loads and the pfet rows, so none of its 4.9 mA passes through the tap that the Gilbert cell's loads and quad bias share. Its vss strap runs over row one. Each strap reaches met4 through via4 taps (three for vdd, six for vss).
+
+The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot, against the kit's limit of 0.48 mA for each via2 or via3 cut and 6.8 mA/um of met3 or met4. Every line that carries more than 0.3 mA is 0.9 um wide and lands with two by two via arrays, and the output tracks are 0.8 um wide to hold two rows of via3. The drops below are worked out as for the Gilbert cell, with the currents of ``rf_balun_op`` at tt (4.94 mA into vdd, 1.99 mA in xmcg and 2.41 mA in xmcs), met5 at 0.029 ohm/sq and 0.38 ohm for each via4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+     - Path
+     - Drop
+   * - each load to the vdd strap
+     - 1.0 mA (p), 1.2 mA (n)
+     - a third of a via4 tap (0.6 mV), up to 4.7 um of the 1.2 um vdd track (0.2 mV), four via3, 1.5 um of 0.9 um met3 and ten via2 on the end bar (1.3 or 1.5 mV)
+     - 2.0 mV (p), 2.3 mV (n)
+   * - pfet sources
+     - 0.56 mA in all
+     - four 0.9 um lines up through the three rows
+     - under 0.3 mV, within 0.1 mV from row to row
+   * - xmcs source to the vss track
+     - 1.2 mA a line
+     - four via2, 1 um of 0.9 um met3, four via3
+     - 2.1 mV
+   * - xmcsrep source
+     - 0.19 mA
+     - 3.2 um of the shared guard-ring rail to the nearer xmcs line
+     - 0.2 mV above xmcs
+   * - sink halves, sink reference
+     - 2.0 mA in six lines, 0.1 mA in one
+     - as for xmcs, and a 0.3 um line with two cuts at each via
+     - 0.58 mV and 0.34 mV
+
+The p and n loads therefore sit within 0.3 mV of each other at their vdd ends, a difference set by their own currents. The CS replica's source sits 0.2 mV above the CS source, which raises the CS current by about 4 uA (0.2 %) through the CS's 21.7 mS, and the sink's source sits 0.24 mV above its reference's, which lowers the sink current by about 5 uA (0.3 %). The strap itself has 1.1 ohm from the west edge to the axis, which moves every branch alike.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - in
+     - met4
+     - bottom edge, on the axis, 1.7 um wide
+   * - out_p, out_n
+     - met4
+     - top edge, at x = -29.135 and 29.135 um, 1.7 um wide, facing rf_p and rf_n of the Gilbert cell
+   * - ib
+     - met4
+     - top edge, at x = 32.66 um, outside the Gilbert cell's width
+   * - vdd
+     - met5
+     - strap across the cell at y = 54.31 um, 1.6 um wide
+   * - vss
+     - met5
+     - strap across the cell at y = 32.0 um, 1.6 um wide
+   * - rf_x
+     - met4
+     - on the top plate of xcin2, at (-5.77, 28.5) um
+   * - cg_gate, cs_gate
+     - met4
+     - gate tracks over row one, at (-17.5, 38.04) and (18.0, 38.04) um
+
+Verification
+~~~~~~~~~~~~
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_rf_balun`` with its layout and schematic, at tt, ss_cold and ff_hot. All three pass with no error.
+
+The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss_cold schematic
+     - ss_cold extracted
+     - ff_hot schematic
+     - ff_hot extracted
+   * - gain (ac, least over the band)
+     - 14.09 dB
+     - 13.75 dB
+     - 14.96 dB
+     - 14.53 dB
+     - 13.13 dB
+     - 12.86 dB
+   * - amplitude imbalance
+     - 0.08 dB
+     - 0.01 dB
+     - 0.24 dB
+     - 0.36 dB
+     - 0.45 dB
+     - 0.38 dB
+   * - phase imbalance
+     - 0.17 deg
+     - 0.66 deg
+     - 0.34 deg
+     - 0.60 deg
+     - 0.39 deg
+     - 0.25 deg
+   * - S11 (worst over the band)
+     - -12.5 dB
+     - -10.8 dB
+     - -12.7 dB
+     - -11.0 dB
+     - -12.2 dB
+     - -10.6 dB
+   * - gain at -30 dBm (tran)
+     - 14.09 dB
+     - 13.76 dB
+     - 14.96 dB
+     - 14.54 dB
+     - 13.13 dB
+     - 12.86 dB
+   * - compression at -12 dBm
+     - 0.26 dB
+     - 0.24 dB
+     - 0.30 dB
+     - 0.28 dB
+     - 0.23 dB
+     - 0.21 dB
+
+The extraction costs 0.27 to 0.43 dB of gain and 1.6 to 1.7 dB of S11. S11 moves by about 0.75 dB for each 60 fF on either ``in`` or rf_x (found by adding capacitors to the schematic), and the layout adds 58 fF on ``in``, all of it the bottom plates of the input units that the schematic puts on the pin, and 93 fF on rf_x. S11 stays below -10.6 dB at the three corners.
+
+The phase error changes sign. On the schematic out_p lags by 0.17 to 0.39 deg, and extracted it leads by 0.25 to 0.66 deg. Each fF on out_p moves the phase by about -0.11 deg, so the smallest kit MIM (2 by 2 um, 9.5 fF at typical) as a second trim on out_p would swing it to about -0.85 deg at ff_hot, further from zero than it is now. No trim was added.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+Magic adds the met4 over met3 overlap between the two plates of every MIM (84 aF/um2, about 4 % on top of the model's value). That is 271 fF between ``in`` and rf_x, 89 fF between cs_gate and rf_x and, for the same units, about 89 fF between cg_gate and vss, and it is left out of the figures below. The other wiring capacitance of each net, with its main parts, is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Main parts
+   * - out_p
+     - 29.4 fF
+     - 14.3 fF to vss, 10.5 fF to rf_x between the drain and source strips of xmcg, 2.4 fF to cg_gate, 1.4 fF to out_n
+   * - out_n
+     - 31.3 fF
+     - 24.2 fF to vss, which holds the drain to source strips of xmcs, 2.5 fF to cs_gate, 1.4 fF to out_p, 1.2 fF to cs_replica
+   * - rf_x
+     - 93.5 fF
+     - 70.8 fF to vss (21 fF of it the bottom plates of xccs1 and xccs2, about 33 fF the strips of the sink), 10.5 fF to out_p, 7.6 fF to sink_gate, 2.7 fF to cg_gate
+   * - in
+     - 58.8 fF
+     - 58.4 fF to vss from the bottom plates of the input units
+   * - cs_gate
+     - 24.2 fF
+     - 16.1 fF to vss, 3.8 fF to vdd, 2.5 fF to out_n
+   * - cg_gate
+     - 56 fF
+     - 22.6 fF to vdd and 11.4 fF to pmirror inside xpcgrep, 13 fF to vss, all behind the 2 pF of xccg1 and xccg2
+
+out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 17 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
