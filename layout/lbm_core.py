@@ -722,9 +722,6 @@ def gilbert():
     return cell
 
 
-
-
-
 def rf_balun():
     cell = layout.create_cell("lbm_rf_balun")
     r = Router(cell)
