@@ -290,6 +290,10 @@ def mos(kind, w, l, nf):
             rect(cell, "met1", join, low - 0.32, join + 0.17, gate_y + 0.32)
         cuts(cell, "met1", join, gate_y, right, gate_y + 0.32)
         bars["g"] = (join, gate_y, right, gate_y + 0.32)
+        if bottom and nf == 1:
+            # a single finger's bottom contact is a lone pad under the met1 minimum area
+            pad = bottom[0]
+            rect(cell, "met1", pad[0] - 0.06, pad[1], pad[2] + 0.06, pad[3])
 
         # source and drain bars over the diffusion
         middle = (diff[1] + diff[3]) / 2
@@ -718,9 +722,306 @@ def gilbert():
     return cell
 
 
+def rf_balun():
+    cell = layout.create_cell("lbm_rf_balun")
+    r = Router(cell)
+    gap, stack, pitch, cap_gap = 0.8, 0.8, 0.8, 1.6
+    x_pin = 29.135
+
+    size = sizes("lbm_rf_balun")
+    cg = mos("nfet", *fingers(size["xmcg"]))
+    cs = mos("nfet", *fingers(size["xmcs"]))
+    cg_rep = mos("nfet", *fingers(size["xmcgrep"]))
+    cs_rep = mos("nfet", *fingers(size["xmcsrep"]))
+    sink = mos("nfet", *fingers(size["xmsink"], 2))
+    sink_ref = mos("nfet", *fingers(size["xmsinkdiode"]))
+    ref, ref_out, shift = (mos("nfet", *fingers(size[name])) for name in ("xmdiode", "xmref", "xmshift"))
+    pcg, pcs, pdiode, psink = (mos("pfet", *fingers(size[name])) for name in ("xpcgrep", "xpcsrep", "xppdiode", "xpsink"))
+    rload, rrep, rshift, rbias = (res(size[name]["w"], size[name]["l"]) for name in ("xrloadp1", "xrrep", "xrshift", "xrcsbias"))
+    cin, ccg, ccs, cphase = (mim(size[name]["w"], size[name]["l"]) for name in ("xcin1", "xccg1", "xccs1", "xcphase"))
+
+    def join(placed, first, second):
+        """met2 inside a tile between two of its bars, at the east end of their common span."""
+        a, b = placed.bar(first), placed.bar(second)
+        x2 = min(a[2], b[2])
+        rect(cell, "met2", x2 - 0.28, min(a[1], b[1]), x2, max(a[3], b[3]))
+
+    def link(west, east, name):
+        """met2 between the same bar of two abutted tiles."""
+        a, b = west.bar(name), east.bar(name)
+        rect(cell, "met2", a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3]))
+
+    def reach(net, bar, x):
+        """A bar drawn on in met2 to x, with a via2 there for a met3 line."""
+        rect(cell, "met2", min(x - 0.3, bar[0] + 0.1), bar[1], max(x + 0.3, bar[2] - 0.1), bar[3])
+        drawn = cuts(cell, "met2", x - 0.15, bar[1], x + 0.15, bar[3], pad=False)
+        r.claim("met3", net, drawn["met3"])
+
+    # input coupling row
+    y_in = 1.2 + cin.ring[3]
+    x_in = cin.ring[2] + cap_gap / 2
+    x_out = x_in + 2 * cin.ring[2] + cap_gap
+    in_caps = [put(cell, cin, -x_out, y_in), put(cell, cin, -x_in, y_in, True),
+               put(cell, cin, x_in, y_in), put(cell, cin, x_out, y_in, True)]
+    edge = x_out + cin.ring[2]
+    top_in = y_in + cin.ring[3]
+    for cap in in_caps:
+        r.plate("rf_x", cap, "top", "met4")
+        r.plate("in", cap, "bottom", "met4")
+        r.plate("in", cap, "ring", "met3")
+
+    # CG decoupling and CS coupling columns
+    x_col = edge - ccg.ring[2]
+    y_c1 = top_in + cap_gap + ccg.ring[3]
+    y_c2 = y_c1 + 2 * ccg.ring[3] + cap_gap
+    cg_caps = [put(cell, ccg, -x_col, y, True) for y in (y_c1, y_c2)]
+    cs_caps = [put(cell, ccs, x_col, y) for y in (y_c1, y_c2)]
+    for cap in cg_caps:
+        r.plate("cg_gate", cap, "top", "met4")
+        r.plate("vss", cap, "bottom", "met4")
+        r.plate("vss", cap, "ring", "met3")
+    for cap in cs_caps:
+        r.plate("cs_gate", cap, "top", "met4")
+        r.plate("rf_x", cap, "bottom", "met4")
+        r.plate("rf_x", cap, "ring", "met3")
+    top = y_c2 + ccg.ring[3]
+
+    # row one: sink halves around their reference, CG and CS with their replicas outside
+    y_r1 = top_in + 2.2
+    sinks = row(cell, [sink, sink_ref, sink], 0, y_r1 - sink.ring[1])
+    x_pair = sinks[2].x + sink.ring[2] + gap + max(cg.ring[2], cs.ring[2])
+    cg_at = put(cell, cg, -x_pair, y_r1 - cg.ring[1])
+    cs_at = put(cell, cs, x_pair, y_r1 - cs.ring[1], True)
+    cg_rep_at = put(cell, cg_rep, cg_at.x + cg.ring[0] + 0.17 - cg_rep.ring[2], y_r1 - cg_rep.ring[1])
+    cs_rep_at = put(cell, cs_rep, cs_at.x + cs.ring[2] - 0.17 - cs_rep.ring[0], y_r1 - cs_rep.ring[1])
+    top_r1 = y_r1 + 2 * max(cg.ring[3], cs.ring[3])
+    y_land = top_in + 1.75
+    y_vss = y_r1 + 1.0
+    tie(cell, cg_rep_at.x + cg_rep.ring[0], top_in + 0.8, cs_rep_at.x + cs_rep.ring[2], top_in + 1.4)
+    for placed in (sinks[0], sinks[2], cg_at, cs_at):
+        rect(cell, "met1", placed.x - 0.25, top_in + 1.3, placed.x + 0.25, y_r1 + 0.1)
+
+    # loads, p n p n
+    c1 = {"cg_gate": top_r1 + pitch, "cs_replica": top_r1 + 2 * pitch, "shield_p": top_r1 + 3 * pitch}
+    c1["out_p"] = c1["shield_p"] + 1.0
+    c1["out_n"] = c1["out_p"] + 1.2
+    c1["shield_n"] = c1["out_n"] + 1.0
+    y_load = c1["shield_n"] + 0.6 - rload.ring[1]
+    loads = [put(cell, rload, (index - 1.5) * (2 * rload.ring[2] + gap), y_load) for index in range(4)]
+    top_load = y_load + rload.ring[3]
+    y_vdd = top_load + 0.8
+
+    # pfet mirror: CS feed, sink feed beside the reference diode, CG feed
+    y_p1 = top_load + cap_gap - pcs.ring[1]
+    cs_feed = put(cell, pcs, 0, y_p1)
+    y_p2 = y_p1 + pcs.ring[3] + stack - pdiode.ring[1]
+    sink_feed, diode_at = row(cell, [psink, pdiode], 0, y_p2)
+    y_p3 = y_p2 + pdiode.ring[3] + stack - pcg.ring[1]
+    cg_feed = put(cell, pcg, 0, y_p3)
+    rect(cell, "nwell", sink_feed.x + psink.ring[0] - 0.2, y_p1 + pcs.ring[1] - 0.2,
+         diode_at.x + pdiode.ring[2] + 0.2, y_p3 + pcg.ring[3] + 0.2)
+
+    # west column: phase trim on out_p, CG replica resistor
+    # The trim's bottom plate keeps 1.2 um from the riser, and the resistor's lines 1.2 um from the plate.
+    x_riser = x_pin - 0.5
+    x_trim = -x_riser - 0.15 - 1.25 - cphase.ring[2]
+    trim = put(cell, cphase, x_trim, c1["out_p"], True)
+    y_res = y_vss + 0.9
+    x_rrep = x_trim + cphase.ring[0] - 0.8
+    rrep_at = put(cell, rrep, x_rrep, y_res - rrep.ring[1])
+
+    # east column: CS bias resistors, then the level-shift sink, the ib diode and xmref
+    x_rbias = edge - 2 * ccs.ring[2] - 0.9 - rbias.ring[2]
+    x_rshift = x_rbias + rbias.ring[0] - gap - rshift.ring[2]
+    rshift_at = put(cell, rshift, x_rshift, y_res - rshift.ring[1])
+    rbias_at = put(cell, rbias, x_rbias, y_res - rbias.ring[1])
+    x_ref = x_rbias + rbias.ring[0] - 0.78
+    y_shift = y_res + 2 * rbias.ring[3] + stack - shift.ring[1]
+    shift_at = put(cell, shift, x_ref, y_shift, True)
+    y_ref = y_shift + shift.ring[3] + stack - ref.ring[1]
+    ref_at = put(cell, ref, x_ref, y_ref)
+    ref_out_at = put(cell, ref_out, x_ref, y_ref + ref.ring[3] + stack - ref_out.ring[1])
+
+    # input strips paired at the gaps, down to a bus on the bottom edge
+    west, east = in_caps[0].bar("bottom"), in_caps[3].bar("bottom")
+    for first, second in ((in_caps[0], in_caps[1]), (in_caps[2], in_caps[3])):
+        a, b = first.bar("bottom"), second.bar("bottom")
+        r.fill("met4", "in", (a[0], a[1], b[2], a[3]))
+        r.fill("met4", "in", (a[0], 0.5, b[2], a[1] + 0.1))
+    r.fill("met4", "in", (west[0], 0, east[2], 1.0))
+    pin(cell, "met4", "in", -0.85, 0, 0.85, 0.6)
+
+    # rf_x plates: bridged across the axis, over each strip pair, and up the CS coupling strips
+    a, b = in_caps[1].bar("top"), in_caps[2].bar("top")
+    r.fill("met4", "rf_x", (a[2] - 0.3, a[1], b[0] + 0.3, a[3]))
+    y_bridge = in_caps[0].bar("bottom")[3] + 0.35
+    for first, second in ((in_caps[0], in_caps[1]), (in_caps[2], in_caps[3])):
+        a, b = first.bar("top"), second.bar("top")
+        r.fill("met4", "rf_x", (a[2] - 0.8, a[3] - 0.3, a[2], y_bridge + 0.5))
+        r.fill("met4", "rf_x", (b[0], b[3] - 0.3, b[0] + 0.8, y_bridge + 0.5))
+        r.fill("met4", "rf_x", (a[2] - 0.8, y_bridge, b[0] + 0.8, y_bridge + 0.5))
+    plate_top = in_caps[1].bar("top")[3]
+    strip = cs_caps[0].bar("bottom")
+    r.fill("met4", "rf_x", (in_caps[3].bar("top")[2] - 0.5, plate_top - 0.5, strip[2], strip[1] + 0.5))
+    r.fill("met4", "rf_x", (strip[0], strip[3] - 0.1, strip[2], cs_caps[1].bar("bottom")[1] + 0.1))
+
+    # rf_x lines from the CG source and the sink drains straight down onto the plates
+    # Drain lines leave upwards and source lines downwards, so a drain and a source share each x.
+    drains = [cg_at.x - 1.5, cg_at.x + 0.6]
+    rf_lines = [(cg_at, "s", x) for x in drains]
+    rf_lines += [(placed, "d", placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-2.75, 2.75)]
+    for placed, bar, x in rf_lines:
+        r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], width=0.9)
+        r.step("rf_x", x, y_land, 0.9, 0.9)
+        r.fill("met4", "rf_x", (x - 0.5, plate_top - 0.3, x + 0.5, y_land + 0.45))
+    x = sinks[0].x + 2.75
+    pin(cell, "met4", "rf_x", x - 0.5, plate_top - 0.2, x + 0.5, plate_top + 0.4)
+
+    # row one: gates, diodes and sources
+    link(cg_rep_at, cg_at, "g")
+    join(cg_rep_at, "d", "g")
+    join(sinks[1], "d", "g")
+    join(cs_rep_at, "s", "b")
+    g0, g2 = sinks[0].bar("g"), sinks[2].bar("g")
+    rect(cell, "met2", g0[2] - 0.1, g0[1], g2[0] + 0.1, g0[3])
+    sources = [(cs_at, -x) for x in drains]
+    sources += [(placed, placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-5.5, 0.0, 5.5)]
+    for placed, x in sources:
+        r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=0.9)
+        r.step("vss", x, y_vss, 0.9, 0.9)
+
+    # CG replica source through xrrep
+    x = cg_rep_at.x - 0.15
+    r.line("replica_x", x, cg_rep_at.bar("s")[3], y_land, bars=[(cg_rep_at, "s")], ends=[y_land])
+    r.line("replica_x", x_rrep + 0.35, rrep_at.bar("b")[3], y_land, bars=[(rrep_at, "b")], ends=[y_land])
+    r.track("replica_x", y_land, x_rrep + 0.35, x)
+    r.line("vss", x_rrep - 0.35, rrep_at.bar("sub")[3], y_vss, bars=[(rrep_at, "sub")], ends=[y_vss])
+    a, sub = rrep_at.bar("a"), rrep_at.bar("sub")
+    rect(cell, "met2", sub[0] + 0.06, sub[1], sub[0] + 0.34, a[3])
+    rect(cell, "met2", sub[0] + 0.06, a[1], a[0] + 0.1, a[3])
+
+    # outputs
+    for side, placed, net in ((1, cg_at, "out_p"), (-1, cs_at, "out_n")):
+        for x in drains:
+            r.line(net, side * x, placed.bar("d")[1], c1[net], bars=[(placed, "d")], width=0.9)
+            r.step(net, side * x, c1[net], 0.9, 0.8)
+    for load, net in zip(loads, ("out_p", "out_n", "out_p", "out_n")):
+        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], width=0.9)
+        r.step(net, load.x, c1[net], 0.9, 0.8)
+        r.line("vdd", load.x, load.bar("a")[1], y_vdd, bars=[(load, "a")], width=0.9)
+        r.step("vdd", load.x, y_vdd, 0.9, 0.9)
+        side = 1 if load.x > 0 else -1
+        r.line("vss", load.x + side * 2.2, load.bar("sub")[3], c1["shield_n"], bars=[(load, "sub")], ends=[c1["shield_n"]])
+    r.plate("out_p", trim, "top", "met4")
+    r.plate("vss", trim, "bottom", "met4")
+    r.plate("vss", trim, "ring", "met3")
+    r.track("out_p", c1["out_p"], trim.bar("top")[2] - 0.5, loads[2].x, width=0.8)
+    r.track("out_n", c1["out_n"], loads[1].x, x_riser, width=0.8)
+    strip = trim.bar("bottom")
+    r.fill("met4", "vss", (strip[0], y_vss, strip[2], strip[1] + 0.1))
+    for side, net in ((-1, "out_p"), (1, "out_n")):
+        r.line(net, side * x_riser, c1[net], top - 0.5, ends=[c1[net], top - 0.5])
+        r.fill("met4", net, (side * x_pin - 0.85, top - 1.0, side * x_pin + 0.85, top))
+        pin(cell, "met4", net, side * x_pin - 0.85, top - 0.6, side * x_pin + 0.85, top)
+
+    # shields under out_p and over out_n, tied through the sink reference's source line
+    for net in ("shield_p", "shield_n"):
+        r.track("vss", c1[net], -16.0, 16.0)
+    r.line("vss", sinks[1].x, sinks[1].bar("b")[1], c1["shield_n"], bars=[(sinks[1], "s"), (sinks[1], "b")],
+           ends=[c1["shield_p"], c1["shield_n"]])
+    r.step("vss", sinks[1].x, y_vss, 0.3, 0.9)
+
+    # CG gate
+    x_spine = -17.0
+    r.line("cg_gate", cg_at.x + 2.55, cg_at.bar("g")[1], c1["cg_gate"], bars=[(cg_at, "g")], ends=[c1["cg_gate"]])
+    r.track("cg_gate", c1["cg_gate"], cg_at.x + 2.55, x_spine)
+    r.line("cg_gate", x_spine, c1["cg_gate"], cg_feed.bar("d")[3], bars=[(cg_feed, "d")], ends=[c1["cg_gate"], y_p3])
+    r.track("cg_gate", y_p3, cg_caps[1].bar("top")[2] - 0.5, x_spine)
+    a, b = cg_caps[0].bar("top"), cg_caps[1].bar("top")
+    r.fill("met4", "cg_gate", (a[2] - 1.0, a[3] - 0.3, a[2], b[1] + 0.3))
+    pin(cell, "met4", "cg_gate", x_spine - 0.75, c1["cg_gate"] - 0.2, x_spine - 0.25, c1["cg_gate"] + 0.2)
+
+    # CS gate
+    r.line("cs_gate", cs_at.x - 2.55, cs_at.bar("g")[1], c1["cg_gate"], bars=[(cs_at, "g")], ends=[c1["cg_gate"]])
+    r.line("cs_gate", x_rbias, rbias_at.bar("b")[1], c1["cg_gate"], bars=[(rbias_at, "b")], ends=[c1["cg_gate"]])
+    r.track("cs_gate", c1["cg_gate"], cs_at.x - 2.55, cs_caps[0].bar("top")[0] + 0.5)
+    a, b = cs_caps[0].bar("top"), cs_caps[1].bar("top")
+    r.fill("met4", "cs_gate", (a[0], a[3] - 0.3, a[0] + 1.0, b[1] + 0.3))
+    pin(cell, "met4", "cs_gate", -x_spine + 0.75, c1["cg_gate"] - 0.2, -x_spine + 1.25, c1["cg_gate"] + 0.2)
+    r.line("vss", x_rbias, rbias_at.bar("sub")[3], y_vss, bars=[(rbias_at, "sub")], ends=[y_vss])
+
+    # sink gate, out past the loads to its feed
+    x = -16.0
+    reach("sink_gate", sinks[0].bar("g"), x)
+    r.line("sink_gate", x, sinks[0].bar("g")[1], sink_feed.bar("d")[3], bars=[(sink_feed, "d")])
+
+    # CS replica
+    x_feed = 19.0
+    r.line("cs_replica", cs_rep_at.x, cs_rep_at.bar("d")[1], c1["cs_replica"], bars=[(cs_rep_at, "d")], ends=[c1["cs_replica"]])
+    r.line("cs_replica", x_rshift, rshift_at.bar("b")[1], c1["cs_replica"], bars=[(rshift_at, "b")], ends=[c1["cs_replica"]])
+    r.line("cs_replica", x_feed, c1["cs_replica"], cs_feed.bar("d")[3], bars=[(cs_feed, "d")], ends=[c1["cs_replica"]])
+    r.track("cs_replica", c1["cs_replica"], x_feed, x_rshift)
+
+    # CS bias
+    g = cs_rep_at.bar("g")
+    x_bias = cs_rep_at.x + cs_rep.ring[2] + 0.45
+    reach("cs_bias", g, x_bias)
+    a_shift, a_bias = rshift_at.bar("a"), rbias_at.bar("a")
+    y_bias = (max(a_shift[1], a_bias[1]) + min(a_shift[3], a_bias[3])) / 2
+    r.line("cs_bias", x_bias, g[1], y_bias, ends=[y_bias])
+    d = shift_at.bar("d")
+    reach("cs_bias", d, x_rshift)
+    r.line("cs_bias", x_rshift, a_shift[1], d[3], bars=[(rshift_at, "a")], ends=[y_bias])
+    r.line("cs_bias", x_rbias, a_bias[1], y_bias, bars=[(rbias_at, "a")], ends=[y_bias])
+    r.track("cs_bias", y_bias, x_bias, x_rbias)
+
+    # bias reference: one ib line through the level-shift sink, the diode and xmref
+    join(shift_at, "s", "b")
+    x_ib = x_ref - 0.13
+    r.line("ib", x_ib, shift_at.bar("g")[1], top - 0.5,
+           bars=[(shift_at, "g"), (ref_at, "g"), (ref_at, "d"), (ref_out_at, "g")], ends=[top - 0.5])
+    r.fill("met4", "ib", (x_ib - 0.25, top - 1.0, x_ib + 0.25, top))
+    pin(cell, "met4", "ib", x_ib - 0.25, top - 0.6, x_ib + 0.25, top)
+    r.line("vss", x_ref + 0.55, ref_out_at.bar("s")[3], y_vss,
+           bars=[(ref_out_at, "s"), (ref_out_at, "b"), (ref_at, "s"), (ref_at, "b"), (shift_at, "b")], ends=[y_vss])
+    r.line("vss", x_rshift, rshift_at.bar("sub")[3], y_vss, bars=[(rshift_at, "sub")], ends=[y_vss])
+
+    # pfet mirror
+    link(sink_feed, diode_at, "g")
+    x_mirror = 5.0
+    d = ref_out_at.bar("d")
+    y_mirror = (d[1] + d[3]) / 2
+    r.line("pmirror", x_mirror, cs_feed.bar("g")[1], cg_feed.bar("g")[3],
+           bars=[(cs_feed, "g"), (diode_at, "g"), (diode_at, "d"), (cg_feed, "g")], ends=[y_mirror])
+    x = x_ref - 1.6
+    reach("pmirror", d, x)
+    r.line("pmirror", x, d[1], d[3], ends=[y_mirror])
+    r.track("pmirror", y_mirror, x_mirror, x)
+    for x in (-7.83, -1.0, 1.0, 7.83):
+        bars = [(placed, name) for placed in (cs_feed, sink_feed if x < 0 else diode_at, cg_feed) for name in ("b", "s")]
+        r.line("vdd", x, y_vdd, cg_feed.bar("s")[3], bars=bars, ends=[y_vdd], width=0.9)
+
+    # supplies: vss strap over row one, vdd strap between the loads and the pfet rows
+    r.track("vss", y_vss, x_rrep - 0.35, x_rbias, width=1.2)
+    r.track("vdd", y_vdd, -14.0, 14.0, width=1.2)
+    rect(cell, "met5", -edge, y_vss - 0.8, edge, y_vss + 0.8)
+    rect(cell, "met5", -edge, y_vdd - 0.8, edge, y_vdd + 0.8)
+    for x in (-26.0, -12.0, 0.0, 12.0, 26.0):
+        r.tap("vss", x, y_vss)
+    r.tap("vss", -edge + 0.8, y_vss)
+    a, b = cg_caps[0].bar("bottom"), cg_caps[1].bar("bottom")
+    r.fill("met4", "vss", (a[0], a[3] - 0.1, a[2], b[1] + 0.1))
+    for x in (-7.0, 0.0, 7.0):
+        r.tap("vdd", x, y_vdd)
+    pin(cell, "met5", "vdd", -edge, y_vdd - 0.8, -edge + 1.6, y_vdd + 0.8)
+    pin(cell, "met5", "vss", -edge, y_vss - 0.8, -edge + 1.6, y_vss + 0.8)
+    return cell
+
+
 def main():
     cell = gilbert()
     write(cell, os.path.join(OUT, "lbm_gilbert.gds"))
+    write(rf_balun(), os.path.join(OUT, "lbm_rf_balun.gds"))
 
 
 if __name__ == "__main__":
