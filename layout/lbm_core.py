@@ -1018,10 +1018,85 @@ def rf_balun():
     return cell
 
 
+# top cell
+
+CORE_NETS = {
+    "lbm_rf_balun": {"in": "rf_in", "out_p": "rf_p", "out_n": "rf_n", "ib": "ib_rf", "pd": "pd",
+                     "rf_x": "rf_x", "cg_gate": "rf_cg", "cs_gate": "rf_cs"},
+    "lbm_lo_balun": {"in": "lo_in", "out_p": "lo_p", "out_n": "lo_n", "ib": "ib_lo", "pd": "pd",
+                     "lo_x": "lo_x", "cg_gate": "lo_cg", "cs_gate": "lo_cs"},
+    "lbm_gilbert": {"if_p": "ifx_p", "if_n": "ifx_n", "ib_gm": "ib_gm", "ib_sw": "ib_sw",
+                    "rf_gp": "rf_gp", "rf_gn": "rf_gn", "lo_gp": "lo_gp", "lo_gn": "lo_gn",
+                    "sw_p": "sw_p", "sw_n": "sw_n", "src_p": "src_p", "src_n": "src_n"},
+}
+
+
+def pins(cell):
+    """Labelled pins of a block cell, as net name to (metal, box in um)."""
+    found = {}
+    for metal in METALS[1:]:
+        number, _ = LAYERS[metal]
+        shapes = [shape.bbox() for shape in cell.shapes(layout.layer(number, 16)).each()]
+        for text in cell.shapes(layout.layer(number, 5)).each():
+            point = db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
+            for box in shapes:
+                if box.contains(point):
+                    found[text.text.string] = (metal, (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+    return found
+
+
+def core():
+    cell = layout.create_cell("lbm_core")
+    gap = 2.0
+    blocks = [rf_balun(), gilbert(), lo_balun()]
+
+    # blocks stacked on one axis, RF at the bottom and LO at the top
+    placed, y = [], 0.0
+    for block in blocks:
+        place(cell, block, 0, y)
+        found = {net: (metal, (box[0], box[1] + y, box[2], box[3] + y)) for net, (metal, box) in pins(block).items()}
+        placed.append((block, y, found))
+        y += block.bbox().top / 1000 + gap
+    top = y - gap
+    half = max(block.bbox().right for block in blocks) / 1000
+
+    # balun outputs straight onto the Gilbert inputs
+    (_, _, rf), (_, _, gil), (_, _, lo) = placed
+    for balun, net, gilbert_net in ((rf, "out_p", "rf_p"), (rf, "out_n", "rf_n"), (lo, "out_p", "lo_p"), (lo, "out_n", "lo_n")):
+        a, b = balun[net][1], gil[gilbert_net][1]
+        width = min(a[2] - a[0], b[2] - b[0])
+        x = (b[0] + b[2]) / 2
+        rect(cell, "met4", x - width / 2, min(a[3], b[3]), x + width / 2, max(a[1], b[1]))
+
+    # supplies: vdd spine on the west side, vss spine on the east side, each strap drawn out to its spine
+    x_spine = half + 2.4
+    for _, _, found in placed:
+        box = found["vdd"][1]
+        rect(cell, "met5", -x_spine, box[1], box[0], box[3])
+        box = found["vss"][1]
+        rect(cell, "met5", -box[0], box[1], x_spine, box[3])
+    rect(cell, "met5", -x_spine - 0.8, 0, -x_spine + 0.8, top)
+    rect(cell, "met5", x_spine - 0.8, 0, x_spine + 0.8, top)
+    pin(cell, "met5", "vdd", -x_spine - 0.8, top - 1.6, -x_spine + 0.8, top)
+    pin(cell, "met5", "vss", x_spine - 0.8, top - 1.6, x_spine + 0.8, top)
+
+    # ports and probed nets, labelled on the blocks' own pins
+    for (block, _, found) in placed:
+        for net, name in CORE_NETS[block.name].items():
+            if net in found:
+                pin(cell, found[net][0], name, *found[net][1])
+    for net in ("rf_p", "rf_n", "lo_p", "lo_n"):
+        pin(cell, *gil[net])
+    return cell
+
+
 def main():
-    cell = gilbert()
-    write(cell, os.path.join(OUT, "lbm_gilbert.gds"))
-    write(rf_balun(), os.path.join(OUT, "lbm_rf_balun.gds"))
+    cell = core()
+    write(cell, os.path.join(OUT, "lbm_core.gds"))
+    for child in cell.each_child_cell():
+        block = layout.cell(child)
+        if block.name.startswith("lbm_"):
+            write(block, os.path.join(OUT, block.name + ".gds"))
 
 
 if __name__ == "__main__":
