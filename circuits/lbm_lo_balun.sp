@@ -3,7 +3,7 @@
 * A resistive attenuator keeps lo_x near 0.1 V peak at -5 dBm, so the CG
 * never cuts off and both branches compress alike.
 
-.subckt lbm_lo_balun vdd vss in out_p out_n ib lo_x cg_gate cs_gate
+.subckt lbm_lo_balun vdd vss in out_p out_n ib pd lo_x cg_gate cs_gate
 
 * Bias reference
 * The cascode gates sit one resistor drop above the mirror gate, so the
@@ -50,6 +50,15 @@ xcs_replica cs_bias cs_bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 6 kohm, corner near 13 MHz with the coupling cap
 xcs_bias_r cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.35 l=5
+
+* Power-down clamps
+* Both bias nodes are pulled to vss while pd is high. Left to drain through
+* the replica diodes alone, the CS gate falls only as 1/t and, with the LO
+* still applied, the CS draws tens of uA for microseconds after pd rises.
+xpd_cg cg_gate pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd_cs cs_bias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input attenuator and coupling
 * 272 ohm shunt, completes the 50 ohm match

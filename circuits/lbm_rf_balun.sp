@@ -1,6 +1,6 @@
 * lbm_rf_balun: paired common-gate / common-source balun and RF port match
 
-.subckt lbm_rf_balun vdd vss in out_p out_n ib rf_x cg_gate cs_gate
+.subckt lbm_rf_balun vdd vss in out_p out_n ib pd rf_x cg_gate cs_gate
 
 * bias reference
 xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -36,6 +36,10 @@ xrshift cs_replica cs_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.4
 xmshift cs_bias ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * 10 kohm bias feed
 xrcsbias cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+
+* power-down clamps
+xmpdcg cg_gate pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdcs cs_bias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input coupling, 4 x 1.5 pF, bottom plates on the pin
 xcin1 rf_x in sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

@@ -8,7 +8,7 @@ vlo lo_src 0 0
 rlo lo_src in 50
 cload_p out_p 0 150f
 cload_n out_n 0 150f
-xdut vdd 0 in out_p out_n ib lo_x cg_gate cs_gate lbm_lo_balun
+xdut vdd 0 in out_p out_n ib 0 lo_x cg_gate cs_gate lbm_lo_balun
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ rsource source in 50
 * Gilbert pair coupling caps
 cload_p out_p 0 100f
 cload_n out_n 0 100f
-xdut vdd 0 in out_p out_n ib rf_x cg_gate cs_gate lbm_rf_balun
+xdut vdd 0 in out_p out_n ib 0 rf_x cg_gate cs_gate lbm_rf_balun
 
 .control
 save in out_p out_n

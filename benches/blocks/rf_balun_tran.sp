@@ -15,9 +15,9 @@ rsource12 source12 in12 50
 ibias30 vdd ib30 100u
 ibias18 vdd ib18 100u
 ibias12 vdd ib12 100u
-xdut30 vdd 0 in30 out_p30 out_n30 ib30 rf_x30 cg_gate30 cs_gate30 lbm_rf_balun
-xdut18 vdd 0 in18 out_p18 out_n18 ib18 rf_x18 cg_gate18 cs_gate18 lbm_rf_balun
-xdut12 vdd 0 in12 out_p12 out_n12 ib12 rf_x12 cg_gate12 cs_gate12 lbm_rf_balun
+xdut30 vdd 0 in30 out_p30 out_n30 ib30 0 rf_x30 cg_gate30 cs_gate30 lbm_rf_balun
+xdut18 vdd 0 in18 out_p18 out_n18 ib18 0 rf_x18 cg_gate18 cs_gate18 lbm_rf_balun
+xdut12 vdd 0 in12 out_p12 out_n12 ib12 0 rf_x12 cg_gate12 cs_gate12 lbm_rf_balun
 
 * Gilbert pair coupling caps
 cload_p30 out_p30 0 100f
