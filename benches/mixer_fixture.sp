@@ -4,7 +4,9 @@
 .include ../circuits/lbm_mixer.sp
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
+* pd low, the power-down bench sets its pulse
+vpd pd_drive 0 dc 0 pulse(0 0 0 1n 1n 1 2)
+rpd pd_drive pd 500
 iref 0 iref 50u
 
 vrf rf_src 0 dc 0 ac {rf_ac} sin(0 {sqrt(8*50*1e-3*pwr(10, rf_dbm/10))} {rf_freq})

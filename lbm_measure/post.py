@@ -12,7 +12,17 @@ from pathlib import Path
 import numpy as np
 
 from .figures import compression_point, worst
-from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, mean, read_table, tone, window
+from .tones import (
+    MeasureError,
+    dbm_from_peak,
+    edges,
+    gain_db,
+    imbalance,
+    mean,
+    read_table,
+    tone,
+    window,
+)
 
 # every tone of every bench repeats within this window
 WINDOW = 100e-9
@@ -31,6 +41,12 @@ IF_N = "v(if_n)"
 LO_GP = "v(xdut.xcore.lo_gp)"
 LO_GN = "v(xdut.xcore.lo_gn)"
 QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.sw_p)", "v(xdut.xcore.sw_n)"]
+
+# power-down timing, from the pd edges found in the run
+SETTLED = 1e-6
+EDGE_GUARD = 10e-9
+WAKE = 1e-6
+FINAL = 1.9e-6
 
 
 def report(name, value):
@@ -139,6 +155,37 @@ def compression(folder):
     report("ip1db_dbm", compression_point(powers, gains))
 
 
+def power_down(folder):
+    supply = "i(vdd)"
+    table = read_table(folder / "power_down.txt", ["v(pd)", "v(vdd)", supply, IF_P, IF_N])
+    times = table["time"]
+    vdd = float(np.mean(table["v(vdd)"]))
+    rising, falling = edges(times, table["v(pd)"], vdd / 2)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise MeasureError(f"pd must rise once and then fall once, not {len(rising)} and {len(falling)} times")
+    asserted, released = rising[0], falling[0]
+
+    # current drawn from vdd over the last whole window before pd falls
+    stop = released - EDGE_GUARD
+    start = stop - WINDOW
+    if start - asserted < SETTLED:
+        raise MeasureError(f"pd is high for only {(start - asserted) * 1e9:.0f} ns before the current window")
+    if np.min(table["v(pd)"][window(times, start, stop)]) < 0.95 * vdd:
+        raise MeasureError("pd is not at vdd over the current window")
+    report("idd_ua", -1e6 * mean(times, table[supply], start, stop))
+
+    # IF common mode after release, window by window against its final value
+    common = 0.5 * (table[IF_P] + table[IF_N])
+    final = mean(times, common, released + FINAL, released + FINAL + WINDOW)
+    errors = []
+    start = released + WAKE - WINDOW
+    while start < released + FINAL - WINDOW / 2:
+        errors.append(abs(mean(times, common, start, start + WINDOW) - final))
+        start += WINDOW
+    report("if_cm_final_v", final)
+    report("wake_error_mv", 1e3 * max(errors))
+
+
 def noise(folder):
     # Each state is the mixer held at one LO extreme, an LTI circuit, with
     # .noise over the band and the output at the quad drains. The held
@@ -163,6 +210,7 @@ BENCHES = {
     "isolation": isolation,
     "compression": compression,
     "noise": noise,
+    "power_down": power_down,
 }
 
 

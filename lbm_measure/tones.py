@@ -95,6 +95,18 @@ def mean(times, values, start, stop):
     return float(np.mean(values[window(times, start, stop)]))
 
 
+def edges(times, values, level):
+    """Times at which values cross level, as (rising, falling), interpolated linearly."""
+    above = values > level
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        (rising if v1 > v0 else falling).append(float(when))
+    return rising, falling
+
+
 def gain_db(output, source):
     """20 log10 of |output| over |source|, for two complex amplitudes."""
     if abs(source) == 0:

@@ -10,6 +10,7 @@ from lbm_measure.figures import compression_point, worst
 from lbm_measure.tones import (
     MeasureError,
     dbm_from_peak,
+    edges,
     gain_db,
     imbalance,
     peak_from_dbm,
@@ -82,6 +83,15 @@ def test_tone_needs_the_whole_window():
     times = samples(150e-9)
     with pytest.raises(MeasureError, match="samples"):
         tone(times, np.cos(2 * math.pi * 2.45e9 * times), 2.45e9, 100e-9, 200e-9)
+
+
+def test_edges_are_interpolated_and_told_apart():
+    times = np.arange(0.0, 10.5e-9, 1e-9)
+    values = np.array([0, 0, 0.6, 1.2, 1.8, 1.8, 1.8, 0.9, 0, 0, 0])
+    rising, falling = edges(times, values, 0.9)
+    assert rising == pytest.approx([2.5e-9], abs=1e-15)
+    assert falling == pytest.approx([7.0e-9], abs=1e-15)
+    assert edges(times, values[::-1], 0.9) == (pytest.approx([3.0e-9]), pytest.approx([7.5e-9]))
 
 
 # gains and imbalance
@@ -294,6 +304,71 @@ def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(values["nf_held_a_db"]) == pytest.approx(3.0103, abs=1e-3)
     assert float(values["nf_dsb_db"]) == pytest.approx(3.0103 + 10 * math.log10(math.pi**2 / 8), abs=1e-3)
+
+
+# Power-down run on a 100 ps grid: pd crosses half supply at 20.5 ns and
+# 1520.5 ns, the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
+PD_STEP = 100e-12
+PD_RISE = 20.5e-9
+PD_FALL = 1520.5e-9
+WAKE_VOLTS = 0.2
+WAKE_TAU = 300e-9
+
+
+def power_down_folder(folder, fall=PD_FALL):
+    times = np.arange(0.0, 3.6e-6, PD_STEP)
+    ripple = np.sin(2 * math.pi * 2.43e9 * times)
+    pd = 1.8 * np.clip((times - PD_RISE) / 1e-9 + 0.5, 0, 1) * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
+    asserted = (times > PD_RISE) & (times < fall)
+    decay = np.exp(-np.clip(times - PD_RISE, 0, None) / 50e-9)
+    supply = np.where(asserted, -(4e-6 + 1e-3 * decay), -15e-3) + 200e-6 * ripple
+    settle = np.exp(-np.clip(times - fall, 0, None) / WAKE_TAU)
+    common = np.where(times < PD_RISE, 0.62, np.where(asserted, 0.0, 0.62 + WAKE_VOLTS * settle)) + 5e-3 * ripple
+    write_table(
+        folder / "power_down.txt",
+        {
+            "time": times,
+            "v(pd)": pd,
+            "v(vdd)": np.full_like(times, 1.8),
+            "i(vdd)": supply,
+            "v(if_p)": common + 0.1 * ripple,
+            "v(if_n)": common - 0.1 * ripple,
+        },
+    )
+
+
+def window_mean_of_decay(start, stop):
+    return WAKE_VOLTS * WAKE_TAU / (stop - start) * (math.exp(-start / WAKE_TAU) - math.exp(-stop / WAKE_TAU))
+
+
+def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
+    power_down_folder(tmp_path)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["idd_ua"]) == pytest.approx(4.0, abs=1e-3)
+
+    # worst window is the one that ends 1 us after pd falls
+    final = window_mean_of_decay(1.9e-6, 2.0e-6)
+    expected = window_mean_of_decay(0.9e-6, 1.0e-6) - final
+    assert float(values["if_cm_final_v"]) == pytest.approx(0.62 + final, abs=1e-6)
+    assert float(values["wake_error_mv"]) == pytest.approx(1e3 * expected, rel=2e-3)
+    assert 1e3 * expected == pytest.approx(8.17, abs=0.01)
+
+
+def test_power_down_post_needs_a_settled_current(tmp_path):
+    power_down_folder(tmp_path, fall=800.5e-9)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_needs_pd_to_fall(tmp_path):
+    power_down_folder(tmp_path, fall=5e-6)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+    shutil.copy(CASES / "power_down_garbled.txt", tmp_path / "power_down.txt")
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
 
 
 def test_post_refuses_an_unknown_bench(tmp_path):

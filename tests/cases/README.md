@@ -7,3 +7,4 @@ Inputs written for the tests of `lbm_measure`, each in ngspice's wrdata form (si
 | garbled_wrdata.txt | a number with a letter in it, which must be refused |
 | short_row_wrdata.txt | a row with a field missing, which must be refused |
 | lo_balun_ac_5deg.txt | quad gate phasors over three frequencies: balanced, 5 degrees of phase error, and 1 dB of amplitude error (gn smaller) |
+| power_down_garbled.txt | the power-down columns with a letter in a number, which must be refused |
