@@ -42,11 +42,32 @@ LO_GP = "v(xdut.xcore.lo_gp)"
 LO_GN = "v(xdut.xcore.lo_gn)"
 QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.sw_p)", "v(xdut.xcore.sw_n)"]
 
+# drain, gate and source on core nets; vss is the bench ground, as is every bulk
+DEVICES = {
+    "xgil.xsw1": ("ifx_p", "lo_gp", "sw_p"),
+    "xgil.xsw2": ("ifx_n", "lo_gn", "sw_p"),
+    "xgil.xsw3": ("ifx_p", "lo_gn", "sw_n"),
+    "xgil.xsw4": ("ifx_n", "lo_gp", "sw_n"),
+    "xgil.xgm_p": ("sw_p", "rf_gp", "src_p"),
+    "xgil.xgm_n": ("sw_n", "rf_gn", "src_n"),
+    "xrf.xmcg": ("rf_p", "rf_cg", "rf_x"),
+    "xrf.xmcs": ("rf_n", "rf_cs", "vss"),
+    "xlo.xcg": ("lo_p", "lo_cg", "lo_x"),
+    "xlo.xcs": ("lo_n", "lo_cs", "vss"),
+}
+PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2)}
+
 # power-down timing, from the pd edges found in the run
 SETTLED = 1e-6
 EDGE_GUARD = 10e-9
 WAKE = 1e-6
 FINAL = 1.9e-6
+
+
+def probe(net):
+    if net.startswith("ifx_"):
+        return f"v(xdut.{net})"
+    return f"v(xdut.xcore.{net})"
 
 
 def report(name, value):
@@ -101,6 +122,34 @@ def conversion(folder):
         for source in sources
     )
     report("quad_vds_min_v", lowest)
+
+    device_voltages(folder / "conversion_devices.txt")
+
+
+def device_voltages(path):
+    """Largest terminal differences of the core devices, and the quad gates to vss."""
+    nets = sorted({net for terminals in DEVICES.values() for net in terminals if net != "vss"})
+    table = read_table(path, [probe(net) for net in nets])
+    selected = window(table["time"], *last_window(table))
+
+    def level(net):
+        if net == "vss":
+            return np.zeros(len(selected))
+        return table[probe(net)][selected]
+
+    largest = {}
+    for device, terminals in DEVICES.items():
+        for pair, (first, second) in PAIRS.items():
+            value = float(np.max(np.abs(level(terminals[first]) - level(terminals[second]))))
+            if value > largest.get(pair, (-1.0, ""))[0]:
+                largest[pair] = (value, device)
+    for pair, (value, device) in largest.items():
+        print(f"largest {pair}: {device}")
+        report(f"{pair}_max_v", value)
+    report("device_voltage_max_v", max(value for value, _ in largest.values()))
+
+    # not a terminal difference, so it has no row of its own
+    report("quad_gate_max_v", float(max(np.max(level("lo_gp")), np.max(level("lo_gn")))))
 
 
 def lo_balun(folder):

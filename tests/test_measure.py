@@ -218,12 +218,23 @@ def conversion_folder(folder, gains_db):
         },
     )
 
+    # Every net at 0.5 V but four. The largest gate-drain difference is negative
+    # (RF CS, 0.5 V gate under a drain that reaches 1.7 V), so it needs the magnitude.
+    lo = np.cos(2 * math.pi * 2.5e9 * times)
+    nets = {post.probe(net): np.full_like(times, 0.5) for device in post.DEVICES.values() for net in device if net != "vss"}
+    nets[post.probe("lo_gp")] = 1.8 + 0.3 * lo
+    nets[post.probe("sw_n")] = np.full_like(times, 0.2)
+    nets[post.probe("ifx_n")] = np.full_like(times, 1.4)
+    nets[post.probe("ifx_p")] = np.full_like(times, 1.2)
+    nets[post.probe("rf_n")] = 1.0 + 0.7 * lo
+    write_table(folder / "conversion_devices.txt", {"time": times, **nets})
+
 
 def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     conversion_folder(tmp_path, [12.0, 9.0, 11.0])
     assert post.main(["post", "conversion", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = [line.split(" = ") for line in lines]
+    figures = [line.split(" = ") for line in lines if " = " in line]
     gains = [float(value) for name, value in figures if name == "gain_db"]
     assert gains == pytest.approx([12.0, 9.0, 11.0], abs=1e-4)
     values = dict(figures)
@@ -233,6 +244,12 @@ def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     assert float(values["rf_cg_headroom_v"]) == pytest.approx(0.5)
     assert float(values["lo_cg_headroom_v"]) == pytest.approx(0.4)
     assert float(values["quad_vds_min_v"]) == pytest.approx(0.1, abs=1e-3)
+    assert float(values["vgs_max_v"]) == pytest.approx(1.9, abs=1e-9)
+    assert float(values["vgd_max_v"]) == pytest.approx(1.2, abs=1e-9)
+    assert float(values["vds_max_v"]) == pytest.approx(1.7, abs=1e-9)
+    assert float(values["device_voltage_max_v"]) == pytest.approx(1.9, abs=1e-9)
+    assert float(values["quad_gate_max_v"]) == pytest.approx(2.1, abs=1e-9)
+    assert "largest vgd: xrf.xmcs" in lines
 
 
 def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):
@@ -244,6 +261,12 @@ def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):
 def test_conversion_post_fails_on_a_garbled_file(tmp_path):
     conversion_folder(tmp_path, [12.0, 9.0, 11.0])
     shutil.copy(CASES / "garbled_wrdata.txt", tmp_path / "conversion_2500.txt")
+    assert post.main(["post", "conversion", str(tmp_path)]) == 1
+
+
+def test_conversion_post_fails_without_the_device_nets(tmp_path):
+    conversion_folder(tmp_path, [12.0, 9.0, 11.0])
+    (tmp_path / "conversion_devices.txt").unlink()
     assert post.main(["post", "conversion", str(tmp_path)]) == 1
 
 
