@@ -36,10 +36,33 @@ setplot noise1
 wrdata noise_a.txt inoise_spectrum
 destroy all
 
+* levels reached at the quad gates, and the current that holds them
+op
+let hold_p = vhold_p#branch
+let hold_n = vhold_n#branch
+echo "hold_a_p_v = $hold_high" > noise_hold.txt
+echo "hold_a_n_v = $hold_low" >> noise_hold.txt
+echo "gate_a_p_v = $&v(xdut.xcore.lo_gp)" >> noise_hold.txt
+echo "gate_a_n_v = $&v(xdut.xcore.lo_gn)" >> noise_hold.txt
+echo "hold_a_p_a = $&hold_p" >> noise_hold.txt
+echo "hold_a_n_a = $&hold_n" >> noise_hold.txt
+destroy all
+
 alter vhold_p dc = $hold_low
 alter vhold_n dc = $hold_high
 noise v(xdut.ifx_p, xdut.ifx_n) vrf lin 3 2.40e9 2.50e9
 setplot noise1
 wrdata noise_b.txt inoise_spectrum
+destroy all
+
+op
+let hold_p = vhold_p#branch
+let hold_n = vhold_n#branch
+echo "hold_b_p_v = $hold_low" >> noise_hold.txt
+echo "hold_b_n_v = $hold_high" >> noise_hold.txt
+echo "gate_b_p_v = $&v(xdut.xcore.lo_gp)" >> noise_hold.txt
+echo "gate_b_n_v = $&v(xdut.xcore.lo_gn)" >> noise_hold.txt
+echo "hold_b_p_a = $&hold_p" >> noise_hold.txt
+echo "hold_b_n_a = $&hold_n" >> noise_hold.txt
 .endc
 .end

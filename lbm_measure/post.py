@@ -19,6 +19,7 @@ from .tones import (
     gain_db,
     imbalance,
     mean,
+    read_figures,
     read_table,
     tone,
     window,
@@ -62,6 +63,10 @@ SETTLED = 1e-6
 EDGE_GUARD = 10e-9
 WAKE = 1e-6
 FINAL = 1.9e-6
+
+# quad gate holds of the noise bench
+HOLD_TOLERANCE = 5e-3
+HOLD_CURRENT = 1e-6
 
 
 def probe(net):
@@ -235,12 +240,37 @@ def power_down(folder):
     report("wake_error_mv", 1e3 * max(errors))
 
 
+def noise_holds(path):
+    """Check that both held states reached their hold levels, and print them."""
+    names = []
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            names += [f"hold_{state}_{side}_v", f"gate_{state}_{side}_v", f"hold_{state}_{side}_a"]
+    figures = read_figures(path, names)
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            hold = figures[f"hold_{state}_{side}_v"]
+            gate = figures[f"gate_{state}_{side}_v"]
+            current = figures[f"hold_{state}_{side}_a"]
+            if abs(gate - hold) > HOLD_TOLERANCE:
+                raise MeasureError(f"state {state}: quad gate {side} sits at {gate:.4f} V, not the {hold:.4f} V hold")
+            if abs(current) < HOLD_CURRENT:
+                raise MeasureError(f"state {state}: hold {side} carries {current:.3g} A, so it reaches no gate feed")
+    if abs(figures["hold_a_p_v"] - figures["hold_a_n_v"]) < 10 * HOLD_TOLERANCE:
+        raise MeasureError("the held states do not differ: the LO swing at the quad gates was not found")
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            report(f"quad_gate_{state}_{side}_v", figures[f"gate_{state}_{side}_v"])
+
+
 def noise(folder):
     # Each state is the mixer held at one LO extreme, an LTI circuit, with
     # .noise over the band and the output at the quad drains. The held
     # figure weights the noise of the loads as if the gain were the held
     # gain; in the switching mixer the signal gain is 2/pi of that in each
     # sideband, which at most raises the DSB factor by pi^2/8.
+    noise_holds(folder / "noise_hold.txt")
+
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
     factors = []

@@ -53,6 +53,30 @@ def read_table(path, names):
     return table
 
 
+def read_figures(path, names):
+    """Read "name = number" lines, as a deck echoes them, into a dict of floats."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, sign, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a name = number line") from None
+        if not sign or not math.isfinite(figures[name.strip()]):
+            raise MeasureError(f"{path}:{number}: not a name = number line")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return figures
+
+
 def window(times, start, stop):
     """Indices of the uniform samples in [start, stop)."""
     if stop <= start:

@@ -14,6 +14,7 @@ from lbm_measure.tones import (
     gain_db,
     imbalance,
     peak_from_dbm,
+    read_figures,
     read_table,
     tone,
 )
@@ -183,6 +184,19 @@ def test_read_table_refuses_a_missing_column():
         read_table(CASES / "lo_balun_ac_5deg.txt", ["v(if_p)"])
 
 
+def test_read_figures_refuses_a_missing_name_and_a_bad_line(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("gate_a_p_v = 2.1\ngate_a_n_v = 1.3\n")
+    assert read_figures(path, ["gate_a_p_v"]) == {"gate_a_p_v": 2.1, "gate_a_n_v": 1.3}
+    with pytest.raises(MeasureError, match="no figure"):
+        read_figures(path, ["gate_b_p_v"])
+    path.write_text("gate_a_p_v = 2.1\ngate_a_n_v 1.3\n")
+    with pytest.raises(MeasureError, match="name = number"):
+        read_figures(path, ["gate_a_p_v"])
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_figures(tmp_path / "none.txt", ["gate_a_p_v"])
+
+
 def test_read_table_refuses_an_empty_file(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(MeasureError, match="empty"):
@@ -315,18 +329,38 @@ def test_compression_post_finds_the_step(tmp_path, capsys):
     assert "ip1db_dbm = -24.8\n" in out
 
 
-def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", str(290.0 - 273.15))
+def noise_folder(folder, holds):
     source = math.sqrt(4 * post.BOLTZMANN * post.T0 * post.SOURCE_OHMS)
     for state in ("a", "b"):
         write_table(
-            tmp_path / f"noise_{state}.txt",
+            folder / f"noise_{state}.txt",
             {"frequency": np.array([2.45e9, 2.46e9]), "inoise_spectrum": np.array([source * math.sqrt(2), 0.0])},
         )
+    shutil.copy(CASES / holds, folder / "noise_hold.txt")
+
+
+def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(290.0 - 273.15))
+    noise_folder(tmp_path, "noise_hold_held.txt")
     assert post.main(["post", "noise", str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["quad_gate_a_p_v"]) == pytest.approx(2.15593)
+    assert float(values["quad_gate_b_p_v"]) == pytest.approx(1.33981)
     assert float(values["nf_held_a_db"]) == pytest.approx(3.0103, abs=1e-3)
     assert float(values["nf_dsb_db"]) == pytest.approx(3.0103 + 10 * math.log10(math.pi**2 / 8), abs=1e-3)
+
+
+@pytest.mark.parametrize("holds", ["noise_hold_unheld.txt", "noise_hold_phantom.txt"])
+def test_noise_post_refuses_gates_that_were_not_held(tmp_path, capsys, holds):
+    noise_folder(tmp_path, holds)
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "nf_dsb_db" not in capsys.readouterr().out
+
+
+def test_noise_post_fails_without_the_hold_levels(tmp_path):
+    noise_folder(tmp_path, "noise_hold_held.txt")
+    (tmp_path / "noise_hold.txt").unlink()
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
 
 
 # Power-down run on a 100 ps grid: pd crosses half supply at 20.5 ns and
