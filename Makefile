@@ -1,7 +1,7 @@
 # lumpless-balun-mixer
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion lo_balun isolation compression noise
+BENCHES := conversion lo_balun isolation compression noise power_down
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low
 

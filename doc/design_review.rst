@@ -40,8 +40,8 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - R6
      - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
      - serious
-     - A pfet opened by pd sits in series with the follower drains, so the outputs fall to vss through the loads.
-     - not built: the power-down bench is an open item in ``signoff/pending``
+     - A pfet opened by pd sits in series with the follower drains, so the outputs fall to vss through the loads. Both baluns also pull their CG gate and CS bias to vss while pd is high, because their CS devices otherwise drew tens of uA for microseconds (see Design failures, Power-down).
+     - power_down at every corner, with the LO applied: the project rows ``powerdown_current`` (0.77 to 4.29 uA, worst at ff_hot) and ``powerdown_wake``; the planted fault ``follower_switch_on_vss`` fails ``powerdown_current
    * - R7
      - The drawn core's configuration, of kind analog, could not include the locked limits of kind models.
      - serious
@@ -62,3 +62,35 @@ The plan was reviewed before any circuit was designed, by reading it against the
      - serious
      - The quad gate bias is taken from a res_high_po hung from vdd, through which an nfet mirror of ib_sw pulls 100 uA, so the quad gates sit 50 mV below vdd and the quad sources follow vdd.
      - the project row ``quad_headroom`` on conversion at every corner; ``gilbert_op`` and ``gilbert_lin`` block benches
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed again once it ran at the four corners, from its netlists, benches and measurement code. The findings below are those that the mixer benches now cover. F1 is covered here only for the noise bench, because the nets that the benches probe became nets of ``lbm_core`` when the core was made ready to draw. The other findings concern the layout and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The noise bench hangs its hold sources on the quad gates by name. Where the name does not exist, as on an extracted or faulted core, ngspice makes a new node that nothing else touches, holds nothing and still prints a noise figure.
+     - serious
+     - After each held ``.noise`` run the deck solves the operating point and writes the quad gate levels and the currents of the hold sources. The post fails unless each gate is within 5 mV of its hold level, each hold carries at least 1 uA into the 5 kohm gate feed, and the two held states differ.
+     - noise at every corner (the levels print as ``quad_gate_a_p_v`` and the like, 1.13 to 2.30 V); tests of the post on a held case, on holds that miss the gates and on holds and probes that both miss them
+   * - F4
+     - The balun ratios rest on small replicas whose placement decides their matching, and no row held the spread that mismatch gives.
+     - moderate
+     - Project rows hold the LO balun's phase and amplitude imbalance and the conversion gain over 30 fixed-seed mismatch samples at tt, to the corner rows' limits. Placing each replica beside its own main device is left to the layout.
+     - ``lo_balun_phase_mismatch`` (worst 2.29 deg), ``lo_balun_amplitude_mismatch`` (0.26 dB) and ``conversion_gain_mismatch`` (14.76 dB), schematic
+   * - F7
+     - The quad gates sit 50 mV below vdd and swing about 0.4 V a side, so they reach 2.1 V at tt and more at ff_hot, and no check looked at the voltage across any device.
+     - moderate
+     - The conversion bench writes the core nets at the terminals of the quad, the gm pair and the CG and CS devices of both baluns. The post prints the largest gate-source, gate-drain and drain-source magnitude over the 2.45 GHz window, and the project row ``device_voltage`` holds the largest of them to 1.98 V.
+     - ``device_voltage`` on conversion at every corner: 1.29 to 1.58 V, worst the RF balun CS's drain-source at ff_hot
+
+The conversion bench also prints the highest quad gate voltage to vss, ``quad_gate_max_v``. It is 2.15 V at tt, 2.00 V at ss_cold, 1.92 V at ss_hot and 2.31 V at ff_hot, and up to 2.16 V over the 30 mismatch samples at tt, so at tt, ss_cold and ff_hot it is above 1.98 V. It has no row. A quad device is switched on whenever its gate is that high, with its sources 0.8 to 1.25 V above vss on average, so its oxide sees the gate-source and gate-drain voltages, which stay under 1.1 V.

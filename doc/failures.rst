@@ -51,6 +51,12 @@ Bias network
 Mirror outputs 10 percent low
    The power-down switch sat in the source of the nfet copy that feeds the pfet diode, so it degenerated that copy and every output came out near 90 uA instead of 100 uA. The switch now sits in the drain, and the outputs are 92 to 100 uA over the corners.
 
+Power-down
+----------
+
+Supply current decaying as 1/t with pd high
+   With the LO at -5 dBm still applied, the first power-down run drew 95 uA from vdd 1 us after pd rose and 55 uA after 1.9 us, against 10 uA (tt, schematic). The bias pfets turned off at once, but the CS gate of each balun, held on its 2 pF coupling capacitor, could drain only through its replica diode. A diode in subthreshold takes a current near C nVt / t, the CS is 14 to 38 times its replica, and the LO swing coupled onto the LO balun's CS gate raised its mean current several times more. Each balun now has two 2 um nfets, gated by pd, that pull its CG gate and its CS bias to vss. About 1.4 us after pd rises the current is now 0.9 uA at tt and 4.3 uA at ff_hot. The clamps move the conversion gain by at most 4 mdB and the LO balun's imbalance by at most 1.4 mdeg and 0.7 mdB.
+
 Benches
 -------
 

@@ -12,21 +12,29 @@ lumpless-balun-mixer is an inductorless double-balanced downconversion mixer for
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, from `signoff run signoff/mixer.toml` (the benches under `benches/`, at the corner named in the column) unless the cell says otherwise. Every figure is untrimmed, and the mismatch figure is taken before any trim. The core is not drawn yet, so no figure is from an extracted layout, although several rows of the specification ask for one. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
+Every figure below is from the schematic, from `signoff run signoff/mixer.toml` (the benches under `benches/`, at the corner named in the column) unless the cell says otherwise. The core carries no wire loads until it is extracted, and the IF buffer keeps its estimated ones. Every figure is untrimmed, and the mismatch figures are taken before any trim. The core is not drawn yet, so no figure is from an extracted layout, although several rows of the specification ask for one. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_typ | at least 2 dB | 14.60 dB | | | | conversion | met (schematic) |
-| conversion_gain | at least 2 dB, extracted | 14.60 dB | 15.76 dB | 11.39 dB | 12.74 dB | conversion | met on the schematic; extraction pending |
-| lo_balun_phase | at most 5 deg, extracted | 1.31 deg | 2.18 deg | 1.92 deg | 0.44 deg | lo_balun | met on the schematic; extraction pending |
-| lo_balun_amplitude | at most 1 dB, extracted | 0.17 dB | 0.51 dB | 0.30 dB | 0.62 dB | lo_balun | met on the schematic; extraction pending |
-| lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 65.8 dB | 95.7 dB (nominal) | 101.0 dB (nominal) | 92.2 dB (nominal) | isolation | met (tt, 30 samples); other corners nominal, from `make corners` |
-| input_p1db | at least -18 dBm, tt | -12.52 dBm | -13.48 dBm | -11.93 dBm | -11.79 dBm | compression | met (tt); other corners from `make corners` |
-| supply_current | at most 25 mA, tt | 15.00 mA | 13.31 mA | 14.68 mA | 16.71 mA | conversion | met (tt) |
+| conversion_gain_typ | at least 2 dB | 14.99 dB | | | | conversion | met (schematic) |
+| conversion_gain | at least 2 dB, extracted | 14.99 dB | 16.18 dB | 11.81 dB | 13.12 dB | conversion | met on the schematic; extraction pending |
+| lo_balun_phase | at most 5 deg, extracted | 1.71 deg | 2.56 deg | 2.27 deg | 0.88 deg | lo_balun | met on the schematic; extraction pending |
+| lo_balun_amplitude | at most 1 dB, extracted | 0.15 dB | 0.49 dB | 0.29 dB | 0.59 dB | lo_balun | met on the schematic; extraction pending |
+| lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 66.7 dB | 94.3 dB (nominal) | 99.6 dB (nominal) | 90.8 dB (nominal) | isolation | met (tt, 30 samples); other corners nominal, from `make corners` |
+| input_p1db | at least -18 dBm, tt | -12.82 dBm | -13.76 dBm | -12.18 dBm | -11.98 dBm | compression | met (tt); other corners from `make corners` |
+| supply_current | at most 25 mA, tt | 15.00 mA | 13.31 mA | 14.67 mA | 16.71 mA | conversion | met (tt) |
 | model_gain_error | at most 1 dB | | | | | model | pending: the model is not built |
-| lo_balun_phase_stretch | at most 3 deg (stretch) | 1.31 deg | 2.18 deg | 1.92 deg | 0.44 deg | lo_balun | met on the schematic |
-| noise_figure_dsb | at most 12 dB (stretch), estimate | 12.03 dB | 10.92 dB | 13.67 dB | 13.13 dB | noise | missed, listed in `signoff/pending` |
-| quad_headroom (project row) | at least 0.1 V | 0.198 V | 0.181 V | 0.302 V | 0.213 V | conversion | met |
+| lo_balun_phase_stretch | at most 3 deg (stretch) | 1.71 deg | 2.56 deg | 2.27 deg | 0.88 deg | lo_balun | met on the schematic |
+| noise_figure_dsb | at most 12 dB (stretch), estimate | 11.88 dB | 10.77 dB | 13.49 dB | 12.97 dB | noise | missed at ss_hot and ff_hot, listed in `signoff/pending` |
+| quad_headroom (project row) | at least 0.1 V | 0.172 V | 0.151 V | 0.279 V | 0.193 V | conversion | met |
+| device_voltage (project row) | at most 1.98 V | 1.44 V | 1.29 V | 1.32 V | 1.58 V | conversion | met |
+| powerdown_current (project row) | at most 10 uA | 0.88 uA | 0.77 uA | 1.20 uA | 4.29 uA | power_down | met |
+| powerdown_wake (project row) | at most 10 mV | 3e-9 mV | 8e-9 mV | 1e-9 mV | 2e-9 mV | power_down | met |
+| lo_balun_phase_mismatch (project row) | at most 5 deg, worst of 30 mismatch samples at tt | 2.29 deg | | | | lo_balun | met (tt, 30 samples) |
+| lo_balun_amplitude_mismatch (project row) | at most 1 dB, worst of 30 mismatch samples at tt | 0.26 dB | | | | lo_balun | met (tt, 30 samples) |
+| conversion_gain_mismatch (project row) | at least 2 dB, worst of 30 mismatch samples at tt | 14.76 dB | | | | conversion | met (tt, 30 samples) |
+
+Over the 30 mismatch samples at tt the LO balun's phase imbalance spans 1.05 to 2.29 deg (sigma 0.29 deg), its amplitude imbalance 0.06 to 0.26 dB (sigma 0.05 dB), and the conversion gain 14.76 to 15.36 dB (sigma 0.14 dB).
 
 The conversion bench also prints these levels at each corner (same run):
 
@@ -36,14 +44,25 @@ The conversion bench also prints these levels at each corner (same run):
 | RF balun CG gate headroom to vdd | 0.56 V | 0.34 V | 0.41 V | 0.80 V |
 | LO balun CG gate headroom to vdd | 0.60 V | 0.37 V | 0.45 V | 0.84 V |
 
+and the largest voltages across the devices of the core over the 2.45 GHz window. The last line is not a voltage across a device and has no row (see the design review, F7).
+
+| Largest voltage | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gate-source | 1.04 V (quad) | 1.08 V (quad) | 1.03 V (quad) | 0.98 V (quad) |
+| gate-drain | 0.83 V (quad) | 0.90 V (quad) | 0.71 V (quad) | 0.80 V (RF balun CS) |
+| drain-source | 1.44 V (RF balun CS) | 1.29 V (RF balun CS) | 1.32 V (RF balun CS) | 1.58 V (RF balun CS) |
+| quad gate to vss | 2.15 V | 2.00 V | 1.92 V | 2.31 V |
+
 The lo_balun bench prints the LO at the quad gates at -5 dBm (same run, least swing and largest common mode of 2.40, 2.45 and 2.50 GHz):
 
 | LO at the quad gates | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| differential swing, peak | 0.76 V | 0.80 V | 0.64 V | 0.71 V |
-| common mode at the LO frequency, peak | 5.5 mV | 8.5 mV | 5.2 mV | 12.8 mV |
+| differential swing, peak | 0.81 V | 0.86 V | 0.68 V | 0.75 V |
+| common mode at the LO frequency, peak | 6.9 mV | 10.4 mV | 6.5 mV | 13.2 mV |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics.
+The power_down bench raises pd through 500 ohm with 1 ns edges while the LO keeps running at -5 dBm, holds it high for 1.5 us and then releases it. The current is the mean drawn from vdd over the last 100 ns (243 LO periods) that end 10 ns before pd falls, with the IF loads and iref attached. The wake-up figure compares the IF output common mode, in 100 ns windows from 0.9 us after pd falls, with its mean from 1.9 to 2.0 us after, and the first window ends exactly 1 us after the fall. The common mode has settled to a few picovolts by then (0.38 to 0.89 V over the corners), so the row has a wide margin. It is there to catch a bias that wakes up slowly or not at all.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets by name, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
 Open items, rows missed and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -53,12 +72,12 @@ One subcircuit a file under `circuits/`, hand-written SPICE on sky130_fd_pr__nfe
 
 | Cell | Ports | What it is |
 |---|---|---|
-| lbm_rf_balun | vdd vss in out_p out_n ib | 6 pF input MIM to rf_x, CG (54 um, 2 mA, 20 mS) on rf_x, CS (63 um) gate coupled from rf_x by its own MIM, 165 ohm loads |
-| lbm_lo_balun | vdd vss in out_p out_n ib | the same pair behind a 272 ohm shunt and 25 ohm series attenuator, so both branches limit alike at -5 dBm, 257 ohm loads |
+| lbm_rf_balun | vdd vss in out_p out_n ib pd | 6 pF input MIM to rf_x, CG (54 um, 2 mA, 20 mS) on rf_x, CS (63 um) gate coupled from rf_x by its own MIM, 165 ohm loads, CG gate and CS bias pulled to vss by pd |
+| lbm_lo_balun | vdd vss in out_p out_n ib pd | the same pair behind a 272 ohm shunt and 25 ohm series attenuator, so both branches limit alike at -5 dBm, 257 ohm loads, the same pd clamps |
 | lbm_gilbert | vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw | MIM-coupled gm pair with 150 ohm split degeneration on a 1.6 mA tail, quad of four 32 um nfets, 700 ohm loads with 250 uA pfet bleeders, 0.55 pF IF capacitor |
 | lbm_if_buffer | vdd vss in_p in_n out_p out_n ib pd | nfet followers on 0.4 mA sinks, with a pfet opened by pd in series with their drains |
 | lbm_bias | vdd vss iref pd ib_rf ib_lo ib_gm ib_sw ib_buf | 50 uA reference diode, pfet mirror of five 100 uA outputs, all off when pd is high |
-| lbm_core | vdd vss rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw | both baluns and the Gilbert cell, the part to be drawn |
+| lbm_core | vdd vss rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw pd | both baluns and the Gilbert cell, the part to be drawn |
 | lbm_mixer | vdd vss rf_in lo_in if_p if_n iref pd | the top level |
 
 iref takes 50 uA from the user's source, which is not counted in the supply current. pd is active high at the vdd level.
