@@ -53,8 +53,9 @@ xcs_bias_r cs_bias cs_gate vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * Power-down clamps
 * Both bias nodes are pulled to vss while pd is high. Left to drain through
-* the replica diodes alone, the CS gate falls only as 1/t and, with the LO
-* still applied, the CS draws tens of uA for microseconds after pd rises.
+* the replica diodes alone, the CS gate discharges with a current that falls
+* only as 1/t, and with the LO still applied the CS draws tens of uA for
+* microseconds after pd rises.
 xpd_cg cg_gate pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_cs cs_bias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1

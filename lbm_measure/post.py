@@ -43,7 +43,7 @@ LO_GP = "v(xdut.xcore.lo_gp)"
 LO_GN = "v(xdut.xcore.lo_gn)"
 QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.sw_p)", "v(xdut.xcore.sw_n)"]
 
-# drain, gate and source on core nets; vss is the bench ground, as is every bulk
+# drain, gate and source of each device on core nets, with vss as the bench ground and every bulk
 DEVICES = {
     "xgil.xsw1": ("ifx_p", "lo_gp", "sw_p"),
     "xgil.xsw2": ("ifx_n", "lo_gn", "sw_p"),

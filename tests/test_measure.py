@@ -363,8 +363,8 @@ def test_noise_post_fails_without_the_hold_levels(tmp_path):
     assert post.main(["post", "noise", str(tmp_path)]) == 1
 
 
-# Power-down run on a 100 ps grid: pd crosses half supply at 20.5 ns and
-# 1520.5 ns, the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
+# A power-down run on a 100 ps grid. pd crosses half supply at 20.5 ns and
+# 1520.5 ns, and the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
 PD_STEP = 100e-12
 PD_RISE = 20.5e-9
 PD_FALL = 1520.5e-9

@@ -92,6 +92,8 @@ make blocks     # every block bench at the four corners and at the crossings of 
 make crossings  # the whole mixer's conversion and lo_balun benches at those crossings
 ```
 
+One run of a bench at one corner takes about 10 s (noise), 30 s (lo_balun), 40 s (conversion) and 80 s (power_down) on one core. The 30-sample rows at tt make most of `signoff run`: lo_balun's samples take about 14 CPU-minutes and conversion's about 21. The whole run, with the planted fault, took 55 CPU-minutes, or 19 minutes on three cores.
+
 Both `make` and `make test` install their Python packages (numpy, pytest, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN.
