@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reading it against the
      - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
      - serious
      - A pfet opened by pd sits in series with the follower drains, so the outputs fall to vss through the loads. Both baluns also pull their CG gate and CS bias to vss while pd is high, because their CS devices otherwise drew tens of uA for microseconds (see Design failures, Power-down).
-     - power_down at every corner, with the LO applied: the project rows ``powerdown_current`` (0.77 to 4.29 uA, worst at ff_hot) and ``powerdown_wake``; the planted fault ``follower_switch_on_vss`` fails ``powerdown_current
+     - power_down at every corner, with the LO applied: the project rows ``powerdown_current`` (0.77 to 4.29 uA, worst at ff_hot) and ``powerdown_wake``; the planted fault ``follower_switch_on_vss`` fails ``powerdown_current`` at every corner (289 to 547 uA)
    * - R7
      - The drawn core's configuration, of kind analog, could not include the locked limits of kind models.
      - serious

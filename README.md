@@ -60,7 +60,7 @@ The lo_balun bench prints the LO at the quad gates at -5 dBm (same run, least sw
 | differential swing, peak | 0.81 V | 0.86 V | 0.68 V | 0.75 V |
 | common mode at the LO frequency, peak | 6.9 mV | 10.4 mV | 6.5 mV | 13.2 mV |
 
-The power_down bench raises pd through 500 ohm with 1 ns edges while the LO keeps running at -5 dBm, holds it high for 1.5 us and then releases it. The current is the mean drawn from vdd over the last 100 ns (243 LO periods) that end 10 ns before pd falls, with the IF loads and iref attached. The wake-up figure compares the IF output common mode, in 100 ns windows from 0.9 us after pd falls, with its mean from 1.9 to 2.0 us after, and the first window ends exactly 1 us after the fall. The common mode has settled to a few picovolts by then (0.38 to 0.89 V over the corners), so the row has a wide margin. It is there to catch a bias that wakes up slowly or not at all.
+The power_down bench raises pd through 500 ohm with 1 ns edges while the LO keeps running at -5 dBm, holds it high for 1.5 us and then releases it. The current is the mean drawn from vdd over the last 100 ns (243 LO periods) that end 10 ns before pd falls, with the IF loads and iref attached. The wake-up figure compares the IF output common mode, in 100 ns windows from 0.9 us after pd falls, with its mean from 1.9 to 2.0 us after, and the first window ends exactly 1 us after the fall. By then the common mode (0.38 to 0.89 V over the corners) is within a few picovolts of its final value, so the row has a wide margin. It is there to catch a bias that wakes up slowly or not at all.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets by name, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
