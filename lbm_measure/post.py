@@ -12,7 +12,18 @@ from pathlib import Path
 import numpy as np
 
 from .figures import compression_point, worst
-from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, mean, read_table, tone, window
+from .tones import (
+    MeasureError,
+    dbm_from_peak,
+    edges,
+    gain_db,
+    imbalance,
+    mean,
+    read_figures,
+    read_table,
+    tone,
+    window,
+)
 
 # every tone of every bench repeats within this window
 WINDOW = 100e-9
@@ -31,6 +42,37 @@ IF_N = "v(if_n)"
 LO_GP = "v(xdut.xcore.lo_gp)"
 LO_GN = "v(xdut.xcore.lo_gn)"
 QUAD = ["v(xdut.ifx_p)", "v(xdut.ifx_n)", "v(xdut.xcore.sw_p)", "v(xdut.xcore.sw_n)"]
+
+# drain, gate and source of each device on core nets, with vss as the bench ground and every bulk
+DEVICES = {
+    "xgil.xsw1": ("ifx_p", "lo_gp", "sw_p"),
+    "xgil.xsw2": ("ifx_n", "lo_gn", "sw_p"),
+    "xgil.xsw3": ("ifx_p", "lo_gn", "sw_n"),
+    "xgil.xsw4": ("ifx_n", "lo_gp", "sw_n"),
+    "xgil.xgm_p": ("sw_p", "rf_gp", "src_p"),
+    "xgil.xgm_n": ("sw_n", "rf_gn", "src_n"),
+    "xrf.xmcg": ("rf_p", "rf_cg", "rf_x"),
+    "xrf.xmcs": ("rf_n", "rf_cs", "vss"),
+    "xlo.xcg": ("lo_p", "lo_cg", "lo_x"),
+    "xlo.xcs": ("lo_n", "lo_cs", "vss"),
+}
+PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2)}
+
+# power-down timing, from the pd edges found in the run
+SETTLED = 1e-6
+EDGE_GUARD = 10e-9
+WAKE = 1e-6
+FINAL = 1.9e-6
+
+# quad gate holds of the noise bench
+HOLD_TOLERANCE = 5e-3
+HOLD_CURRENT = 1e-6
+
+
+def probe(net):
+    if net.startswith("ifx_"):
+        return f"v(xdut.{net})"
+    return f"v(xdut.xcore.{net})"
 
 
 def report(name, value):
@@ -85,6 +127,34 @@ def conversion(folder):
         for source in sources
     )
     report("quad_vds_min_v", lowest)
+
+    device_voltages(folder / "conversion_devices.txt")
+
+
+def device_voltages(path):
+    """Largest terminal differences of the core devices, and the quad gates to vss."""
+    nets = sorted({net for terminals in DEVICES.values() for net in terminals if net != "vss"})
+    table = read_table(path, [probe(net) for net in nets])
+    selected = window(table["time"], *last_window(table))
+
+    def level(net):
+        if net == "vss":
+            return np.zeros(len(selected))
+        return table[probe(net)][selected]
+
+    largest = {}
+    for device, terminals in DEVICES.items():
+        for pair, (first, second) in PAIRS.items():
+            value = float(np.max(np.abs(level(terminals[first]) - level(terminals[second]))))
+            if value > largest.get(pair, (-1.0, ""))[0]:
+                largest[pair] = (value, device)
+    for pair, (value, device) in largest.items():
+        print(f"largest {pair}: {device}")
+        report(f"{pair}_max_v", value)
+    report("device_voltage_max_v", max(value for value, _ in largest.values()))
+
+    # not a terminal difference, so it has no row of its own
+    report("quad_gate_max_v", float(max(np.max(level("lo_gp")), np.max(level("lo_gn")))))
 
 
 def lo_balun(folder):
@@ -147,12 +217,68 @@ def compression(folder):
     report("ip1db_dbm", compression_point(powers, gains))
 
 
+def power_down(folder):
+    supply = "i(vdd)"
+    table = read_table(folder / "power_down.txt", ["v(pd)", "v(vdd)", supply, IF_P, IF_N])
+    times = table["time"]
+    vdd = float(np.mean(table["v(vdd)"]))
+    rising, falling = edges(times, table["v(pd)"], vdd / 2)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise MeasureError(f"pd must rise once and then fall once, not {len(rising)} and {len(falling)} times")
+    asserted, released = rising[0], falling[0]
+
+    # current drawn from vdd over the last whole window before pd falls
+    stop = released - EDGE_GUARD
+    start = stop - WINDOW
+    if start - asserted < SETTLED:
+        raise MeasureError(f"pd is high for only {(start - asserted) * 1e9:.0f} ns before the current window")
+    if np.min(table["v(pd)"][window(times, start, stop)]) < 0.95 * vdd:
+        raise MeasureError("pd is not at vdd over the current window")
+    report("idd_ua", -1e6 * mean(times, table[supply], start, stop))
+
+    # IF common mode after release, window by window against its final value
+    common = 0.5 * (table[IF_P] + table[IF_N])
+    final = mean(times, common, released + FINAL, released + FINAL + WINDOW)
+    errors = []
+    start = released + WAKE - WINDOW
+    while start < released + FINAL - WINDOW / 2:
+        errors.append(abs(mean(times, common, start, start + WINDOW) - final))
+        start += WINDOW
+    report("if_cm_final_v", final)
+    report("wake_error_mv", 1e3 * max(errors))
+
+
+def noise_holds(path):
+    """Check that both held states reached their hold levels, and print them."""
+    names = []
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            names += [f"hold_{state}_{side}_v", f"gate_{state}_{side}_v", f"hold_{state}_{side}_a"]
+    figures = read_figures(path, names)
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            hold = figures[f"hold_{state}_{side}_v"]
+            gate = figures[f"gate_{state}_{side}_v"]
+            current = figures[f"hold_{state}_{side}_a"]
+            if abs(gate - hold) > HOLD_TOLERANCE:
+                raise MeasureError(f"state {state}: quad gate {side} sits at {gate:.4f} V, not the {hold:.4f} V hold")
+            if abs(current) < HOLD_CURRENT:
+                raise MeasureError(f"state {state}: hold {side} carries {current:.3g} A, so it reaches no gate feed")
+    if abs(figures["hold_a_p_v"] - figures["hold_a_n_v"]) < 10 * HOLD_TOLERANCE:
+        raise MeasureError("the held states do not differ: the LO swing at the quad gates was not found")
+    for state in ("a", "b"):
+        for side in ("p", "n"):
+            report(f"quad_gate_{state}_{side}_v", figures[f"gate_{state}_{side}_v"])
+
+
 def noise(folder):
     # Each state is the mixer held at one LO extreme, an LTI circuit, with
     # .noise over the band and the output at the quad drains. The held
     # figure weights the noise of the loads as if the gain were the held
     # gain; in the switching mixer the signal gain is 2/pi of that in each
     # sideband, which at most raises the DSB factor by pi^2/8.
+    noise_holds(folder / "noise_hold.txt")
+
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
     factors = []
@@ -172,6 +298,7 @@ BENCHES = {
     "isolation": isolation,
     "compression": compression,
     "noise": noise,
+    "power_down": power_down,
 }
 
 

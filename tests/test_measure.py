@@ -10,9 +10,11 @@ from lbm_measure.figures import compression_point, worst
 from lbm_measure.tones import (
     MeasureError,
     dbm_from_peak,
+    edges,
     gain_db,
     imbalance,
     peak_from_dbm,
+    read_figures,
     read_table,
     tone,
 )
@@ -82,6 +84,15 @@ def test_tone_needs_the_whole_window():
     times = samples(150e-9)
     with pytest.raises(MeasureError, match="samples"):
         tone(times, np.cos(2 * math.pi * 2.45e9 * times), 2.45e9, 100e-9, 200e-9)
+
+
+def test_edges_are_interpolated_and_told_apart():
+    times = np.arange(0.0, 10.5e-9, 1e-9)
+    values = np.array([0, 0, 0.6, 1.2, 1.8, 1.8, 1.8, 0.9, 0, 0, 0])
+    rising, falling = edges(times, values, 0.9)
+    assert rising == pytest.approx([2.5e-9], abs=1e-15)
+    assert falling == pytest.approx([7.0e-9], abs=1e-15)
+    assert edges(times, values[::-1], 0.9) == (pytest.approx([3.0e-9]), pytest.approx([7.5e-9]))
 
 
 # gains and imbalance
@@ -173,6 +184,19 @@ def test_read_table_refuses_a_missing_column():
         read_table(CASES / "lo_balun_ac_5deg.txt", ["v(if_p)"])
 
 
+def test_read_figures_refuses_a_missing_name_and_a_bad_line(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("gate_a_p_v = 2.1\ngate_a_n_v = 1.3\n")
+    assert read_figures(path, ["gate_a_p_v"]) == {"gate_a_p_v": 2.1, "gate_a_n_v": 1.3}
+    with pytest.raises(MeasureError, match="no figure"):
+        read_figures(path, ["gate_b_p_v"])
+    path.write_text("gate_a_p_v = 2.1\ngate_a_n_v 1.3\n")
+    with pytest.raises(MeasureError, match="name = number"):
+        read_figures(path, ["gate_a_p_v"])
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_figures(tmp_path / "none.txt", ["gate_a_p_v"])
+
+
 def test_read_table_refuses_an_empty_file(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(MeasureError, match="empty"):
@@ -208,12 +232,23 @@ def conversion_folder(folder, gains_db):
         },
     )
 
+    # Every net at 0.5 V but four. The largest gate-drain difference is negative
+    # (RF CS, 0.5 V gate under a drain that reaches 1.7 V), so it needs the magnitude.
+    lo = np.cos(2 * math.pi * 2.5e9 * times)
+    nets = {post.probe(net): np.full_like(times, 0.5) for device in post.DEVICES.values() for net in device if net != "vss"}
+    nets[post.probe("lo_gp")] = 1.8 + 0.3 * lo
+    nets[post.probe("sw_n")] = np.full_like(times, 0.2)
+    nets[post.probe("ifx_n")] = np.full_like(times, 1.4)
+    nets[post.probe("ifx_p")] = np.full_like(times, 1.2)
+    nets[post.probe("rf_n")] = 1.0 + 0.7 * lo
+    write_table(folder / "conversion_devices.txt", {"time": times, **nets})
+
 
 def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     conversion_folder(tmp_path, [12.0, 9.0, 11.0])
     assert post.main(["post", "conversion", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = [line.split(" = ") for line in lines]
+    figures = [line.split(" = ") for line in lines if " = " in line]
     gains = [float(value) for name, value in figures if name == "gain_db"]
     assert gains == pytest.approx([12.0, 9.0, 11.0], abs=1e-4)
     values = dict(figures)
@@ -223,6 +258,12 @@ def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     assert float(values["rf_cg_headroom_v"]) == pytest.approx(0.5)
     assert float(values["lo_cg_headroom_v"]) == pytest.approx(0.4)
     assert float(values["quad_vds_min_v"]) == pytest.approx(0.1, abs=1e-3)
+    assert float(values["vgs_max_v"]) == pytest.approx(1.9, abs=1e-9)
+    assert float(values["vgd_max_v"]) == pytest.approx(1.2, abs=1e-9)
+    assert float(values["vds_max_v"]) == pytest.approx(1.7, abs=1e-9)
+    assert float(values["device_voltage_max_v"]) == pytest.approx(1.9, abs=1e-9)
+    assert float(values["quad_gate_max_v"]) == pytest.approx(2.1, abs=1e-9)
+    assert "largest vgd: xrf.xmcs" in lines
 
 
 def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):
@@ -234,6 +275,12 @@ def test_conversion_post_fails_on_a_missing_file(tmp_path, capsys):
 def test_conversion_post_fails_on_a_garbled_file(tmp_path):
     conversion_folder(tmp_path, [12.0, 9.0, 11.0])
     shutil.copy(CASES / "garbled_wrdata.txt", tmp_path / "conversion_2500.txt")
+    assert post.main(["post", "conversion", str(tmp_path)]) == 1
+
+
+def test_conversion_post_fails_without_the_device_nets(tmp_path):
+    conversion_folder(tmp_path, [12.0, 9.0, 11.0])
+    (tmp_path / "conversion_devices.txt").unlink()
     assert post.main(["post", "conversion", str(tmp_path)]) == 1
 
 
@@ -282,18 +329,103 @@ def test_compression_post_finds_the_step(tmp_path, capsys):
     assert "ip1db_dbm = -24.8\n" in out
 
 
-def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", str(290.0 - 273.15))
+def noise_folder(folder, holds):
     source = math.sqrt(4 * post.BOLTZMANN * post.T0 * post.SOURCE_OHMS)
     for state in ("a", "b"):
         write_table(
-            tmp_path / f"noise_{state}.txt",
+            folder / f"noise_{state}.txt",
             {"frequency": np.array([2.45e9, 2.46e9]), "inoise_spectrum": np.array([source * math.sqrt(2), 0.0])},
         )
+    shutil.copy(CASES / holds, folder / "noise_hold.txt")
+
+
+def test_noise_post_of_a_noiseless_mixer_is_the_sideband_factor(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(290.0 - 273.15))
+    noise_folder(tmp_path, "noise_hold_held.txt")
     assert post.main(["post", "noise", str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["quad_gate_a_p_v"]) == pytest.approx(2.15593)
+    assert float(values["quad_gate_b_p_v"]) == pytest.approx(1.33981)
     assert float(values["nf_held_a_db"]) == pytest.approx(3.0103, abs=1e-3)
     assert float(values["nf_dsb_db"]) == pytest.approx(3.0103 + 10 * math.log10(math.pi**2 / 8), abs=1e-3)
+
+
+@pytest.mark.parametrize("holds", ["noise_hold_unheld.txt", "noise_hold_phantom.txt"])
+def test_noise_post_refuses_gates_that_were_not_held(tmp_path, capsys, holds):
+    noise_folder(tmp_path, holds)
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+    assert "nf_dsb_db" not in capsys.readouterr().out
+
+
+def test_noise_post_fails_without_the_hold_levels(tmp_path):
+    noise_folder(tmp_path, "noise_hold_held.txt")
+    (tmp_path / "noise_hold.txt").unlink()
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+
+
+# A power-down run on a 100 ps grid. pd crosses half supply at 20.5 ns and
+# 1520.5 ns, and the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
+PD_STEP = 100e-12
+PD_RISE = 20.5e-9
+PD_FALL = 1520.5e-9
+WAKE_VOLTS = 0.2
+WAKE_TAU = 300e-9
+
+
+def power_down_folder(folder, fall=PD_FALL):
+    times = np.arange(0.0, 3.6e-6, PD_STEP)
+    ripple = np.sin(2 * math.pi * 2.43e9 * times)
+    pd = 1.8 * np.clip((times - PD_RISE) / 1e-9 + 0.5, 0, 1) * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
+    asserted = (times > PD_RISE) & (times < fall)
+    decay = np.exp(-np.clip(times - PD_RISE, 0, None) / 50e-9)
+    supply = np.where(asserted, -(4e-6 + 1e-3 * decay), -15e-3) + 200e-6 * ripple
+    settle = np.exp(-np.clip(times - fall, 0, None) / WAKE_TAU)
+    common = np.where(times < PD_RISE, 0.62, np.where(asserted, 0.0, 0.62 + WAKE_VOLTS * settle)) + 5e-3 * ripple
+    write_table(
+        folder / "power_down.txt",
+        {
+            "time": times,
+            "v(pd)": pd,
+            "v(vdd)": np.full_like(times, 1.8),
+            "i(vdd)": supply,
+            "v(if_p)": common + 0.1 * ripple,
+            "v(if_n)": common - 0.1 * ripple,
+        },
+    )
+
+
+def window_mean_of_decay(start, stop):
+    return WAKE_VOLTS * WAKE_TAU / (stop - start) * (math.exp(-start / WAKE_TAU) - math.exp(-stop / WAKE_TAU))
+
+
+def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
+    power_down_folder(tmp_path)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["idd_ua"]) == pytest.approx(4.0, abs=1e-3)
+
+    # worst window is the one that ends 1 us after pd falls
+    final = window_mean_of_decay(1.9e-6, 2.0e-6)
+    expected = window_mean_of_decay(0.9e-6, 1.0e-6) - final
+    assert float(values["if_cm_final_v"]) == pytest.approx(0.62 + final, abs=1e-6)
+    assert float(values["wake_error_mv"]) == pytest.approx(1e3 * expected, rel=2e-3)
+    assert 1e3 * expected == pytest.approx(8.17, abs=0.01)
+
+
+def test_power_down_post_needs_a_settled_current(tmp_path):
+    power_down_folder(tmp_path, fall=800.5e-9)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_needs_pd_to_fall(tmp_path):
+    power_down_folder(tmp_path, fall=5e-6)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+    shutil.copy(CASES / "power_down_garbled.txt", tmp_path / "power_down.txt")
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
 
 
 def test_post_refuses_an_unknown_bench(tmp_path):
