@@ -2,6 +2,7 @@
 .include ../circuits/lbm_core.sp
 
 vdd vdd 0 {vdd}
+vpd pd 0 0
 
 * reference currents, as the bias network's pfet outputs give them
 iib_rf vdd ib_rf 100u
@@ -14,7 +15,7 @@ rrf rf_in 0 50
 vlo lo_src 0 dc 0 ac 1 sin(0 {sqrt(8*50*1e-3*pwr(10, -5/10))} 2.45e9)
 rlo lo_src lo_in 50
 
-xdut vdd 0 rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw lbm_core
+xdut vdd 0 rf_in lo_in ifx_p ifx_n ib_rf ib_lo ib_gm ib_sw pd lbm_core
 
 * IF buffer input stage as the core sees it: followers on 0.4 mA sinks
 xfollow_p vdd ifx_p buf_p 0 sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=6 ad=8.7 as=11.6 pd=64.74 ps=86.32

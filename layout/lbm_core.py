@@ -1086,7 +1086,8 @@ def core():
             if net in found:
                 pin(cell, found[net][0], name, *found[net][1])
     for net in ("rf_p", "rf_n", "lo_p", "lo_n"):
-        pin(cell, *gil[net])
+        metal, box = gil[net]
+        pin(cell, metal, net, *box)
     return cell
 
 
