@@ -288,6 +288,10 @@ def mos(kind, w, l, nf):
             low = max(b[3] for b in bottom)
             rect(cell, "met1", join, low - 0.32, max(b[2] for b in bottom), low)
             rect(cell, "met1", join, low - 0.32, join + 0.17, gate_y + 0.32)
+        elif bottom:
+            # the unused bottom contact of a single finger is under the met1 area rule
+            for b in bottom:
+                rect(cell, "met1", b[0] - 0.04, b[1], b[2] + 0.04, b[3])
         cuts(cell, "met1", join, gate_y, right, gate_y + 0.32)
         bars["g"] = (join, gate_y, right, gate_y + 0.32)
 
@@ -301,6 +305,14 @@ def mos(kind, w, l, nf):
             cuts(cell, "met1", strip[0], bar[1], strip[2], bar[3])
         for name in ("d", "s"):
             rect(cell, "met2", *bars[name])
+
+        # A single finger's bars take one line each. Widened to the ring, they take two, at +-0.32 um.
+        if nf == 1:
+            reach = bars["ring"][2] - 0.32
+            for name in ("g", "d", "s"):
+                x1, y1, x2, y2 = bars[name]
+                bars[name] = (min(x1, -reach), y1, max(x2, reach), y2)
+                rect(cell, "met2", *bars[name])
 
         drawn = cuts(cell, "met1", *guard)
         rail = (bars["ring"][0], drawn["met2"][1], bars["ring"][2], drawn["met2"][3])
@@ -347,11 +359,11 @@ def put(parent, tile, x, y, mirror=False):
     return Placed(tile, x, y, mirror)
 
 
-def row(parent, tiles, x, y):
-    """Tiles side by side sharing their guard-ring edges, centred on x, with origins at height y."""
+def row(parent, tiles, x, y, gap=-0.17):
+    """Tiles side by side sharing their guard-ring edges (or gap apart), centred on x, with origins at height y."""
     offsets, position = [0.0], 0.0
     for previous, tile in zip(tiles, tiles[1:]):
-        position += previous.ring[2] - 0.17 - tile.ring[0]
+        position += previous.ring[2] + gap - tile.ring[0]
         offsets.append(position)
     shift = x - (offsets[0] + tiles[0].ring[0] + offsets[-1] + tiles[-1].ring[2]) / 2
     return [put(parent, tile, shift + offset, y) for tile, offset in zip(tiles, offsets)]
@@ -718,9 +730,313 @@ def gilbert():
     return cell
 
 
+def span(tiles, gap=-0.17):
+    """Width of a row of tiles, ring to ring."""
+    return sum(t.ring[2] - t.ring[0] for t in tiles) + gap * (len(tiles) - 1)
+
+
+def lo_balun():
+    cell = layout.create_cell("lbm_lo_balun")
+    r = Router(cell)
+    gap, pitch, x_pin = 0.8, 0.8, 28.23
+
+    size = sizes("lbm_lo_balun")
+    cg = mos("nfet", *fingers(size["xcg"], 2))
+    cs = mos("nfet", *fingers(size["xcs"], 2))
+    sink = mos("nfet", *fingers(size["xsink"], 2))
+    ref = mos("nfet", *fingers(size["xref"]))
+    pull = mos("nfet", *fingers(size["xpull"], 2))
+    cg_rep = mos("nfet", *fingers(size["xcg_replica"]))
+    cs_rep = mos("nfet", *fingers(size["xcs_replica"]))
+    casc = mos("nfet", *fingers(size["xref_casc"]))
+    pcasc = mos("nfet", *fingers(size["xpull_casc"], 2))
+    pdiode = mos("pfet", *fingers(size["xbias_pdiode"]))
+    pcg = mos("pfet", *fingers(size["xbias_pcg"], 2))
+    pcs = mos("pfet", *fingers(size["xbias_pcs"], 2))
+    rshift, rrep, rbias, rshunt = (res(size[name]["w"], size[name]["l"])
+                                   for name in ("xref_shift", "xcg_rep_r", "xcs_bias_r", "xin_shunt"))
+    series = [res(size["xin_series%d" % i]["w"], size["xin_series%d" % i]["l"]) for i in range(1, 7)]
+    loads = [res(size[name]["w"], size[name]["l"]) for name in ("xload_p1", "xload_n1", "xload_p2", "xload_n2")]
+    cin = [mim(size["xin_cap%d" % i]["w"], size["xin_cap%d" % i]["l"]) for i in range(1, 5)]
+    ccs = [mim(size[name]["w"], size[name]["l"]) for name in ("xcs_cap1", "xcs_cap2")]
+    cdec = [mim(size[name]["w"], size[name]["l"]) for name in ("xcg_dec1", "xcg_dec2")]
+
+    def tracks(bottom, names, step=pitch):
+        return {name: bottom + step * (index + 1) for index, name in enumerate(names)}
+
+    # supply and loads at the bottom, out pins under them
+    c_vdd = 2.0
+    load = loads[0]
+    y_load = c_vdd + 0.6 + gap + load.ring[3]
+    load_at = row(cell, loads, 0, y_load, gap)
+    top_load = y_load + load.ring[3]
+
+    pfets = [pcg, pcs, pdiode, pcs, pcg]
+    outputs = ["cg_gate", "cs_bias", "pbias", "cs_bias", "cg_gate"]
+    x_cap = cin[0].ring[2] + 0.8
+    x_side = 2 * x_cap + cdec[0].ring[2] + 0.8
+    east = x_side + cdec[0].ring[2]
+    x_pf = east - span(pfets) / 2
+    y_pf = y_load - load.ring[3] + pdiode.ring[3]
+    pf_at = row(cell, pfets, x_pf, y_pf)
+    rect(cell, "nwell", x_pf - span(pfets) / 2 - 0.2, y_pf - pdiode.ring[3] - 0.2,
+         east + 0.2, y_pf + pdiode.ring[3] + 0.2)
+    p = tracks(y_pf + pdiode.ring[3], ["pbias", "cg_gate", "cs_bias"])
+
+    # output channel, shielded on both sides by vss
+    t = {"vss_low": top_load + 0.8}
+    t["out_p"] = t["vss_low"] + 0.95
+    t["out_n"] = t["out_p"] + 1.2
+    t["vss_high"] = t["out_n"] + 0.95
+
+    # row A: CG with its replica, sink with its reference and pull leg, CS with its replica
+    base = t["vss_high"] + 0.8
+    sink_row = [pull, sink, ref, sink, pull]
+    cg_row, cs_row = [cg, cg_rep, cg], [cs, cs_rep, cs]
+    y_sink = base + sink.ring[3]
+    y_dev = base + cg.ring[3]
+    sink_at = row(cell, sink_row, 0, y_sink)
+    x_cg = -(span(sink_row) / 2 + gap + span(cg_row) / 2)
+    x_cs = span(sink_row) / 2 + gap + span(cs_row) / 2
+    cg_at = row(cell, cg_row, x_cg, y_dev)
+    cs_at = row(cell, cs_row, x_cs, y_dev)
+    c_vss = y_sink + (sink.bars["s"][1] + sink.bars["s"][3]) / 2
+    y_csb = c_vss + 1.4
+
+    # channel over the sink, then the cascodes over the reference and pull columns
+    top_sink = y_sink + sink.ring[3]
+    x_chan = tracks(top_sink, ["bias_d", "pull_s", "vss"])
+    y_casc = x_chan["vss"] + pitch + casc.ring[3]
+    pull_w, ref_at, pull_e = sink_at[0], sink_at[2], sink_at[4]
+    pcasc_w = put(cell, pcasc, pull_w.x, y_casc)
+    casc_at = put(cell, casc, ref_at.x, y_casc)
+    pcasc_e = put(cell, pcasc, pull_e.x, y_casc)
+    top_a = y_casc + casc.ring[3]
+
+    # bias resistors at the ends of row A
+    x_rrep = x_cg - span(cg_row) / 2 - gap - rrep.ring[2]
+    x_rshift = x_rrep - rrep.ring[2] - gap - rshift.ring[2]
+    x_rbias = x_cs + span(cs_row) / 2 + gap + rbias.ring[2]
+    rrep_at = put(cell, rrep, x_rrep, base + rrep.ring[3])
+    rshift_at = put(cell, rshift, x_rshift, base + 7.0)
+    rbias_at = put(cell, rbias, x_rbias, base + 13.2)
+
+    # channel under the caps
+    c = tracks(max(top_a, rrep_at.y + rrep.ring[3]), ["ib", "pbias", "bias_d", "cg_gate"])
+    c["cs_gate"], c["cg_rep_s"], c["lo_x"] = c["ib"], c["pbias"], c["cg_gate"] + 1.0
+    y_step = c["lo_x"] + 0.9
+
+    # caps: CG decoupling (west), input coupling (middle), CS gate coupling (east)
+    y_c1 = y_step + 1.6 + cin[0].ring[3]
+    y_c2 = y_c1 + 2 * cin[0].ring[3] + 1.6
+    cin_at = [put(cell, cin[0], -x_cap, y_c1, True), put(cell, cin[1], x_cap, y_c1),
+              put(cell, cin[2], -x_cap, y_c2, True), put(cell, cin[3], x_cap, y_c2)]
+    cdec_at = [put(cell, cdec[0], -x_side, y_c1), put(cell, cdec[1], -x_side, y_c2)]
+    ccs_at = [put(cell, ccs[0], x_side, y_c1, True), put(cell, ccs[1], x_side, y_c2, True)]
+    for caps, bottom, top in ((cin_at, "lo_s", "lo_x"), (cdec_at, "vss", "cg_gate"), (ccs_at, "lo_x", "cs_gate")):
+        for cap in caps:
+            r.plate(bottom, cap, "ring", "met3")
+            r.plate(bottom, cap, "bottom", "met4")
+            r.plate(top, cap, "top", "met4")
+    top_caps = y_c2 + cin[0].ring[3]
+
+    # attenuator: three series units either side of the shunt
+    c_top = tracks(top_caps + 1.6 + 0.3 - pitch, ["lo_s", "vss"])
+    y_att = c_top["vss"] + pitch + rshunt.ring[3]
+    shunt_at = put(cell, rshunt, 0, y_att)
+    x_tri = rshunt.ring[2] + gap + span(series[:3], gap) / 2
+    series_at = row(cell, series[:3], -x_tri, y_att, gap) + row(cell, series[3:], x_tri, y_att, gap)
+    y_in = y_att + rshunt.ring[3] + pitch
+    top = y_in + pitch + 0.2
+    edge = east + 0.6
+
+    # input: in on top, lo_s to the outer strips of the input caps
+    for unit in series_at:
+        r.line("in", unit.x, unit.bar("a")[1], y_in, bars=[(unit, "a")], ends=[y_in], width=0.6)
+        r.line("lo_s", unit.x, unit.bar("b")[3], c_top["lo_s"], bars=[(unit, "b")], ends=[c_top["lo_s"]], width=0.6)
+    r.line("in", 0, shunt_at.bar("a")[1], y_in, bars=[(shunt_at, "a")], ends=[y_in], width=0.6)
+    r.line("vss", 0, shunt_at.bar("b")[3], c_top["vss"], bars=[(shunt_at, "b"), (shunt_at, "sub")], ends=[c_top["vss"]], width=0.6)
+    for unit in series_at:
+        r.line("vss", unit.x - 2.2, unit.bar("sub")[3], c_top["vss"], bars=[(unit, "sub")], ends=[c_top["vss"]])
+    r.track("in", y_in, series_at[0].x, series_at[-1].x, width=0.6)
+    r.fill("met4", "in", (-0.45, y_in, 0.45, top))
+    pin(cell, "met4", "in", -0.45, top - 0.6, 0.45, top)
+    r.track("lo_s", c_top["lo_s"], -x_cap - cin[0].ring[2] + 0.25, x_cap + cin[0].ring[2] - 0.25, width=0.6)
+    r.track("vss", c_top["vss"], cdec_at[1].bar("bottom")[0] + 0.25, series_at[-1].x - 2.2)
+
+    # cap strips and plates joined between the rows, strips up to the input channel
+    for lower, upper, net in ((cin_at[0], cin_at[2], "lo_s"), (cin_at[1], cin_at[3], "lo_s"),
+                              (cdec_at[0], cdec_at[1], "vss"), (ccs_at[0], ccs_at[1], "lo_x")):
+        strip = lower.bar("bottom")
+        r.fill("met4", net, (strip[0], strip[3], strip[2], upper.bar("bottom")[1]))
+    for lower, upper, net in ((cdec_at[0], cdec_at[1], "cg_gate"), (ccs_at[0], ccs_at[1], "cs_gate")):
+        x = (lower.bar("top")[0] + lower.bar("top")[2]) / 2
+        r.fill("met4", net, (x - 1.0, lower.bar("top")[3], x + 1.0, upper.bar("top")[1]))
+    for cap in cin_at[2:]:
+        strip = cap.bar("bottom")
+        r.fill("met4", "lo_s", (strip[0], strip[3], strip[2], c_top["lo_s"]))
+    strip = cdec_at[1].bar("bottom")
+    r.fill("met4", "vss", (strip[0], strip[3], strip[2], c_top["vss"]))
+
+    # lo_x spine between the input caps, down to the channel
+    inner = cin_at[1].bar("top")[0]
+    r.fill("met4", "lo_x", (-inner, y_step - 0.25, inner, cin_at[2].bar("top")[3]))
+    r.line("lo_x", 0, c["lo_x"], y_step, ends=[c["lo_x"], y_step], width=0.9)
+
+    # plates and strips of the side caps down to the channel
+    strip = ccs_at[0].bar("bottom")
+    x_strip = (strip[0] + strip[2]) / 2
+    r.fill("met4", "lo_x", (strip[0], y_step - 0.25, strip[2], strip[1]))
+    r.line("lo_x", x_strip, c["lo_x"], y_step, ends=[c["lo_x"], y_step], width=0.9)
+    strip = cdec_at[0].bar("bottom")
+    x_vss = (strip[0] + strip[2]) / 2
+    r.fill("met4", "vss", (strip[0], y_step - 0.25, strip[2], strip[1]))
+    r.line("vss", x_vss, c_vss, y_step, ends=[c_vss, y_step])
+    x_dec = cdec_at[0].bar("top")[2] - 2.4
+    x_ccs = ccs_at[0].bar("top")[0] + 2.4
+    for x, cap, net in ((x_dec, cdec_at[0], "cg_gate"), (x_ccs, ccs_at[0], "cs_gate")):
+        r.fill("met4", net, (x - 0.5, y_step - 0.25, x + 0.5, cap.bar("top")[1] + 0.5))
+        r.line(net, x, c[net], y_step, ends=[c[net], y_step])
+
+    # CG halves: drains down to out_p, sources up to lo_x, gates up to cg_gate
+    x_out = (-x_pin, cg_at[2].x)
+    for half, x_d, offsets in ((cg_at[0], x_out[0], (0.0, 2.4)), (cg_at[2], x_out[1], (-2.0, 2.4))):
+        r.line("out_p", x_d, half.bar("d")[3], t["out_p"], bars=[(half, "d")], ends=[t["out_p"]], width=0.9)
+        r.line("lo_x", half.x + offsets[0], half.bar("s")[1], c["lo_x"], bars=[(half, "s")], ends=[c["lo_x"]], width=0.9)
+        r.line("cg_gate", half.x + offsets[1], half.bar("g")[1], c["cg_gate"], bars=[(half, "g")], ends=[c["cg_gate"]])
+    rep = cg_at[1]
+    r.line("cg_gate", rep.x - 0.32, rep.bar("d")[1], c["cg_gate"], bars=[(rep, "d"), (rep, "g")], ends=[c["cg_gate"]])
+    r.line("cg_rep_s", rep.x + 0.32, rep.bar("s")[1], c["cg_rep_s"], bars=[(rep, "s")], ends=[c["cg_rep_s"]])
+    r.line("vss", rep.x, rep.bar("b")[3], t["vss_high"], bars=[(rep, "b")], ends=[t["vss_high"]])
+
+    # CS halves: drains down to out_n, sources up to the vss track, gates up to cs_gate
+    for half, x_d, sources, x_g in ((cs_at[0], -x_out[1], (-2.4, 2.4), 3.6), (cs_at[2], x_pin, (-2.4, 2.4), x_ccs - x_pin)):
+        r.line("out_n", x_d, half.bar("d")[3], t["out_n"], bars=[(half, "d")], ends=[t["out_n"]], width=0.9)
+        for offset in sources:
+            r.line("vss", x_d + offset, half.bar("s")[1], c_vss, bars=[(half, "s")], ends=[c_vss], width=0.9)
+        r.line("cs_gate", x_d + x_g, half.bar("g")[1], c["cs_gate"], bars=[(half, "g")], ends=[c["cs_gate"]])
+    rep = cs_at[1]
+    r.line("cs_bias", rep.x - 0.32, rep.bar("d")[1], y_csb, bars=[(rep, "d"), (rep, "g")], ends=[y_csb])
+    r.line("vss", rep.x + 0.32, rep.bar("s")[1], c_vss, bars=[(rep, "s")], ends=[c_vss])
+    r.line("vss", rep.x, rep.bar("b")[3], t["vss_high"], bars=[(rep, "b")], ends=[t["vss_high"]])
+
+    # sink halves: drains up to lo_x, gates to bias_d, sources and rail to the vss track
+    for half in (sink_at[1], sink_at[3]):
+        side = -1 if half.x < 0 else 1
+        for offset in (-2.0, 2.0):
+            r.line("lo_x", half.x + offset, half.bar("d")[1], c["lo_x"], bars=[(half, "d")], ends=[c["lo_x"]], width=0.9)
+        for offset in (-2.0, 0.0, 2.0):
+            r.line("vss", half.x + offset, half.bar("b")[1], c_vss, bars=[(half, "b"), (half, "s")], ends=[c_vss], width=0.9)
+        x = half.x + side * 3.3
+        ends = [x_chan["bias_d"]] + ([c["bias_d"]] if side < 0 else [])
+        r.line("bias_d", x, half.bar("g")[1], max(ends), bars=[(half, "g")], ends=ends)
+
+    # reference and pull columns, each with its cascode above
+    for low, high, net, gate in ((pull_w, pcasc_w, "pull_s", "pbias"), (ref_at, casc_at, "ref_s", "bias_d"),
+                                 (pull_e, pcasc_e, "pull_s", "pbias")):
+        x = low.x
+        r.line("bias_d", x + 0.32, low.bar("g")[1], x_chan["bias_d"], bars=[(low, "g")], ends=[x_chan["bias_d"]])
+        ends = [x_chan["pull_s"]] if net == "pull_s" else []
+        r.line(net, x - 0.32, low.bar("d")[1], high.bar("s")[3], bars=[(low, "d"), (high, "s")], ends=ends)
+        r.line("vss", x - 0.32, low.bar("b")[1], c_vss, bars=[(low, "b"), (low, "s")], ends=[c_vss])
+        r.line("vss", x + 0.32, high.bar("b")[3], x_chan["vss"], bars=[(high, "b")], ends=[x_chan["vss"]])
+        r.line(gate, x - 0.32, high.bar("d")[1], c[gate], bars=[(high, "d")], ends=[c[gate]])
+        r.line("ib", x + 0.32, high.bar("g")[1], c["ib"], bars=[(high, "g")], ends=[c["ib"]])
+
+    # bias resistors
+    r.line("ib", x_rshift, rshift_at.bar("a")[1], c["ib"], bars=[(rshift_at, "a")], ends=[c["ib"]])
+    r.line("bias_d", x_rshift + 0.32, rshift_at.bar("b")[1], x_chan["bias_d"], bars=[(rshift_at, "b")], ends=[x_chan["bias_d"]])
+    r.line("vss", x_rshift - 0.8, rshift_at.bar("sub")[1], c_vss, bars=[(rshift_at, "sub")], ends=[c_vss])
+    r.line("cg_rep_s", x_rrep, rrep_at.bar("a")[1], c["cg_rep_s"], bars=[(rrep_at, "a")], ends=[c["cg_rep_s"]])
+    r.line("vss", x_rrep, rrep_at.bar("sub")[1], c_vss, bars=[(rrep_at, "sub"), (rrep_at, "b")], ends=[c_vss])
+    r.line("cs_gate", x_rbias, rbias_at.bar("a")[1], c["cs_gate"], bars=[(rbias_at, "a")], ends=[c["cs_gate"]])
+    r.line("cs_bias", x_rbias, rbias_at.bar("b")[3], y_csb, bars=[(rbias_at, "b")], ends=[y_csb])
+    r.line("vss", x_rbias + 0.66, rbias_at.bar("sub")[3], c_vss, bars=[(rbias_at, "sub")], ends=[c_vss])
+
+    # loads: out ends up to the output tracks, vdd ends down to the vdd track
+    x_load = []
+    for index, unit in enumerate(load_at):
+        net = "out_p" if index % 2 == 0 else "out_n"
+        side = -1 if unit.x < 0 else 1
+        x_load.append(unit.x - side * 1.2)
+        r.line(net, x_load[-1], unit.bar("a")[1], t[net], bars=[(unit, "a")], ends=[t[net]], width=0.9)
+        r.line("vdd", unit.x, unit.bar("b")[3], c_vdd, bars=[(unit, "b")], ends=[c_vdd], width=0.9)
+        r.line("vss", unit.x + side * 2.4, unit.bar("sub")[1], t["vss_low"], bars=[(unit, "sub")], ends=[t["vss_low"]])
+
+    # pfet mirror: gates and diode drain to pbias, outputs to their feeds, sources down to vdd
+    # one line of each net runs on up to its channel
+    feeds = {"pbias": c["pbias"], "cg_gate": c["cg_gate"], "cs_bias": y_csb}
+    x_feed = {"pbias": pf_at[2].x + 1.2, "cs_bias": pf_at[1].x - 0.45, "cg_gate": pf_at[4].x - 0.45}
+    for unit, net in zip(pf_at, outputs):
+        if net == "pbias":
+            for x in (unit.x - 1.2, unit.x + 1.2):
+                ends = [p["pbias"]] + ([feeds["pbias"]] if x == x_feed["pbias"] else [])
+                r.line("pbias", x, unit.bar("d")[1], max(ends), bars=[(unit, "d"), (unit, "g")], ends=ends)
+            offsets = (-2.4, 0.0, 2.4)
+        else:
+            x = unit.x - 0.45
+            ends = [p[net]] + ([feeds[net]] if x == x_feed[net] else [])
+            r.line("pbias", unit.x + 0.45, unit.bar("g")[1], p["pbias"], bars=[(unit, "g")], ends=[p["pbias"]])
+            r.line(net, x, unit.bar("d")[1], max(ends), bars=[(unit, "d")], ends=ends)
+            offsets = (0.0,)
+        for offset in offsets:
+            r.line("vdd", unit.x + offset, unit.bar("s")[3], c_vdd, bars=[(unit, "s"), (unit, "b")], ends=[c_vdd])
+    for net, y in p.items():
+        r.track(net, y, pf_at[0].x - 0.45, pf_at[-1].x + 0.45)
+
+    # shield ties: vss lines beside the sink from the cascode channel to the low shield
+    for side in (-1, 1):
+        x = side * (span(sink_row) / 2 + gap / 2)
+        r.line("vss", x, t["vss_low"], x_chan["vss"], ends=[t["vss_low"], t["vss_high"], c_vss, x_chan["vss"]])
+
+    # tracks
+    r.track("out_p", t["out_p"], -x_pin, x_load[2], width=0.9)
+    r.track("out_n", t["out_n"], x_load[1], x_pin, width=0.9)
+    for name in ("vss_low", "vss_high"):
+        r.track("vss", t[name], -x_pin - 1.0, x_pin + 1.0)
+    r.track("vss", x_chan["vss"], -span(sink_row) / 2 - gap / 2, span(sink_row) / 2 + gap / 2)
+    r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
+    r.track("pull_s", x_chan["pull_s"], pull_w.x - 0.32, pull_e.x - 0.32)
+    r.track("ib", c["ib"], -edge, pull_e.x + 0.32)
+    r.track("cs_gate", c["cs_gate"], 3.6 - x_out[1], x_rbias)
+    r.track("cg_rep_s", c["cg_rep_s"], x_rrep, cg_at[1].x + 0.32)
+    r.track("pbias", c["pbias"], pull_w.x - 0.32, x_feed["pbias"])
+    r.track("bias_d", c["bias_d"], sink_at[1].x - 3.3, casc_at.x - 0.32)
+    r.track("cg_gate", c["cg_gate"], x_dec, x_feed["cg_gate"])
+    r.track("lo_x", c["lo_x"], cg_at[0].x, x_strip, width=0.9)
+    r.track("cs_bias", y_csb, cs_at[1].x - 0.32, x_feed["cs_bias"])
+
+    # outputs: straight down to the bottom edge
+    for net, x in (("out_p", -x_pin), ("out_n", x_pin)):
+        r.line(net, x, t[net], 0.3, ends=[0.3], width=0.9)
+        r.fill("met4", net, (x - 0.45, 0, x + 0.45, 0.6))
+        pin(cell, "met4", net, x - 0.45, 0, x + 0.45, 0.6)
+
+    # supplies on their own straps
+    r.track("vdd", c_vdd, load_at[0].x - 0.45, pf_at[-1].x, width=1.2)
+    r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
+    for x in (-6.86, 6.86, 20.0, x_pf):
+        r.tap("vdd", x, c_vdd)
+    for x in (-45.0, -38.0, -11.7, 0.0, 11.7, 38.0, 45.0):
+        r.tap("vss", x, c_vss)
+    rect(cell, "met5", -edge, c_vdd - 0.8, edge, c_vdd + 0.8)
+    rect(cell, "met5", -edge, c_vss - 0.8, edge, c_vss + 0.8)
+    pin(cell, "met5", "vdd", -edge, c_vdd - 0.8, -edge + 1.6, c_vdd + 0.8)
+    pin(cell, "met5", "vss", -edge, c_vss - 0.8, -edge + 1.6, c_vss + 0.8)
+
+    # ports and probed inner nets
+    pin(cell, "met4", "ib", -edge, c["ib"] - 0.2, -edge + 0.5, c["ib"] + 0.2)
+    for net, x, y in (("lo_x", 5.0, c["lo_x"]), ("cg_gate", -10.0, c["cg_gate"]), ("cs_gate", 30.0, c["cs_gate"]),
+                      ("cs_bias", 30.0, y_csb)):
+        pin(cell, "met4", net, x - 0.25, y - 0.2, x + 0.25, y + 0.2)
+    print("lbm_lo_balun: %.2f x %.2f um" % (2 * edge, top))
+    return cell
+
+
 def main():
     cell = gilbert()
     write(cell, os.path.join(OUT, "lbm_gilbert.gds"))
+    write(lo_balun(), os.path.join(OUT, "lbm_lo_balun.gds"))
 
 
 if __name__ == "__main__":
