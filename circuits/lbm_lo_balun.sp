@@ -90,4 +90,9 @@ xload_p2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 xload_n1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 xload_n2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 
+* Output trim
+* about 9.5 fF on the CG side, for the 9 fF more metal that the drawn CS
+* drain carries (38 fingers against 28)
+xtrim out_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 .ends lbm_lo_balun

@@ -760,6 +760,7 @@ def lo_balun():
     cin = [mim(size["xin_cap%d" % i]["w"], size["xin_cap%d" % i]["l"]) for i in range(1, 5)]
     ccs = [mim(size[name]["w"], size[name]["l"]) for name in ("xcs_cap1", "xcs_cap2")]
     cdec = [mim(size[name]["w"], size[name]["l"]) for name in ("xcg_dec1", "xcg_dec2")]
+    trim = mim(size["xtrim"]["w"], size["xtrim"]["l"])
 
     def tracks(bottom, names, step=pitch):
         return {name: bottom + step * (index + 1) for index, name in enumerate(names)}
@@ -984,6 +985,18 @@ def lo_balun():
     for net, y in p.items():
         r.track(net, y, pf_at[0].x - 0.45, pf_at[-1].x + 0.45)
 
+    # trim cap beside the out_p line, clear of it by the bottom-plate spacing
+    x_trim = -x_pin - 0.45 - 1.6 - trim.ring[2]
+    trim_at = put(cell, trim, x_trim, y_load, True)
+    r.plate("vss", trim_at, "ring", "met3")
+    r.plate("vss", trim_at, "bottom", "met4")
+    r.plate("out_p", trim_at, "top", "met4")
+    plate = trim_at.bar("top")
+    r.fill("met4", "out_p", (plate[2], y_load - 0.25, -x_pin, y_load + 0.25))
+    r.step("out_p", -x_pin, y_load, 0.9)
+    tie = trim_at.bar("bottom")
+    r.fill("met4", "vss", (tie[0], tie[3], tie[2], t["vss_low"]))
+
     # shield ties: vss lines beside the sink from the cascode channel to the low shield
     for side in (-1, 1):
         x = side * (span(sink_row) / 2 + gap / 2)
@@ -992,8 +1005,8 @@ def lo_balun():
     # tracks
     r.track("out_p", t["out_p"], -x_pin, x_load[2], width=0.9)
     r.track("out_n", t["out_n"], x_load[1], x_pin, width=0.9)
-    for name in ("vss_low", "vss_high"):
-        r.track("vss", t[name], -x_pin - 1.0, x_pin + 1.0)
+    r.track("vss", t["vss_low"], tie[0] + 0.25, x_pin + 1.0)
+    r.track("vss", t["vss_high"], -x_pin - 1.0, x_pin + 1.0)
     r.track("vss", x_chan["vss"], -span(sink_row) / 2 - gap / 2, span(sink_row) / 2 + gap / 2)
     r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
     r.track("pull_s", x_chan["pull_s"], pull_w.x - 0.32, pull_e.x - 0.32)
