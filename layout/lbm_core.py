@@ -899,23 +899,30 @@ def lo_balun():
         r.fill("met4", net, (x - 0.5, y_step - 0.25, x + 0.5, cap.bar("top")[1] + 0.5))
         r.line(net, x, c[net], y_step, ends=[c[net], y_step])
 
+    def branch(net, x, y1, y2, bars, end):
+        """A 0.9 um line for branch current, with two by two via3 onto its track."""
+        r.line(net, x, y1, y2, bars=bars, width=0.9)
+        r.step(net, x, end, 0.9, 0.8)
+
     # CG halves: drains down to out_p, sources up to lo_x, gates up to cg_gate
     x_out = (-x_pin, cg_at[2].x)
-    for half, x_d, offsets in ((cg_at[0], x_out[0], (0.0, 2.4)), (cg_at[2], x_out[1], (-2.0, 2.4))):
-        r.line("out_p", x_d, half.bar("d")[3], t["out_p"], bars=[(half, "d")], ends=[t["out_p"]], width=0.9)
-        r.line("lo_x", half.x + offsets[0], half.bar("s")[1], c["lo_x"], bars=[(half, "s")], ends=[c["lo_x"]], width=0.9)
-        r.line("cg_gate", half.x + offsets[1], half.bar("g")[1], c["cg_gate"], bars=[(half, "g")], ends=[c["cg_gate"]])
+    for half, x_d, sources, x_g in ((cg_at[0], x_out[0], (2.67, 3.87), 5.07), (cg_at[2], x_out[1], (-2.0, 1.2), 2.4)):
+        branch("out_p", x_d, half.bar("d")[3], t["out_p"], [(half, "d")], t["out_p"])
+        for offset in sources:
+            branch("lo_x", x_d + offset, half.bar("s")[1], c["lo_x"], [(half, "s")], c["lo_x"])
+        r.line("cg_gate", x_d + x_g, half.bar("g")[1], c["cg_gate"], bars=[(half, "g")], ends=[c["cg_gate"]])
     rep = cg_at[1]
     r.line("cg_gate", rep.x - 0.32, rep.bar("d")[1], c["cg_gate"], bars=[(rep, "d"), (rep, "g")], ends=[c["cg_gate"]])
     r.line("cg_rep_s", rep.x + 0.32, rep.bar("s")[1], c["cg_rep_s"], bars=[(rep, "s")], ends=[c["cg_rep_s"]])
     r.line("vss", rep.x, rep.bar("b")[3], t["vss_high"], bars=[(rep, "b")], ends=[t["vss_high"]])
 
     # CS halves: drains down to out_n, sources up to the vss track, gates up to cs_gate
-    for half, x_d, sources, x_g in ((cs_at[0], -x_out[1], (-2.4, 2.4), 3.6), (cs_at[2], x_pin, (-2.4, 2.4), x_ccs - x_pin)):
-        r.line("out_n", x_d, half.bar("d")[3], t["out_n"], bars=[(half, "d")], ends=[t["out_n"]], width=0.9)
-        for offset in sources:
-            r.line("vss", x_d + offset, half.bar("s")[1], c_vss, bars=[(half, "s")], ends=[c_vss], width=0.9)
-        r.line("cs_gate", x_d + x_g, half.bar("g")[1], c["cs_gate"], bars=[(half, "g")], ends=[c["cs_gate"]])
+    x_cs_gate = (-x_out[1] + 5.5, x_ccs)
+    for half, x_d, x_g in ((cs_at[0], -x_out[1], x_cs_gate[0]), (cs_at[2], x_pin, x_cs_gate[1])):
+        branch("out_n", x_d, half.bar("d")[3], t["out_n"], [(half, "d")], t["out_n"])
+        for offset in (-2.4, 1.2, 2.4):
+            branch("vss", x_d + offset, half.bar("s")[1], c_vss, [(half, "s")], c_vss)
+        r.line("cs_gate", x_g, half.bar("g")[1], c["cs_gate"], bars=[(half, "g")], ends=[c["cs_gate"]])
     rep = cs_at[1]
     r.line("cs_bias", rep.x - 0.32, rep.bar("d")[1], y_csb, bars=[(rep, "d"), (rep, "g")], ends=[y_csb])
     r.line("vss", rep.x + 0.32, rep.bar("s")[1], c_vss, bars=[(rep, "s")], ends=[c_vss])
@@ -925,9 +932,9 @@ def lo_balun():
     for half in (sink_at[1], sink_at[3]):
         side = -1 if half.x < 0 else 1
         for offset in (-2.0, 2.0):
-            r.line("lo_x", half.x + offset, half.bar("d")[1], c["lo_x"], bars=[(half, "d")], ends=[c["lo_x"]], width=0.9)
+            branch("lo_x", half.x + offset, half.bar("d")[1], c["lo_x"], [(half, "d")], c["lo_x"])
         for offset in (-2.0, 0.0, 2.0):
-            r.line("vss", half.x + offset, half.bar("b")[1], c_vss, bars=[(half, "b"), (half, "s")], ends=[c_vss], width=0.9)
+            branch("vss", half.x + offset, half.bar("b")[1], c_vss, [(half, "b"), (half, "s")], c_vss)
         x = half.x + side * 3.3
         ends = [x_chan["bias_d"]] + ([c["bias_d"]] if side < 0 else [])
         r.line("bias_d", x, half.bar("g")[1], max(ends), bars=[(half, "g")], ends=ends)
@@ -960,8 +967,8 @@ def lo_balun():
         net = "out_p" if index % 2 == 0 else "out_n"
         side = -1 if unit.x < 0 else 1
         x_load.append(unit.x - side * 1.2)
-        r.line(net, x_load[-1], unit.bar("a")[1], t[net], bars=[(unit, "a")], ends=[t[net]], width=0.9)
-        r.line("vdd", unit.x, unit.bar("b")[3], c_vdd, bars=[(unit, "b")], ends=[c_vdd], width=0.9)
+        branch(net, x_load[-1], unit.bar("a")[1], t[net], [(unit, "a")], t[net])
+        branch("vdd", unit.x, unit.bar("b")[3], c_vdd, [(unit, "b")], c_vdd)
         r.line("vss", unit.x + side * 2.4, unit.bar("sub")[1], t["vss_low"], bars=[(unit, "sub")], ends=[t["vss_low"]])
 
     # pfet mirror: gates and diode drain to pbias, outputs to their feeds, sources down to vdd
@@ -1011,7 +1018,7 @@ def lo_balun():
     r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
     r.track("pull_s", x_chan["pull_s"], pull_w.x - 0.32, pull_e.x - 0.32)
     r.track("ib", c["ib"], -edge, pull_e.x + 0.32)
-    r.track("cs_gate", c["cs_gate"], 3.6 - x_out[1], x_rbias)
+    r.track("cs_gate", c["cs_gate"], x_cs_gate[0], x_rbias)
     r.track("cg_rep_s", c["cg_rep_s"], x_rrep, cg_at[1].x + 0.32)
     r.track("pbias", c["pbias"], pull_w.x - 0.32, x_feed["pbias"])
     r.track("bias_d", c["bias_d"], sink_at[1].x - 3.3, casc_at.x - 0.32)
@@ -1028,9 +1035,10 @@ def lo_balun():
     # supplies on their own straps
     r.track("vdd", c_vdd, load_at[0].x - 0.45, pf_at[-1].x, width=1.2)
     r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
-    for x in (-6.86, 6.86, 20.0, x_pf):
+    for x in (0.0, (load_at[0].x + load_at[1].x) / 2, (load_at[2].x + load_at[3].x) / 2, x_pf):
         r.tap("vdd", x, c_vdd)
-    for x in (-45.0, -38.0, -11.7, 0.0, 11.7, 38.0, 45.0):
+    for x in (0.0, 11.7, 20.5, 27.0, 38.0, 46.0):
+        r.tap("vss", -x, c_vss)
         r.tap("vss", x, c_vss)
     rect(cell, "met5", -edge, c_vdd - 0.8, edge, c_vdd + 0.8)
     rect(cell, "met5", -edge, c_vss - 0.8, edge, c_vss + 0.8)
