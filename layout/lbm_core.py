@@ -817,15 +817,21 @@ def lo_balun():
     # bias resistors at the ends of row A
     x_rrep = x_cg - span(cg_row) / 2 - gap - rrep.ring[2]
     x_rshift = x_rrep - rrep.ring[2] - gap - rshift.ring[2]
-    x_rbias = x_cs + span(cs_row) / 2 + gap + rbias.ring[2]
+    x_rbias = pf_at[2].x - 1.2 - 1.66
     rrep_at = put(cell, rrep, x_rrep, base + rrep.ring[3])
     rshift_at = put(cell, rshift, x_rshift, base + 7.0)
     rbias_at = put(cell, rbias, x_rbias, base + 13.2)
 
     # channel under the caps
-    c = tracks(max(top_a, rrep_at.y + rrep.ring[3]), ["ib", "pbias", "bias_d", "cg_gate"])
-    c["cs_gate"], c["cg_rep_s"], c["lo_x"] = c["ib"], c["pbias"], c["cg_gate"] + 1.0
-    y_step = c["lo_x"] + 0.9
+    # The gate and lo_x tracks are wide, and the caps come down onto them in met4 without a via,
+    # because their resistance shows in the balance (the extraction here is capacitance only).
+    c = {"ib": max(top_a, rrep_at.y + rrep.ring[3]) + 1.0}
+    c["pbias"] = c["ib"] + 1.0
+    c["bias_d"] = c["pbias"] + pitch
+    c["cg_gate"] = c["bias_d"] + 1.0
+    c["lo_x"] = c["cg_gate"] + 1.6
+    c["cs_gate"], c["cg_rep_s"] = c["ib"], c["pbias"]
+    y_step = c["lo_x"] + 1.4
 
     # caps: CG decoupling (west), input coupling (middle), CS gate coupling (east)
     y_c1 = y_step + 1.6 + cin[0].ring[3]
@@ -881,23 +887,20 @@ def lo_balun():
 
     # lo_x spine between the input caps, down to the channel
     inner = cin_at[1].bar("top")[0]
-    r.fill("met4", "lo_x", (-inner, y_step - 0.25, inner, cin_at[2].bar("top")[3]))
-    r.line("lo_x", 0, c["lo_x"], y_step, ends=[c["lo_x"], y_step], width=0.9)
+    r.fill("met4", "lo_x", (-inner, c["lo_x"], inner, cin_at[2].bar("top")[3]))
 
     # plates and strips of the side caps down to the channel
     strip = ccs_at[0].bar("bottom")
     x_strip = (strip[0] + strip[2]) / 2
-    r.fill("met4", "lo_x", (strip[0], y_step - 0.25, strip[2], strip[1]))
-    r.line("lo_x", x_strip, c["lo_x"], y_step, ends=[c["lo_x"], y_step], width=0.9)
+    r.fill("met4", "lo_x", (strip[0], c["lo_x"], strip[2], strip[1]))
     strip = cdec_at[0].bar("bottom")
     x_vss = (strip[0] + strip[2]) / 2
     r.fill("met4", "vss", (strip[0], y_step - 0.25, strip[2], strip[1]))
     r.line("vss", x_vss, c_vss, y_step, ends=[c_vss, y_step])
     x_dec = cdec_at[0].bar("top")[2] - 2.4
-    x_ccs = ccs_at[0].bar("top")[0] + 2.4
+    x_ccs = ccs_at[0].bar("top")[2] - 2.4
     for x, cap, net in ((x_dec, cdec_at[0], "cg_gate"), (x_ccs, ccs_at[0], "cs_gate")):
-        r.fill("met4", net, (x - 0.5, y_step - 0.25, x + 0.5, cap.bar("top")[1] + 0.5))
-        r.line(net, x, c[net], y_step, ends=[c[net], y_step])
+        r.fill("met4", net, (x - 0.5, c[net], x + 0.5, cap.bar("top")[1] + 0.5))
 
     def branch(net, x, y1, y2, bars, end):
         """A 0.9 um line for branch current, with two by two via3 onto its track."""
@@ -910,19 +913,20 @@ def lo_balun():
         branch("out_p", x_d, half.bar("d")[3], t["out_p"], [(half, "d")], t["out_p"])
         for offset in sources:
             branch("lo_x", x_d + offset, half.bar("s")[1], c["lo_x"], [(half, "s")], c["lo_x"])
-        r.line("cg_gate", x_d + x_g, half.bar("g")[1], c["cg_gate"], bars=[(half, "g")], ends=[c["cg_gate"]])
+        for offset in (0.0, x_g):
+            branch("cg_gate", x_d + offset, half.bar("g")[1], c["cg_gate"], [(half, "g")], c["cg_gate"])
     rep = cg_at[1]
     r.line("cg_gate", rep.x - 0.32, rep.bar("d")[1], c["cg_gate"], bars=[(rep, "d"), (rep, "g")], ends=[c["cg_gate"]])
     r.line("cg_rep_s", rep.x + 0.32, rep.bar("s")[1], c["cg_rep_s"], bars=[(rep, "s")], ends=[c["cg_rep_s"]])
     r.line("vss", rep.x, rep.bar("b")[3], t["vss_high"], bars=[(rep, "b")], ends=[t["vss_high"]])
 
     # CS halves: drains down to out_n, sources up to the vss track, gates up to cs_gate
-    x_cs_gate = (-x_out[1] + 5.5, x_ccs)
-    for half, x_d, x_g in ((cs_at[0], -x_out[1], x_cs_gate[0]), (cs_at[2], x_pin, x_cs_gate[1])):
+    for half, x_d, x_g in ((cs_at[0], -x_out[1], 5.5), (cs_at[2], x_pin, 5.285)):
         branch("out_n", x_d, half.bar("d")[3], t["out_n"], [(half, "d")], t["out_n"])
         for offset in (-2.4, 1.2, 2.4):
             branch("vss", x_d + offset, half.bar("s")[1], c_vss, [(half, "s")], c_vss)
-        r.line("cs_gate", x_g, half.bar("g")[1], c["cs_gate"], bars=[(half, "g")], ends=[c["cs_gate"]])
+        for offset in (0.0, x_g):
+            branch("cs_gate", x_d + offset, half.bar("g")[1], c["cs_gate"], [(half, "g")], c["cs_gate"])
     rep = cs_at[1]
     r.line("cs_bias", rep.x - 0.32, rep.bar("d")[1], y_csb, bars=[(rep, "d"), (rep, "g")], ends=[y_csb])
     r.line("vss", rep.x + 0.32, rep.bar("s")[1], c_vss, bars=[(rep, "s")], ends=[c_vss])
@@ -974,7 +978,7 @@ def lo_balun():
     # pfet mirror: gates and diode drain to pbias, outputs to their feeds, sources down to vdd
     # one line of each net runs on up to its channel
     feeds = {"pbias": c["pbias"], "cg_gate": c["cg_gate"], "cs_bias": y_csb}
-    x_feed = {"pbias": pf_at[2].x + 1.2, "cs_bias": pf_at[1].x - 0.45, "cg_gate": pf_at[4].x - 0.45}
+    x_feed = {"pbias": pf_at[2].x - 1.2, "cs_bias": pf_at[1].x - 0.45, "cg_gate": pf_at[0].x - 0.45}
     for unit, net in zip(pf_at, outputs):
         if net == "pbias":
             for x in (unit.x - 1.2, unit.x + 1.2):
@@ -1017,14 +1021,14 @@ def lo_balun():
     r.track("vss", x_chan["vss"], -span(sink_row) / 2 - gap / 2, span(sink_row) / 2 + gap / 2)
     r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
     r.track("pull_s", x_chan["pull_s"], pull_w.x - 0.32, pull_e.x - 0.32)
-    r.track("ib", c["ib"], -edge, pull_e.x + 0.32)
-    r.track("cs_gate", c["cs_gate"], x_cs_gate[0], x_rbias)
+    r.track("ib", c["ib"], -edge + 0.25, pull_e.x + 0.32)
+    r.track("cs_gate", c["cs_gate"], -x_out[1], x_ccs, width=0.9)
     r.track("cg_rep_s", c["cg_rep_s"], x_rrep, cg_at[1].x + 0.32)
     r.track("pbias", c["pbias"], pull_w.x - 0.32, x_feed["pbias"])
     r.track("bias_d", c["bias_d"], sink_at[1].x - 3.3, casc_at.x - 0.32)
-    r.track("cg_gate", c["cg_gate"], x_dec, x_feed["cg_gate"])
-    r.track("lo_x", c["lo_x"], cg_at[0].x, x_strip, width=0.9)
-    r.track("cs_bias", y_csb, cs_at[1].x - 0.32, x_feed["cs_bias"])
+    r.track("cg_gate", c["cg_gate"], x_dec, x_feed["cg_gate"], width=0.9)
+    r.track("lo_x", c["lo_x"], cg_at[0].x, x_strip, width=1.6)
+    r.track("cs_bias", y_csb, cs_at[1].x - 0.32, max(x_feed["cs_bias"], x_rbias))
 
     # outputs: straight down to the bottom edge
     for net, x in (("out_p", -x_pin), ("out_n", x_pin)):
