@@ -88,3 +88,38 @@ Lines of one net too close at a track (m3.2)
 
 Quad gate feeds crossing the quad's gate lines
    The script's check stopped the run because the line from xrlgp down to the lo_gp track passed 0.2 um from a quad gate line of lo_gn, which runs up past it to the lo_gn track. The gate-feed resistors were moved out to 5.8 um from the axis, beyond the quad's lines.
+
+These were met while the LO balun was drawn.
+
+Resistor implants of abutted tiles (rpm.2, met1.2, met2.2)
+   The series resistors and the loads were first abutted like the transistor rows. The rpm implant of res_high_po stops 0.45 um inside the guard ring, so neighbours that share a ring edge leave 0.73 um of rpm spacing against 0.84 um, and their guard rails met 0.05 um apart. ``row()`` now takes a gap, and resistor tiles are placed 0.8 um apart.
+
+Unused bottom gate contact of a single finger (met1.6)
+   The generator contacts a single finger at both ends, and the tile brings only the top contact to its gate bar. The met1 pad over the bottom contact is 0.29 by 0.23 um, under the 0.083 um2 area rule, on every cascode and replica. The tile now widens that pad to 0.37 um.
+
+Two via3 arrays 0.11 um apart (via3.1_b)
+   A separate feed line from the pfet mirror's pbias track landed beside a pfet gate line on the same track, and the two via3 cuts merged into one oversized cut. The lines from the mirror to the channels are now the mirror's own tile lines carried on up.
+
+Guard rings of two abutted pfet halves (mcon.2)
+   The diode xbias_pdiode was first drawn as two 4-finger halves in the middle of the mirror row. Their guard-ring contacts met closer than 0.19 um at the shared edge. The diode is now one 8-finger tile between the split outputs.
+
+Lone via3 under the area rule (met4.4a)
+   The line from xcs_bias_r to cs_gate ended beyond the end of the cs_gate track, on a 0.33 um via pad. The track now runs on to the resistor.
+
+CS feed on the CG gate net (LVS)
+   The layout had one pfet fewer than the schematic, because xbias_pcs drove cg_gate. The script chose each mirror output's net by comparing tiles, but xbias_pcg and xbias_pcs are one cached tile, so both matched. The net now follows the tile's place in the row.
+
+Pull leg as two series stacks (LVS)
+   xpull and xpull_casc are split into one finger each at the ends of the sink, and each half was joined only to the cascode above it. That made two series stacks with two pull_s nets, which netgen cannot merge into the schematic's one. A pull_s track now joins both halves.
+
+Spacing stops while routing the LO balun
+   The script's check stopped the run four times. A CS gate line and the line down from the CS coupling caps were 0.5 um apart and met at a corner, so they now share one x. The rail line of xcs_bias_r was 0.28 um from the via pad where the resistor's other end meets cs_bias, and moved out by 0.04 um. The 0.9 um lo_x track was drawn at the 0.8 um pitch of the 0.4 um tracks and now sits 1.0 um above cg_gate. The pull_s via pads came within 0.29 um of the cascodes' rail lines, so pull_s now runs below the cascodes' vss track.
+
+Trim cap bottom plate left open (LVS)
+   The vss shield under the outputs was drawn before the trim cap, and took its west end from a variable that still held the position of a decoupling cap's strip. It stopped 4 um short of the trim cap's strip. The trim cap is now placed before the tracks and keeps its own names.
+
+Output pair 9 fF apart after extraction
+   The mirrored routing left out_n 9.1 fF above out_p, which moved the phase error at ss_cold from 1.33 to 2.96 deg. Only 1.1 fF of it was routing. The rest is the CS tiles' own drain metal, 14.3 fF per 19-finger half against 10.4 fF per 14-finger CG half. A 2 by 2 um MIM (xtrim, about 9.5 fF) now loads out_p.
+
+CG gate decoupling behind 66 ohm (RC extraction)
+   A check with wire resistance moved the extracted phase error at ss_hot from 1.95 to 3.63 deg and the -5 dBm amplitude error at ff_hot to 1.005 dB. Single-cut 0.3 um lines and via3 round trips through met3 put 66 ohm between the CG gate decoupling and the CG gates, 29 ohm in front of the CS gates and 3.9 ohm between the input caps and the CG sources. The caps now come down onto their tracks in met4, the tracks are wide, and every gate has two 0.9 um lines, which gives 3.24 deg and 0.96 dB. What remains is mostly the tiles' own gate contacts.

@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell as the cell ``lbm_gilbert`` (``build/layout/lbm_gilbert.gds``). The RF balun, the LO balun and the top cell ``lbm_core`` will be added as three more functions beside ``gilbert()``, using the same primitives.
+The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell and the LO balun as the cells ``lbm_gilbert`` and ``lbm_lo_balun`` (``build/layout/lbm_gilbert.gds`` and ``lbm_lo_balun.gds``). The RF balun and the top cell ``lbm_core`` will be added as two more functions beside them, using the same primitives.
 
 How the script is built
 -----------------------
@@ -24,10 +24,10 @@ Tiles
       * - ``mim``
         - ``top`` plate (met4), ``bottom`` plate strip (met4 at the east side), ``ring`` the met3 bottom plate
 
-   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones.
+   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones. A single finger's bars are drawn across its ring, so that two lines fit on each, at +-0.32 um from its centre.
 
 Placement
-   ``put(cell, tile, x, y, mirror)`` places a tile by its centre, mirrored about its own vertical axis if asked, and returns a handle whose ``bar(name)`` gives that bar in the block's coordinates. ``row(cell, tiles, x, y)`` abuts tiles so that neighbours share one guard-ring edge. Separate tiles keep 0.8 um between rings, and stacked rows keep 0.8 um as well, because of the implant spacing.
+   ``put(cell, tile, x, y, mirror)`` places a tile by its centre, mirrored about its own vertical axis if asked, and returns a handle whose ``bar(name)`` gives that bar in the block's coordinates. ``row(cell, tiles, x, y)`` abuts tiles so that neighbours share one guard-ring edge, or keeps ``gap`` between their rings if it is given. Resistor tiles may not share a ring, because their rpm implants would be 0.73 um apart against 0.84 um. Separate tiles keep 0.8 um between rings, and stacked rows keep 0.8 um as well, because of the implant spacing.
 
 Primitives
    ``rect(cell, layer, x1, y1, x2, y2)`` draws a rectangle on a named layer. ``via(cell, lower, upper, x1, y1, x2, y2)`` fills a box with a cut stack between any two metals (``li`` to ``met5``) and draws a pad on every metal between. ``wire(cell, layer, points, width)`` draws a Manhattan wire through the points. ``pin(cell, layer, net, x1, y1, x2, y2)`` draws the metal, its pin shape (datatype 16) and the label (datatype 5). ``tie(cell, x1, y1, x2, y2, well)`` draws a substrate tap strip (an nwell tap with ``well=True``) under li and met1.
@@ -194,3 +194,144 @@ The differential pairs that the design review asked to hold to a budget come out
      - 45.4 fF
 
 The LO pairs differ by 0.4 fF, well inside the 6 fF of room that the LO balun has at ss_cold.
+
+LO balun
+--------
+
+Floorplan
+~~~~~~~~~
+
+The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by the capacitor array, and the MIM capacitors take 4,475 um2 of it. It sits above the Gilbert cell, with the outputs at its bottom edge and the LO input on its top edge. From the bottom edge up it holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Outputs
+     - the out_p and out_n pins, and the vdd track under the vdd strap
+   * - Loads
+     - xload_p1, xload_n1, xload_p2 and xload_n2 from west to east, the trim cap xtrim west of them beside the out_p line, and the pfet mirror at the east end
+   * - Output channel
+     - the out_p and out_n tracks between two vss shields
+   * - Branches
+     - the CG with xcg_replica (west), the sink with xref and xpull (middle), the CS with xcs_replica (east), xref_shift and xcg_rep_r at the west end and xcs_bias_r at the east end, and the vss track under the vss strap
+   * - Cascodes
+     - xref_casc and the two fingers of xpull_casc, each over its own column of the sink
+   * - Channel
+     - ib and cs_gate, cg_rep_s and pbias, bias_d, cg_gate and lo_x
+   * - Capacitors
+     - a two by four array of kit units, xcg_dec1 and xcg_dec2 (west), xin_cap1 to xin_cap4 (middle), xcs_cap1 and xcs_cap2 (east)
+   * - Input
+     - the lo_s and vss tracks, xin_series1 to xin_series3, xin_shunt and xin_series4 to xin_series6, the in track and the in pin
+
+The input caps turn their lo_s strips to the outer sides of the array, where they run straight up to the lo_s track under the attenuator. Their top plates are joined by a met4 spine on the axis, which comes straight down onto the lo_x track. The strip of the CS coupling caps joins the same track at the east end, and the CG sources and the sink drains rise to it from below. The gate and lo_x tracks are wide and take the caps' plates in met4 without a via, since their resistance shows in the balance (see Verification).
+
+Matching
+~~~~~~~~
+
+The CG is drawn as two 14-finger halves with xcg_replica between them, and the CS as two 19-finger halves with xcs_replica between them. Each replica has the same 3 um finger as its device and shares its centroid, and none sits near the other branch. The sink is two 14-finger halves with its reference finger xref between them and one finger of xpull at each end. xref_casc sits right above xref, and the two fingers of xpull_casc above the two xpull fingers, which makes the cascoded reference leg one column through the middle of the sink. The pfet mirror is the row xbias_pcg, xbias_pcs, xbias_pdiode, xbias_pcs, xbias_pcg, with each output split in two around the diode's centroid.
+
+The loads are interdigitated p n p n. The mirror about the axis maps every p load onto an n load, and the wiring of out_p is the mirror image of that of out_n. Each output has two drain lines, two load lines and one line down to its pin, all 0.9 um wide, and its track runs between a vss shield and the other output's track, which gives both the same neighbours. The out_p track is the lower one, which makes its drain lines 1.2 um longer and its load lines 1.2 um shorter than those of out_n, and one out_n load line crosses the out_p track.
+
+The mirrored routing leaves the outputs only 1.1 fF apart, but the devices do not. The drain of a 19-finger CS half carries 14.3 fF of its own tile metal (strips and bars against the source, gate and ring), against 10.4 fF for a 14-finger CG half, which leaves out_n 8.2 fF above out_p. out_p is therefore loaded with a 2 by 2 um MIM, xtrim (about 9.5 fF), which the schematic carries too. This is the trim that the LO capacitance budget asks for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance
+     - Notes
+   * - out_p
+     - 39.9 fF
+     - 49.4 fF with xtrim
+   * - out_n
+     - 48.1 fF
+     -
+   * - lo_x
+     - 451 fF
+     - 77 fF to vss; 232 fF to lo_s and 88 fF to cs_gate lie across the coupling caps
+   * - lo_s
+     - 302 fF
+     - 67 fF to vss, the input caps' bottom plates
+   * - cs_gate
+     - 127 fF
+     - 24 fF to vss, against 2 pF of coupling
+   * - cg_gate
+     - 155 fF
+     - on 2 pF of decoupling
+
+Supplies
+~~~~~~~~
+
+The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. The loads drop onto the 1.2 um vdd track through 0.9 um lines of about 1.3 ohm each (10 via2 and 4 via3), and the track meets the strap through a via4 on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.91 mA, and their vdd ends sit 2.7 to 3.8 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
+
+The vss strap runs over the sink's source bars, on a 1.2 um track with twelve via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - in
+     - met4
+     - top edge, on the axis
+   * - out_p, out_n
+     - met4
+     - bottom edge, at x = -28.23 and 28.23 um, 0.9 um wide
+   * - ib
+     - met4
+     - west edge, at y = 41.08 um
+   * - lo_x, cg_gate, cs_gate
+     - met4
+     - their tracks in the channel under the caps
+   * - vdd
+     - met5
+     - strap across the cell at y = 2.0 um, 1.6 um wide
+   * - vss
+     - met5
+     - strap across the cell at y = 25.57 um, 1.6 um wide
+
+The inner net cs_bias, which ``lo_balun_op`` probes, is labelled on its track.
+
+Verification
+~~~~~~~~~~~~
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_lo_balun`` with its layout and schematic. All three pass with no error. ``lo_balun_ac`` and ``lo_balun_tran`` were then run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/lo_balun.toml``, on the extracted netlist. Each cell gives the phase error in degrees and the amplitude error in dB, the worst over the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``.ac``, schematic
+     - ``.ac``, extracted
+     - -5 dBm, schematic
+     - -5 dBm, extracted
+   * - tt
+     - 0.53 / 0.17
+     - 0.84 / 0.05
+     - 0.76 / 0.43
+     - 0.67 / 0.31
+   * - ss_cold
+     - 0.01 / 0.24
+     - 1.67 / 0.40
+     - 0.14 / 0.02
+     - 1.55 / 0.13
+   * - ss_hot
+     - 0.22 / 0.10
+     - 1.95 / 0.24
+     - 0.09 / 0.14
+     - 1.90 / 0.01
+   * - ff_hot
+     - 1.02 / 0.56
+     - 0.19 / 0.47
+     - 1.19 / 0.89
+     - 0.09 / 0.78
+
+Before the trim the extracted phase error reached 2.96 deg at ss_cold. At tt, extraction costs 0.7 dB of differential gain (12.92 dB on the schematic, 12.25 dB extracted), and the input match goes from -14.9 to -14.0 dB.
+
+The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.23 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.

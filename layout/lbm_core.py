@@ -782,7 +782,8 @@ def lo_balun():
     pf_at = row(cell, pfets, x_pf, y_pf)
     rect(cell, "nwell", x_pf - span(pfets) / 2 - 0.2, y_pf - pdiode.ring[3] - 0.2,
          east + 0.2, y_pf + pdiode.ring[3] + 0.2)
-    p = tracks(y_pf + pdiode.ring[3], ["pbias", "cg_gate", "cs_bias"])
+    mirror = tracks(y_pf + pdiode.ring[3], ["pbias", "cg_gate", "cs_bias"])
+    x_feed = {"pbias": pf_at[2].x - 1.2, "cs_bias": pf_at[1].x - 0.45, "cg_gate": pf_at[0].x - 0.45}
 
     # output channel, shielded on both sides by vss
     t = {"vss_low": top_load + 0.8}
@@ -814,10 +815,10 @@ def lo_balun():
     pcasc_e = put(cell, pcasc, pull_e.x, y_casc)
     top_a = y_casc + casc.ring[3]
 
-    # bias resistors at the ends of row A
+    # bias resistors at the ends of row A, xcs_bias_r between the mirror's cs_bias and pbias feeds
     x_rrep = x_cg - span(cg_row) / 2 - gap - rrep.ring[2]
     x_rshift = x_rrep - rrep.ring[2] - gap - rshift.ring[2]
-    x_rbias = pf_at[2].x - 1.2 - 1.66
+    x_rbias = x_feed["pbias"] - 1.66
     rrep_at = put(cell, rrep, x_rrep, base + rrep.ring[3])
     rshift_at = put(cell, rshift, x_rshift, base + 7.0)
     rbias_at = put(cell, rbias, x_rbias, base + 13.2)
@@ -978,22 +979,21 @@ def lo_balun():
     # pfet mirror: gates and diode drain to pbias, outputs to their feeds, sources down to vdd
     # one line of each net runs on up to its channel
     feeds = {"pbias": c["pbias"], "cg_gate": c["cg_gate"], "cs_bias": y_csb}
-    x_feed = {"pbias": pf_at[2].x - 1.2, "cs_bias": pf_at[1].x - 0.45, "cg_gate": pf_at[0].x - 0.45}
     for unit, net in zip(pf_at, outputs):
         if net == "pbias":
             for x in (unit.x - 1.2, unit.x + 1.2):
-                ends = [p["pbias"]] + ([feeds["pbias"]] if x == x_feed["pbias"] else [])
+                ends = [mirror["pbias"]] + ([feeds["pbias"]] if x == x_feed["pbias"] else [])
                 r.line("pbias", x, unit.bar("d")[1], max(ends), bars=[(unit, "d"), (unit, "g")], ends=ends)
             offsets = (-2.4, 0.0, 2.4)
         else:
             x = unit.x - 0.45
-            ends = [p[net]] + ([feeds[net]] if x == x_feed[net] else [])
-            r.line("pbias", unit.x + 0.45, unit.bar("g")[1], p["pbias"], bars=[(unit, "g")], ends=[p["pbias"]])
+            ends = [mirror[net]] + ([feeds[net]] if x == x_feed[net] else [])
+            r.line("pbias", unit.x + 0.45, unit.bar("g")[1], mirror["pbias"], bars=[(unit, "g")], ends=[mirror["pbias"]])
             r.line(net, x, unit.bar("d")[1], max(ends), bars=[(unit, "d")], ends=ends)
             offsets = (0.0,)
         for offset in offsets:
             r.line("vdd", unit.x + offset, unit.bar("s")[3], c_vdd, bars=[(unit, "s"), (unit, "b")], ends=[c_vdd])
-    for net, y in p.items():
+    for net, y in mirror.items():
         r.track(net, y, pf_at[0].x - 0.45, pf_at[-1].x + 0.45)
 
     # trim cap beside the out_p line, clear of it by the bottom-plate spacing
@@ -1005,8 +1005,8 @@ def lo_balun():
     plate = trim_at.bar("top")
     r.fill("met4", "out_p", (plate[2], y_load - 0.25, -x_pin, y_load + 0.25))
     r.step("out_p", -x_pin, y_load, 0.9)
-    tie = trim_at.bar("bottom")
-    r.fill("met4", "vss", (tie[0], tie[3], tie[2], t["vss_low"]))
+    trim_strip = trim_at.bar("bottom")
+    r.fill("met4", "vss", (trim_strip[0], trim_strip[3], trim_strip[2], t["vss_low"]))
 
     # shield ties: vss lines beside the sink from the cascode channel to the low shield
     for side in (-1, 1):
@@ -1016,7 +1016,7 @@ def lo_balun():
     # tracks
     r.track("out_p", t["out_p"], -x_pin, x_load[2], width=0.9)
     r.track("out_n", t["out_n"], x_load[1], x_pin, width=0.9)
-    r.track("vss", t["vss_low"], tie[0] + 0.25, x_pin + 1.0)
+    r.track("vss", t["vss_low"], trim_strip[0] + 0.25, x_pin + 1.0)
     r.track("vss", t["vss_high"], -x_pin - 1.0, x_pin + 1.0)
     r.track("vss", x_chan["vss"], -span(sink_row) / 2 - gap / 2, span(sink_row) / 2 + gap / 2)
     r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
@@ -1054,7 +1054,6 @@ def lo_balun():
     for net, x, y in (("lo_x", 5.0, c["lo_x"]), ("cg_gate", -10.0, c["cg_gate"]), ("cs_gate", 30.0, c["cs_gate"]),
                       ("cs_bias", 30.0, y_csb)):
         pin(cell, "met4", net, x - 0.25, y - 0.2, x + 0.25, y + 0.2)
-    print("lbm_lo_balun: %.2f x %.2f um" % (2 * edge, top))
     return cell
 
 
