@@ -334,4 +334,4 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
 Before the trim the extracted phase error reached 2.96 deg at ss_cold. At tt, extraction costs 0.7 dB of differential gain (12.92 dB on the schematic, 12.25 dB extracted), and the input match goes from -14.9 to -14.0 dB.
 
-The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.23 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.
+The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.24 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.
