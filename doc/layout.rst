@@ -266,7 +266,7 @@ Supplies
 
 The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. The loads drop onto the 1.2 um vdd track through 0.9 um lines of about 1.3 ohm each (10 via2 and 4 via3), and the track meets the strap through a via4 on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.91 mA, and their vdd ends sit 2.7 to 3.8 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
 
-The vss strap runs over the sink's source bars, on a 1.2 um track with twelve via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
+The vss strap runs over the sink's source bars, on a 1.2 um track with eleven via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
 
 Ports
 ~~~~~

@@ -1041,8 +1041,7 @@ def lo_balun():
     r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
     for x in (0.0, (load_at[0].x + load_at[1].x) / 2, (load_at[2].x + load_at[3].x) / 2, x_pf):
         r.tap("vdd", x, c_vdd)
-    for x in (0.0, 11.7, 20.5, 27.0, 38.0, 46.0):
-        r.tap("vss", -x, c_vss)
+    for x in (0.0, 11.7, -11.7, 20.5, -20.5, 27.0, -27.0, 38.0, -38.0, 46.0, -46.0):
         r.tap("vss", x, c_vss)
     rect(cell, "met5", -edge, c_vdd - 0.8, edge, c_vdd + 0.8)
     rect(cell, "met5", -edge, c_vss - 0.8, edge, c_vss + 0.8)
