@@ -5,14 +5,14 @@ BENCHES := conversion lo_balun isolation compression noise power_down
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
-# measurement tests, then every sign-off configuration
-test: deps
+# measurement tests, the core layout, then every sign-off configuration
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -42,6 +42,10 @@ lo-budget: deps
 # core layout from the kit's Magic device generators, written to build/layout
 layout: deps
 	$(PYTHON) layout/lbm_core.py
+
+# the layout picture in doc/, made from the drawn core
+pictures: layout
+	$(PYTHON) layout/picture.py build/layout/lbm_core.gds doc/lbm_core_layout.png
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
