@@ -444,6 +444,10 @@ class Router:
 
 # blocks
 
+# Both baluns put their pd pin at this x, east of the Gilbert cell's width, so that one core line joins them.
+PD_X = 34.5
+
+
 def gilbert():
     cell = layout.create_cell("lbm_gilbert")
     r = Router(cell)
@@ -1009,6 +1013,29 @@ def rf_balun():
         bars = [(placed, name) for placed in (cs_feed, sink_feed if x < 0 else diode_at, cg_feed) for name in ("b", "s")]
         r.line("vdd", x, y_vdd, cg_feed.bar("s")[3], bars=bars, ends=[y_vdd], width=0.9)
 
+    # power-down clamps beside the end loads, their rails tied to the loads' guard rails
+    # The outputs' risers close off the middle of the cell, so pd crosses the out_n riser once, near the top edge.
+    pd_cg, pd_cs = mos("nfet", *fingers(size["xmpdcg"])), mos("nfet", *fingers(size["xmpdcs"]))
+    y_clamp = loads[0].y + rload.ring[1] - pd_cg.ring[1]
+    cg_clamp = put(cell, pd_cg, x_spine - 0.32, y_clamp)
+    cs_clamp = put(cell, pd_cs, -x_spine + 0.32, y_clamp)
+    for placed, load in ((cg_clamp, loads[0]), (cs_clamp, loads[3])):
+        join(placed, "s", "b")
+        a, b = sorted((placed.bar("b"), load.bar("sub")))
+        rect(cell, "met2", a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3]))
+    d = cg_clamp.bar("d")
+    r.line("cg_gate", x_spine, d[1], d[3], bars=[(cg_clamp, "d")])
+    x = cs_clamp.x - 0.32
+    r.line("cs_bias", x, cs_clamp.bar("d")[1], y_bias, bars=[(cs_clamp, "d")], ends=[y_bias])
+    r.track("cs_bias", y_bias, x, x_bias)
+    y_pd = top - 2.0
+    for placed, side in ((cg_clamp, -1), (cs_clamp, 1)):
+        r.line("pd", placed.x + side * 0.32, placed.bar("g")[1], y_pd, bars=[(placed, "g")], ends=[y_pd])
+    r.track("pd", y_pd, cg_clamp.x - 0.32, PD_X)
+    r.line("pd", PD_X, y_pd, top, ends=[y_pd, top - 0.5])
+    r.fill("met4", "pd", (PD_X - 0.25, top - 1.0, PD_X + 0.25, top))
+    pin(cell, "met4", "pd", PD_X - 0.25, top - 0.6, PD_X + 0.25, top)
+
     # supplies: vss strap over row one, vdd strap between the loads and the pfet rows
     r.track("vss", y_vss, x_rrep - 0.35, x_rbias, width=1.2)
     r.track("vdd", y_vdd, -14.0, 14.0, width=1.2)
@@ -1075,6 +1102,12 @@ def core():
         width = min(a[2] - a[0], b[2] - b[0])
         x = (b[0] + b[2]) / 2
         rect(cell, "met4", x - width / 2, min(a[3], b[3]), x + width / 2, max(a[1], b[1]))
+
+    # pd up the east side, clear of the Gilbert cell, onto the baluns' own met3 under their pins
+    a, b = rf["pd"][1], lo["pd"][1]
+    if abs(a[0] - b[0]) > 1e-6:
+        sys.exit("the pd pins of the baluns are not above one another: %s and %s" % (a, b))
+    rect(cell, "met3", PD_X - 0.15, a[3] - 0.5, PD_X + 0.15, b[1] + 0.5)
 
     # supplies: vdd spine on the west side, vss spine on the east side, each strap drawn out to its spine
     x_spine = half + 2.4
@@ -1404,6 +1437,28 @@ def lo_balun():
         r.line(net, x, t[net], 0.3, ends=[0.3], width=0.9)
         r.fill("met4", net, (x - 0.45, 0, x + 0.45, 0.6))
         pin(cell, "met4", net, x - 0.45, 0, x + 0.45, 0.6)
+
+    # power-down clamps between the out_n riser and the pfet mirror, drains up to the mirror's tracks
+    # The pair abuts, so gates and sources are joined across the shared ring, and pd reaches the east gate bar.
+    pd_cg, pd_cs = mos("nfet", *fingers(size["xpd_cg"])), mos("nfet", *fingers(size["xpd_cs"]))
+    x_vss = x_pin + 2.4
+    y_clamp = y_pf + pdiode.ring[3] - pd_cg.ring[3]
+    cg_clamp = put(cell, pd_cg, x_vss + 0.32, y_clamp)
+    cs_clamp = put(cell, pd_cs, cg_clamp.x + pd_cg.ring[2] - 0.17 - pd_cs.ring[0], y_clamp)
+    for name in ("g", "s"):
+        a, b = cg_clamp.bar(name), cs_clamp.bar(name)
+        rect(cell, "met2", a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3]))
+    r.line("vss", x_vss, cg_clamp.bar("b")[1], cs_at[2].bar("b")[3],
+           bars=[(cg_clamp, "b"), (cg_clamp, "s"), (cs_at[2], "b")])
+    for placed, net in ((cg_clamp, "cg_gate"), (cs_clamp, "cs_bias")):
+        x = placed.x + 0.32
+        r.line(net, x, placed.bar("d")[1], mirror[net], bars=[(placed, "d")], ends=[mirror[net]])
+        r.track(net, mirror[net], x, pf_at[0].x - 0.45)
+    g = cs_clamp.bar("g")
+    rect(cell, "met2", g[0] + 0.1, g[1], PD_X + 0.3, g[3])
+    r.line("pd", PD_X, 0, g[3], bars=[(cs_clamp, "g")], ends=[0.3])
+    r.fill("met4", "pd", (PD_X - 0.25, 0, PD_X + 0.25, 0.6))
+    pin(cell, "met4", "pd", PD_X - 0.25, 0, PD_X + 0.25, 0.6)
 
     # supplies on their own straps
     r.track("vdd", c_vdd, load_at[0].x - 0.45, pf_at[-1].x, width=1.2)
