@@ -1032,8 +1032,7 @@ def rf_balun():
     for placed, side in ((cg_clamp, -1), (cs_clamp, 1)):
         r.line("pd", placed.x + side * 0.32, placed.bar("g")[1], y_pd, bars=[(placed, "g")], ends=[y_pd])
     r.track("pd", y_pd, cg_clamp.x - 0.32, PD_X)
-    r.line("pd", PD_X, y_pd, top, ends=[y_pd, top - 0.5])
-    r.fill("met4", "pd", (PD_X - 0.25, top - 1.0, PD_X + 0.25, top))
+    r.fill("met4", "pd", (PD_X - 0.25, y_pd, PD_X + 0.25, top))
     pin(cell, "met4", "pd", PD_X - 0.25, top - 0.6, PD_X + 0.25, top)
 
     # supplies: vss strap over row one, vdd strap between the loads and the pfet rows
@@ -1103,11 +1102,19 @@ def core():
         x = (b[0] + b[2]) / 2
         rect(cell, "met4", x - width / 2, min(a[3], b[3]), x + width / 2, max(a[1], b[1]))
 
-    # pd up the east side, clear of the Gilbert cell, onto the baluns' own met3 under their pins
+    # pd: met4 out of each pin along the gap, met3 up the east side
+    # The met3 runs 9 um clear of the Gilbert cell, beyond Magic's 8 um coupling halo, so rf_n and lo_n see none of it.
     a, b = rf["pd"][1], lo["pd"][1]
     if abs(a[0] - b[0]) > 1e-6:
         sys.exit("the pd pins of the baluns are not above one another: %s and %s" % (a, b))
-    rect(cell, "met3", PD_X - 0.15, a[3] - 0.5, PD_X + 0.15, b[1] + 0.5)
+    # The lower jog runs high in its gap, so that the via at its east end keeps 1.34 um from the RF balun's CS caps.
+    x_far = blocks[1].bbox().right / 1000 + 9.0
+    y_low, y_high = a[3] + 1.5, b[1] - gap / 2
+    wire(cell, "met4", [(PD_X, a[3] - 0.3), (PD_X, y_low), (x_far, y_low)], 0.5)
+    wire(cell, "met3", [(x_far, y_low), (x_far, y_high)])
+    wire(cell, "met4", [(x_far, y_high), (PD_X, y_high), (PD_X, b[1] + 0.3)], 0.5)
+    for y in (y_low, y_high):
+        via(cell, "met3", "met4", x_far - 0.15, y - 0.15, x_far + 0.15, y + 0.15)
 
     # supplies: vdd spine on the west side, vss spine on the east side, each strap drawn out to its spine
     x_spine = half + 2.4
