@@ -1102,12 +1102,12 @@ def core():
         x = (b[0] + b[2]) / 2
         rect(cell, "met4", x - width / 2, min(a[3], b[3]), x + width / 2, max(a[1], b[1]))
 
-    # pd: met4 out of each pin along the gap, met3 up the east side
-    # The met3 runs 9 um clear of the Gilbert cell, beyond Magic's 8 um coupling halo, so rf_n and lo_n see none of it.
+    # pd: met4 out of each pin along the gaps, met3 up the east side
+    # The met3 runs 9 um east of the Gilbert cell, past Magic's 8 um coupling halo, so rf_n and lo_n see none of it.
+    # The lower jog runs high in its gap to keep its via 1.34 um from the RF balun's CS caps (capm.11).
     a, b = rf["pd"][1], lo["pd"][1]
     if abs(a[0] - b[0]) > 1e-6:
         sys.exit("the pd pins of the baluns are not above one another: %s and %s" % (a, b))
-    # The lower jog runs high in its gap, so that the via at its east end keeps 1.34 um from the RF balun's CS caps.
     x_far = blocks[1].bbox().right / 1000 + 9.0
     y_low, y_high = a[3] + 1.5, b[1] - gap / 2
     wire(cell, "met4", [(PD_X, a[3] - 0.3), (PD_X, y_low), (x_far, y_low)], 0.5)
