@@ -1,11 +1,7 @@
 Layout
 ======
 
-<<<<<<< HEAD
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell as the cell ``lbm_gilbert`` (``build/layout/lbm_gilbert.gds``) and the RF balun as ``lbm_rf_balun`` (``build/layout/lbm_rf_balun.gds``). The LO balun and the top cell ``lbm_core`` will be added as two more functions beside ``gilbert()`` and ``rf_balun()``, using the same primitives.
-=======
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. So far the script draws the Gilbert cell and the LO balun as the cells ``lbm_gilbert`` and ``lbm_lo_balun`` (``build/layout/lbm_gilbert.gds`` and ``lbm_lo_balun.gds``). The RF balun and the top cell ``lbm_core`` will be added as two more functions beside them, using the same primitives.
->>>>>>> layout-lo
+The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. Each block is a function of its own, ``gilbert()``, ``rf_balun()`` and ``lo_balun()``, which draws the cell ``lbm_gilbert``, ``lbm_rf_balun`` or ``lbm_lo_balun``, and ``core()`` places the three in the top cell ``lbm_core``. The script writes ``lbm_core.gds`` and one GDS for each block, which the block configurations check on their own.
 
 How the script is built
 -----------------------
@@ -28,11 +24,7 @@ Tiles
       * - ``mim``
         - ``top`` plate (met4), ``bottom`` plate strip (met4 at the east side), ``ring`` the met3 bottom plate
 
-<<<<<<< HEAD
-   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. A single finger has nothing to join, so the tile widens its lone bottom contact to the met1 minimum area. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones.
-=======
-   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones. A single finger's bars are drawn across its ring, so that two lines fit on each, at +-0.32 um from its centre.
->>>>>>> layout-lo
+   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. A single finger has nothing to join, so the tile widens its lone bottom contact to the met1 minimum area. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones. A single finger's bars are drawn across its ring, so that two lines fit on each, at +-0.32 um from its centre.
 
 Placement
    ``put(cell, tile, x, y, mirror)`` places a tile by its centre, mirrored about its own vertical axis if asked, and returns a handle whose ``bar(name)`` gives that bar in the block's coordinates. ``row(cell, tiles, x, y)`` abuts tiles so that neighbours share one guard-ring edge, or keeps ``gap`` between their rings if it is given. Resistor tiles may not share a ring, because their rpm implants would be 0.73 um apart against 0.84 um. Separate tiles keep 0.8 um between rings, and stacked rows keep 0.8 um as well, because of the implant spacing.
@@ -203,28 +195,19 @@ The differential pairs that the design review asked to hold to a budget come out
 
 The LO pairs differ by 0.4 fF, well inside the 6 fF of room that the LO balun has at ss_cold.
 
-<<<<<<< HEAD
 RF balun
-=======
-LO balun
->>>>>>> layout-lo
 --------
 
 Floorplan
 ~~~~~~~~~
 
-<<<<<<< HEAD
 The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
-=======
-The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by the capacitor array, and the MIM capacitors take 4,475 um2 of it. It sits above the Gilbert cell, with the outputs at its bottom edge and the LO input on its top edge. From the bottom edge up it holds these bands.
->>>>>>> layout-lo
 
 .. list-table::
    :header-rows: 1
 
    * - Band
      - Contents
-<<<<<<< HEAD
    * - Input coupling
      - xcin1 to xcin4 in one row, with the ``in`` bus under them along the bottom edge
    * - Row one
@@ -237,31 +220,10 @@ The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by th
 The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end.
 
 The input node rf_x is kept short. Its metal is the four top plates of the input units, bridged across the axis and over the two pairs of bottom-plate strips, and the CG source and the sink drains come straight down onto those plates on their own met3 lines. The bottom strips of xccs1 and xccs2, which the schematic puts on rf_x, drop onto the east plate at the east edge. No track carries rf_x. In row one each drain line leaves its device upwards and each source line downwards, so a drain and a source line share each x position, and the vss track runs under the source bars.
-=======
-   * - Outputs
-     - the out_p and out_n pins, and the vdd track under the vdd strap
-   * - Loads
-     - xload_p1, xload_n1, xload_p2 and xload_n2 from west to east, the trim cap xtrim west of them beside the out_p line, and the pfet mirror at the east end
-   * - Output channel
-     - the out_p and out_n tracks between two vss shields
-   * - Branches
-     - the CG with xcg_replica (west), the sink with xref and xpull (middle), the CS with xcs_replica (east), xref_shift and xcg_rep_r at the west end and xcs_bias_r at the east end, and the vss track under the vss strap
-   * - Cascodes
-     - xref_casc and the two fingers of xpull_casc, each over its own column of the sink
-   * - Channel
-     - ib and cs_gate, cg_rep_s and pbias, bias_d, cg_gate and lo_x
-   * - Capacitors
-     - a two by four array of kit units, xcg_dec1 and xcg_dec2 (west), xin_cap1 to xin_cap4 (middle), xcs_cap1 and xcs_cap2 (east)
-   * - Input
-     - the lo_s and vss tracks, xin_series1 to xin_series3, xin_shunt and xin_series4 to xin_series6, the in track and the in pin
-
-The input caps turn their lo_s strips to the outer sides of the array, where they run straight up to the lo_s track under the attenuator. Their top plates are joined by a met4 spine on the axis, which comes straight down onto the lo_x track. The strip of the CS coupling caps joins the same track at the east end, and the CG sources and the sink drains rise to it from below. The gate and lo_x tracks are wide and take the caps' plates in met4 without a via, since their resistance shows in the balance (see Verification).
->>>>>>> layout-lo
 
 Matching
 ~~~~~~~~
 
-<<<<<<< HEAD
 xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. The sink is split into two halves of 23 fingers with xmsinkdiode between them, so its reference sits on its centroid.
 
 The four loads stand in one row, p n p n from the west. The axis maps each p load onto an n load, so the output wiring can be drawn as a mirrored pair. The loads keep 0.8 um between their guard rings, because abutted res_high_po tiles put their implants 0.73 um apart against the 0.84 um rule.
@@ -276,18 +238,10 @@ Supplies
 The balun takes vdd from its own met5 strap, which runs between the loads and the pfet rows, so none of its 4.9 mA passes through the tap that the Gilbert cell's loads and quad bias share. Its vss strap runs over row one. Each strap reaches met4 through via4 taps (three for vdd, six for vss).
 
 The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot, against the kit's limit of 0.48 mA for each via2 or via3 cut and 6.8 mA/um of met3 or met4. Every line that carries more than 0.3 mA is 0.9 um wide and lands with two by two via arrays, and the output tracks are 0.8 um wide to hold two rows of via3. The drops below are worked out as for the Gilbert cell, with the currents of ``rf_balun_op`` at tt (4.94 mA into vdd, 1.99 mA in xmcg and 2.41 mA in xmcs), met5 at 0.029 ohm/sq and 0.38 ohm for each via4.
-=======
-The CG is drawn as two 14-finger halves with xcg_replica between them, and the CS as two 19-finger halves with xcs_replica between them. Each replica has the same 3 um finger as its device and shares its centroid, and none sits near the other branch. The sink is two 14-finger halves with its reference finger xref between them and one finger of xpull at each end. xref_casc sits right above xref, and the two fingers of xpull_casc above the two xpull fingers, which makes the cascoded reference leg one column through the middle of the sink. The pfet mirror is the row xbias_pcg, xbias_pcs, xbias_pdiode, xbias_pcs, xbias_pcg, with each output split in two around the diode's centroid.
-
-The loads are interdigitated p n p n. The mirror about the axis maps every p load onto an n load, and the wiring of out_p is the mirror image of that of out_n. Each output has two drain lines, two load lines and one line down to its pin, all 0.9 um wide, and its track runs between a vss shield and the other output's track, which gives both the same neighbours. The out_p track is the lower one, which makes its drain lines 1.2 um longer and its load lines 1.2 um shorter than those of out_n, and one out_n load line crosses the out_p track.
-
-The mirrored routing leaves the outputs only 1.1 fF apart, but the devices do not. The drain of a 19-finger CS half carries 14.3 fF of its own tile metal (strips and bars against the source, gate and ring), against 10.4 fF for a 14-finger CG half, which leaves out_n 8.2 fF above out_p. out_p is therefore loaded with a 2 by 2 um MIM, xtrim (about 9.5 fF), which the schematic carries too. This is the trim that the LO capacitance budget asks for.
->>>>>>> layout-lo
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - Branch
      - Current
      - Path
@@ -314,36 +268,6 @@ The mirrored routing leaves the outputs only 1.1 fF apart, but the devices do no
      - 0.58 mV and 0.34 mV
 
 The p and n loads therefore sit within 0.3 mV of each other at their vdd ends, a difference set by their own currents. The CS replica's source sits 0.2 mV above the CS source, which raises the CS current by about 4 uA (0.2 %) through the CS's 21.7 mS, and the sink's source sits 0.24 mV above its reference's, which lowers the sink current by about 5 uA (0.3 %). The strap itself has 1.1 ohm from the west edge to the axis, which moves every branch alike.
-=======
-   * - Net
-     - Wiring capacitance
-     - Notes
-   * - out_p
-     - 39.9 fF
-     - 49.4 fF with xtrim
-   * - out_n
-     - 48.1 fF
-     -
-   * - lo_x
-     - 451 fF
-     - 77 fF to vss; 232 fF to lo_s and 88 fF to cs_gate lie across the coupling caps
-   * - lo_s
-     - 302 fF
-     - 67 fF to vss, the input caps' bottom plates
-   * - cs_gate
-     - 127 fF
-     - 24 fF to vss, against 2 pF of coupling
-   * - cg_gate
-     - 155 fF
-     - on 2 pF of decoupling
-
-Supplies
-~~~~~~~~
-
-The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. The loads drop onto the 1.2 um vdd track through 0.9 um lines of about 1.3 ohm each (10 via2 and 4 via3), and the track meets the strap through a via4 on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.91 mA, and their vdd ends sit 2.7 to 3.8 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
-
-The vss strap runs over the sink's source bars, on a 1.2 um track with eleven via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
->>>>>>> layout-lo
 
 Ports
 ~~~~~
@@ -356,7 +280,6 @@ Ports
      - Place
    * - in
      - met4
-<<<<<<< HEAD
      - bottom edge, on the axis, 1.7 um wide
    * - out_p, out_n
      - met4
@@ -376,42 +299,17 @@ Ports
    * - cg_gate, cs_gate
      - met4
      - gate tracks over row one, at (-17.5, 38.04) and (18.0, 38.04) um
-=======
-     - top edge, on the axis
-   * - out_p, out_n
-     - met4
-     - bottom edge, at x = -28.23 and 28.23 um, 0.9 um wide
-   * - ib
-     - met4
-     - west edge, at y = 41.08 um
-   * - lo_x, cg_gate, cs_gate
-     - met4
-     - their tracks in the channel under the caps
-   * - vdd
-     - met5
-     - strap across the cell at y = 2.0 um, 1.6 um wide
-   * - vss
-     - met5
-     - strap across the cell at y = 25.57 um, 1.6 um wide
-
-The inner net cs_bias, which ``lo_balun_op`` probes, is labelled on its track.
->>>>>>> layout-lo
 
 Verification
 ~~~~~~~~~~~~
 
-<<<<<<< HEAD
 DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_rf_balun`` with its layout and schematic, at tt, ss_cold and ff_hot. All three pass with no error.
 
 The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz.
-=======
-DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_lo_balun`` with its layout and schematic. All three pass with no error. ``lo_balun_ac`` and ``lo_balun_tran`` were then run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/lo_balun.toml``, on the extracted netlist. Each cell gives the phase error in degrees and the amplitude error in dB, the worst over the band.
->>>>>>> layout-lo
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - Figure
      - tt schematic
      - tt extracted
@@ -497,7 +395,118 @@ Magic adds the met4 over met3 overlap between the two plates of every MIM (84 aF
      - 22.6 fF to vdd and 11.4 fF to pmirror inside xpcgrep, 13 fF to vss, all behind the 2 pF of xccg1 and xccg2
 
 out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 17 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
-=======
+
+LO balun
+--------
+
+Floorplan
+~~~~~~~~~
+
+The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by the capacitor array, and the MIM capacitors take 4,475 um2 of it. It sits above the Gilbert cell, with the outputs at its bottom edge and the LO input on its top edge. From the bottom edge up it holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Outputs
+     - the out_p and out_n pins, and the vdd track under the vdd strap
+   * - Loads
+     - xload_p1, xload_n1, xload_p2 and xload_n2 from west to east, the trim cap xtrim west of them beside the out_p line, and the pfet mirror at the east end
+   * - Output channel
+     - the out_p and out_n tracks between two vss shields
+   * - Branches
+     - the CG with xcg_replica (west), the sink with xref and xpull (middle), the CS with xcs_replica (east), xref_shift and xcg_rep_r at the west end and xcs_bias_r at the east end, and the vss track under the vss strap
+   * - Cascodes
+     - xref_casc and the two fingers of xpull_casc, each over its own column of the sink
+   * - Channel
+     - ib and cs_gate, cg_rep_s and pbias, bias_d, cg_gate and lo_x
+   * - Capacitors
+     - a two by four array of kit units, xcg_dec1 and xcg_dec2 (west), xin_cap1 to xin_cap4 (middle), xcs_cap1 and xcs_cap2 (east)
+   * - Input
+     - the lo_s and vss tracks, xin_series1 to xin_series3, xin_shunt and xin_series4 to xin_series6, the in track and the in pin
+
+The input caps turn their lo_s strips to the outer sides of the array, where they run straight up to the lo_s track under the attenuator. Their top plates are joined by a met4 spine on the axis, which comes straight down onto the lo_x track. The strip of the CS coupling caps joins the same track at the east end, and the CG sources and the sink drains rise to it from below. The gate and lo_x tracks are wide and take the caps' plates in met4 without a via, since their resistance shows in the balance (see Verification).
+
+Matching
+~~~~~~~~
+
+The CG is drawn as two 14-finger halves with xcg_replica between them, and the CS as two 19-finger halves with xcs_replica between them. Each replica has the same 3 um finger as its device and shares its centroid, and none sits near the other branch. The sink is two 14-finger halves with its reference finger xref between them and one finger of xpull at each end. xref_casc sits right above xref, and the two fingers of xpull_casc above the two xpull fingers, which makes the cascoded reference leg one column through the middle of the sink. The pfet mirror is the row xbias_pcg, xbias_pcs, xbias_pdiode, xbias_pcs, xbias_pcg, with each output split in two around the diode's centroid.
+
+The loads are interdigitated p n p n. The mirror about the axis maps every p load onto an n load, and the wiring of out_p is the mirror image of that of out_n. Each output has two drain lines, two load lines and one line down to its pin, all 0.9 um wide, and its track runs between a vss shield and the other output's track, which gives both the same neighbours. The out_p track is the lower one, which makes its drain lines 1.2 um longer and its load lines 1.2 um shorter than those of out_n, and one out_n load line crosses the out_p track.
+
+The mirrored routing leaves the outputs only 1.1 fF apart, but the devices do not. The drain of a 19-finger CS half carries 14.3 fF of its own tile metal (strips and bars against the source, gate and ring), against 10.4 fF for a 14-finger CG half, which leaves out_n 8.2 fF above out_p. out_p is therefore loaded with a 2 by 2 um MIM, xtrim (about 9.5 fF), which the schematic carries too. This is the trim that the LO capacitance budget asks for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance
+     - Notes
+   * - out_p
+     - 39.9 fF
+     - 49.4 fF with xtrim
+   * - out_n
+     - 48.1 fF
+     -
+   * - lo_x
+     - 451 fF
+     - 77 fF to vss; 232 fF to lo_s and 88 fF to cs_gate lie across the coupling caps
+   * - lo_s
+     - 302 fF
+     - 67 fF to vss, the input caps' bottom plates
+   * - cs_gate
+     - 127 fF
+     - 24 fF to vss, against 2 pF of coupling
+   * - cg_gate
+     - 155 fF
+     - on 2 pF of decoupling
+
+Supplies
+~~~~~~~~
+
+The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. The loads drop onto the 1.2 um vdd track through 0.9 um lines of about 1.3 ohm each (10 via2 and 4 via3), and the track meets the strap through a via4 on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.91 mA, and their vdd ends sit 2.7 to 3.8 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
+
+The vss strap runs over the sink's source bars, on a 1.2 um track with eleven via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - in
+     - met4
+     - top edge, on the axis
+   * - out_p, out_n
+     - met4
+     - bottom edge, at x = -28.23 and 28.23 um, 0.9 um wide
+   * - ib
+     - met4
+     - west edge, at y = 41.08 um
+   * - lo_x, cg_gate, cs_gate
+     - met4
+     - their tracks in the channel under the caps
+   * - vdd
+     - met5
+     - strap across the cell at y = 2.0 um, 1.6 um wide
+   * - vss
+     - met5
+     - strap across the cell at y = 25.57 um, 1.6 um wide
+
+The inner net cs_bias, which ``lo_balun_op`` probes, is labelled on its track.
+
+Verification
+~~~~~~~~~~~~
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_lo_balun`` with its layout and schematic. All three pass with no error. ``lo_balun_ac`` and ``lo_balun_tran`` were then run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/lo_balun.toml``, on the extracted netlist. Each cell gives the phase error in degrees and the amplitude error in dB, the worst over the band.
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - ``.ac``, schematic
      - ``.ac``, extracted
@@ -527,4 +536,3 @@ out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so it
 Before the trim the extracted phase error reached 2.96 deg at ss_cold. At tt, extraction costs 0.7 dB of differential gain (12.92 dB on the schematic, 12.25 dB extracted), and the input match goes from -14.9 to -14.0 dB.
 
 The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.24 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.
->>>>>>> layout-lo
