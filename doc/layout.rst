@@ -213,13 +213,20 @@ The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the G
    * - Row one
      - xmcgrep and xmcg at the west, the two sink halves with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
    * - Outputs and loads
-     - the output channel, then the loads p n p n, with xcphase and xrrep at the west and xrshift and xrcsbias at the east
+     - the output channel, then the loads p n p n with the power-down clamps xmpdcg and xmpdcs at the two ends of the row, xcphase and xrrep at the west and xrshift and xrcsbias at the east
    * - pfet mirror
      - xpcsrep, then xpsink beside xppdiode, then xpcgrep, all in one nwell, with xmshift, xmdiode and xmref in a column at the east
 
 The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end.
 
 The input node rf_x is kept short. Its metal is the four top plates of the input units, bridged across the axis and over the two pairs of bottom-plate strips, and the CG source and the sink drains come straight down onto those plates on their own met3 lines. The bottom strips of xccs1 and xccs2, which the schematic puts on rf_x, drop onto the east plate at the east edge. No track carries rf_x. In row one each drain line leaves its device upwards and each source line downwards, so a drain and a source line share each x position, and the vss track runs under the source bars.
+
+Power-down clamps
+~~~~~~~~~~~~~~~~~
+
+xmpdcg and xmpdcs stand at the west and east ends of the load row, at x = -17.32 and 17.32 um, 1.2 um outside the outer loads' rings. The CG gate spine at x = -17.0 um passes over xmpdcg and takes its drain with one via. The drain of xmpdcs rises to the cs_bias track, which runs on west from xrshift to meet it. Each clamp ties its source to its guard rail in met2, and that rail to the guard rail of the load beside it, whose vss line drops to the shield over out_n. We need no vss line inside the output risers that way.
+
+The out_p and out_n risers run from the output channel to the top edge and close off the middle of the cell, and cg_gate and cs_bias are both reachable only in there. pd therefore has to cross one output. The lines from both gates rise to a met4 track 2 um under the top edge, which crosses the out_n riser once, where little of the riser is left above it, and ends in the pd pin between the ib pin and the CS coupling caps. Elsewhere pd runs over the pfet mirror only, clear of the loads and the input units. The figures of the crossing are given under Core.
 
 Matching
 ~~~~~~~~
@@ -287,6 +294,9 @@ Ports
    * - ib
      - met4
      - top edge, at x = 32.66 um, outside the Gilbert cell's width
+   * - pd
+     - met4
+     - top edge, at x = 34.5 um, outside the Gilbert cell's width
    * - vdd
      - met5
      - strap across the cell at y = 54.31 um, 1.6 um wide
@@ -412,7 +422,7 @@ The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by th
    * - Outputs
      - the out_p and out_n pins, and the vdd track under the vdd strap
    * - Loads
-     - xload_p1, xload_n1, xload_p2 and xload_n2 from west to east, the trim cap xtrim west of them beside the out_p line, and the pfet mirror at the east end
+     - xload_p1, xload_n1, xload_p2 and xload_n2 from west to east, the trim cap xtrim west of them beside the out_p line, the power-down clamps xpd_cg and xpd_cs east of the out_n line, and the pfet mirror at the east end
    * - Output channel
      - the out_p and out_n tracks between two vss shields
    * - Branches
@@ -427,6 +437,11 @@ The cell is 107.8 um wide and 115.2 um tall (12,418 um2). Its width is set by th
      - the lo_s and vss tracks, xin_series1 to xin_series3, xin_shunt and xin_series4 to xin_series6, the in track and the in pin
 
 The input caps turn their lo_s strips to the outer sides of the array, where they run straight up to the lo_s track under the attenuator. Their top plates are joined by a met4 spine on the axis, which comes straight down onto the lo_x track. The strip of the CS coupling caps joins the same track at the east end, and the CG sources and the sink drains rise to it from below. The gate and lo_x tracks are wide and take the caps' plates in met4 without a via, since their resistance shows in the balance (see Verification).
+
+Power-down clamps
+~~~~~~~~~~~~~~~~~
+
+xpd_cg and xpd_cs abut as one pair between the out_n line and the pfet mirror, with their rings from x = 30.08 to 33.41 um and their tops level with the mirror row. Their gates and their sources are joined in met2 across the shared ring edge. Each drain rises straight to the mirror's own cg_gate or cs_bias track, which runs on west to meet it, so both nodes are clamped where the mirror feeds them. The sources and the rail go up on one vss line to the guard rail of the east CS half, on the x of that half's outer source line. pd comes in at its pin on the bottom edge and rises on met3 to the east gate bar.
 
 Matching
 ~~~~~~~~
@@ -487,6 +502,9 @@ Ports
    * - ib
      - met4
      - west edge, at y = 41.08 um
+   * - pd
+     - met4
+     - bottom edge, at x = 34.5 um, facing the pd pin of the RF balun
    * - lo_x, cg_gate, cs_gate
      - met4
      - their tracks in the channel under the caps
@@ -536,3 +554,86 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 Before the trim the extracted phase error reached 2.96 deg at ss_cold. At tt, extraction costs 0.7 dB of differential gain (12.92 dB on the schematic, 12.25 dB extracted), and the input match goes from -14.9 to -14.0 dB.
 
 The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.24 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.
+
+Core
+----
+
+The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 77.2 um), the Gilbert cell above it (79.2 to 203.29 um) and the LO balun on top (205.29 to 320.44 um). The cell is 127.4 um wide and 320.4 um tall (40,837 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
+
+Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine at x = -62.92 um, and each vss strap east to a vss spine at x = 62.92 um. Both spines are 1.6 um wide and run the full height of the cell.
+
+The pd pins of the two baluns face each other across the Gilbert cell at x = 34.5 um, on the RF balun's top edge and the LO balun's bottom edge. From each pin a met4 piece runs into the gap and east, and a met3 line joins the two at x = 39.75 um, 9 um clear of the Gilbert cell. That is beyond the 8 um over which Magic couples side by side, so the line adds nothing to rf_n, lo_n or the Gilbert cell's inner nets. The lower piece runs 1.5 um above the RF balun, high in its gap, because its via must keep 1.34 um from the CS coupling caps below.
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell on the pin of the block that owns it. The inner nets that the benches probe are labelled the same way under the names of ``lbm_core.sp``: rf_x, rf_cg and rf_cs on the RF balun, lo_x, lo_cg and lo_cs on the LO balun, rf_p, rf_n, lo_p and lo_n on the Gilbert cell's inputs, and the Gilbert cell's own inner nets under their own names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - met5
+     - top end of the west spine, at x = -62.92 um
+   * - vss
+     - met5
+     - top end of the east spine, at x = 62.92 um
+   * - rf_in
+     - met4
+     - bottom edge, on the axis
+   * - lo_in
+     - met4
+     - top edge, on the axis
+   * - ifx_p, ifx_n
+     - met4
+     - west and east edges of the Gilbert cell, at y = 160.65 um
+   * - ib_gm, ib_sw
+     - met4
+     - west edge of the Gilbert cell, at y = 109.44 and 182.79 um
+   * - ib_rf
+     - met4
+     - top edge of the RF balun, at (32.66, 77.2) um
+   * - ib_lo
+     - met4
+     - west edge of the LO balun, at (-53.92, 246.37) um
+   * - pd
+     - met4
+     - both balun pins, at (34.5, 77.2) and (34.5, 205.29) um
+
+Verification
+~~~~~~~~~~~~
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_core`` with its layout and schematic, at tt, ss_cold and ff_hot::
+
+   signoff run core.toml --only drc,lvs,pex -j 2
+
+All three pass with no error. Netgen matches 99 devices and the 11 ports, and the extraction holds 2,862 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+
+The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Added
+     - Coupling to pd
+   * - rf_n (RF balun out_n)
+     - 0.15 fF
+     - 0.23 fF
+   * - rf_p (RF balun out_p)
+     - 0.003 fF
+     - 0.01 fF
+   * - rf_x
+     - 0.05 fF
+     - 0.07 fF
+   * - lo_n (LO balun out_n)
+     - 0.08 fF
+     - 0.17 fF
+   * - lo_p, lo_x, rf_in, lo_in
+     - none
+     - none
+
+Almost all of rf_n's share comes from the one crossing of the out_n riser in the RF balun, and lo_n's from the clamps and the pd line 6 um from the LO balun's out_n line. rf_x's comes from the pd pin and the lower met4 piece beside the CS coupling caps. At the 0.11 deg per fF found for the RF balun's outputs, 0.15 fF on out_n moves its phase balance by under 0.02 deg, against outputs that already differ by 1.9 fF.
