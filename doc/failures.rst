@@ -164,3 +164,14 @@ Output pair 9 fF apart after extraction
 
 CG gate decoupling behind 66 ohm (RC extraction)
    A check with wire resistance moved the extracted phase error at ss_hot from 1.95 to 3.63 deg and the -5 dBm amplitude error at ff_hot to 1.005 dB. Single-cut 0.3 um lines and via3 round trips through met3 put 66 ohm between the CG gate decoupling and the CG gates, 29 ohm in front of the CS gates and 3.9 ohm between the input caps and the CG sources. The caps now come down onto their tracks in met4, the tracks are wide, and every gate has two 0.9 um lines, which gives 3.24 deg and 0.96 dB. What remains is mostly the tiles' own gate contacts.
+
+These were met while the power-down clamps and the core's pd line were drawn.
+
+Core port pd without a label (LVS)
+   Once the schematic gave both baluns the clamps xmpdcg, xmpdcs, xpd_cg and xpd_cs and the port pd, LVS of ``lbm_core`` stopped at "the port pd has no label on a drawn shape of the top cell". Neither balun had a pd pin, so ``core()`` found none to label. Both baluns now draw the clamps and a met4 pd pin at x = 34.5 um, and the core joins the two pins.
+
+pd line inside the coupling halo of rf_n and lo_n (extraction)
+   The first core route ran pd straight up at x = 34.5 um, 5 to 6 um from the Gilbert cell's RF and LO coupling caps. The extraction put 0.53 fF between pd and rf_n and 0.34 fF between pd and lo_n, because Magic couples metal side by side over 8 um. The line now runs at x = 39.75 um, 9 um clear of the Gilbert cell, and meets the pins on met4 pieces in the gaps. That leaves 0.23 and 0.17 fF, which come from the baluns' own pd metal.
+
+pd via against the RF balun's CS caps (capm.2b_a, capm.11)
+   The lower met4 piece of that route first ran in the middle of the 2 um gap, and its via to the met3 line landed 0.75 um above the top edge of the RF balun's CS coupling caps. The KLayout deck keeps other met3 1.2 um from a bottom plate, and Magic keeps it 1.34 um from the cap. The piece now runs 1.5 um above the balun.
