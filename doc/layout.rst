@@ -610,7 +610,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
    signoff run core.toml --only drc,lvs,pex -j 2
 
-All three pass with no error. Netgen matches 99 devices and the 11 ports, and the extraction holds 2,862 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+All three pass with no error. Netgen matches 99 devices and the 11 ports, and the extraction holds 2,864 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
 
 The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
 
