@@ -6,7 +6,8 @@
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-tran 10p 200n 0 10p
+* 60 ns to settle, then one 100 ns window
+tran 10p 160n 0 10p
 linearize v(if_p) v(if_n)
 wrdata isolation.txt v(if_p) v(if_n)
 .endc

@@ -6,14 +6,14 @@
 set wr_singlescale
 set wr_vecnames
 
-* pd high from 20 ns to 1.52 us with 1 ns edges, LO running throughout
+* pd high from 20 ns to 1.15 us with 1 ns edges, LO running throughout
 let supply = @vdd[dc]
-alter @vpd[pulse] = [ 0 $&supply 19n 1n 1n 1.5u 10u ]
+alter @vpd[pulse] = [ 0 $&supply 19n 1n 1n 1.13u 10u ]
 save v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 
 * 20 ps steps, about 20 a LO period. Against 10 ps the figures move by under
 * 4 percent of the current and 20 uV of common mode, for half the run time.
-tran 20p 3.53u 0 20p
+tran 20p 2.66u 0 20p
 linearize v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 wrdata power_down.txt v(pd) v(vdd) i(vdd) v(if_p) v(if_n)
 .endc

@@ -27,6 +27,8 @@ from .tones import (
 
 # every tone of every bench repeats within this window
 WINDOW = 100e-9
+# an LO tone alone at 2.40, 2.45 or 2.50 GHz repeats within this one
+LO_WINDOW = 20e-9
 IF_FREQUENCY = 20e6
 BAND = (2.40e9, 2.45e9, 2.50e9)
 LO_DBM = -5.0
@@ -62,7 +64,7 @@ PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2)}
 SETTLED = 1e-6
 EDGE_GUARD = 10e-9
 WAKE = 1e-6
-FINAL = 1.9e-6
+FINAL = 1.4e-6
 
 # quad gate holds of the noise bench
 HOLD_TOLERANCE = 5e-3
@@ -81,10 +83,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def last_window(table):
+def last_window(table, length=WINDOW):
     times = table["time"]
     stop = times[-1]
-    return stop - WINDOW, stop
+    return stop - length, stop
 
 
 def tag(frequency):
@@ -180,7 +182,7 @@ def lo_balance(folder, gate_p, gate_n):
 
     for frequency in BAND:
         table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [gate_p, gate_n])
-        start, stop = last_window(table)
+        start, stop = last_window(table, LO_WINDOW)
         positive = tone(table["time"], table[gate_p], frequency, start, stop)
         negative = tone(table["time"], table[gate_n], frequency, start, stop)
         amplitude, phase = imbalance(positive, negative)

@@ -405,11 +405,11 @@ def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
     assert float(values["idd_ua"]) == pytest.approx(4.0, abs=1e-3)
 
     # worst window is the one that ends 1 us after pd falls
-    final = window_mean_of_decay(1.9e-6, 2.0e-6)
+    final = window_mean_of_decay(1.4e-6, 1.5e-6)
     expected = window_mean_of_decay(0.9e-6, 1.0e-6) - final
     assert float(values["if_cm_final_v"]) == pytest.approx(0.62 + final, abs=1e-6)
     assert float(values["wake_error_mv"]) == pytest.approx(1e3 * expected, rel=2e-3)
-    assert 1e3 * expected == pytest.approx(8.17, abs=0.01)
+    assert 1e3 * expected == pytest.approx(6.87, abs=0.01)
 
 
 def test_power_down_post_needs_a_settled_current(tmp_path):
