@@ -1,5 +1,6 @@
 * core_lo_balun: LO balance of the drawn core alone at the quad gates, RF port terminated
 .include ../circuits/lbm_core.sp
+.options klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -2,6 +2,9 @@
 .param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.45e9 lo_ac = 1
 .include mixer_fixture.sp
 
+* KLU, about 15 percent faster on the extracted core
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

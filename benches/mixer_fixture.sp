@@ -1,6 +1,7 @@
 * lbm_mixer in its test fixture: 50 ohm ports, IF loads, reference current
 * The deck sets rf_dbm, rf_freq, rf_ac, lo_dbm, lo_freq and lo_ac; a source's open-circuit
-* peak is sqrt(8 R P) for P available into R.
+* peak is sqrt(8 R P) for P available into R. Decks set .options klu themselves, because
+* KLU breaks the noise deck's .noise.
 .include ../circuits/lbm_mixer.sp
 
 vdd vdd 0 {vdd}

@@ -2,6 +2,9 @@
 .param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.43e9 lo_ac = 0
 .include mixer_fixture.sp
 
+* KLU, about 15 percent faster on the extracted core
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -11,9 +14,10 @@ let supply = @vdd[dc]
 alter @vpd[pulse] = [ 0 $&supply 19n 1n 1n 1.13u 10u ]
 save v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 
-* 20 ps steps, about 20 a LO period. Against 10 ps the figures move by under
-* 4 percent of the current and 20 uV of common mode, for half the run time.
-tran 20p 2.66u 0 20p
+* 40 ps steps, about 10 a LO period, because the LO is only a disturbance here.
+* Against 20 ps the current moves by under 6 percent and the wake error stays
+* under 0.03 mV, for half the run time.
+tran 40p 2.66u 0 40p
 linearize v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 wrdata power_down.txt v(pd) v(vdd) i(vdd) v(if_p) v(if_n)
 .endc

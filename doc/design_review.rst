@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - R7
      - The drawn core's configuration, of kind analog, could not include the locked limits of kind models.
      - serious
-     - A separate locked limits file of kind analog for the core, to exist before the core is drawn.
-     - not built: the core layout and its configuration are open items in ``signoff/pending``
+     - A separate locked limits file of kind analog for the core, locked before the core was drawn. ``signoff/core.toml`` includes it and holds the core alone to its LO balun row.
+     - ``signoff run signoff/core.toml``: DRC, LVS, extraction and ``core_lo_balun_phase`` at every corner
    * - R8
      - The IF follower's gain and output level left out body effect.
      - moderate
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - Q1
      - At ss_cold the quad sources sit near 0.62 V and the quad needs about 1.53 V of gate with 0.1 V of overdrive, more than a replica plus its pfet source can give, so the quad and pair rows of the headroom table cannot both hold.
      - serious
-     - The quad gate bias is taken from a res_high_po hung from vdd, through which an nfet mirror of ib_sw pulls 100 uA, so the quad gates sit 50 mV below vdd and the quad sources follow vdd.
+     - The quad gate bias is taken from a res_high_po hung from vdd, through which an nfet mirror of ib_sw pulls 100 uA, so the quad gates sit a fixed drop below vdd and the quad sources follow vdd. The drop was 50 mV and is 110 mV since F5.
      - the project row ``quad_headroom`` on conversion at every corner; ``gilbert_op`` and ``gilbert_lin`` block benches
 
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed again once it ran at the four corners, from its netlists, benches and measurement code. The findings below are those that the mixer benches now cover. F1 is covered here only for the noise bench, because the nets that the benches probe became nets of ``lbm_core`` when the core was made ready to draw. The other findings concern the layout and the crossings.
+The first circuit was reviewed again once it ran at the four corners, from its netlists, benches and measurement code. Findings F1 to F7 came out of that reading, and each is now covered by a run on the extracted core or by the layout notes (``doc/layout.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +78,20 @@ The first circuit was reviewed again once it ran at the four corners, from its n
      - Fix
      - Covered by
    * - F1
-     - The noise bench hangs its hold sources on the quad gates by name. Where the name does not exist, as on an extracted or faulted core, ngspice makes a new node that nothing else touches, holds nothing and still prints a noise figure.
+     - The benches probed nets inside the blocks (``xdut.xcore.xgil.lo_gp`` and the like), which do not exist on a flat extracted core or under a layout fault, and the noise bench hangs its hold sources on the quad gates by name, where a missing name gives a new node that holds nothing and still prints a figure.
      - serious
-     - After each held ``.noise`` run the deck solves the operating point and writes the quad gate levels and the currents of the hold sources. The post fails unless each gate is within 5 mV of its hold level, each hold carries at least 1 uA into the 5 kohm gate feed, and the two held states differ.
-     - noise at every corner (the levels print as ``quad_gate_a_p_v`` and the like, 1.13 to 2.30 V); tests of the post on a held case, on holds that miss the gates and on holds and probes that both miss them
+     - Every net that a bench touches (rf_x, rf_cg, rf_cs, rf_p, rf_n, lo_x, lo_cg, lo_cs, lo_p, lo_n, rf_gp, rf_gn, lo_gp, lo_gn, sw_p, sw_n, src_p, src_n) is a port of its block and a net of ``lbm_core``, labelled with that name on metal in the drawn top cell, and the benches probe ``xdut.xcore.NET``. After each held ``.noise`` run the noise deck solves the operating point and writes the quad gate levels and the hold currents, and the post fails unless each gate is within 5 mV of its hold level, each hold carries at least 1 uA and the two held states differ.
+     - every mixer bench on the extracted core; the layout fault fails ``core_lo_balun_phase`` on a value; noise at every corner and the tests of the noise post on holds that miss the gates
+   * - F2
+     - With 230 to 257 ohm balun loads, about 0.15 deg of phase moves per fF of difference between lo_p and lo_n, so unequal routing of the LO pairs could use up the phase row.
+     - moderate
+     - ``lo_cap_budget`` added 10, 20 and 40 fF to each LO net in turn at ss_cold and ff_hot, which gave a budget for each pair (``doc/lo_budget.rst``). The LO pairs are drawn mirror-symmetric. The extracted wiring of lo_gp and lo_gn is 50.1 and 50.5 fF. lo_n carries 78.3 fF against 70.1 fF on lo_p, mostly because the CS device has more drain fingers than the CG, and the 9.5 fF MIM trim on the LO balun's out_p, a schematic device, balances it to within 1.3 fF.
+     - ``core_lo_balun_phase`` and ``lo_balun`` on the extracted core at every corner; the extracted pair capacitances in ``doc/lo_budget.rst``
+   * - F3
+     - The quad's headroom is the difference of the load drop and the gate-bias drop from vdd, and shared straps carrying the balun currents would shift it by tens of mV, which a capacitance-only extraction never shows.
+     - moderate
+     - The quad gate-bias resistor, the Gilbert loads and the bleeders hang from one met4 branch that meets the vdd strap through a single via4 on the axis, and each balun takes vdd on its own strap. The drops are worked out by hand from the drawn geometry: the loads' vdd ends sit about 1.2 mV below that of the bias resistor at tt.
+     - the layout notes (``doc/layout.rst``, Supplies of each block) and ``quad_headroom`` on the extracted core
    * - F4
      - The balun ratios rest on small replicas whose placement decides their matching, and no row held the spread that mismatch gives.
      - moderate
@@ -92,5 +102,10 @@ The first circuit was reviewed again once it ran at the four corners, from its n
      - moderate
      - The conversion bench writes the core nets at the terminals of the quad, the gm pair and the CG and CS devices of both baluns. The post prints the largest gate-source, gate-drain and drain-source magnitude over the 2.45 GHz window, and the project row ``device_voltage`` holds the largest of them to 1.98 V.
      - ``device_voltage`` on conversion at every corner: 1.29 to 1.58 V, worst the RF balun CS's drain-source at ff_hot
+   * - F6
+     - The schematic had res_high_po widths and MIM sizes that the kit does not draw, so LVS and the simulated values could not agree.
+     - moderate
+     - Every resistor of the core is at a kit width (0.35, 0.69, 1.41, 2.85 or 5.73 um), with its length set for the same resistance at tt, and every MIM larger than 30 um a side is a parallel set of units (the 6 pF RF input as four 1.5 pF units). The 25 ohm LO series resistor is six 150 ohm units in parallel. The estimated wire loads left the core, whose extraction now supplies them.
+     - LVS of the core in ``signoff/core.toml`` and every row on the extracted core
 
 The conversion bench also prints the highest quad gate voltage to vss, ``quad_gate_max_v``. It is 2.15 V at tt, 2.00 V at ss_cold, 1.92 V at ss_hot and 2.31 V at ff_hot, and up to 2.16 V over the 30 mismatch samples at tt, so at tt, ss_cold and ff_hot it is above 1.98 V. It has no row. A quad device is switched on whenever its gate is that high, with its sources 0.8 to 1.25 V above vss on average, so its oxide sees the gate-source and gate-drain voltages, which stay under 1.1 V.
