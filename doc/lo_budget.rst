@@ -65,3 +65,29 @@ With Db = C(lo_n) - C(lo_p) and Dg = C(lo_gn) - C(lo_gp), in fF, the slowest-col
      - -20 to +3 fF
 
 Both pairs share the phase budget, so the layout aims at a difference of at most 5 fF in each pair. The schematic already leads by 2.6 deg at ss_cold and 0.9 deg at ff_hot, so a few fF more on lo_p than on lo_n would centre the phase between the corners, which is the trim that the extracted core is tuned with if it needs one. Equal capacitance added to both nets of a pair lowers the LO swing but leaves the balance, and is not budgeted here.
+
+Extracted core
+--------------
+
+The drawn LO pairs were compared with the budget on the extracted core, from the netlist that ``signoff run signoff/core.toml`` extracts (capacitance only). Each figure sums every extracted wiring capacitance that touches the net, to vss and to other nets, and leaves out the devices' own capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - p net
+     - n net
+     - Difference (n - p)
+     - Budget for 5 deg and 1 dB
+   * - lo_p, lo_n
+     - 70.1 fF
+     - 78.3 fF
+     - +8.2 fF, and -1.3 fF with the 9.5 fF trim on lo_p
+     - -40 to +16 fF
+   * - lo_gp, lo_gn
+     - 50.1 fF
+     - 50.5 fF
+     - +0.4 fF
+     - -20 to +20 fF
+
+The balun outputs differ mostly inside the devices' own drain metal, because the CS half carries more fingers than the CG half. The LO balun therefore carries a 2 x 2 um MIM (xtrim, about 9.5 fF) on out_p, which is a device of the schematic. The quad-gate pair is mirrored about the Gilbert cell's axis and differs by under half a fF. On the extracted core the LO balance at the quad gates stays within 2.9 deg and 0.81 dB at every corner (``lo_balun`` and ``core_lo_balun``, see the README).
