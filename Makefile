@@ -11,13 +11,22 @@ CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 mixer: deps
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
-# measurement tests, the core layout, then every sign-off configuration
+# measurement tests, the core layout, then every sign-off configuration at once
+# The configurations run side by side, because each leaves cores idle while its last runs finish.
 test: deps layout
 	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/logs && rm -f build/logs/*.rc
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		( signoff run $$config; echo $$? > build/logs/$$name.rc ) 2>&1 | sed -u "s/^/$$name: /" & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+		echo "== signoff run $$config: exit $$rc"; \
+		[ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 # rows stated at tt alone, run at every corner without mismatch
 corners: deps
