@@ -16,7 +16,7 @@ xpcgrep cg_gate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=1 nf=27 ad=20.3 
 xpcsrep cs_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
 * 100 uA, sink reference
 xpsink sink_gate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CG gate replica
 * one CG finger, source lifted to the rf_x level
@@ -51,7 +51,7 @@ xccs1 cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xccs2 cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * rf_x sink, 23 x its reference in width for 2 mA at the low rf_x level
-xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
+xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 * balun pair
 * CG, 20 mS gm+gmb at 2 mA

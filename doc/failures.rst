@@ -7,7 +7,7 @@ RF balun
 --------
 
 CS current too high in the first cut
-   The CS to CG current ratio came out at 1.63 against about 1.2, which gave 0.97 dB of amplitude imbalance at tt. A plain diode replica at L = 0.15 um sat at 0.82 V of Vds while the CS drain sat near 1.4 V, so DIBL raised the CS current density by 10 to 25 percent. The rf_x sink, at 0.28 V of Vds against its diode's 0.81 V, also gave 1.75 mA instead of 2 mA. The CS replica's drain is now level-shifted by about 0.36 V to sit near the out_n level, and the sink was widened to 46 fingers.
+   The CS to CG current ratio came out at 1.63 against about 1.2, which gave 0.97 dB of amplitude imbalance at tt. A plain diode replica at L = 0.15 um sat at 0.82 V of Vds while the CS drain sat near 1.4 V, so DIBL raised the CS current density by 10 to 25 percent. The rf_x sink, at 0.28 V of Vds against its diode's 0.81 V, also gave 1.75 mA instead of 2 mA. The CS replica's drain is now level-shifted by about 0.36 V to sit near the out_n level, and the sink was widened to 184 um, 23 times its reference.
 
 CS to CG ratio drifting over the corners
    The ratio ran from 1.04 at ss_cold to 1.60 at ff_hot, up to 1.16 dB of imbalance. A 9/0.5 um pfet diode needed 1.42 V of Vsg at ss_cold, which pushed the nfet that fed it into triode, and the CG and CS currents came through different mirrors whose errors did not track. The pfets are now L = 1 um and wide, and the sink reference is taken from the same pfet mirror as both replicas. The ratio now stays between 1.14 and 1.36.

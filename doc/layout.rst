@@ -201,7 +201,7 @@ RF balun
 Floorplan
 ~~~~~~~~~
 
-The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
+The cell is 121.0 um wide and 80.4 um tall (9,730 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -211,13 +211,15 @@ The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the G
    * - Input coupling
      - xcin1 to xcin4 in one row, with the ``in`` bus under them along the bottom edge
    * - Row one
-     - xmcgrep and xmcg at the west, the two sink halves with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
+     - xmcgrep and xmcg at the west, the two parts of the sink with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
    * - Outputs and loads
      - the output channel, then the loads p n p n with the power-down clamps xmpdcg and xmpdcs at the two ends of the row, xcphase and xrrep at the west and xrshift and xrcsbias at the east
    * - pfet mirror
      - xpcsrep, then xpsink beside xppdiode, then xpcgrep, all in one nwell, with xmshift, xmdiode and xmref in a column at the east
 
-The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end.
+The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end. Both columns start just above the input row and stop 3.2 um under the top edge, which keeps the strip that carries rf_x up to xccs1 short.
+
+Row one takes its height from the sink, whose 8 um fingers make it 9.4 um tall against 6.2 um for xmcg and xmcs. All tiles of the row stand on one line at its bottom, and the output channel starts above the sink.
 
 The input node rf_x is kept short. Its metal is the four top plates of the input units, bridged across the axis and over the two pairs of bottom-plate strips, and the CG source and the sink drains come straight down onto those plates on their own met3 lines. The bottom strips of xccs1 and xccs2, which the schematic puts on rf_x, drop onto the east plate at the east edge. No track carries rf_x. In row one each drain line leaves its device upwards and each source line downwards, so a drain and a source line share each x position, and the vss track runs under the source bars.
 
@@ -231,7 +233,7 @@ The out_p and out_n risers run from the output channel to the top edge and close
 Matching
 ~~~~~~~~
 
-xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. The sink is split into two halves of 23 fingers with xmsinkdiode between them, so its reference sits on its centroid.
+xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. Every finger of the sink and of xmsinkdiode is 8 um by 0.3 um, so the mirror ratio is the finger count, 23 to 1. The sink is drawn as two parts of 11 and 12 fingers with xmsinkdiode between them. The odd count leaves the reference 0.36 um west of the sink's centroid. The fingers are this wide because the extracted core simulates every finger as a device of its own, and the transients' run time follows the device count. The pfet mirror keeps 5 um fingers, the widest that divides 80, 135 and 150 um, and xmdiode and xmref keep two 4 um fingers each, since single 8 um fingers would make the reference column 8 um taller.
 
 The four loads stand in one row, p n p n from the west. The axis maps each p load onto an n load, so the output wiring can be drawn as a mirrored pair. The loads keep 0.8 um between their guard rings, because abutted res_high_po tiles put their implants 0.73 um apart against the 0.84 um rule.
 
@@ -269,10 +271,10 @@ The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot, against the kit's li
      - 0.19 mA
      - 3.2 um of the shared guard-ring rail to the nearer xmcs line
      - 0.2 mV above xmcs
-   * - sink halves, sink reference
+   * - sink parts, sink reference
      - 2.0 mA in six lines, 0.1 mA in one
-     - as for xmcs, and a 0.3 um line with two cuts at each via
-     - 0.58 mV and 0.34 mV
+     - as for xmcs with 2 um more of met3, and a 0.3 um line with two cuts at each via
+     - 0.61 mV and 0.37 mV
 
 The p and n loads therefore sit within 0.3 mV of each other at their vdd ends, a difference set by their own currents. The CS replica's source sits 0.2 mV above the CS source, which raises the CS current by about 4 uA (0.2 %) through the CS's 21.7 mS, and the sink's source sits 0.24 mV above its reference's, which lowers the sink current by about 5 uA (0.3 %). The strap itself has 1.1 ohm from the west edge to the axis, which moves every branch alike.
 
@@ -299,23 +301,23 @@ Ports
      - top edge, at x = 34.5 um, outside the Gilbert cell's width
    * - vdd
      - met5
-     - strap across the cell at y = 54.31 um, 1.6 um wide
+     - strap across the cell at y = 57.5 um, 1.6 um wide
    * - vss
      - met5
      - strap across the cell at y = 32.0 um, 1.6 um wide
    * - rf_x
      - met4
-     - on the top plate of xcin2, at (-5.77, 28.5) um
+     - on the top plate of xcin2, at (-3.58, 28.5) um
    * - cg_gate, cs_gate
      - met4
-     - gate tracks over row one, at (-17.5, 38.04) and (18.0, 38.04) um
+     - gate tracks over row one, at (-17.5, 41.23) and (18.0, 41.23) um
 
 Verification
 ~~~~~~~~~~~~
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_rf_balun`` with its layout and schematic, at tt, ss_cold and ff_hot. All three pass with no error.
 
-The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz.
+The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz. The tt columns are from the drawing with the sink in 8 um fingers. The ss_cold and ff_hot columns were run with the sink in 46 fingers of 4 um, and at tt the two drawings agree within 0.01 dB and 0.01 deg on every figure.
 
 .. list-table::
    :header-rows: 1
@@ -328,21 +330,21 @@ The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schemati
      - ff_hot schematic
      - ff_hot extracted
    * - gain (ac, least over the band)
-     - 14.09 dB
-     - 13.75 dB
+     - 14.08 dB
+     - 13.74 dB
      - 14.96 dB
      - 14.53 dB
      - 13.13 dB
      - 12.86 dB
    * - amplitude imbalance
      - 0.08 dB
-     - 0.01 dB
+     - 0.02 dB
      - 0.24 dB
      - 0.36 dB
      - 0.45 dB
      - 0.38 dB
    * - phase imbalance
-     - 0.17 deg
+     - 0.18 deg
      - 0.66 deg
      - 0.34 deg
      - 0.60 deg
@@ -350,29 +352,29 @@ The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schemati
      - 0.25 deg
    * - S11 (worst over the band)
      - -12.5 dB
-     - -10.8 dB
+     - -10.9 dB
      - -12.7 dB
      - -11.0 dB
      - -12.2 dB
      - -10.6 dB
    * - gain at -30 dBm (tran)
-     - 14.09 dB
-     - 13.76 dB
+     - 14.08 dB
+     - 13.75 dB
      - 14.96 dB
      - 14.54 dB
      - 13.13 dB
      - 12.86 dB
    * - compression at -12 dBm
      - 0.26 dB
-     - 0.24 dB
+     - 0.23 dB
      - 0.30 dB
      - 0.28 dB
      - 0.23 dB
      - 0.21 dB
 
-The extraction costs 0.27 to 0.43 dB of gain and 1.6 to 1.7 dB of S11. S11 moves by about 0.75 dB for each 60 fF on either ``in`` or rf_x (found by adding capacitors to the schematic), and the layout adds 58 fF on ``in``, all of it the bottom plates of the input units that the schematic puts on the pin, and 93 fF on rf_x. S11 stays below -10.6 dB at the three corners.
+The extraction costs 0.27 to 0.43 dB of gain and 1.6 to 1.7 dB of S11. S11 moves by about 0.75 dB for each 60 fF on either ``in`` or rf_x (found by adding capacitors to the schematic), and the layout adds 58 fF on ``in``, all of it the bottom plates of the input units that the schematic puts on the pin, and 89 fF on rf_x. S11 stays below -10.6 dB at the three corners.
 
-The phase error changes sign. On the schematic out_p lags by 0.17 to 0.39 deg, and extracted it leads by 0.25 to 0.66 deg. Each fF on out_p moves the phase by about -0.11 deg, so the smallest kit MIM (2 by 2 um, 9.5 fF at typical) as a second trim on out_p would swing it to about -0.85 deg at ff_hot, further from zero than it is now. No trim was added.
+The phase error changes sign. On the schematic out_p lags by 0.18 to 0.39 deg, and extracted it leads by 0.25 to 0.66 deg. Each fF on out_p moves the phase by about -0.11 deg, so the smallest kit MIM (2 by 2 um, 9.5 fF at typical) as a second trim on out_p would swing it to about -0.85 deg at ff_hot, further from zero than it is now. No trim was added.
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -386,25 +388,25 @@ Magic adds the met4 over met3 overlap between the two plates of every MIM (84 aF
      - Total
      - Main parts
    * - out_p
-     - 29.4 fF
-     - 14.3 fF to vss, 10.5 fF to rf_x between the drain and source strips of xmcg, 2.4 fF to cg_gate, 1.4 fF to out_n
+     - 29.9 fF
+     - 14.7 fF to vss, 10.4 fF to rf_x between the drain and source strips of xmcg, 2.5 fF to cg_gate, 1.4 fF to out_n
    * - out_n
-     - 31.3 fF
-     - 24.2 fF to vss, which holds the drain to source strips of xmcs, 2.5 fF to cs_gate, 1.4 fF to out_p, 1.2 fF to cs_replica
+     - 31.8 fF
+     - 24.4 fF to vss, which holds the drain to source strips of xmcs, 2.6 fF to cs_gate, 1.4 fF to out_p, 1.3 fF to cs_replica
    * - rf_x
-     - 93.5 fF
-     - 70.8 fF to vss (21 fF of it the bottom plates of xccs1 and xccs2, about 33 fF the strips of the sink), 10.5 fF to out_p, 7.6 fF to sink_gate, 2.7 fF to cg_gate
+     - 89.0 fF
+     - 68.4 fF to vss (21 fF of it the bottom plates of xccs1 and xccs2, about 36 fF the strips of the sink), 10.4 fF to out_p, 6.0 fF to sink_gate, 2.6 fF to cg_gate
    * - in
-     - 58.8 fF
+     - 58.7 fF
      - 58.4 fF to vss from the bottom plates of the input units
    * - cs_gate
-     - 24.2 fF
-     - 16.1 fF to vss, 3.8 fF to vdd, 2.5 fF to out_n
+     - 26.7 fF
+     - 16.5 fF to vss, 5.7 fF to vdd, 2.6 fF to out_n
    * - cg_gate
-     - 56 fF
-     - 22.6 fF to vdd and 11.4 fF to pmirror inside xpcgrep, 13 fF to vss, all behind the 2 pF of xccg1 and xccg2
+     - 61 fF
+     - 24.1 fF to vdd and 11.0 fF to pmirror inside xpcgrep, 13.7 fF to vss, 3.8 fF to pd, all behind the 2 pF of xccg1 and xccg2
 
-out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 17 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
+out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 11 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
 
 LO balun
 --------
@@ -558,7 +560,7 @@ The extraction for sign-off is capacitance only, and wire and contact resistance
 Core
 ----
 
-The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 77.2 um), the Gilbert cell above it (79.2 to 203.29 um) and the LO balun on top (205.29 to 320.44 um). The cell is 127.4 um wide and 320.4 um tall (40,837 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
+The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 80.39 um), the Gilbert cell above it (82.39 to 206.48 um) and the LO balun on top (208.48 to 323.63 um). The cell is 127.4 um wide and 323.6 um tall (41,243 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
 
 Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine at x = -62.92 um, and each vss strap east to a vss spine at x = 62.92 um. Both spines are 1.6 um wide and run the full height of the cell.
 
@@ -589,19 +591,19 @@ Every port is labelled in the top cell on the pin of the block that owns it. The
      - top edge, on the axis
    * - ifx_p, ifx_n
      - met4
-     - west and east edges of the Gilbert cell, at y = 160.65 um
+     - west and east edges of the Gilbert cell, at y = 163.84 um
    * - ib_gm, ib_sw
      - met4
-     - west edge of the Gilbert cell, at y = 109.44 and 182.79 um
+     - west edge of the Gilbert cell, at y = 112.63 and 185.98 um
    * - ib_rf
      - met4
-     - top edge of the RF balun, at (32.66, 77.2) um
+     - top edge of the RF balun, at (32.66, 80.39) um
    * - ib_lo
      - met4
-     - west edge of the LO balun, at (-53.92, 246.37) um
+     - west edge of the LO balun, at (-53.92, 249.56) um
    * - pd
      - met4
-     - both balun pins, at (34.5, 77.2) and (34.5, 205.29) um
+     - both balun pins, at (34.5, 80.39) and (34.5, 208.48) um
 
 Verification
 ~~~~~~~~~~~~
@@ -610,7 +612,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
    signoff run core.toml --only drc,lvs,pex -j 2
 
-All three pass with no error. Netgen matches 99 devices and the 11 ports, and the extraction holds 2,864 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+All three pass with no error. Netgen matches 91 devices and the 11 ports. Magic extracts every finger as its own MOSFET, 532 in all, and the extraction holds 2,862 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
 
 The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
 

@@ -227,6 +227,13 @@ def fingers(size, parts=1):
     return round(size["w"] / nf, 3), size["l"], nf // parts
 
 
+def split(size, parts):
+    """Finger width, length and fingers of each part of a MOSFET split as evenly as its fingers allow, smaller parts first."""
+    w, l, nf = fingers(size)
+    least, extra = divmod(nf, parts)
+    return [(w, l, least + (1 if index >= parts - extra else 0)) for index in range(parts)]
+
+
 # device tiles: every terminal brought to a met2 bar across the device
 
 class Tile:
@@ -745,7 +752,7 @@ def rf_balun():
     cs = mos("nfet", *fingers(size["xmcs"]))
     cg_rep = mos("nfet", *fingers(size["xmcgrep"]))
     cs_rep = mos("nfet", *fingers(size["xmcsrep"]))
-    sink = mos("nfet", *fingers(size["xmsink"], 2))
+    sink_west, sink_east = (mos("nfet", *part) for part in split(size["xmsink"], 2))
     sink_ref = mos("nfet", *fingers(size["xmsinkdiode"]))
     ref, ref_out, shift = (mos("nfet", *fingers(size[name])) for name in ("xmdiode", "xmref", "xmshift"))
     pcg, pcs, pdiode, psink = (mos("pfet", *fingers(size[name])) for name in ("xpcgrep", "xpcsrep", "xppdiode", "xpsink"))
@@ -796,17 +803,18 @@ def rf_balun():
         r.plate("cs_gate", cap, "top", "met4")
         r.plate("rf_x", cap, "bottom", "met4")
         r.plate("rf_x", cap, "ring", "met3")
-    top = y_c2 + ccg.ring[3]
+    top_caps = y_c2 + ccg.ring[3]
 
-    # row one: sink halves around their reference, CG and CS with their replicas outside
+    # row one: sink parts around their reference, CG and CS with their replicas outside
+    # CG and CS stand clear of the sink gate line at x = -16 um and the CS replica feed at 19 um.
     y_r1 = top_in + 2.2
-    sinks = row(cell, [sink, sink_ref, sink], 0, y_r1 - sink.ring[1])
-    x_pair = sinks[2].x + sink.ring[2] + gap + max(cg.ring[2], cs.ring[2])
+    sinks = row(cell, [sink_west, sink_ref, sink_east], 0, y_r1 - sink_ref.ring[1])
+    x_pair = 20.77
     cg_at = put(cell, cg, -x_pair, y_r1 - cg.ring[1])
     cs_at = put(cell, cs, x_pair, y_r1 - cs.ring[1], True)
     cg_rep_at = put(cell, cg_rep, cg_at.x + cg.ring[0] + 0.17 - cg_rep.ring[2], y_r1 - cg_rep.ring[1])
     cs_rep_at = put(cell, cs_rep, cs_at.x + cs.ring[2] - 0.17 - cs_rep.ring[0], y_r1 - cs_rep.ring[1])
-    top_r1 = y_r1 + 2 * max(cg.ring[3], cs.ring[3])
+    top_r1 = y_r1 + 2 * max(cg.ring[3], cs.ring[3], sink_ref.ring[3])
     y_land = top_in + 1.75
     y_vss = y_r1 + 1.0
     tie(cell, cg_rep_at.x + cg_rep.ring[0], top_in + 0.8, cs_rep_at.x + cs_rep.ring[2], top_in + 1.4)
@@ -854,6 +862,9 @@ def rf_balun():
     ref_at = put(cell, ref, x_ref, y_ref)
     ref_out_at = put(cell, ref_out, x_ref, y_ref + ref.ring[3] + stack - ref_out.ring[1])
 
+    # The top edge keeps 1.05 um over the CG feed for the pd track and the pins, and stays at or above the caps' columns.
+    top = max(top_caps, y_p3 + pcg.ring[3] + 1.05)
+
     # input strips paired at the gaps, down to a bus on the bottom edge
     west, east = in_caps[0].bar("bottom"), in_caps[3].bar("bottom")
     for first, second in ((in_caps[0], in_caps[1]), (in_caps[2], in_caps[3])):
@@ -881,12 +892,12 @@ def rf_balun():
     # Drain lines leave upwards and source lines downwards, so a drain and a source share each x.
     drains = [cg_at.x - 1.5, cg_at.x + 0.6]
     rf_lines = [(cg_at, "s", x) for x in drains]
-    rf_lines += [(placed, "d", placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-2.75, 2.75)]
+    rf_lines += [(placed, "d", placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-1.4, 1.4)]
     for placed, bar, x in rf_lines:
         r.line("rf_x", x, placed.bar(bar)[3], y_land, bars=[(placed, bar)], width=0.9)
         r.step("rf_x", x, y_land, 0.9, 0.9)
         r.fill("met4", "rf_x", (x - 0.5, plate_top - 0.3, x + 0.5, y_land + 0.45))
-    x = sinks[0].x + 2.75
+    x = sinks[0].x + 1.4
     pin(cell, "met4", "rf_x", x - 0.5, plate_top - 0.2, x + 0.5, plate_top + 0.4)
 
     # row one: gates, diodes and sources
@@ -897,7 +908,7 @@ def rf_balun():
     g0, g2 = sinks[0].bar("g"), sinks[2].bar("g")
     rect(cell, "met2", g0[2] - 0.1, g0[1], g2[0] + 0.1, g0[3])
     sources = [(cs_at, -x) for x in drains]
-    sources += [(placed, placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-5.5, 0.0, 5.5)]
+    sources += [(placed, placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-2.8, 0.0, 2.8)]
     for placed, x in sources:
         r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=0.9)
         r.step("vss", x, y_vss, 0.9, 0.9)
