@@ -3,15 +3,15 @@
 .subckt lbm_gilbert vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_gm ib_sw rf_gp rf_gn lo_gp lo_gn sw_p sw_n src_p src_n
 
 * tail mirror
-xref_gm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA reference
-xtail tail ib_gm vss vss sky130_fd_pr__nfet_01v8 w=430 l=0.5 nf=86 ad=62.35 as=63.8 pd=454.94 ps=465.52 $ 1.6 mA, ratio trimmed for CLM at low Vds
+xref_gm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ 100 uA reference
+xtail tail ib_gm vss vss sky130_fd_pr__nfet_01v8 w=425 l=0.5 nf=34 ad=61.625 as=65.25 pd=434.86 ps=460.44 $ 1.56 mA, 12.5 um fingers as xref_gm
 
 * pfet legs for replica and bleeders
-xleg pmir ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 100 uA into pfet diode
-xpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vov for bleeder headroom
-xprep rf_bias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 100 uA into pair replica
-xbleed_p if_p pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 250 uA bleeder
-xbleed_n if_n pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 250 uA bleeder
+xleg pmir ib_gm vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ 100 uA into pfet diode
+xpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ low Vov for bleeder headroom
+xprep rf_bias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 100 uA into pair replica
+xbleed_p if_p pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 250 uA bleeder
+xbleed_n if_n pmir vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 250 uA bleeder
 
 * pair gate bias
 * The replica runs at the pair current density, and its source resistor stands for the

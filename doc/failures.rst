@@ -37,7 +37,7 @@ Bias pins left floating
    The diodes' nets were named apart from the ports ib_gm and ib_sw, so the bias currents went nowhere. The diodes now sit on the port nets.
 
 Tail current 11 percent low
-   Channel-length modulation at L = 0.5 um, with the reference diode at about 0.8 V of Vds and the tail at 0.2 to 0.27 V, gave 1.42 mA against 1.6 mA. The mirror ratio is now 86 to 5 fingers and the tail is wider to lower its Vdsat.
+   Channel-length modulation at L = 0.5 um, with the reference diode at about 0.8 V of Vds and the tail at 0.2 to 0.27 V, gave 1.42 mA against 1.6 mA. The mirror ratio became 86 to 5 fingers of 5 um, and the tail wider to lower its Vdsat. The mirror is now drawn with 12.5 um fingers, 34 to 2, which gives 1.56 mA at tt.
 
 Low pair gm
    At 25 uA/um the pair needed 0.89 V of Vgs and the cell gained only 0.65 dB. The pair is now 64 um, the quad 32 um and the loads 700 ohm, for 1.76 dB at tt.
@@ -175,3 +175,11 @@ pd line inside the coupling halo of rf_n and lo_n (extraction)
 
 pd via against the RF balun's CS caps (capm.2b_a, capm.11)
    The lower met4 piece of that route first ran in the middle of the 2 um gap, and its via to the met3 line landed 0.75 um above the top edge of the RF balun's CS coupling caps. The KLayout deck keeps other met3 1.2 um from a bottom plate, and Magic keeps it 1.34 um from the cap. The piece now runs 1.5 um above the balun.
+
+These were met while the Gilbert cell's tail mirror and pfet mirror were redrawn with wider fingers.
+
+Tail vss lines on the strap's via stacks (via3.1_b, via3.2)
+   The middle vss line of each tail half first ran at x = -8.2 and 8.2 um, over the via stacks that tie the vss strap at -8.5 and 8.5 um. Its two by two via3 array overlapped the stack's array without lining up, and KLayout read the merged cuts as oversized via3 and cuts under the spacing. The lines now run at -7.4 and 7.4 um.
+
+xleg's vss via beside a via stack (via3.2)
+   xleg's vss line first took the outer side of the tile at x = 17.55 um, where its via3 on the vss track came 0.05 um from the array of the via stack at 18 um. The vss and pmir lines of xleg changed sides.

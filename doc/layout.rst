@@ -43,7 +43,7 @@ Gilbert cell
 Floorplan
 ~~~~~~~~~
 
-The cell is 61.5 um wide and 124.1 um tall (7,632 um2). The MIM capacitors take 1,778 um2 of it. From the bottom edge up it holds these bands, with a routing channel of met4 tracks between each two.
+The cell is 61.5 um wide and 124.0 um tall (7,624 um2). The MIM capacitors take 1,778 um2 of it. From the bottom edge up it holds these bands, with a routing channel of met4 tracks between each two.
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +53,11 @@ The cell is 61.5 um wide and 124.1 um tall (7,632 um2). The MIM capacitors take 
    * - RF input
      - xcrf_p and xcrf_n, with xrgp, xrrep and xrgn between them
    * - Tail
-     - two rows: xref_gm, half of xtail and xleg below, xrdeg_p, the other half of xtail and xrdeg_n above
+     - one row: xrdeg_p, xref_gm, the two halves of xtail, xleg and xrdeg_n
    * - gm pair
-     - two rows of the pair halves with dummies, xrep at the west end, and the pfet diodes xprep (west) and xpdio (east) at the sides
+     - two rows of the pair halves with dummies, and xrep at the west end
    * - Quad
-     - two rows of the quad halves, the bleeders xbleed_p (west) and xbleed_n (east) over the pfet diodes, and the loads xrl_p and xrl_n at the sides
+     - two rows of the quad halves, the pfet rows xprep and xbleed_p (west) and xpdio and xbleed_n (east) beside them, and the loads xrl_p and xrl_n at the sides
    * - Quad bias
      - xrlgp, xrlob and xrlgn, with xref_sw and xsw_mir at the west end
    * - LO and IF
@@ -70,7 +70,7 @@ Matching
 
 The gm pair is drawn as four halves of 8 fingers in two rows, xgm_p over xgm_n in the west column and xgm_n over xgm_p in the east column, so the two devices share one centroid. Each row ends in two 2-finger dummies on both sides, except that the west end of the lower row holds the pair replica xrep, of the same finger width and length as the pair. The quad is a cross-quad of 4-finger halves, with the rows [xsw1 xsw2 xsw4 xsw3] over [xsw3 xsw4 xsw2 xsw1], which gives all four devices the centroid of the array. Two halves in one column always share their drain net, so one line serves both.
 
-The tail is split into two equal halves of 43 fingers stacked in one column, with xref_gm and xleg beside the lower half. The bleeders are split into halves of 15 fingers, stacked over the pfet diodes in two mirrored columns, xbleed_p with xprep on the west side and xbleed_n with xpdio on the east side. The loads, the RF and LO coupling caps, the degeneration resistors and both pairs of gate-feed resistors are placed as mirror images about the axis.
+The tail mirror has 12.5 um fingers throughout. The tail is split into two equal halves of 17 fingers, which abut on the axis, and xref_gm and xleg (2 fingers each) stand beside them in the same row, so the reference, the leg and the tail share one row. The pfet mirror has 15 um fingers. Each bleeder is one 10-finger tile, abutting a 4-finger pfet diode on its inner side, in two rows mirrored about the axis, xbleed_p with xprep on the west side and xbleed_n with xpdio on the east side. The gate bars and the source bars of each row are joined in met2 across the shared ring edge. The loads, the RF and LO coupling caps, the degeneration resistors and both pairs of gate-feed resistors are placed as mirror images about the axis.
 
 The axis maps rf_p to rf_n, lo_p to lo_n, sw_p to sw_n and src_p to src_n. It cannot swap if_p and if_n as well, because exchanging both the RF and the LO polarity leaves the IF polarity unchanged (xsw1 maps to xsw3, and xsw2 to xsw4). The IF loads are therefore mirrored by position only.
 
@@ -79,7 +79,7 @@ The dummies have every terminal tied to vss. Netgen drops shorted dummies, so LV
 Supplies
 ~~~~~~~~
 
-Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) hangs from one met4 branch, 1.2 um wide, that touches the vdd strap through a single via4 on the axis. The quad gate-bias resistor xrlob takes its vdd 0.8 um from that via, and the loads take theirs at the ends of the branch. The drops below are worked out by hand from the drawn geometry, with the kit's sheet and contact resistances (met3 and met4 0.047 ohm/sq, via3 3.41 ohm, via2 3.41 ohm, via1 4.5 ohm each cut) and the currents of ``gilbert_op`` at tt (1.89 mA into vdd).
+Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) hangs from one met4 branch, 1.2 um wide, that touches the vdd strap through a single via4 on the axis. The quad gate-bias resistor xrlob takes its vdd 0.8 um from that via, and the loads take theirs at the ends of the branch. The drops below are worked out by hand from the drawn geometry, with the kit's sheet and contact resistances (met3 and met4 0.047 ohm/sq, via3 3.41 ohm, via2 3.41 ohm, via1 4.5 ohm each cut) and the currents of ``gilbert_op`` at tt (1.86 mA into vdd).
 
 .. list-table::
    :header-rows: 1
@@ -93,17 +93,17 @@ Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) h
      - 0.8 um of branch, one via3, 3 um of 0.3 um met3, the via2 and via1 arrays at its end
      - 0.5 mV
    * - xrl_p, xrl_n
-     - 0.55 mA each
+     - 0.53 mA each
      - 27 um of branch (0.8 mV), four via3 (0.5 mV), 8 um of 0.9 um met3 (0.2 mV), the via2 and via1 arrays at the end (0.2 mV)
      - 1.7 mV
    * - xbleed and its pfet diode
-     - 0.35 mA a column
-     - 15 to 19 um of branch (0.6 mV), two lines each with one via3 (0.6 mV), about 9 um of 0.3 um met3 (0.3 mV)
-     - 1.5 mV
+     - 0.35 mA a row
+     - 13 to 20 um of branch (0.4 to 0.6 mV), three lines each with one via3 (0.4 mV), about 14 um of 0.3 um met3 (0.3 mV)
+     - 1.1 to 1.3 mV
 
-The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.18 V at ss_cold and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.8 mV at 1.9 mA) moves every branch alike. The diode and bleeders of each pfet column share their supply lines, so their sources differ by well under 0.3 mV.
+The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.18 V at ss_cold and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.7 mV at 1.86 mA) moves every branch alike. The diode and the bleeder of each pfet row have their source bars joined and share three supply lines, so their sources differ by well under 0.3 mV.
 
-On the vss side the tail returns its 1.6 mA through six 0.9 um lines, each with four via3 onto the 1.2 um vss track under the strap, about 0.3 mV above the track. xref_gm returns 0.1 mA through one line and via3, also about 0.3 mV, so the tail mirror sees no offset from the wiring. The vss strap is tied to the track by six via4, and met3 spines at both sides join the vss tracks of every channel.
+On the vss side the tail returns its 1.56 mA through six 0.9 um lines, three under each half, each with four via3 onto the 1.2 um vss track under the strap, about 0.3 mV above the track. xref_gm returns 0.1 mA through one line, whose via3 meets the via stack beside it, about 0.2 mV above the track. The 0.1 mV between the two moves the tail current by under 0.1 percent. The vss strap is tied to the track by six via4, and met3 spines at both sides join the vss tracks of every channel.
 
 Ports
 ~~~~~
@@ -122,13 +122,13 @@ Ports
      - top edge, at x = -28.2 and 28.2 um
    * - if_p, if_n
      - met4
-     - west and east edges, both at y = 81.45 um
+     - west and east edges, both at y = 81.33 um
    * - ib_gm, ib_sw
      - met4
-     - west edge, at y = 30.24 and 103.59 um
+     - west edge, at y = 30.24 and 103.47 um
    * - vdd
      - met5
-     - strap across the cell at y = 85.85 um, 1.6 um wide
+     - strap across the cell at y = 85.73 um, 1.6 um wide
    * - vss
      - met5
      - strap across the cell at y = 29.04 um, 1.6 um wide
@@ -161,16 +161,16 @@ The block bench ``gilbert_conv`` was run at tt on the schematic and, with the bl
      - 1.92 dB
      - 1.44 dB
    * - IF common mode
-     - 1.403 V
-     - 1.403 V
+     - 1.413 V
+     - 1.413 V
    * - supply current
-     - 2.096 mA
-     - 2.096 mA
+     - 2.066 mA
+     - 2.066 mA
    * - LO leakage at the IF
-     - -291 dB
-     - -60.9 dB
+     - -263 dB
+     - -60.8 dB
 
-The extraction holds 855 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
+The extraction holds 768 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
 
 The differential pairs that the design review asked to hold to a budget come out as follows (total wiring capacitance of each net).
 
@@ -187,8 +187,8 @@ The differential pairs that the design review asked to hold to a budget come out
      - 30.1 fF
      - 30.0 fF
    * - rf_gp, rf_gn
+     - 69.4 fF
      - 69.3 fF
-     - 69.2 fF
    * - sw_p, sw_n
      - 46.5 fF
      - 45.4 fF
@@ -558,7 +558,7 @@ The extraction for sign-off is capacitance only, and wire and contact resistance
 Core
 ----
 
-The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 77.2 um), the Gilbert cell above it (79.2 to 203.29 um) and the LO balun on top (205.29 to 320.44 um). The cell is 127.4 um wide and 320.4 um tall (40,837 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
+The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 77.2 um), the Gilbert cell above it (79.2 to 203.17 um) and the LO balun on top (205.17 to 320.32 um). The cell is 127.4 um wide and 320.3 um tall (40,822 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
 
 Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine at x = -62.92 um, and each vss strap east to a vss spine at x = 62.92 um. Both spines are 1.6 um wide and run the full height of the cell.
 
@@ -589,19 +589,19 @@ Every port is labelled in the top cell on the pin of the block that owns it. The
      - top edge, on the axis
    * - ifx_p, ifx_n
      - met4
-     - west and east edges of the Gilbert cell, at y = 160.65 um
+     - west and east edges of the Gilbert cell, at y = 160.53 um
    * - ib_gm, ib_sw
      - met4
-     - west edge of the Gilbert cell, at y = 109.44 and 182.79 um
+     - west edge of the Gilbert cell, at y = 109.44 and 182.67 um
    * - ib_rf
      - met4
      - top edge of the RF balun, at (32.66, 77.2) um
    * - ib_lo
      - met4
-     - west edge of the LO balun, at (-53.92, 246.37) um
+     - west edge of the LO balun, at (-53.92, 246.25) um
    * - pd
      - met4
-     - both balun pins, at (34.5, 77.2) and (34.5, 205.29) um
+     - both balun pins, at (34.5, 77.2) and (34.5, 205.17) um
 
 Verification
 ~~~~~~~~~~~~
@@ -610,7 +610,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
    signoff run core.toml --only drc,lvs,pex -j 2
 
-All three pass with no error. Netgen matches 99 devices and the 11 ports, and the extraction holds 2,864 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+All three pass with no error. Netgen matches 91 devices and the 11 ports, and the extraction holds 2,777 fF of wiring capacitance. Magic extracts each drawn finger as a MOSFET of its own, 442 in all, and the time of every transient on the extracted core grows with that count, so bias devices are drawn with wide fingers. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
 
 The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
 

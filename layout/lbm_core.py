@@ -460,7 +460,7 @@ def gilbert():
     tail = mos("nfet", *fingers(size["xtail"], 2))
     reference = mos("nfet", *fingers(size["xref_gm"]))
     bias = mos("nfet", *fingers(size["xref_sw"]))
-    bleed = mos("pfet", *fingers(size["xbleed_p"], 2))
+    bleed = mos("pfet", *fingers(size["xbleed_p"]))
     diode = mos("pfet", *fingers(size["xpdio"]))
     rgate, rrep, rdeg = (res(size[name]["w"], size[name]["l"]) for name in ("xrgp", "xrrep", "xrdeg_p"))
     rlob, rlo, rload = (res(size[name]["w"], size[name]["l"]) for name in ("xrlob", "xrlgp", "xrl_p"))
@@ -484,16 +484,14 @@ def gilbert():
     c1 = {"vss": y_vss1, "ib_gm": y_vss1 + 1.2}
     tie(cell, -27.5, y_vss1 - 0.45, 27.5, y_vss1 + 0.45)
 
-    # tail mirror and degeneration
-    y_t1 = c1["ib_gm"] + 0.6 + tail.ring[3]
-    y_t2 = y_t1 + tail.ring[3] + stack + rdeg.ring[3]
-    t_low = put(cell, tail, 0, y_t1)
-    t_up = put(cell, tail, 0, y_t2)
-    x_reference = tail.ring[2] + gap + reference.ring[2]
-    ref_gm, leg = put(cell, reference, -x_reference, y_t1), put(cell, reference, x_reference, y_t1, True)
-    x_rdeg = tail.ring[2] + gap + rdeg.ring[2]
-    rdeg_p, rdeg_n = put(cell, rdeg, -x_rdeg, y_t2), put(cell, rdeg, x_rdeg, y_t2, True)
-    top_t = y_t2 + rdeg.ring[3]
+    # tail mirror and degeneration in one row, the tail halves either side of the axis
+    y_t = c1["ib_gm"] + 0.6 + tail.ring[3]
+    t_west, t_east = row(cell, [tail, tail], 0, y_t)
+    x_reference = t_east.x + tail.ring[2] + gap + reference.ring[2]
+    ref_gm, leg = put(cell, reference, -x_reference, y_t), put(cell, reference, x_reference, y_t, True)
+    x_rdeg = x_reference + reference.ring[2] + gap + rdeg.ring[2]
+    rdeg_p, rdeg_n = put(cell, rdeg, -x_rdeg, y_t), put(cell, rdeg, x_rdeg, y_t, True)
+    top_t = y_t + tail.ring[3]
     c2 = tracks(top_t, ["rf_gp", "rf_gn", "rf_bias", "rep_src", "tail", "src_p", "src_n", "pmir", "vss"])
 
     # gm pair as a cross-coupled pair of halves, dummies and the replica at the ends
@@ -511,20 +509,18 @@ def gilbert():
     q_up = row(cell, [quad] * 4, 0, y_q2)
     top_q = y_q2 + quad.ring[3]
 
-    # pfet mirror columns, bleeders over the diode (right) and the replica feed (left)
-    x_bleed = 10.0 + bleed.ring[2]
+    # pfet rows beside the quad, each bleeder abutting the diode (east) or the replica feed (west)
     x_diode = 10.0 + diode.ring[2]
-    y_b2 = top_q - bleed.ring[3]
-    y_b1 = y_b2 - 2 * bleed.ring[3] - stack
-    y_d = y_b1 - 2 * bleed.ring[3] - stack
-    bleed_p = [put(cell, bleed, -x_bleed, y, True) for y in (y_b2, y_b1)]
-    bleed_n = [put(cell, bleed, x_bleed, y) for y in (y_b2, y_b1)]
-    prep, pdio = put(cell, diode, -x_diode, y_d, True), put(cell, diode, x_diode, y_d)
+    x_bleed = x_diode + diode.ring[2] - 0.17 + bleed.ring[2]
+    y_p = top_q - bleed.ring[3]
+    prep, pdio = put(cell, diode, -x_diode, y_p, True), put(cell, diode, x_diode, y_p)
+    bleed_p, bleed_n = put(cell, bleed, -x_bleed, y_p, True), put(cell, bleed, x_bleed, y_p)
+    x_pfet = x_bleed + bleed.ring[2]
     for side in (-1, 1):
-        rect(cell, "nwell", side * 9.8, y_d - diode.ring[3] - 0.2, side * (x_bleed + bleed.ring[2] + 0.2), top_q + 0.2)
+        rect(cell, "nwell", side * 9.8, y_p - bleed.ring[3] - 0.2, side * (x_pfet + 0.2), top_q + 0.2)
 
     # loads
-    x_load = x_bleed + bleed.ring[2] + 0.9 + rload.ring[2]
+    x_load = x_pfet + 0.9 + rload.ring[2]
     y_load = (y_q1 - quad.ring[3] + top_q) / 2
     rl_p, rl_n = put(cell, rload, -x_load, y_load, True), put(cell, rload, x_load, y_load)
     c4 = tracks(top_q, ["if_p", "if_n", "lo_gp", "lo_gn", "vss"])
@@ -574,20 +570,26 @@ def gilbert():
     r.line("vss", 0.2, rrep_at.bar("sub")[1], rrep_at.bar("b")[3], bars=[(rrep_at, "sub"), (rrep_at, "b")])
     r.line("vss", -1.25, rrep_at.bar("sub")[1], c1["vss"], bars=[(rrep_at, "sub")], ends=[c1["vss"]])
 
-    # tail: shared lines through both rows
-    for x in (-14.0, -10.0, -5.0, 5.0, 10.0, 14.0):
-        r.line("tail", x, t_low.bar("d")[1], c2["tail"], bars=[(t_low, "d"), (t_up, "d")], ends=[c2["tail"]])
-    for x in (-15.5, -12.0, -6.5, 6.5, 12.0, 15.5):
-        r.line("vss", x, t_up.bar("s")[3], c1["vss"], bars=[(t, b) for t in (t_up, t_low) for b in ("s", "b")], width=0.9)
-        r.step("vss", x, c1["vss"], 0.9, 0.9)
-    for x in (-16.9, 16.9):
-        r.line("ib_gm", x, t_up.bar("g")[3], c1["ib_gm"], bars=[(t_up, "g"), (t_low, "g")], ends=[c1["ib_gm"]])
-    r.line("ib_gm", ref_gm.x + 0.8, ref_gm.bar("g")[3], c1["ib_gm"], bars=[(ref_gm, "g"), (ref_gm, "d")], ends=[c1["ib_gm"]])
+    # tail halves
+    # The x values keep clear of the gate-feed, rf_bias and rep_src lines that rise through the band,
+    # and of the vss via stacks at 8.5 um, whose via3 arrays would merge with those of a 0.9 um line.
+    for side, half in ((-1, t_west), (1, t_east)):
+        for x in (4.2, 6.4, 10.3):
+            r.line("tail", side * x, half.bar("d")[1], c2["tail"], bars=[(half, "d")], ends=[c2["tail"]])
+        for x in (5.0, 7.4, 12.3):
+            r.line("vss", side * x, half.bar("s")[3], c1["vss"], bars=[(half, "s"), (half, "b")], width=0.9)
+            r.step("vss", side * x, c1["vss"], 0.9, 0.9)
+        r.line("ib_gm", side * 13.5, half.bar("g")[3], c1["ib_gm"], bars=[(half, "g")], ends=[c1["ib_gm"]])
+
+    # reference, pfet leg and degeneration
+    # xleg's vss line is on its inner side, since its via3 would come 0.05 um from the via stack at 18 um.
+    r.line("ib_gm", ref_gm.x + 0.4, ref_gm.bar("g")[3], c1["ib_gm"], bars=[(ref_gm, "g"), (ref_gm, "d")], ends=[c1["ib_gm"]])
+    r.line("vss", ref_gm.x - 0.4, ref_gm.bar("s")[3], c1["vss"], bars=[(ref_gm, "s"), (ref_gm, "b")], ends=[c1["vss"]])
     r.line("ib_gm", leg.x, leg.bar("g")[3], c1["ib_gm"], bars=[(leg, "g")], ends=[c1["ib_gm"]])
-    r.line("pmir", leg.x - 1.6, leg.bar("d")[1], c2["pmir"], bars=[(leg, "d")], ends=[c2["pmir"]])
-    for placed, rd, side in ((ref_gm, rdeg_p, -1), (leg, rdeg_n, 1)):
-        x = placed.x - 0.8 if side < 0 else placed.x + 1.6
-        r.line("vss", x, rd.bar("sub")[3], c1["vss"], bars=[(rd, "sub"), (placed, "s"), (placed, "b")], ends=[c1["vss"]])
+    r.line("pmir", leg.x + 0.65, leg.bar("d")[1], c2["pmir"], bars=[(leg, "d")], ends=[c2["pmir"]])
+    r.line("vss", leg.x - 0.65, leg.bar("s")[3], c1["vss"], bars=[(leg, "s"), (leg, "b")], ends=[c1["vss"]])
+    for rd, side in ((rdeg_p, -1), (rdeg_n, 1)):
+        r.line("vss", rd.x, rd.bar("sub")[3], c1["vss"], bars=[(rd, "sub")], ends=[c1["vss"]])
         net = "src_" + ("p" if side < 0 else "n")
         r.line(net, rd.x + side * 1.5, rd.bar("a")[1], c2[net], bars=[(rd, "a")], ends=[c2[net]])
         r.line("tail", rd.x - side * 1.5, rd.bar("b")[1], c2["tail"], bars=[(rd, "b")], ends=[c2["tail"]])
@@ -642,17 +644,18 @@ def gilbert():
             rail = t[0].bar("b")
             cuts(cell, "met2", x - 0.15, rail[1], x + 0.15, rail[3], pad=False)
 
-    # pfet columns
-    for side, column, base, net in ((-1, bleed_p, prep, "if_p"), (1, bleed_n, pdio, "if_n")):
-        x0 = column[0].x
-        tiles = column + [base]
-        r.line("pmir", x0 - side * 4.0, column[0].bar("g")[3], c2["pmir"],
-               bars=[(t, "g") for t in tiles] + ([(base, "d")] if side > 0 else []), ends=[c2["pmir"]])
-        for offset in (-2.0, 2.0):
-            r.line("vdd", x0 + offset, base.bar("b")[1], c4["vdd"], bars=[(t, b) for t in tiles for b in ("s", "b")], ends=[c4["vdd"]])
-        for offset in (0.0, 4.5):
-            r.line(net, x0 + side * offset, column[1].bar("d")[1], c4["if_p"], bars=[(t, "d") for t in column], ends=[c4["if_p"]])
-    r.line("rf_bias", prep.x - 1.185, prep.bar("d")[3], c2["rf_bias"], bars=[(prep, "d")], ends=[c2["rf_bias"]])
+    # pfet rows, gate and source bars joined in met2 across the shared ring edge
+    for side, bleeder, base, net in ((-1, bleed_p, prep, "if_p"), (1, bleed_n, pdio, "if_n")):
+        for name in ("g", "s"):
+            bars = (base.bar(name), bleeder.bar(name))
+            rect(cell, "met2", min(b[0] for b in bars), bars[0][1], max(b[2] for b in bars), bars[0][3])
+        r.line("pmir", base.x, base.bar("g")[3], c2["pmir"], bars=[(base, "g")] + ([(base, "d")] if side > 0 else []), ends=[c2["pmir"]])
+        r.line("vdd", base.x + side * 0.65, base.bar("b")[1], c4["vdd"], bars=[(base, "s"), (base, "b")], ends=[c4["vdd"]])
+        for offset in (-3.2, 0.6):
+            r.line("vdd", bleeder.x + side * offset, bleeder.bar("b")[1], c4["vdd"], bars=[(bleeder, "s"), (bleeder, "b")], ends=[c4["vdd"]])
+        for offset in (-1.3, 2.6):
+            r.line(net, bleeder.x + side * offset, bleeder.bar("d")[1], c4["if_p"], bars=[(bleeder, "d")], ends=[c4["if_p"]])
+    r.line("rf_bias", prep.x + 0.65, prep.bar("d")[3], c2["rf_bias"], bars=[(prep, "d")], ends=[c2["rf_bias"]])
 
     # loads
     for side, load, net in ((-1, rl_p, "if_p"), (1, rl_n, "if_n")):
@@ -698,9 +701,9 @@ def gilbert():
     r.track("rf_gn", c2["rf_gn"], -1.7, 3.3)
     r.track("src_p", c2["src_p"], rdeg_p.x - 1.5, 0.9)
     r.track("src_n", c2["src_n"], -0.9, rdeg_n.x + 1.5)
-    r.track("rf_bias", c2["rf_bias"], prep.x - 1.185, -0.55)
+    r.track("rf_bias", c2["rf_bias"], prep.x + 0.65, -0.55)
     r.track("rep_src", c2["rep_src"], rep.x + 0.4, 0.6)
-    r.track("pmir", c2["pmir"], -x_bleed + 4.0, leg.x - 1.6)
+    r.track("pmir", c2["pmir"], prep.x, leg.x + 0.65)
     r.track("lo_gp", c4["lo_gp"], -11.0, 4.3)
     r.track("lo_gn", c4["lo_gn"], -4.3, 11.0)
     r.track("if_p", c4["if_p"], -edge, 4.96)
