@@ -43,7 +43,7 @@ Gilbert cell
 Floorplan
 ~~~~~~~~~
 
-The cell is 61.5 um wide and 124.1 um tall (7,632 um2). The MIM capacitors take 1,778 um2 of it. From the bottom edge up it holds these bands, with a routing channel of met4 tracks between each two.
+The cell is 61.5 um wide and 124.0 um tall (7,624 um2). The MIM capacitors take 1,778 um2 of it. From the bottom edge up it holds these bands, with a routing channel of met4 tracks between each two.
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +53,11 @@ The cell is 61.5 um wide and 124.1 um tall (7,632 um2). The MIM capacitors take 
    * - RF input
      - xcrf_p and xcrf_n, with xrgp, xrrep and xrgn between them
    * - Tail
-     - two rows: xref_gm, half of xtail and xleg below, xrdeg_p, the other half of xtail and xrdeg_n above
+     - one row: xrdeg_p, xref_gm, the two halves of xtail, xleg and xrdeg_n
    * - gm pair
-     - two rows of the pair halves with dummies, xrep at the west end, and the pfet diodes xprep (west) and xpdio (east) at the sides
+     - two rows of the pair halves with dummies, and xrep at the west end
    * - Quad
-     - two rows of the quad halves, the bleeders xbleed_p (west) and xbleed_n (east) over the pfet diodes, and the loads xrl_p and xrl_n at the sides
+     - two rows of the quad halves, the pfet rows xprep and xbleed_p (west) and xpdio and xbleed_n (east) beside them, and the loads xrl_p and xrl_n at the sides
    * - Quad bias
      - xrlgp, xrlob and xrlgn, with xref_sw and xsw_mir at the west end
    * - LO and IF
@@ -70,7 +70,7 @@ Matching
 
 The gm pair is drawn as four halves of 8 fingers in two rows, xgm_p over xgm_n in the west column and xgm_n over xgm_p in the east column, so the two devices share one centroid. Each row ends in two 2-finger dummies on both sides, except that the west end of the lower row holds the pair replica xrep, of the same finger width and length as the pair. The quad is a cross-quad of 4-finger halves, with the rows [xsw1 xsw2 xsw4 xsw3] over [xsw3 xsw4 xsw2 xsw1], which gives all four devices the centroid of the array. Two halves in one column always share their drain net, so one line serves both.
 
-The tail is split into two equal halves of 43 fingers stacked in one column, with xref_gm and xleg beside the lower half. The bleeders are split into halves of 15 fingers, stacked over the pfet diodes in two mirrored columns, xbleed_p with xprep on the west side and xbleed_n with xpdio on the east side. The loads, the RF and LO coupling caps, the degeneration resistors and both pairs of gate-feed resistors are placed as mirror images about the axis.
+The tail mirror has 12.5 um fingers throughout. The tail is split into two equal halves of 17 fingers, which abut on the axis, and xref_gm and xleg (2 fingers each) stand beside them in the same row, so the reference, the leg and the tail share one row. The pfet mirror has 15 um fingers. Each bleeder is one 10-finger tile, abutting a 4-finger pfet diode on its inner side, in two rows mirrored about the axis, xbleed_p with xprep on the west side and xbleed_n with xpdio on the east side. The gate bars and the source bars of each row are joined in met2 across the shared ring edge. The loads, the RF and LO coupling caps, the degeneration resistors and both pairs of gate-feed resistors are placed as mirror images about the axis.
 
 The axis maps rf_p to rf_n, lo_p to lo_n, sw_p to sw_n and src_p to src_n. It cannot swap if_p and if_n as well, because exchanging both the RF and the LO polarity leaves the IF polarity unchanged (xsw1 maps to xsw3, and xsw2 to xsw4). The IF loads are therefore mirrored by position only.
 
@@ -79,7 +79,7 @@ The dummies have every terminal tied to vss. Netgen drops shorted dummies, so LV
 Supplies
 ~~~~~~~~
 
-Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) hangs from one met4 branch, 1.2 um wide, that touches the vdd strap through a single via4 on the axis. The quad gate-bias resistor xrlob takes its vdd 0.8 um from that via, and the loads take theirs at the ends of the branch. The drops below are worked out by hand from the drawn geometry, with the kit's sheet and contact resistances (met3 and met4 0.047 ohm/sq, via3 3.41 ohm, via2 3.41 ohm, via1 4.5 ohm each cut) and the currents of ``gilbert_op`` at tt (1.89 mA into vdd).
+Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) hangs from one met4 branch, 1.2 um wide, that touches the vdd strap through a single via4 on the axis. The quad gate-bias resistor xrlob takes its vdd 0.8 um from that via, and the loads take theirs at the ends of the branch. The drops below are worked out by hand from the drawn geometry, with the kit's sheet and contact resistances (met3 and met4 0.047 ohm/sq, via3 3.41 ohm, via2 3.41 ohm, via1 4.5 ohm each cut) and the currents of ``gilbert_op`` at tt (1.86 mA into vdd).
 
 .. list-table::
    :header-rows: 1
@@ -93,17 +93,17 @@ Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) h
      - 0.8 um of branch, one via3, 3 um of 0.3 um met3, the via2 and via1 arrays at its end
      - 0.5 mV
    * - xrl_p, xrl_n
-     - 0.55 mA each
+     - 0.53 mA each
      - 27 um of branch (0.8 mV), four via3 (0.5 mV), 8 um of 0.9 um met3 (0.2 mV), the via2 and via1 arrays at the end (0.2 mV)
      - 1.7 mV
    * - xbleed and its pfet diode
-     - 0.35 mA a column
-     - 15 to 19 um of branch (0.6 mV), two lines each with one via3 (0.6 mV), about 9 um of 0.3 um met3 (0.3 mV)
-     - 1.5 mV
+     - 0.35 mA a row
+     - 13 to 20 um of branch (0.4 to 0.6 mV), three lines each with one via3 (0.4 mV), about 14 um of 0.3 um met3 (0.3 mV)
+     - 1.1 to 1.3 mV
 
-The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.18 V at ss_cold and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.8 mV at 1.9 mA) moves every branch alike. The diode and bleeders of each pfet column share their supply lines, so their sources differ by well under 0.3 mV.
+The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.18 V at ss_cold and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.7 mV at 1.86 mA) moves every branch alike. The diode and the bleeder of each pfet row have their source bars joined and share three supply lines, so their sources differ by well under 0.3 mV.
 
-On the vss side the tail returns its 1.6 mA through six 0.9 um lines, each with four via3 onto the 1.2 um vss track under the strap, about 0.3 mV above the track. xref_gm returns 0.1 mA through one line and via3, also about 0.3 mV, so the tail mirror sees no offset from the wiring. The vss strap is tied to the track by six via4, and met3 spines at both sides join the vss tracks of every channel.
+On the vss side the tail returns its 1.56 mA through six 0.9 um lines, three under each half, each with four via3 onto the 1.2 um vss track under the strap, about 0.3 mV above the track. xref_gm returns 0.1 mA through one line, whose via3 meets the via stack beside it, about 0.2 mV above the track. The 0.1 mV between the two moves the tail current by under 0.1 percent. The vss strap is tied to the track by six via4, and met3 spines at both sides join the vss tracks of every channel.
 
 Ports
 ~~~~~
@@ -122,13 +122,13 @@ Ports
      - top edge, at x = -28.2 and 28.2 um
    * - if_p, if_n
      - met4
-     - west and east edges, both at y = 81.45 um
+     - west and east edges, both at y = 81.33 um
    * - ib_gm, ib_sw
      - met4
-     - west edge, at y = 30.24 and 103.59 um
+     - west edge, at y = 30.24 and 103.47 um
    * - vdd
      - met5
-     - strap across the cell at y = 85.85 um, 1.6 um wide
+     - strap across the cell at y = 85.73 um, 1.6 um wide
    * - vss
      - met5
      - strap across the cell at y = 29.04 um, 1.6 um wide
@@ -161,16 +161,16 @@ The block bench ``gilbert_conv`` was run at tt on the schematic and, with the bl
      - 1.92 dB
      - 1.44 dB
    * - IF common mode
-     - 1.403 V
-     - 1.403 V
+     - 1.413 V
+     - 1.413 V
    * - supply current
-     - 2.096 mA
-     - 2.096 mA
+     - 2.066 mA
+     - 2.066 mA
    * - LO leakage at the IF
-     - -291 dB
-     - -60.9 dB
+     - -263 dB
+     - -60.8 dB
 
-The extraction holds 855 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
+The extraction holds 768 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
 
 The differential pairs that the design review asked to hold to a budget come out as follows (total wiring capacitance of each net).
 
@@ -187,8 +187,8 @@ The differential pairs that the design review asked to hold to a budget come out
      - 30.1 fF
      - 30.0 fF
    * - rf_gp, rf_gn
+     - 69.4 fF
      - 69.3 fF
-     - 69.2 fF
    * - sw_p, sw_n
      - 46.5 fF
      - 45.4 fF
@@ -201,7 +201,7 @@ RF balun
 Floorplan
 ~~~~~~~~~
 
-The cell is 121.0 um wide and 80.4 um tall (9,730 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
+The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -211,15 +211,13 @@ The cell is 121.0 um wide and 80.4 um tall (9,730 um2), twice the width of the G
    * - Input coupling
      - xcin1 to xcin4 in one row, with the ``in`` bus under them along the bottom edge
    * - Row one
-     - xmcgrep and xmcg at the west, the two parts of the sink with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
+     - xmcgrep and xmcg at the west, the two sink halves with xmsinkdiode between them, xmcs and xmcsrep at the east, and a substrate tie under the whole row
    * - Outputs and loads
      - the output channel, then the loads p n p n with the power-down clamps xmpdcg and xmpdcs at the two ends of the row, xcphase and xrrep at the west and xrshift and xrcsbias at the east
    * - pfet mirror
      - xpcsrep, then xpsink beside xppdiode, then xpcgrep, all in one nwell, with xmshift, xmdiode and xmref in a column at the east
 
-The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end. Both columns start just above the input row and stop 3.2 um under the top edge, which keeps the strip that carries rf_x up to xccs1 short.
-
-Row one takes its height from the sink, whose 8 um fingers make it 9.4 um tall against 6.2 um for xmcg and xmcs. All tiles of the row stand on one line at its bottom, and the output channel starts above the sink.
+The CG decoupling units xccg1 and xccg2 stand in a column at the west end of the upper three bands, and the CS coupling units xccs1 and xccs2 in a column at the east end.
 
 The input node rf_x is kept short. Its metal is the four top plates of the input units, bridged across the axis and over the two pairs of bottom-plate strips, and the CG source and the sink drains come straight down onto those plates on their own met3 lines. The bottom strips of xccs1 and xccs2, which the schematic puts on rf_x, drop onto the east plate at the east edge. No track carries rf_x. In row one each drain line leaves its device upwards and each source line downwards, so a drain and a source line share each x position, and the vss track runs under the source bars.
 
@@ -233,7 +231,7 @@ The out_p and out_n risers run from the output channel to the top edge and close
 Matching
 ~~~~~~~~
 
-xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. Every finger of the sink and of xmsinkdiode is 8 um by 0.3 um, so the mirror ratio is the finger count, 23 to 1. The sink is drawn as two parts of 11 and 12 fingers with xmsinkdiode between them. The odd count leaves the reference 0.36 um west of the sink's centroid. The fingers are this wide because the extracted core simulates every finger as a device of its own, and the transients' run time follows the device count. The pfet mirror keeps 5 um fingers, the widest that divides 80, 135 and 150 um, and xmdiode and xmref keep two 4 um fingers each, since single 8 um fingers would make the reference column 8 um taller.
+xmcgrep abuts the west end of xmcg and shares its guard ring and its gate bar, and xmcsrep abuts the east end of xmcs, so each replica sits beside the device whose current it sets. The sink is split into two halves of 23 fingers with xmsinkdiode between them, so its reference sits on its centroid.
 
 The four loads stand in one row, p n p n from the west. The axis maps each p load onto an n load, so the output wiring can be drawn as a mirrored pair. The loads keep 0.8 um between their guard rings, because abutted res_high_po tiles put their implants 0.73 um apart against the 0.84 um rule.
 
@@ -271,10 +269,10 @@ The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot, against the kit's li
      - 0.19 mA
      - 3.2 um of the shared guard-ring rail to the nearer xmcs line
      - 0.2 mV above xmcs
-   * - sink parts, sink reference
+   * - sink halves, sink reference
      - 2.0 mA in six lines, 0.1 mA in one
-     - as for xmcs with 2 um more of met3, and a 0.3 um line with two cuts at each via
-     - 0.61 mV and 0.37 mV
+     - as for xmcs, and a 0.3 um line with two cuts at each via
+     - 0.58 mV and 0.34 mV
 
 The p and n loads therefore sit within 0.3 mV of each other at their vdd ends, a difference set by their own currents. The CS replica's source sits 0.2 mV above the CS source, which raises the CS current by about 4 uA (0.2 %) through the CS's 21.7 mS, and the sink's source sits 0.24 mV above its reference's, which lowers the sink current by about 5 uA (0.3 %). The strap itself has 1.1 ohm from the west edge to the axis, which moves every branch alike.
 
@@ -301,23 +299,23 @@ Ports
      - top edge, at x = 34.5 um, outside the Gilbert cell's width
    * - vdd
      - met5
-     - strap across the cell at y = 57.5 um, 1.6 um wide
+     - strap across the cell at y = 54.31 um, 1.6 um wide
    * - vss
      - met5
      - strap across the cell at y = 32.0 um, 1.6 um wide
    * - rf_x
      - met4
-     - on the top plate of xcin2, at (-3.58, 28.5) um
+     - on the top plate of xcin2, at (-5.77, 28.5) um
    * - cg_gate, cs_gate
      - met4
-     - gate tracks over row one, at (-17.5, 41.23) and (18.0, 41.23) um
+     - gate tracks over row one, at (-17.5, 38.04) and (18.0, 38.04) um
 
 Verification
 ~~~~~~~~~~~~
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction were run through signoff with a local configuration of kind analog that names ``lbm_rf_balun`` with its layout and schematic, at tt, ss_cold and ff_hot. All three pass with no error.
 
-The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz. The tt columns are from the drawing with the sink in 8 um fingers. The ss_cold and ff_hot columns were run with the sink in 46 fingers of 4 um, and at tt the two drawings agree within 0.01 dB and 0.01 deg on every figure.
+The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schematic and, with the block's layout added to a local copy of ``benches/blocks/rf_balun.toml``, on the extracted netlist. The amplitude and phase figures are the largest over 2.40 to 2.50 GHz, and the gain and compression figures come from the transient at 2.45 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -330,21 +328,21 @@ The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schemati
      - ff_hot schematic
      - ff_hot extracted
    * - gain (ac, least over the band)
-     - 14.08 dB
-     - 13.74 dB
+     - 14.09 dB
+     - 13.75 dB
      - 14.96 dB
      - 14.53 dB
      - 13.13 dB
      - 12.86 dB
    * - amplitude imbalance
      - 0.08 dB
-     - 0.02 dB
+     - 0.01 dB
      - 0.24 dB
      - 0.36 dB
      - 0.45 dB
      - 0.38 dB
    * - phase imbalance
-     - 0.18 deg
+     - 0.17 deg
      - 0.66 deg
      - 0.34 deg
      - 0.60 deg
@@ -352,29 +350,29 @@ The block benches ``rf_balun_ac`` and ``rf_balun_tran`` were run on the schemati
      - 0.25 deg
    * - S11 (worst over the band)
      - -12.5 dB
-     - -10.9 dB
+     - -10.8 dB
      - -12.7 dB
      - -11.0 dB
      - -12.2 dB
      - -10.6 dB
    * - gain at -30 dBm (tran)
-     - 14.08 dB
-     - 13.75 dB
+     - 14.09 dB
+     - 13.76 dB
      - 14.96 dB
      - 14.54 dB
      - 13.13 dB
      - 12.86 dB
    * - compression at -12 dBm
      - 0.26 dB
-     - 0.23 dB
+     - 0.24 dB
      - 0.30 dB
      - 0.28 dB
      - 0.23 dB
      - 0.21 dB
 
-The extraction costs 0.27 to 0.43 dB of gain and 1.6 to 1.7 dB of S11. S11 moves by about 0.75 dB for each 60 fF on either ``in`` or rf_x (found by adding capacitors to the schematic), and the layout adds 58 fF on ``in``, all of it the bottom plates of the input units that the schematic puts on the pin, and 89 fF on rf_x. S11 stays below -10.6 dB at the three corners.
+The extraction costs 0.27 to 0.43 dB of gain and 1.6 to 1.7 dB of S11. S11 moves by about 0.75 dB for each 60 fF on either ``in`` or rf_x (found by adding capacitors to the schematic), and the layout adds 58 fF on ``in``, all of it the bottom plates of the input units that the schematic puts on the pin, and 93 fF on rf_x. S11 stays below -10.6 dB at the three corners.
 
-The phase error changes sign. On the schematic out_p lags by 0.18 to 0.39 deg, and extracted it leads by 0.25 to 0.66 deg. Each fF on out_p moves the phase by about -0.11 deg, so the smallest kit MIM (2 by 2 um, 9.5 fF at typical) as a second trim on out_p would swing it to about -0.85 deg at ff_hot, further from zero than it is now. No trim was added.
+The phase error changes sign. On the schematic out_p lags by 0.17 to 0.39 deg, and extracted it leads by 0.25 to 0.66 deg. Each fF on out_p moves the phase by about -0.11 deg, so the smallest kit MIM (2 by 2 um, 9.5 fF at typical) as a second trim on out_p would swing it to about -0.85 deg at ff_hot, further from zero than it is now. No trim was added.
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -388,25 +386,25 @@ Magic adds the met4 over met3 overlap between the two plates of every MIM (84 aF
      - Total
      - Main parts
    * - out_p
-     - 29.9 fF
-     - 14.7 fF to vss, 10.4 fF to rf_x between the drain and source strips of xmcg, 2.5 fF to cg_gate, 1.4 fF to out_n
+     - 29.4 fF
+     - 14.3 fF to vss, 10.5 fF to rf_x between the drain and source strips of xmcg, 2.4 fF to cg_gate, 1.4 fF to out_n
    * - out_n
-     - 31.8 fF
-     - 24.4 fF to vss, which holds the drain to source strips of xmcs, 2.6 fF to cs_gate, 1.4 fF to out_p, 1.3 fF to cs_replica
+     - 31.3 fF
+     - 24.2 fF to vss, which holds the drain to source strips of xmcs, 2.5 fF to cs_gate, 1.4 fF to out_p, 1.2 fF to cs_replica
    * - rf_x
-     - 89.0 fF
-     - 68.4 fF to vss (21 fF of it the bottom plates of xccs1 and xccs2, about 36 fF the strips of the sink), 10.4 fF to out_p, 6.0 fF to sink_gate, 2.6 fF to cg_gate
+     - 93.5 fF
+     - 70.8 fF to vss (21 fF of it the bottom plates of xccs1 and xccs2, about 33 fF the strips of the sink), 10.5 fF to out_p, 7.6 fF to sink_gate, 2.7 fF to cg_gate
    * - in
-     - 58.7 fF
+     - 58.8 fF
      - 58.4 fF to vss from the bottom plates of the input units
    * - cs_gate
-     - 26.7 fF
-     - 16.5 fF to vss, 5.7 fF to vdd, 2.6 fF to out_n
+     - 24.2 fF
+     - 16.1 fF to vss, 3.8 fF to vdd, 2.5 fF to out_n
    * - cg_gate
-     - 61 fF
-     - 24.1 fF to vdd and 11.0 fF to pmirror inside xpcgrep, 13.7 fF to vss, 3.8 fF to pd, all behind the 2 pF of xccg1 and xccg2
+     - 56 fF
+     - 22.6 fF to vdd and 11.4 fF to pmirror inside xpcgrep, 13 fF to vss, all behind the 2 pF of xccg1 and xccg2
 
-out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 11 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
+out_p and out_n differ by 1.9 fF. The CS has two fingers more than the CG, so its drain to source strips add about 1.7 fF more than the CG's, and the routing of the two outputs differs by a few tenths of a fF. The parts of rf_x were found by extracting copies of the cell with one connection cut at a time. What is left, about 17 fF to vss, is the source side of xmcg and the routing, and the substrate tie under row one accounts for 0.3 fF of it.
 
 LO balun
 --------
@@ -560,7 +558,7 @@ The extraction for sign-off is capacitance only, and wire and contact resistance
 Core
 ----
 
-The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 80.39 um), the Gilbert cell above it (82.39 to 206.48 um) and the LO balun on top (208.48 to 323.63 um). The cell is 127.4 um wide and 323.6 um tall (41,243 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
+The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 80.39 um), the Gilbert cell above it (82.39 to 206.36 um) and the LO balun on top (208.36 to 323.51 um). The cell is 127.4 um wide and 323.5 um tall (41,228 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
 
 Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine at x = -62.92 um, and each vss strap east to a vss spine at x = 62.92 um. Both spines are 1.6 um wide and run the full height of the cell.
 
@@ -591,19 +589,19 @@ Every port is labelled in the top cell on the pin of the block that owns it. The
      - top edge, on the axis
    * - ifx_p, ifx_n
      - met4
-     - west and east edges of the Gilbert cell, at y = 163.84 um
+     - west and east edges of the Gilbert cell, at y = 163.72 um
    * - ib_gm, ib_sw
      - met4
-     - west edge of the Gilbert cell, at y = 112.63 and 185.98 um
+     - west edge of the Gilbert cell, at y = 112.63 and 185.86 um
    * - ib_rf
      - met4
      - top edge of the RF balun, at (32.66, 80.39) um
    * - ib_lo
      - met4
-     - west edge of the LO balun, at (-53.92, 249.56) um
+     - west edge of the LO balun, at (-53.92, 249.44) um
    * - pd
      - met4
-     - both balun pins, at (34.5, 80.39) and (34.5, 208.48) um
+     - both balun pins, at (34.5, 80.39) and (34.5, 208.36) um
 
 Verification
 ~~~~~~~~~~~~
@@ -612,7 +610,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
    signoff run core.toml --only drc,lvs,pex -j 2
 
-All three pass with no error. Netgen matches 91 devices and the 11 ports. Magic extracts every finger as its own MOSFET, 532 in all, and the extraction holds 2,862 fF of wiring capacitance. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+All three pass with no error. Netgen matches 91 devices and the 11 ports, and the extraction holds 2,775 fF of wiring capacitance. Magic extracts each drawn finger as a MOSFET of its own, 418 in all, and the time of every transient on the extracted core grows with that count, so bias devices are drawn with wide fingers. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
 
 The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
 
