@@ -201,7 +201,7 @@ RF balun
 Floorplan
 ~~~~~~~~~
 
-The cell is 121.0 um wide and 77.2 um tall (9,344 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
+The cell is 121.0 um wide and 80.4 um tall (9,730 um2), twice the width of the Gilbert cell, so that the four input units fit in one row along the pad edge. The MIM capacitors take 4,935 um2 of it. From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
