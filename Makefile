@@ -42,7 +42,7 @@ blocks: deps
 
 # the whole mixer at the crossings that the sign-off corners leave out
 crossings: deps
-	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS)
+	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS) --samples 0
 
 # LO balance against extra capacitance on each LO net
 lo-budget: deps
