@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reading it against the
      - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
      - serious
      - A pfet opened by pd sits in series with the follower drains, so the outputs fall to vss through the loads. Both baluns also pull their CG gate and CS bias to vss while pd is high, because their CS devices otherwise drew tens of uA for microseconds (see Design failures, Power-down).
-     - power_down at every corner, with the LO applied: the project rows ``powerdown_current`` (0.77 to 4.29 uA, worst at ff_hot) and ``powerdown_wake``; the planted fault ``follower_switch_on_vss`` fails ``powerdown_current`` at every corner (289 to 547 uA)
+     - power_down at every corner, with the LO applied: the project rows ``powerdown_current`` (1.20 to 5.09 uA on the extracted core, worst at ff_hot) and ``powerdown_wake``; the planted fault ``follower_switch_on_vss`` fails ``powerdown_current`` at every corner (290 to 548 uA)
    * - R7
      - The drawn core's configuration, of kind analog, could not include the locked limits of kind models.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - R9
      - LO common mode at the quad gates lifts the quad sources and leaves the stack no margin at ss_cold.
      - moderate
-     - The LO balun's balanced limiting keeps the LO-frequency common mode at the quad gates between 5 and 13 mV over the four corners (lo_balun bench, schematic), and pfet bleeders take 250 uA a side out of the Gilbert loads.
+     - The LO balun's balanced limiting keeps the LO-frequency common mode at the quad gates between 6 and 14 mV over the four corners (lo_balun bench, extracted core), and pfet bleeders take 250 uA a side out of the Gilbert loads.
      - lo_balun prints ``lo_cm_peak_v``; the project row ``quad_headroom`` on conversion at every corner
    * - Q1
      - At ss_cold the quad sources sit near 0.62 V and the quad needs about 1.53 V of gate with 0.1 V of overdrive, more than a replica plus its pfet source can give, so the quad and pair rows of the headroom table cannot both hold.
@@ -95,17 +95,22 @@ The first circuit was reviewed again once it ran at the four corners, from its n
    * - F4
      - The balun ratios rest on small replicas whose placement decides their matching, and no row held the spread that mismatch gives.
      - moderate
-     - Project rows hold the LO balun's phase and amplitude imbalance and the conversion gain over 30 fixed-seed mismatch samples at tt, to the corner rows' limits. Placing each replica beside its own main device is left to the layout.
-     - ``lo_balun_phase_mismatch`` (worst 2.29 deg), ``lo_balun_amplitude_mismatch`` (0.26 dB) and ``conversion_gain_mismatch`` (14.76 dB), schematic
-   * - F7
-     - The quad gates sit 50 mV below vdd and swing about 0.4 V a side, so they reach 2.1 V at tt and more at ff_hot, and no check looked at the voltage across any device.
+     - Project rows hold the LO balun's phase and amplitude imbalance and the conversion gain over 30 fixed-seed mismatch samples at tt, to the corner rows' limits. The layout places each replica beside its own main device.
+     - ``lo_balun_phase_mismatch`` (worst 2.38 deg), ``lo_balun_amplitude_mismatch`` (0.66 dB) and ``conversion_gain_mismatch`` (13.43 dB), on the extracted core, where each replica sits beside its own main device
+   * - F5
+     - The crossings left out fast silicon with high passives. At ff, -40 C, 1.98 V with high resistors and capacitors the quad's least Vds came to 0.08 V with the LO at -5 dBm, under the project's 0.1 V row.
      - moderate
-     - The conversion bench writes the core nets at the terminals of the quad, the gm pair and the CG and CS devices of both baluns. The post prints the largest gate-source, gate-drain and drain-source magnitude over the 2.45 GHz window, and the project row ``device_voltage`` holds the largest of them to 1.98 V.
-     - ``device_voltage`` on conversion at every corner: 1.29 to 1.58 V, worst the RF balun CS's drain-source at ff_hot
+     - The quad gate-bias resistor xrlob went from 500 ohm to 1.1 kohm, so the quad gates sit 110 mV below vdd in place of 50 mV. ff_cold_high and ff_hot_high joined the crossings, where each block's shortest bench and the whole mixer's conversion and lo_balun benches were run once.
+     - ``make crossings`` on the extracted core (least quad Vds 0.19 V at ff_cold_high and 0.18 V at ff_hot_high) and the block benches at the crossings, both in ``doc/crossings.rst``; ``quad_headroom`` at every sign-off corner
    * - F6
      - The schematic had res_high_po widths and MIM sizes that the kit does not draw, so LVS and the simulated values could not agree.
      - moderate
      - Every resistor of the core is at a kit width (0.35, 0.69, 1.41, 2.85 or 5.73 um), with its length set for the same resistance at tt, and every MIM larger than 30 um a side is a parallel set of units (the 6 pF RF input as four 1.5 pF units). The 25 ohm LO series resistor is six 150 ohm units in parallel. The estimated wire loads left the core, whose extraction now supplies them.
      - LVS of the core in ``signoff/core.toml`` and every row on the extracted core
+   * - F7
+     - The quad gates sit 50 mV below vdd and swing about 0.4 V a side, so they reach 2.1 V at tt and more at ff_hot, and no check looked at the voltage across any device.
+     - moderate
+     - The conversion bench writes the core nets at the terminals of the quad, the gm pair and the CG and CS devices of both baluns. The post prints the largest gate-source, gate-drain and drain-source magnitude over the 2.45 GHz window, and the project row ``device_voltage`` holds the largest of them to 1.98 V.
+     - ``device_voltage`` on conversion at every corner on the extracted core: 1.30 to 1.57 V, worst the RF balun CS's drain-source at ff_hot
 
-The conversion bench also prints the highest quad gate voltage to vss, ``quad_gate_max_v``. It is 2.15 V at tt, 2.00 V at ss_cold, 1.92 V at ss_hot and 2.31 V at ff_hot, and up to 2.16 V over the 30 mismatch samples at tt, so at tt, ss_cold and ff_hot it is above 1.98 V. It has no row. A quad device is switched on whenever its gate is that high, with its sources 0.8 to 1.25 V above vss on average, so its oxide sees the gate-source and gate-drain voltages, which stay under 1.1 V.
+The conversion bench also prints the highest quad gate voltage to vss, ``quad_gate_max_v``. On the extracted core, with the gates 110 mV below vdd since F5, it is 2.01 V at tt, 1.84 V at ss_cold, 1.79 V at ss_hot and 2.18 V at ff_hot, so at tt and ff_hot it is above 1.98 V. It has no row. A quad device is switched on whenever its gate is that high, with its sources 0.8 to 1.25 V above vss on average, so its oxide sees the gate-source and gate-drain voltages, which stay under 1.1 V.
