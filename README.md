@@ -36,7 +36,7 @@ The figures below come from the CI run of the commit that drew the bias mirrors 
 
 The core alone is held to its LO balance by `signoff/core.toml` (bench `core_lo_balun`: the extracted core fed by reference currents, a 50 ohm LO source at -5 dBm and the RF port terminated, with ifx loaded by kit followers as the IF buffer loads it). Its phase imbalance at the quad gates is 1.56 deg at tt, 2.48 deg at ss_cold, 2.84 deg at ss_hot and 0.83 deg at ff_hot, against 5 deg. The same run passes DRC and LVS of the core.
 
-Over the 30 mismatch samples at tt the LO balun's phase imbalance spans 0.57 to 2.38 deg (sigma 0.43 deg), its amplitude imbalance 0.12 to 0.66 dB (sigma 0.12 dB), the conversion gain 13.43 to 14.23 dB (sigma 0.17 dB) and the LO-to-IF isolation 67.5 to 75.9 dB (sigma 2.2 dB). The rows stated at tt alone were also run at the other three corners with `make corners`, outside CI, on the schematic before the core was drawn (input P1dB -13.76 dBm at ss_cold, -12.18 dBm at ss_hot and -11.98 dBm at ff_hot, and nominal isolation above 90 dB), and have not been rerun on the extracted core.
+Over the 30 mismatch samples at tt the LO balun's phase imbalance spans 0.57 to 2.38 deg (sigma 0.43 deg), its amplitude imbalance 0.12 to 0.66 dB (sigma 0.12 dB), the conversion gain 13.43 to 14.23 dB (sigma 0.17 dB) and the LO-to-IF isolation 67.5 to 75.9 dB (sigma 2.2 dB). The rows stated at tt alone were also run at every corner without mismatch with `make corners`, outside CI, on the extracted core of the same commit. The input P1dB is -12.40 dBm at tt, -13.31 dBm at ss_cold, -11.84 dBm at ss_hot and -11.71 dBm at ff_hot, and the nominal LO-to-IF isolation 75.6, 77.2, 76.7 and 74.2 dB.
 
 The conversion bench also prints these levels at each corner (same run):
 
