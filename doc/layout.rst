@@ -101,7 +101,7 @@ Every vdd load of the cell (xrlob, both loads, both bleeders, xpdio and xprep) h
      - 13 to 20 um of branch (0.4 to 0.6 mV), three lines each with one via3 (0.4 mV), about 14 um of 0.3 um met3 (0.3 mV)
      - 1.1 to 1.3 mV
 
-The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.18 V at ss_cold and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.7 mV at 1.86 mA) moves every branch alike. The diode and the bleeder of each pfet row have their source bars joined and share three supply lines, so their sources differ by well under 0.3 mV.
+The vdd ends of the loads therefore sit about 1.2 mV below the vdd end of xrlob, and the quad loses that much of its drain-source voltage, against a least quad Vds of 0.32 V at ss_cold (conversion on the extracted core) and the project's 0.1 V row. The drop from either end of the met5 strap to the tap (0.56 ohm of strap and 0.38 ohm of via4, 1.7 mV at 1.86 mA) moves every branch alike. The diode and the bleeder of each pfet row have their source bars joined and share three supply lines, so their sources differ by well under 0.3 mV.
 
 On the vss side the tail returns its 1.56 mA through six 0.9 um lines, three under each half, each with four via3 onto the 1.2 um vss track under the strap, about 0.3 mV above the track. xref_gm returns 0.1 mA through one line, whose via3 meets the via stack beside it, about 0.2 mV above the track. The 0.1 mV between the two moves the tail current by under 0.1 percent. The vss strap is tied to the track by six via4, and met3 spines at both sides join the vss tracks of every channel.
 
