@@ -170,7 +170,7 @@ The block bench ``gilbert_conv`` was run at tt on the schematic and, with the bl
      - -263 dB
      - -60.8 dB
 
-The extraction holds 768 fF of wiring capacitance. With that capacitance removed the extracted devices alone give 1.90 dB, so the 0.48 dB loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
+The extraction holds 768 fF of wiring capacitance. The breakdown that follows was run on the drawing before the bias mirrors were widened, whose extraction held 855 fF and gave the same 0.48 dB loss, and was not rerun. With the wiring capacitance removed the extracted devices alone gave 1.90 dB, so the loss is all wiring. Most of it comes from the 46 fF on each of sw_p and sw_n (0.25 dB alone), then the RF gate nets (0.17 dB) and the LO nets (0.11 dB). The LO leakage comes from the unequal coupling of the gate nets to the IF nets (lo_gp to if_p 4.2 fF against lo_gn to if_p 2.2 fF).
 
 The differential pairs that the design review asked to hold to a budget come out as follows (total wiring capacitance of each net).
 
