@@ -66,6 +66,9 @@ Benches
 Noise bench with no data
    ``save`` from the swing transient stayed in force for the ``.noise`` run, which then had nothing to write, and a ``let`` vector did not survive ``destroy all``. The deck now clears the save list with ``delete all`` and keeps the hold levels in control variables.
 
+Sign-off too slow on the extracted core
+   With the core extracted, both sign-off configurations took 2,103 s in CI against the 30-minute aim, about six times the schematic's cost a transient. Magic extracts every finger as its own MOSFET, 556 in the core, and a conversion transient ran 6.6 times faster on a copy of the extracted netlist with its parallel fingers merged by hand (a timing test only, never used for a figure). The bias mirrors with the most fingers (the Gilbert tail and pfet mirrors and the RF balun's sink) are now drawn with 8 to 15 um fingers, which leaves 418 MOSFETs, and ``make test`` runs the two configurations side by side. CI now takes about 1,410 s.
+
 Layout
 ------
 
