@@ -1,0 +1,62 @@
+`timescale 1ps / 1ps
+
+// Real-number baseband model of lbm_mixer, from the RF pin to the differential IF at the loads.
+// The RF input is the complex envelope x about the LO, so the IF is Re{x} scaled by each stage
+// of the chain, v_if = G_rf * k_rf * G_sw(V_lo) * G_buf * c(|x|) * Re{x}, where k_rf is the loss
+// of differential drive from the RF balun's imbalance and c is a Rapp compression of the envelope.
+// The LO balun's imbalance leaves the gain of the hard-switched quad alone, but the LO common
+// mode it leaves at the quad gates feeds through to the loads as a tone at the LO frequency.
+module lbm_mixer_model #(
+    parameter real G_RF               = 4.6,    // .ac at 2.45 GHz, 2*abs(v(rf_gp)/v(rf_in))
+    parameter real RF_AMP_ERROR       = 0.05,   // .ac at 2.45 GHz, abs(v(rf_gn)/v(rf_gp)) - 1
+    parameter real RF_PHASE_ERROR_DEG = 3.0,    // .ac at 2.45 GHz, angle of -v(rf_gn)/v(rf_gp)
+    parameter real G_SW_MAX           = 1.3,    // transient at two LO levels
+    parameter real LO_SAT_V           = 0.25,   // transient at two LO levels
+    parameter real G_BUF              = 0.82,   // .ac at 20 MHz, ifx to the loads
+    parameter real RAPP_SAT_V         = 0.087,  // transient at three RF levels
+    parameter real RAPP_P             = 2.0,    // transient at three RF levels
+    parameter real LO_AMP_ERROR       = 0.04,   // transient at -5 dBm LO, abs(v(lo_gn)/v(lo_gp)) - 1
+    parameter real LO_PHASE_ERROR_DEG = 1.5,    // transient at -5 dBm LO, angle of -v(lo_gn)/v(lo_gp)
+    parameter real FT_GAIN            = 0.055,  // same transient, LO tone at the loads over lo_cm
+    parameter real RF_PIN_RATIO       = 0.5     // .ac, abs(v(rf_in)/v(rf_source)), used by the benches
+) (
+    input  real rf_i,
+    input  real rf_q,
+    input  real lo_amp,
+    output real if_out,
+    output real lo_feedthrough
+);
+
+  localparam real PI = 3.14159265358979323846;
+
+  real envelope;
+  real k_rf;
+  real g_sw;
+  real compression;
+  real lo_common_mode;
+
+  // abs(1 + sign * (1 + a) e^(j phi)) of a balun pair
+  function automatic real pair_magnitude(input real amplitude_error, input real phase_error_deg,
+                                         input real sign);
+    real ratio;
+    real phase;
+    ratio = 1.0 + amplitude_error;
+    phase = phase_error_deg * PI / 180.0;
+    return $hypot(1.0 + sign * ratio * $cos(phase), sign * ratio * $sin(phase));
+  endfunction
+
+  // gain chain
+  assign k_rf = pair_magnitude(RF_AMP_ERROR, RF_PHASE_ERROR_DEG, 1.0) / 2.0;
+  assign g_sw = G_SW_MAX * $tanh(lo_amp / LO_SAT_V);
+  assign envelope = $hypot(rf_i, rf_q);
+  assign compression = $pow(1.0 + $pow(envelope / RAPP_SAT_V, 2.0 * RAPP_P), -1.0 / (2.0 * RAPP_P));
+
+  assign if_out = G_RF * k_rf * g_sw * G_BUF * compression * rf_i;
+
+  // LO feedthrough
+  assign lo_common_mode = (lo_amp / 2.0) * pair_magnitude(LO_AMP_ERROR, LO_PHASE_ERROR_DEG, -1.0)
+                          / pair_magnitude(LO_AMP_ERROR, LO_PHASE_ERROR_DEG, 1.0);
+
+  assign lo_feedthrough = FT_GAIN * lo_common_mode;
+
+endmodule
