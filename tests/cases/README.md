@@ -11,3 +11,5 @@ Inputs written for the tests of `lbm_measure`, each in ngspice's wrdata form (si
 | noise_hold_held.txt | quad gate levels of the noise bench, each held at its hold level by a source that carries the gate feed's current |
 | noise_hold_unheld.txt | the same with the holds on nets that do not exist: the gates stay at their bias and the holds carry nothing |
 | noise_hold_phantom.txt | the same with the probes on the missing nets too, so the swing reads 0 and every level is 0 |
+| model_params_known.json | a JSON parameter set of the real-number model whose gain and LO feedthrough have a closed form: 1.125 of RF drive from a 25 % amplitude error, tanh(ln 2) = 0.6 of switching gain, the pin at the Rapp saturation level, and the LO's gn 1.2 times gp |
+| model_params_illustrative.json | a JSON parameter set of the real-number model with illustrative values near the typical corner, not taken from a simulation, for the model's records until the model bench writes its own |
