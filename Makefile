@@ -59,6 +59,22 @@ pictures: layout
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
+# model records in doc/ from a parameters file and the corner it was taken at (none for illustrative values)
+PARAMS ?= build/signoff/mixer.sim.model/spec/model/tt/model_params.json
+CORNER ?= tt
+
+.PHONY: model-test records
+
+# the model's self-check and its runner, in Icarus and Verilator
+model-test:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+# gain curve, output spectrum and their record, run in Icarus
+records:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	PYTHONPATH=$(CURDIR) $(PYTHON) model/records.py --params $(PARAMS) --corner $(CORNER)
+
 tools:
 	@for tool in signoff ngspice; do \
 		command -v $$tool >/dev/null || { echo "$$tool is not on PATH; it comes with the chip machine" >&2; exit 1; }; \
