@@ -1,6 +1,6 @@
 # Test cases
 
-Inputs written for the tests of `lbm_measure`, each in ngspice's wrdata form (single scale, vector names in the first line).
+Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's wrdata form (single scale, vector names in the first line), and the .json files are parameter sets of the real-number model.
 
 | File | What it holds |
 |---|---|
@@ -12,4 +12,4 @@ Inputs written for the tests of `lbm_measure`, each in ngspice's wrdata form (si
 | noise_hold_unheld.txt | the same with the holds on nets that do not exist: the gates stay at their bias and the holds carry nothing |
 | noise_hold_phantom.txt | the same with the probes on the missing nets too, so the swing reads 0 and every level is 0 |
 | model_params_known.json | a JSON parameter set of the real-number model whose gain and LO feedthrough have a closed form: 1.125 of RF drive from a 25 % amplitude error, tanh(ln 2) = 0.6 of switching gain, the pin at the Rapp saturation level, and the LO's gn 1.2 times gp |
-| model_params_illustrative.json | a JSON parameter set of the real-number model with illustrative values near the typical corner, not taken from a simulation, for the model's records until the model bench writes its own |
+| model_params_illustrative.json | a JSON parameter set of the real-number model with illustrative values near the typical corner, not taken from a simulation, which `make records PARAMS=...` can take in place of a model bench's file |
