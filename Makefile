@@ -1,11 +1,11 @@
 # lumpless-balun-mixer
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion lo_balun isolation compression noise power_down
+BENCHES := conversion lo_balun isolation compression noise power_down model
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout pictures deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
@@ -59,23 +59,25 @@ pictures: layout
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# model records in doc/ from a parameters file and the corner it was taken at (none for illustrative values)
-PARAMS ?= build/signoff/mixer.sim.model/spec/model/tt/model_params.json
+# model records in doc/, from the model bench's parameters at one corner
+# PARAMS=tests/cases/model_params_illustrative.json CORNER=none takes a test case instead.
 CORNER ?= tt
-
-.PHONY: model-test records
+PARAMS ?=
 
 # the model's self-check and its runner, in Icarus and Verilator
-model-test:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+model-test: deps
 	$(PYTHON) -m pytest -q tests/test_model.py
 
 # gain curve, output spectrum and their record, run in Icarus
-records:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+records: deps
+ifeq ($(PARAMS),)
+	signoff sim signoff/mixer.toml model --corner $(CORNER) --out build/signoff/records
+	PYTHONPATH=$(CURDIR) $(PYTHON) model/records.py --params build/signoff/records/spec/model/$(CORNER)/model_params.json --corner $(CORNER)
+else
 	PYTHONPATH=$(CURDIR) $(PYTHON) model/records.py --params $(PARAMS) --corner $(CORNER)
+endif
 
 tools:
-	@for tool in signoff ngspice; do \
+	@for tool in signoff ngspice iverilog verilator; do \
 		command -v $$tool >/dev/null || { echo "$$tool is not on PATH; it comes with the chip machine" >&2; exit 1; }; \
 	done

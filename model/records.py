@@ -278,7 +278,9 @@ def main():
     parser.add_argument("--doc", default=Path("doc"), type=Path)
     arguments = parser.parse_args()
 
-    command = f"make records PARAMS={arguments.params} CORNER={arguments.corner}"
+    command = f"make records CORNER={arguments.corner}"
+    if arguments.params.parts[:3] != ("build", "signoff", "records"):
+        command = f"make records PARAMS={arguments.params} CORNER={arguments.corner}"
     record = Record()
     try:
         try:
