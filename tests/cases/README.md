@@ -11,3 +11,5 @@ Inputs written for the tests of `lbm_measure`, each in ngspice's wrdata form (si
 | noise_hold_held.txt | quad gate levels of the noise bench, each held at its hold level by a source that carries the gate feed's current |
 | noise_hold_unheld.txt | the same with the holds on nets that do not exist: the gates stay at their bias and the holds carry nothing |
 | noise_hold_phantom.txt | the same with the probes on the missing nets too, so the swing reads 0 and every level is 0 |
+| return_loss_loads.txt | pin and source phasors of a 50 ohm source into an open, 100 ohm, 25 ohm and 50 + j50 ohm, with the other port's source idle |
+| return_loss_other_driven.txt | the same with the other port's source driven at one point, which must be refused |
