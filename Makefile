@@ -5,7 +5,7 @@ BENCHES := conversion lo_balun isolation compression noise power_down
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout pictures deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures datasheet deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps
@@ -55,6 +55,13 @@ layout: deps
 # the layout picture in doc/, made from the drawn core
 pictures: layout
 	$(PYTHON) layout/picture.py build/layout/lbm_core.gds doc/lbm_core_layout.png
+
+# datasheet curves on the extracted core, then their pictures in doc/datasheet
+datasheet: layout
+	signoff sim benches/datasheet/datasheet.toml lo_balun gain_band return_loss --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/datasheet
+	signoff sim benches/datasheet/datasheet.toml lo_power --corner tt,ss_hot --samples 0 -j 4 --out build/signoff/datasheet_lo_power
+	signoff sim benches/datasheet/datasheet.toml compression --corner tt --samples 0 -j 4 --out build/signoff/datasheet_compression
+	$(PYTHON) benches/datasheet/plot.py build/signoff doc/datasheet --commit $$(git describe --always --dirty --abbrev=7)
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
