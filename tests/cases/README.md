@@ -13,3 +13,5 @@ Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's w
 | noise_hold_phantom.txt | the same with the probes on the missing nets too, so the swing reads 0 and every level is 0 |
 | model_params_known.json | a JSON parameter set of the real-number model whose gain and LO feedthrough have a closed form: 1.125 of RF drive from a 25 % amplitude error, tanh(ln 2) = 0.6 of switching gain, the pin at the Rapp saturation level, and the LO's gn 1.2 times gp |
 | model_params_illustrative.json | a JSON parameter set of the real-number model with illustrative values near the typical corner, not taken from a simulation, which `make records PARAMS=...` can take in place of a model bench's file |
+| return_loss_loads.txt | pin and source phasors of a 50 ohm source into an open, 100 ohm, 25 ohm and 50 + j50 ohm, with the other port's source idle |
+| return_loss_other_driven.txt | the same with the other port's source driven at one point, which must be refused |
