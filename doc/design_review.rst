@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was designed, by reading it against the
    * - R5
      - Model parameters taken from schematic blocks would be compared with an extracted whole, an error near 1.5 dB against the 1 dB row.
      - serious
-     - Every model parameter is to come from the netlist that signoff supplies at the corner, probing the core's labelled nets.
-     - not built: the model and its bench are open items in ``signoff/pending``
+     - Every model parameter comes from the model bench's own .ac and transient runs on the netlist that signoff supplies at the corner, probing the extracted core's labelled nets (rf_gp, rf_gn, lo_gp, lo_gn, ifx_p, ifx_n). G_sw is taken with the LO balun's own waveform, and the LO balun's imbalance enters only the LO feedthrough.
+     - model bench at every corner on the extracted core: gain error 0.110, 0.110, 0.084 and 0.094 dB at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/mixer.toml model``)
    * - R6
      - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
      - serious
