@@ -4,14 +4,27 @@ Usage, from the project's root: python3 -m lbm_measure.datasheet BENCH [FOLDER]
 FOLDER defaults to $SIGNOFF_DIR, the run folder of the deck.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .figures import compression_point, worst
-from .post import BAND, IF_FREQUENCY, IF_N, IF_P, LO_GN, LO_GP, LO_WINDOW, LOAD_OHMS, conversion_gain, last_window, report, tag
+from .post import (
+    BAND,
+    IF_FREQUENCY,
+    IF_N,
+    IF_P,
+    LO_GN,
+    LO_GP,
+    LO_WINDOW,
+    LOAD_OHMS,
+    conversion_gain,
+    dispatch,
+    last_window,
+    report,
+    tag,
+)
 from .tones import MeasureError, dbm_from_peak, imbalance, read_table, tone
 
 SWEEP_FREQUENCIES = tuple(2.30e9 + 50e6 * step for step in range(7))
@@ -167,19 +180,7 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m lbm_measure.datasheet {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]](Path(folder))
-    except MeasureError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return dispatch(argv, BENCHES, "lbm_measure.datasheet")
 
 
 if __name__ == "__main__":

@@ -304,20 +304,25 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m lbm_measure.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+def dispatch(argv, benches, program):
+    """Run the post script named in argv on its run folder, as a command's exit status."""
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m {program} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](Path(folder))
+        benches[argv[1]](Path(folder))
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch(argv, BENCHES, "lbm_measure.post")
 
 
 if __name__ == "__main__":

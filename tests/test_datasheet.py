@@ -7,21 +7,9 @@ import pytest
 
 from lbm_measure import datasheet, post
 from lbm_measure.tones import MeasureError
+from test_measure import samples, write_table
 
 CASES = Path(__file__).parent / "cases"
-STEP = 10e-12
-
-
-def samples(stop):
-    return np.arange(0.0, stop + STEP / 2, STEP)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.12e")
 
 
 def write_conversion(path, frequency, gain, rf_peak=0.01):
