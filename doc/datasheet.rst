@@ -1,0 +1,483 @@
+lumpless-balun-mixer datasheet
+==============================
+
+lbm_mixer is a double-balanced downconversion mixer for the 2.4 GHz receive chain of a WLAN radio, on SKY130 (sky130A, 1.8 V devices), delivered as transistor-level SPICE. It takes single-ended RF and LO inputs from 50 ohm and gives a differential 20 MHz IF into 0.5 pF and 5 kohm per side. It has no inductor and no matching network. Each port enters a paired balun, a common-gate nfet and a common-source nfet driven from one node, so the common-gate device sets the 50 ohm input and the pair splits the signal into two antiphase outputs. The RF balun drives a degenerated gm pair under a switching quad, the LO balun drives the quad, nfet source followers buffer the IF, and a mirror network makes every bias current from a 50 uA reference and turns them all off with pd.
+
+Every figure in this datasheet is untrimmed. The design has no trim, and the mismatch figures are taken before any trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical (tt)
+     - Over the corners
+   * - Voltage conversion gain, 2.40 to 2.50 GHz
+     - 13.85 dB
+     - 10.49 to 14.93 dB
+   * - Input 1 dB compression point
+     - -12.40 dBm
+     - -13.31 to -11.71 dBm
+   * - LO-to-IF isolation, worst of 30 mismatch samples
+     - 67.5 dB
+     -
+   * - Supply current
+     - 15.12 mA
+     - 13.20 to 17.08 mA
+   * - LO power at the pin
+     - -5 dBm
+     -
+
+Block diagram
+-------------
+
+::
+
+                 +------------------------------ lbm_core ----------------------------------+
+   rf_in  -------| lbm_rf_balun --rf_p/rf_n--> lbm_gilbert (gm pair, quad) --ifx_p/ifx_n-----|--> lbm_if_buffer --> if_p, if_n
+   lo_in  -------| lbm_lo_balun --lo_p/lo_n--> quad gates lo_gp/lo_gn                        |
+                 +----------------------------------------^---------------------------------+
+   iref, pd  --> lbm_bias --- ib_rf, ib_lo, ib_gm, ib_sw, ib_buf (100 uA each) -------------+
+
+lbm_core (both baluns and the Gilbert cell) is drawn and is simulated from its extracted layout. lbm_if_buffer and lbm_bias are schematics. The core's layout is 127.4 um by 323.5 um.
+
+.. image:: lbm_core_layout.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - rf_in
+     - input
+     - RF from a 50 ohm source, coupled by 6 pF of MIM inside, with no DC path
+   * - lo_in
+     - input
+     - LO from a 50 ohm source, -5 dBm, into a resistive pad of 272 ohm to vss and 25 ohm in series
+   * - if_p, if_n
+     - output
+     - differential IF, DC coupled, each to drive up to 0.5 pF and 5 kohm to vss
+   * - iref
+     - input
+     - 50 uA into the pin from the user's reference, taken by an nfet diode to vss
+   * - pd
+     - input
+     - power-down, active high at the vdd level, static
+
+The subcircuit lbm_core also brings out inner nets (rf_gp, rf_gn, lo_gp, lo_gn, sw_p, sw_n and others) so that benches can probe them on the drawn core. At the lbm_mixer level they are internal, and a user has nothing to connect.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+   * - Supply vdd
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - RF frequency
+     - 2.40 GHz
+     - 2.45 GHz
+     - 2.50 GHz
+   * - LO frequency, 20 MHz below the RF
+     - 2.38 GHz
+     - 2.43 GHz
+     - 2.48 GHz
+   * - LO available power from 50 ohm
+     -
+     - -5 dBm
+     -
+   * - Reference current into iref
+     -
+     - 50 uA
+     -
+   * - Load on each IF output
+     -
+     - 0.5 pF and 5 kohm to vss
+     -
+
+The corners of every figure below are tt (1.80 V, 27 C, typical passives), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives). Typical is tt.
+
+Instantiating it
+----------------
+
+The top level is the subcircuit lbm_mixer in ``circuits/lbm_mixer.sp``, which includes its five blocks. Load the kit's models first, for example with ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt``, then::
+
+    .include circuits/lbm_mixer.sp
+
+    * reference, 50 uA into iref
+    iref 0 iref 50u
+    xmixer vdd 0 rf_in lo_in if_p if_n iref pd lbm_mixer
+
+Tie pd to vss for normal operation. ``benches/mixer_fixture.sp`` is a complete example with 50 ohm RF and LO sources, the IF loads, the reference current and a pd drive through 500 ohm.
+
+The netlists in ``circuits/`` are the schematics, with estimated wire loads. For the drawn core, take the extracted lbm_core that signoff writes from ``build/layout/lbm_core.gds`` (``make layout``, then ``signoff run signoff/mixer.toml``), which has the same ports.
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Bench
+     - Run
+   * - conversion_gain (and conversion_gain_typ), 2.40 to 2.50 GHz
+     - 10.49 dB (ss_hot)
+     - 13.85 dB
+     - 14.93 dB (ss_cold)
+     - at least 2 dB
+     - extracted core
+     - conversion
+     - CI
+   * - lo_balun_phase, at the quad gates, 2.40 to 2.50 GHz
+     - 0.81 deg (ff_hot)
+     - 1.49 deg
+     - 2.83 deg (ss_hot)
+     - at most 5 deg, stretch 3 deg
+     - extracted core
+     - lo_balun
+     - CI
+   * - lo_balun_amplitude
+     - 0.27 dB (ss_hot)
+     - 0.34 dB
+     - 0.81 dB (ff_hot)
+     - at most 1 dB
+     - extracted core
+     - lo_balun
+     - CI
+   * - lo_if_isolation, worst of 30 mismatch samples
+     -
+     - 67.5 dB
+     -
+     - at least 30 dB
+     - extracted core
+     - isolation
+     - CI (tt, 30 samples)
+   * - lo_if_isolation, nominal
+     - 74.2 dB (ff_hot)
+     - 75.6 dB
+     - 77.2 dB (ss_cold)
+     - (row is on the mismatch run)
+     - extracted core
+     - isolation
+     - make corners
+   * - input_p1db, available power
+     - -13.31 dBm (ss_cold)
+     - -12.40 dBm
+     - -11.71 dBm (ff_hot)
+     - at least -18 dBm at tt
+     - extracted core
+     - compression
+     - CI (tt), make corners
+   * - supply_current, with LO and RF applied
+     - 13.20 mA (ss_cold)
+     - 15.12 mA
+     - 17.08 mA (ff_hot)
+     - at most 25 mA at tt
+     - extracted core
+     - conversion
+     - CI
+   * - model_gain_error, model against transistors at 2.45 GHz
+     - 0.084 dB (ss_hot)
+     - 0.110 dB
+     - 0.110 dB (ss_cold)
+     - at most 1 dB
+     - model against the extracted core
+     - model
+     - signoff sim, commit f42b4ca
+   * - noise_figure_dsb, estimate
+     - 11.13 dB (ss_cold)
+     - 12.24 dB
+     - 14.07 dB (ss_hot)
+     - at most 12 dB (stretch)
+     - extracted core, estimate
+     - noise
+     - CI
+   * - quad_headroom, least quad Vds
+     - 0.311 V (ff_hot)
+     - 0.315 V
+     - 0.416 V (ss_hot)
+     - at least 0.1 V
+     - extracted core
+     - conversion
+     - CI
+   * - device_voltage, largest across a core device
+     - 1.30 V (ss_cold)
+     - 1.44 V
+     - 1.57 V (ff_hot)
+     - at most 1.98 V
+     - extracted core
+     - conversion
+     - CI
+   * - powerdown_current, pd high, LO applied
+     - 1.20 uA (ss_cold)
+     - 1.37 uA
+     - 5.09 uA (ff_hot)
+     - at most 10 uA
+     - extracted core
+     - power_down
+     - CI
+   * - powerdown_wake, IF common mode 1 us after pd falls
+     - below 1e-8 mV
+     - below 1e-8 mV
+     - below 1e-8 mV
+     - at most 10 mV
+     - extracted core
+     - power_down
+     - CI
+   * - core_lo_balun_phase, core alone
+     - 0.83 deg (ff_hot)
+     - 1.56 deg
+     - 2.84 deg (ss_hot)
+     - at most 5 deg
+     - extracted core
+     - core_lo_balun
+     - CI
+
+The model row's transistor and model gains are 13.879 and 13.989 dB at tt, 14.965 and 15.075 dB at ss_cold, 10.525 and 10.609 dB at ss_hot, and 11.991 and 12.086 dB at ff_hot.
+
+Levels at the corners
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (conversion and lo_balun benches, CI)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - IF output common mode
+     - 0.63 V
+     - 0.39 V
+     - 0.50 V
+     - 0.90 V
+   * - LO differential swing at the quad gates, peak
+     - 0.65 V
+     - 0.68 V
+     - 0.54 V
+     - 0.60 V
+   * - LO common mode at the quad gates, peak
+     - 7.5 mV
+     - 6.2 mV
+     - 6.5 mV
+     - 14.2 mV
+
+Mismatch
+--------
+
+The mismatch rows take 30 fixed-seed samples of the kit's device mismatch at tt, on the extracted core, before any trim (CI run of ebbec73).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (30 samples, tt)
+     - Least
+     - Greatest
+     - Sigma
+     - Limit on the worst
+   * - LO balun phase imbalance
+     - 0.57 deg
+     - 2.38 deg
+     - 0.43 deg
+     - at most 5 deg
+   * - LO balun amplitude imbalance
+     - 0.12 dB
+     - 0.66 dB
+     - 0.12 dB
+     - at most 1 dB
+   * - Conversion gain
+     - 13.43 dB
+     - 14.23 dB
+     - 0.17 dB
+     - at least 2 dB
+   * - LO-to-IF isolation
+     - 67.5 dB
+     - 75.9 dB
+     - 2.2 dB
+     - at least 30 dB
+
+Noise
+-----
+
+The noise figure is an estimate, and it is the one row that is not met: 12.24 dB at tt and 14.07 dB at ss_hot against a 12 dB stretch goal. ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench therefore holds the quad at each LO extreme with sources on its gates, runs ``.noise`` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. The estimate leaves out the quad's own noise while it switches and the noise folded from the LO harmonics. The circuit has not been designed for noise.
+
+LO port
+-------
+
+The LO balun sits behind a resistive pad, 272 ohm to vss at the pin and 25 ohm in series, which holds the common-gate source near 0.1 V peak so that the two branches limit alike at -5 dBm. The pad completes the 50 ohm match and costs LO power. At -5 dBm available, the block bench ``lo_pad`` (``benches/blocks/lo_pad.sp``, on the schematic, commit 5caabb6) finds these powers, each the mean over 49 LO periods after 60 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO power
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - into the pin
+     - -5.16 dBm
+     - -5.15 dBm
+     - -5.18 dBm
+     - -5.17 dBm
+   * - burnt in the pad
+     - -7.77 dBm
+     - -7.59 dBm
+     - -7.93 dBm
+     - -7.93 dBm
+   * - on into the balun
+     - -8.62 dBm
+     - -8.82 dBm
+     - -8.46 dBm
+     - -8.45 dBm
+   * - pad loss
+     - 3.46 dB
+     - 3.67 dB
+     - 3.28 dB
+     - 3.28 dB
+
+So about half the LO power is spent in the pad, and an LO source must supply about 3.5 dB more than an unpadded balun would need for the same drive.
+
+The real-number model
+---------------------
+
+``model/lbm_mixer_model.sv`` is a real-number SystemVerilog model of the mixer for system simulation. It runs in Icarus Verilog 13 and Verilator 5. The RF input is the complex envelope x about the LO at the RF pin, and the differential IF at the loads is
+
+    v_if = G_rf k_rf G_sw(V_lo) G_buf c(abs(x)) Re{x}
+
+with k_rf = abs(1 + (1 + a) e^(j phi)) / 2 for the RF balun's amplitude error a and phase error phi, G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V) and the Rapp compression c(A) = (1 + (A / RAPP_SAT_V)^(2p))^(-1/(2p)). The LO balun's imbalance does not scale the gain of the hard-switched quad. It sets the LO common mode at the quad gates, and FT_GAIN times that common mode is the LO feedthrough, a separate output at the LO frequency. FT_GAIN is taken afresh at each corner. On the extracted core without mismatch most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, so the model's feedthrough holds at the LO balance it was taken at, and does not predict how it moves when that balance moves (see the design failures).
+
+The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner: G_rf, a, phi and the pin's share of the source from an .ac of rf_in to rf_gp and rf_gn at 2.45 GHz, G_buf from an .ac at 20 MHz with a test current into the quad drains, G_sw and the LO balun's imbalance from transients at -5 and -11 dBm of LO, and the Rapp curve from transients at -12 and -6 dBm of RF. The parameters at each corner (``signoff sim signoff/mixer.toml model``, commit f42b4ca):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - G_RF
+     - 4.478
+     - 4.970
+     - 3.581
+     - 3.922
+   * - RF_AMP_ERROR
+     - 0.0005
+     - -0.0356
+     - -0.0390
+     - 0.0441
+   * - RF_PHASE_ERROR_DEG
+     - -0.65
+     - -0.57
+     - -1.11
+     - -0.26
+   * - G_SW_MAX
+     - 1.343
+     - 1.416
+     - 1.228
+     - 1.231
+   * - LO_SAT_V
+     - 0.262 V
+     - 0.233 V
+     - 0.281 V
+     - 0.319 V
+   * - G_BUF
+     - 0.844
+     - 0.826
+     - 0.820
+     - 0.852
+   * - RAPP_SAT_V
+     - 0.113 V
+     - 0.098 V
+     - 0.136 V
+     - 0.129 V
+   * - RAPP_P
+     - 1.39
+     - 1.48
+     - 1.25
+     - 1.31
+   * - LO_AMP_ERROR
+     - 0.040
+     - -0.008
+     - 0.004
+     - 0.097
+   * - LO_PHASE_ERROR_DEG
+     - -1.34
+     - -1.98
+     - -2.66
+     - -0.76
+   * - FT_GAIN
+     - 0.0564
+     - 0.0574
+     - 0.0577
+     - 0.0347
+   * - V_lo at the quad gates at -5 dBm
+     - 0.652 V
+     - 0.685 V
+     - 0.546 V
+     - 0.608 V
+
+``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm, whose 1 dB point (-12.26 dBm) is within 0.15 dB of the transistors' -12.40 dBm, and a 10 us output spectrum with the LO feedthrough, whose LO-to-IF isolation (75.56 dB) is within 0.1 dB of the transistors' nominal 75.6 dB at tt.
+
+Main curves
+-----------
+
+The curves come from ``make datasheet`` (decks under ``benches/datasheet/``, commit 06f9049), on the extracted core with the schematic IF buffer and bias network, with the RF at -30 dBm and the LO at -5 dBm unless the curve sweeps them. Each picture names its run in its footer.
+
+The conversion gain falls by about 0.2 dB from 2.30 to 2.60 GHz at every corner. Its least value in the band is 13.85 dB at tt, 14.93 dB at ss_cold, 10.49 dB at ss_hot and 11.96 dB at ff_hot, and over the whole sweep 13.78, 14.85, 10.42 and 11.91 dB.
+
+.. image:: datasheet/conversion_gain_band.png
+
+The gain falls slowly as the LO power drops, because the LO balun limits. From -10 to 0 dBm of LO it goes from 12.97 to 13.99 dB at tt (14.01 dB at -2 dBm) and from 9.05 to 10.84 dB at ss_hot, so -5 dBm is within 0.2 dB (tt) and 0.4 dB (ss_hot) of the top of the curve.
+
+.. image:: datasheet/conversion_gain_lo_power.png
+
+The IF output against RF input power at tt comes from the compression bench (-30 to -6 dBm in 2 dB steps). The small-signal gain is 13.88 dB and the input 1 dB point -12.40 dBm, where the IF output is -22.17 dBm into the 10 kohm differential load. The point sits 0.87 dB under the slope-1 line of available power rather than 1 dB, because the gain is taken over the voltage at the pin, which rises by about 0.13 dB against the available power at that level.
+
+.. image:: datasheet/compression.png
+
+The LO balun's imbalance at the quad gates is shown both from the .ac at the bias point over the band and from the transient at -5 dBm at 2.40, 2.45 and 2.50 GHz. The rows take the worse of the two. The phase is set by the .ac at every corner (at most 2.83 deg at ss_hot), and the amplitude by the transient at tt and ff_hot (0.34 and 0.81 dB) and by the .ac at ss_cold and ss_hot (0.43 and 0.27 dB).
+
+.. image:: datasheet/lo_balun_imbalance.png
+
+The input return loss is from a small-signal .ac at the bias point with the LO off, from a 50 ohm source. In the band it is at least 10.49 dB at the RF port and 13.55 dB at the LO port over the corners, and over 2.0 to 3.0 GHz at least 10.10 and 13.35 dB. The LO port's match under its -5 dBm drive was not simulated, but the lo_pad bench above finds -5.15 to -5.18 dBm of the -5 dBm available going into the pin.
+
+.. image:: datasheet/return_loss.png
+
+The model's gain against RF input power from -40 to 0 dBm and its output spectrum are in ``doc/model_records.rst``.
+
+.. image:: model_gain_curve.png
+
+Not built or not met
+--------------------
+
+``signoff/pending`` lists what is open, and CI prints it. At this revision it holds one row: the double-sideband noise figure, a stretch goal, missed at tt, ss_hot and ff_hot as given above.
+
+The design has no logic that acts during a run. pd is a static pin that drives one inverter in lbm_bias, and the gates of the balun clamps and of the IF buffer's power-down switch directly, so there is no logic bench, no OpenROAD flow and no logic fault. No block is a feedback amplifier and none biases itself. Every bias is a mirror or a diode-connected replica fed from iref through lbm_bias, and the only loops are diode connections (one of them, the RF balun's CS replica, through a level-shift resistor), so stability and start-up have nothing to show.

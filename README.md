@@ -23,7 +23,7 @@ The figures below come from the CI run of the commit that drew the bias mirrors 
 | lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 67.5 dB | | | | isolation | met, extracted core (tt, 30 samples) |
 | input_p1db | at least -18 dBm, tt | -12.40 dBm | | | | compression | met, extracted core (tt) |
 | supply_current | at most 25 mA, tt | 15.12 mA | 13.20 mA | 14.55 mA | 17.08 mA | conversion | met, extracted core (tt) |
-| model_gain_error | at most 1 dB | | | | | model | pending: the model is not built |
+| model_gain_error | at most 1 dB | 0.110 dB | 0.110 dB | 0.084 dB | 0.094 dB | model | met, extracted core (signoff sim, see below) |
 | lo_balun_phase_stretch | at most 3 deg (stretch) | 1.49 deg | 2.26 deg | 2.83 deg | 0.81 deg | lo_balun | met, extracted core |
 | noise_figure_dsb | at most 12 dB (stretch), estimate | 12.24 dB | 11.13 dB | 14.07 dB | 13.34 dB | noise | missed at tt, ss_hot and ff_hot, listed in `signoff/pending` |
 | quad_headroom (project row) | at least 0.1 V | 0.315 V | 0.321 V | 0.416 V | 0.311 V | conversion | met, extracted core |
@@ -66,11 +66,21 @@ The power_down bench raises pd through 500 ohm with 1 ns edges at 19 ns, while t
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets of the core, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
-Two planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.8 to 9.2 deg).
+Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.28 to 3.06 dB), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy: LO amplitude error 0.040 to 0.348, LO common mode at the quad gates 7.4 to 45.1 mV, LO at the gates 0.652 to 0.606 V). In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.8 to 9.2 deg).
 
 The whole mixer was also run at five crossings of process, supply, temperature and passives that the sign-off corners leave out, outside CI (`doc/crossings.rst`). Every row that those benches print held there.
 
 Open items, rows missed and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## The real-number model
+
+`model/lbm_mixer_model.sv` is a real-number SystemVerilog model of the mixer, v_if = G_rf k_rf G_sw(V_lo) G_buf c(|x|) Re{x}, with the RF balun's imbalance in k_rf, a tanh switching law for the quad, a Rapp compression curve, and the LO feedthrough as a separate output. Its testbench (`model/lbm_mixer_model_tb.sv`) checks itself on tones of known answer and runs unchanged in Icarus Verilog and Verilator. The model bench (`lbm_measure/model_bench.py`, bench `model` in `signoff/mixer.toml`) takes every parameter from its own .ac and transient runs on the netlist that signoff supplies, probing the labelled nets of the extracted core, runs the model in both simulators, which must agree to 0.001 dB, and compares its gain with a separate pin-to-load transient at 2.45 GHz. With `signoff sim signoff/mixer.toml model` at each corner on the extracted core, the transistors give 13.88, 14.97, 10.52 and 11.99 dB at tt, ss_cold, ss_hot and ff_hot, and the model 13.99, 15.08, 10.61 and 12.09 dB. The datasheet gives the parameters at each corner. `make records` runs the model bench at tt and writes the records that are too long for CI into `doc/model_records.rst`: the gain from -40 to 0 dBm of RF, with its 1 dB point at -12.26 dBm against the transistors' -12.40 dBm, and a 10 us output spectrum with the LO feedthrough.
+
+## Datasheet
+
+`doc/datasheet.rst` is the document for the integrator: pins, operating conditions, how to instantiate the mixer, every row at min, typical and max over the corners with its source and run, the mismatch spreads before any trim, the noise estimate, the LO port's pad, the model, and the main curves, which `make datasheet` draws from its own runs into `doc/datasheet/`.
+
+The design has no logic that acts during a run. pd is a static pin that drives one inverter in lbm_bias and the gates of the balun clamps and of the IF buffer's power-down switch, so there is no logic bench, no OpenROAD flow and no logic fault. No block is a feedback amplifier and none biases itself, since every bias is a mirror or a diode-connected replica fed from iref, so stability and start-up have nothing to show.
 
 ## Layout
 
@@ -105,14 +115,18 @@ make corners    # the rows that the specification states at tt alone, run at eve
 make blocks     # every block bench at the four corners and at the crossings of benches/blocks/crossings.toml
 make crossings  # the whole mixer's conversion and lo_balun benches at those crossings
 make lo-budget  # the LO balance against extra capacitance on each LO net
+make model-test # the model's self-checking testbench and its runner, in Icarus and Verilator
+make records    # the model bench at tt, then the model's gain curve and output spectrum in doc/
+make datasheet  # the datasheet's curves in doc/datasheet/, from their own transistor runs
 ```
 
 `make test` runs the two configurations side by side. In that CI run, with both configurations sharing the cores, one run of a bench at one corner on the extracted core took about 60 s (noise), 75 s (isolation), 100 s (lo_balun), 180 s (conversion) and 210 s (power_down), and the compression sweep 9 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,477 s (24.6 minutes) on 8 cores.
 
-Both `make` and `make test` install their Python packages (numpy, pytest and klayout, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
+Both `make` and `make test` install their Python packages (numpy, pytest, klayout and matplotlib, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends SIGNOFF OPEN.
 - ngspice 45, Magic (for the kit's device generators) and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+- Icarus Verilog and Verilator, for the model (`.ci/run` installs Debian's packages where they are missing).
 
 ## Layout of the repository
 
@@ -121,11 +135,13 @@ Both `make` and `make test` install their Python packages (numpy, pytest and kla
 | circuits | the subcircuits |
 | benches | the mixer benches (plain ngspice decks) and their shared fixture |
 | benches/blocks | block benches and their configurations, used while designing |
-| lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, and the benches' post scripts |
+| benches/datasheet | the decks, configuration and plot script of the datasheet curves |
+| lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, the benches' post scripts, the model bench and the model's runner |
+| model | the real-number model, its self-checking testbench and the script of its records |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | layout | the script that draws the core (`lbm_core.py`) and the one that makes its picture (`picture.py`) |
-| doc | the design review table, the design failures met on the way, the layout notes, the LO capacitance budget, the runs at the crossings, and the layout picture made by `make pictures` |
+| doc | the datasheet and its curves, the design review table, the design failures met on the way, the layout notes, the LO capacitance budget, the runs at the crossings, the model's records, and the layout picture made by `make pictures` |
 
 ## References
 
