@@ -11,20 +11,19 @@ CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 mixer: deps
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
-# measurement tests, the core layout, then every sign-off configuration at once
-# The configurations run side by side, because each leaves cores idle while its last runs finish.
+# the core layout, then the tests and every sign-off configuration at once
+# They run side by side, because each leaves cores idle while its last runs finish.
 test: deps layout
-	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs && rm -f build/logs/*.rc
-	@for config in $(CONFIGS); do \
+	@( $(PYTHON) -m pytest -q tests; echo $$? > build/logs/pytest.rc ) 2>&1 | sed -u "s/^/pytest: /" & \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
 		( signoff run $$config; echo $$? > build/logs/$$name.rc ) 2>&1 | sed -u "s/^/$$name: /" & \
 	done; wait
-	@status=0; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
+	@status=0; for name in pytest $(notdir $(CONFIGS:.toml=)); do \
 		rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
-		echo "== signoff run $$config: exit $$rc"; \
+		echo "== $$name: exit $$rc"; \
 		[ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 

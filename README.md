@@ -109,7 +109,7 @@ iref takes 50 uA from the user's source, which is not counted in the supply curr
 ```
 make            # the whole mixer at tt, every bench once, figures printed
 make layout     # the core's GDS from layout/lbm_core.py, written to build/layout (never committed)
-make test       # pytest on the measurement code, the layout, then signoff run on each configuration in signoff/
+make test       # the layout, then pytest and signoff run on each configuration in signoff/, side by side
 make pictures   # the layout picture in doc/, made from the drawn core
 make corners    # the rows that the specification states at tt alone, run at every corner
 make blocks     # every block bench at the four corners and at the crossings of benches/blocks/crossings.toml
@@ -120,7 +120,7 @@ make records    # the model bench at tt, then the model's gain curve and output 
 make datasheet  # the datasheet's curves in doc/datasheet/, from their own transistor runs
 ```
 
-`make test` runs the two configurations side by side. In that CI run, with both configurations sharing the cores, one run of a bench at one corner on the extracted core took about 60 s (noise), 75 s (isolation), 100 s (lo_balun), 180 s (conversion) and 210 s (power_down), and the compression sweep 9 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,477 s (24.6 minutes) on 8 cores.
+`make test` runs the tests and the two configurations side by side. In the CI run of the commit that added the datasheet (5161e8b), with everything sharing the cores, one run of a bench at one corner on the extracted core took about 65 s (noise), 100 s (lo_balun), 135 to 225 s (conversion), 205 to 235 s (power_down) and 220 to 225 s (model), and the compression sweep 10.5 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,782 s (29.7 minutes) on 8 cores, with the tests still run before the configurations. They now run beside them, which takes the 26 s of pytest off that time.
 
 Both `make` and `make test` install their Python packages (numpy, pytest, klayout and matplotlib, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
