@@ -134,7 +134,7 @@ The netlists in ``circuits/`` are the schematics, with estimated wire loads. For
 Electrical characteristics
 --------------------------
 
-Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
+Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The CI run of commit 5161e8b gave every figure of these rows again, to the digits shown, and the model row with it. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ Each row of the specification and each project row, with its least, typical and 
      - at most 1 dB
      - model against the extracted core
      - model
-     - signoff sim, commit f42b4ca
+     - CI of 5161e8b
    * - noise_figure_dsb, estimate
      - 11.13 dB (ss_cold)
      - 12.24 dB

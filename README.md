@@ -12,7 +12,7 @@ lumpless-balun-mixer is an inductorless double-balanced downconversion mixer for
 
 ## Results
 
-The figures below come from the CI run of the commit that drew the bias mirrors with wide fingers (`.ci/run` on a clean clone, `signoff run signoff/mixer.toml` and `signoff run signoff/core.toml`, the benches under `benches/`, at the corner named in the column). In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
+The figures below come from the CI run of the commit that drew the bias mirrors with wide fingers (`.ci/run` on a clean clone, `signoff run signoff/mixer.toml` and `signoff run signoff/core.toml`, the benches under `benches/`, at the corner named in the column). The CI run of the commit that added the datasheet (5161e8b) gave every one of them again to the digits shown, and the model_gain_error row with it. In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below come from the CI run of the commit that drew the bias mirrors 
 | lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 67.5 dB | | | | isolation | met, extracted core (tt, 30 samples) |
 | input_p1db | at least -18 dBm, tt | -12.40 dBm | | | | compression | met, extracted core (tt) |
 | supply_current | at most 25 mA, tt | 15.12 mA | 13.20 mA | 14.55 mA | 17.08 mA | conversion | met, extracted core (tt) |
-| model_gain_error | at most 1 dB | 0.110 dB | 0.110 dB | 0.084 dB | 0.094 dB | model | met, extracted core (signoff sim, see below) |
+| model_gain_error | at most 1 dB | 0.110 dB | 0.110 dB | 0.084 dB | 0.094 dB | model | met, extracted core (CI of 5161e8b) |
 | lo_balun_phase_stretch | at most 3 deg (stretch) | 1.49 deg | 2.26 deg | 2.83 deg | 0.81 deg | lo_balun | met, extracted core |
 | noise_figure_dsb | at most 12 dB (stretch), estimate | 12.24 dB | 11.13 dB | 14.07 dB | 13.34 dB | noise | missed at tt, ss_hot and ff_hot, listed in `signoff/pending` |
 | quad_headroom (project row) | at least 0.1 V | 0.315 V | 0.321 V | 0.416 V | 0.311 V | conversion | met, extracted core |
