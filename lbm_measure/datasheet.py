@@ -12,20 +12,17 @@ import numpy as np
 from .figures import compression_point, worst
 from .post import (
     BAND,
-    IF_FREQUENCY,
-    IF_N,
-    IF_P,
     LO_GN,
     LO_GP,
-    LO_WINDOW,
     LOAD_OHMS,
     conversion_gain,
+    conversion_tones,
     dispatch,
-    last_window,
+    gate_balance,
     report,
     tag,
 )
-from .tones import MeasureError, dbm_from_peak, imbalance, read_table, tone
+from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, read_table
 
 SWEEP_FREQUENCIES = tuple(2.30e9 + 50e6 * step for step in range(7))
 LO_LEVELS_DBM = (-10, -8, -6, -4, -2, 0)
@@ -60,25 +57,18 @@ def lo_power_gains(folder):
     return levels, gains
 
 
-def if_output_dbm(path, frequency):
-    """Power of the differential IF tone into the differential load, in dBm."""
-    table = read_table(path, [IF_P, IF_N])
-    start, stop = last_window(table)
-    output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
-    return dbm_from_peak(abs(output), LOAD_OHMS)
-
-
 def compression_curve(folder):
     """Input levels, gains and IF output levels of the compression bench, with its 1 dB point.
 
     Every step of the bench must be there, so a run cut short is refused
-    rather than read as a shorter sweep.
+    rather than read as a shorter sweep. The IF output is the power of the
+    differential IF tone into the differential load, in dBm.
     """
     folder = Path(folder)
     levels = np.array(RF_LEVELS_DBM, dtype=float)
-    paths = [folder / f"compression_{level_tag(level)}.txt" for level in RF_LEVELS_DBM]
-    gains = np.array([conversion_gain(path, RF_FREQUENCY) for path in paths])
-    outputs = np.array([if_output_dbm(path, RF_FREQUENCY) for path in paths])
+    tones = [conversion_tones(folder / f"compression_{level_tag(level)}.txt", RF_FREQUENCY) for level in RF_LEVELS_DBM]
+    gains = np.array([gain_db(output, rf) for rf, output in tones])
+    outputs = np.array([dbm_from_peak(abs(output), LOAD_OHMS) for _, output in tones])
     point = compression_point(levels, gains)
     return levels, gains, outputs, point
 
@@ -89,25 +79,9 @@ def lo_balance_curve(folder):
     Returns two dicts of arrays, "ac" over the .ac points and "tran" at the
     three transient frequencies, each with frequency, amplitude and phase.
     """
-    folder = Path(folder)
-    names = ["lo_gp_re", "lo_gp_im", "lo_gn_re", "lo_gn_im"]
-    table = read_table(folder / "lo_balun_ac.txt", names)
-    positive = table["lo_gp_re"] + 1j * table["lo_gp_im"]
-    negative = table["lo_gn_re"] + 1j * table["lo_gn_im"]
-    pairs = [imbalance(p, n) for p, n in zip(positive, negative)]
-    ac = {
-        "frequency": table["frequency"],
-        "amplitude": np.array([pair[0] for pair in pairs]),
-        "phase": np.array([pair[1] for pair in pairs]),
-    }
-
-    pairs = []
-    for frequency in BAND:
-        table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [LO_GP, LO_GN])
-        start, stop = last_window(table, LO_WINDOW)
-        gate_p = tone(table["time"], table[LO_GP], frequency, start, stop)
-        gate_n = tone(table["time"], table[LO_GN], frequency, start, stop)
-        pairs.append(imbalance(gate_p, gate_n))
+    (frequencies, amplitudes, phases), transients = gate_balance(Path(folder), LO_GP, LO_GN)
+    ac = {"frequency": frequencies, "amplitude": np.array(amplitudes), "phase": np.array(phases)}
+    pairs = [imbalance(positive, negative) for positive, negative, _ in transients]
     tran = {
         "frequency": np.array(BAND),
         "amplitude": np.array([pair[0] for pair in pairs]),

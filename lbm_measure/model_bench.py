@@ -14,14 +14,14 @@ import sys
 from pathlib import Path
 
 from . import model
-from .tones import MeasureError, read_table, tone, window
+from .post import IF_FREQUENCY, IF_N, IF_P, LO_GN, LO_GP, RF_IN, conversion_tones, report
+from .tones import MeasureError, gain_db, peak_from_dbm, read_table, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("model_blocks.sp", "model_reference.sp")
 
 RF_FREQUENCY = 2.45e9
 LO_FREQUENCY = 2.43e9
-IF_FREQUENCY = 20e6
 SOURCE_OHMS = 50.0
 REFERENCE_DBM = -30.0
 WINDOW = (60e-9, 160e-9)
@@ -29,27 +29,12 @@ WINDOW = (60e-9, 160e-9)
 # ngspice gets this long for each deck, far above the few minutes a deck takes
 DECK_TIMEOUT = 3600
 
-RF_IN = "v(rf_in)"
-IF_P, IF_N = "v(if_p)", "v(if_n)"
 IFX_P, IFX_N = "v(xdut.ifx_p)", "v(xdut.ifx_n)"
 RF_GP, RF_GN = "v(xdut.xcore.rf_gp)", "v(xdut.xcore.rf_gn)"
-LO_GP, LO_GN = "v(xdut.xcore.lo_gp)", "v(xdut.xcore.lo_gn)"
 PROBES = [RF_IN, IF_P, IF_N, IFX_P, IFX_N, RF_GP, RF_GN, LO_GP, LO_GN]
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-def report(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
-
-def db(ratio):
-    if ratio <= 0:
-        raise MeasureError("decibels of a ratio that is not positive")
-    return 20.0 * math.log10(ratio)
 
 
 # decks on signoff's netlist
@@ -160,7 +145,6 @@ def tones_of(path):
     table = read_table(path, PROBES)
     times = table["time"]
     start, stop = WINDOW
-    window(times, start, stop)
 
     def at(values, frequency):
         return tone(times, values, frequency, start, stop)
@@ -285,30 +269,25 @@ def parameters(folder):
         *[(abs(level["pin"]), pin_to_load(level) / small_gain) for level in levels]
     )
 
-    # the model is driven as the reference run drives the pin, from the .ac's share of the source
-    source_peak = math.sqrt(8.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (REFERENCE_DBM / 10.0))
+    # the model is driven as the reference run drives the pin, from the .ac's share of the
+    # source's open-circuit peak, twice the peak that its available power makes in 50 ohm
+    source_peak = 2.0 * peak_from_dbm(REFERENCE_DBM, SOURCE_OHMS)
     params["rf_amp_v"] = params["rf_pin_ratio"] * source_peak
 
     checks = {
         "lo_cm_v": drive["lo_cm_v"],
-        "g_sw_db": db(switching_gain(small)),
-        "g_rf_tran_db": db(abs(small["gates_rf"]) / abs(small["pin"])),
-        "g_buf_tran_db": db(abs(small["loads_if"]) / abs(small["drains_if"])),
-        "small_signal_gain_db": db(small_gain),
+        "g_sw_db": gain_db(small["drains_if"], small["gates_rf"]),
+        "g_rf_tran_db": gain_db(small["gates_rf"], small["pin"]),
+        "g_buf_tran_db": gain_db(small["loads_if"], small["drains_if"]),
+        "small_signal_gain_db": gain_db(small["loads_if"], small["pin"]),
     }
     return params, checks
 
 
 def reference_gain(folder):
     """The transistors' gain, RF at the pin to IF at the loads, in the reference run."""
-    table = read_table(folder / "model_reference.txt", [RF_IN, IF_P, IF_N])
-    times = table["time"]
-    start, stop = WINDOW
-    pin = tone(times, table[RF_IN], RF_FREQUENCY, start, stop)
-    output = tone(times, table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
-    if abs(pin) == 0:
-        raise MeasureError("no RF at the pin in the reference run")
-    return db(abs(output) / abs(pin)), abs(pin)
+    pin, output = conversion_tones(folder / "model_reference.txt", RF_FREQUENCY)
+    return gain_db(output, pin), abs(pin)
 
 
 def main():

@@ -93,12 +93,18 @@ def tag(frequency):
     return f"{round(frequency / 1e6)}"
 
 
-def conversion_gain(path, frequency):
-    """Gain from the RF tone at the input pin to the IF tone at the loads."""
+def conversion_tones(path, frequency):
+    """The RF tone at the input pin and the IF tone at the loads, over the last window."""
     table = read_table(path, [RF_IN, IF_P, IF_N])
     start, stop = last_window(table)
     rf = tone(table["time"], table[RF_IN], frequency, start, stop)
     output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
+    return rf, output
+
+
+def conversion_gain(path, frequency):
+    """Gain from the RF tone at the input pin to the IF tone at the loads."""
+    rf, output = conversion_tones(path, frequency)
     return gain_db(output, rf)
 
 
@@ -167,28 +173,39 @@ def core_lo_balun(folder):
     lo_balance(folder, "v(xdut.lo_gp)", "v(xdut.lo_gn)")
 
 
-def lo_balance(folder, gate_p, gate_n):
+def gate_balance(folder, gate_p, gate_n):
+    """LO balance at the quad gates, from the .ac and from the transients at -5 dBm.
+
+    Returns the .ac frequencies with the amplitude and phase imbalance at each, and for
+    each frequency of BAND the transient's two gate phasors and their common mode.
+    """
     names = ["lo_gp_re", "lo_gp_im", "lo_gn_re", "lo_gn_im"]
     table = read_table(folder / "lo_balun_ac.txt", names)
-    amplitudes, phases = [], []
-    for index in range(len(table["frequency"])):
-        positive = complex(table["lo_gp_re"][index], table["lo_gp_im"][index])
-        negative = complex(table["lo_gn_re"][index], table["lo_gn_im"][index])
-        amplitude, phase = imbalance(positive, negative)
-        amplitudes.append(amplitude)
-        phases.append(phase)
-    report("ac_amplitude_imbalance_db", worst(amplitudes, "max"))
-    report("ac_phase_imbalance_deg", worst(phases, "max"))
+    positive = table["lo_gp_re"] + 1j * table["lo_gp_im"]
+    negative = table["lo_gn_re"] + 1j * table["lo_gn_im"]
+    pairs = [imbalance(complex(p), complex(n)) for p, n in zip(positive, negative)]
+    ac = (table["frequency"], [pair[0] for pair in pairs], [pair[1] for pair in pairs])
 
+    transients = []
     for frequency in BAND:
         table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [gate_p, gate_n])
         start, stop = last_window(table, LO_WINDOW)
-        positive = tone(table["time"], table[gate_p], frequency, start, stop)
-        negative = tone(table["time"], table[gate_n], frequency, start, stop)
+        gate_positive = tone(table["time"], table[gate_p], frequency, start, stop)
+        gate_negative = tone(table["time"], table[gate_n], frequency, start, stop)
+        common = tone(table["time"], 0.5 * (table[gate_p] + table[gate_n]), frequency, start, stop)
+        transients.append((gate_positive, gate_negative, common))
+    return ac, transients
+
+
+def lo_balance(folder, gate_p, gate_n):
+    (_, amplitudes, phases), transients = gate_balance(folder, gate_p, gate_n)
+    report("ac_amplitude_imbalance_db", worst(amplitudes, "max"))
+    report("ac_phase_imbalance_deg", worst(phases, "max"))
+
+    for positive, negative, common in transients:
         amplitude, phase = imbalance(positive, negative)
         amplitudes.append(amplitude)
         phases.append(phase)
-        common = tone(table["time"], 0.5 * (table[gate_p] + table[gate_n]), frequency, start, stop)
         report("lo_diff_peak_v", abs(positive - negative))
         report("lo_cm_peak_v", abs(common))
 
