@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 
 from lbm_measure.figures import compression_point
 from lbm_measure.model import PARAMETERS, check_params, run
-from lbm_measure.tones import MeasureError, dbm_from_peak
+from lbm_measure.tones import MeasureError, dbm_from_peak, peak_from_dbm
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 2 * 5e3
@@ -44,8 +44,8 @@ class Record:
 
 
 def pin_peak(params, dbm):
-    power = 1e-3 * 10.0 ** (dbm / 10.0)
-    return params["rf_pin_ratio"] * math.sqrt(8.0 * SOURCE_OHMS * power)
+    """Peak at the pin: its share of the source's open-circuit peak, twice the peak in 50 ohm."""
+    return params["rf_pin_ratio"] * 2.0 * peak_from_dbm(dbm, SOURCE_OHMS)
 
 
 def rapp_p1db_dbm(params):
@@ -53,7 +53,7 @@ def rapp_p1db_dbm(params):
     p = params["rapp_p"]
     amplitude = params["rapp_sat_v"] * (10.0 ** (p / 10.0) - 1.0) ** (1.0 / (2.0 * p))
     source_peak = amplitude / params["rf_pin_ratio"]
-    return 10.0 * math.log10(source_peak**2 / (8.0 * SOURCE_OHMS) / 1e-3)
+    return dbm_from_peak(source_peak / 2.0, SOURCE_OHMS)
 
 
 def icarus_version():
