@@ -120,7 +120,7 @@ make records    # the model bench at tt, then the model's gain curve and output 
 make datasheet  # the datasheet's curves in doc/datasheet/, from their own transistor runs
 ```
 
-`make test` runs the tests and the two configurations side by side. In the CI run of the commit that added the datasheet (5161e8b), with everything sharing the cores, one run of a bench at one corner on the extracted core took about 65 s (noise), 100 s (lo_balun), 135 to 225 s (conversion), 205 to 235 s (power_down) and 220 to 225 s (model), and the compression sweep 10.5 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,782 s (29.7 minutes) on 8 cores with the tests run before the configurations, and 1,968 s (32.8 minutes) for the next commit, which runs them beside the configurations and simulates the same. The mixer's sign-off alone took 1,525 s and then 1,725 s for the same runs, so the time moves by about 10 percent from run to run, and CI now sits at the 30-minute aim. This is listed in `signoff/pending`.
+`make test` runs the tests and the two configurations side by side. In the CI run of the commit that added the datasheet (5161e8b), with everything sharing the cores, one run of a bench at one corner on the extracted core took about 65 s (noise), 100 s (lo_balun), 135 to 225 s (conversion), 205 to 235 s (power_down) and 220 to 225 s (model), and the compression sweep 10.5 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,782 s (29.7 minutes) on 8 cores with the tests run before the configurations, then 1,968 s (32.8 minutes) and 2,155 s (35.9 minutes) for two later commits, which run the tests beside the configurations and simulate the same. The mixer's sign-off alone took 1,525 s, 1,725 s and 1,873 s for the same runs, so the time moves by up to 20 percent from run to run, and CI is at or over the 30-minute aim. This is listed in `signoff/pending`.
 
 Both `make` and `make test` install their Python packages (numpy, pytest, klayout and matplotlib, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
