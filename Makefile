@@ -8,7 +8,7 @@ CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 .PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records datasheet deps tools
 
 # whole mixer at the typical corner, every bench once
-mixer: deps
+mixer: deps layout
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
 # the core layout, then the tests and every sign-off configuration at once
@@ -28,7 +28,7 @@ test: deps layout
 	done; exit $$status
 
 # rows stated at tt alone, run at every corner without mismatch
-corners: deps
+corners: deps layout
 	signoff sim signoff/mixer.toml compression isolation --corner tt,ss_cold,ss_hot,ff_hot --samples 0
 
 # block benches at the four corners and the crossings
@@ -40,7 +40,7 @@ blocks: deps
 	done
 
 # the whole mixer at the crossings that the sign-off corners leave out
-crossings: deps
+crossings: deps layout
 	signoff sim benches/blocks/mixer.toml conversion lo_balun --corner $(CROSSINGS) --samples 0
 
 # LO balance against extra capacitance on each LO net
@@ -75,7 +75,7 @@ model-test: deps
 	$(PYTHON) -m pytest -q tests/test_model.py
 
 # gain curve, output spectrum and their record, run in Icarus
-records: deps
+records: deps $(if $(PARAMS),,layout)
 ifeq ($(PARAMS),)
 	signoff sim signoff/mixer.toml model --corner $(CORNER) --out build/signoff/records
 	PYTHONPATH=$(CURDIR) $(PYTHON) model/records.py --params build/signoff/records/spec/model/$(CORNER)/model_params.json --corner $(CORNER)

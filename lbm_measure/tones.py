@@ -114,6 +114,22 @@ def tone(times, values, frequency, start, stop):
     return 2.0 * np.mean(values[selected] * phasor)
 
 
+def last_periods(times, frequency, length):
+    """The last window of at most length that holds whole periods of frequency and whole samples.
+
+    The window ends at the last sample, as (start, stop). Decks step at an exact fraction of the
+    period, so every count of periods fits; a 10 ps grid fits only some counts.
+    """
+    step = times[1] - times[0]
+    stop = float(times[-1])
+    samples_per_period = 1.0 / (frequency * step)
+    for periods in range(int(math.floor(frequency * length * (1 + 1e-9))), 0, -1):
+        samples = periods * samples_per_period
+        if abs(samples - round(samples)) <= 1e-6 * samples:
+            return stop - round(samples) * step, stop
+    raise MeasureError(f"no whole number of {frequency:g} Hz periods within {length:g} s fits the {step:g} s grid")
+
+
 def mean(times, values, start, stop):
     """Average of values over the uniform samples in [start, stop)."""
     return float(np.mean(values[window(times, start, stop)]))
