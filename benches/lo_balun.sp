@@ -18,13 +18,13 @@ let lo_gn_im = imag(v(xdut.xcore.lo_gn))
 wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
 destroy all
 
-* -5 dBm, 60 ns to settle and one 20 ns window of 48 to 50 periods
+* -5 dBm, 30 ns to settle and one 20 ns window of 48 to 50 periods
 let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
 foreach tag 2400 2450 2500
   let lo_f = $tag * 1e6
   alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
   save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
-  tran 10p 80n 0 10p
+  tran 12.5p 50n 0 12.5p
   linearize v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   wrdata lo_balun_{$tag}.txt v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   destroy all

@@ -9,15 +9,15 @@
 set wr_singlescale
 set wr_vecnames
 
-* pd high from 20 ns to 1.15 us with 1 ns edges, LO running throughout
+* pd high from 151 ns to 1.28 us with 1 ns edges, LO running throughout
 let supply = @vdd[dc]
-alter @vpd[pulse] = [ 0 $&supply 19n 1n 1n 1.13u 10u ]
+alter @vpd[pulse] = [ 0 $&supply 150n 1n 1n 1.13u 10u ]
 save v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 
 * 40 ps steps, about 10 a LO period, because the LO is only a disturbance here.
 * Against 20 ps the current moves by under 6 percent and the wake error stays
 * under 0.03 mV, for half the run time.
-tran 40p 2.66u 0 40p
+tran 40p 2.79u 0 40p
 linearize v(pd) v(vdd) vdd#branch v(if_p) v(if_n)
 wrdata power_down.txt v(pd) v(vdd) i(vdd) v(if_p) v(if_n)
 .endc

@@ -12,11 +12,12 @@ import numpy as np
 from .figures import compression_point, worst
 from .post import (
     BAND,
+    COMPRESSION_DBM,
     LO_GN,
     LO_GP,
     LOAD_OHMS,
+    compression_tones,
     conversion_gain,
-    conversion_tones,
     dispatch,
     gate_balance,
     report,
@@ -26,7 +27,6 @@ from .tones import MeasureError, dbm_from_peak, gain_db, imbalance, read_table
 
 SWEEP_FREQUENCIES = tuple(2.30e9 + 50e6 * step for step in range(7))
 LO_LEVELS_DBM = (-10, -8, -6, -4, -2, 0)
-RF_LEVELS_DBM = tuple(range(-30, -5, 2))
 RF_FREQUENCY = 2.45e9
 BAND_EDGES = (BAND[0], BAND[-1])
 PORTS = ("rf", "lo")
@@ -64,9 +64,8 @@ def compression_curve(folder):
     rather than read as a shorter sweep. The IF output is the power of the
     differential IF tone into the differential load, in dBm.
     """
-    folder = Path(folder)
-    levels = np.array(RF_LEVELS_DBM, dtype=float)
-    tones = [conversion_tones(folder / f"compression_{level_tag(level)}.txt", RF_FREQUENCY) for level in RF_LEVELS_DBM]
+    levels = np.array(COMPRESSION_DBM, dtype=float)
+    tones = compression_tones(Path(folder))
     gains = np.array([gain_db(output, rf) for rf, output in tones])
     outputs = np.array([dbm_from_peak(abs(output), LOAD_OHMS) for _, output in tones])
     point = compression_point(levels, gains)

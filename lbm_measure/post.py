@@ -18,6 +18,7 @@ from .tones import (
     edges,
     gain_db,
     imbalance,
+    last_periods,
     mean,
     read_figures,
     read_table,
@@ -25,13 +26,17 @@ from .tones import (
     window,
 )
 
-# every tone of every bench repeats within this window
-WINDOW = 100e-9
-# an LO tone alone at 2.40, 2.45 or 2.50 GHz repeats within this one
-LO_WINDOW = 20e-9
 IF_FREQUENCY = 20e6
+# one IF period, which also holds whole periods of each RF tone on the decks' grids
+IF_WINDOW = 50e-9
+LO_WINDOW = 20e-9
+LO_FREQUENCY = 2.43e9
 BAND = (2.40e9, 2.45e9, 2.50e9)
 LO_DBM = -5.0
+COMPRESSION_DBM = tuple(range(-30, -5, 2))
+# the mismatch benches' single frequencies, where the nominal figure is least good
+CONVERSION_MISMATCH_FREQUENCY = 2.50e9
+LO_MISMATCH_FREQUENCY = 2.50e9
 LOAD_OHMS = 2 * 5e3
 
 BOLTZMANN = 1.380649e-23
@@ -61,8 +66,10 @@ DEVICES = {
 PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vds": (0, 2)}
 
 # power-down timing, from the pd edges found in the run
+PD_WINDOW = 100e-9
 SETTLED = 1e-6
 EDGE_GUARD = 10e-9
+START_SETTLED = 40e-9
 WAKE = 1e-6
 FINAL = 1.4e-6
 
@@ -83,22 +90,16 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def last_window(table, length=WINDOW):
-    times = table["time"]
-    stop = times[-1]
-    return stop - length, stop
-
-
 def tag(frequency):
     return f"{round(frequency / 1e6)}"
 
 
 def conversion_tones(path, frequency):
-    """The RF tone at the input pin and the IF tone at the loads, over the last window."""
+    """The RF tone at the input pin and the IF tone at the loads, over the last IF period."""
     table = read_table(path, [RF_IN, IF_P, IF_N])
-    start, stop = last_window(table)
-    rf = tone(table["time"], table[RF_IN], frequency, start, stop)
-    output = tone(table["time"], table[IF_P] - table[IF_N], IF_FREQUENCY, start, stop)
+    times = table["time"]
+    rf = tone(times, table[RF_IN], frequency, *last_periods(times, frequency, IF_WINDOW))
+    output = tone(times, table[IF_P] - table[IF_N], IF_FREQUENCY, *last_periods(times, IF_FREQUENCY, IF_WINDOW))
     return rf, output
 
 
@@ -108,19 +109,23 @@ def conversion_gain(path, frequency):
     return gain_db(output, rf)
 
 
-def conversion(folder):
+def band_gains(folder, name, frequencies):
     gains = []
-    for frequency in BAND:
-        gains.append(conversion_gain(folder / f"conversion_{tag(frequency)}.txt", frequency))
+    for frequency in frequencies:
+        gains.append(conversion_gain(folder / f"{name}_{tag(frequency)}.txt", frequency))
         report("gain_db", gains[-1])
-    report("gain_worst_db", worst(gains, "min"))
+    return gains
+
+
+def conversion(folder):
+    report("gain_worst_db", worst(band_gains(folder, "conversion", BAND), "min"))
 
     # idle levels over the 2.45 GHz window
     supply = "i(vdd)"
     headroom = ["v(xdut.xcore.rf_cg)", "v(xdut.xcore.lo_cg)"]
     table = read_table(folder / "conversion_levels.txt", [supply, "v(vdd)", IF_P, IF_N] + headroom + QUAD)
-    start, stop = last_window(table)
     times = table["time"]
+    start, stop = last_periods(times, IF_FREQUENCY, IF_WINDOW)
     report("idd_ma", -1e3 * mean(times, table[supply], start, stop))
     report("if_cm_v", mean(times, 0.5 * (table[IF_P] + table[IF_N]), start, stop))
     for name, node in zip(("rf_cg_headroom_v", "lo_cg_headroom_v"), headroom):
@@ -139,11 +144,15 @@ def conversion(folder):
     device_voltages(folder / "conversion_devices.txt")
 
 
+def conversion_mismatch(folder):
+    band_gains(folder, "conversion", [CONVERSION_MISMATCH_FREQUENCY])
+
+
 def device_voltages(path):
     """Largest terminal differences of the core devices, and the quad gates to vss."""
     nets = sorted({net for terminals in DEVICES.values() for net in terminals if net != "vss"})
     table = read_table(path, [probe(net) for net in nets])
-    selected = window(table["time"], *last_window(table))
+    selected = window(table["time"], *last_periods(table["time"], IF_FREQUENCY, IF_WINDOW))
 
     def level(net):
         if net == "vss":
@@ -166,18 +175,22 @@ def device_voltages(path):
 
 
 def lo_balun(folder):
-    lo_balance(folder, LO_GP, LO_GN)
+    lo_balance(folder, LO_GP, LO_GN, BAND)
+
+
+def lo_balun_mismatch(folder):
+    lo_balance(folder, LO_GP, LO_GN, [LO_MISMATCH_FREQUENCY])
 
 
 def core_lo_balun(folder):
-    lo_balance(folder, "v(xdut.lo_gp)", "v(xdut.lo_gn)")
+    lo_balance(folder, "v(xdut.lo_gp)", "v(xdut.lo_gn)", BAND)
 
 
-def gate_balance(folder, gate_p, gate_n):
+def gate_balance(folder, gate_p, gate_n, frequencies=BAND):
     """LO balance at the quad gates, from the .ac and from the transients at -5 dBm.
 
     Returns the .ac frequencies with the amplitude and phase imbalance at each, and for
-    each frequency of BAND the transient's two gate phasors and their common mode.
+    each transient frequency the two gate phasors and their common mode.
     """
     names = ["lo_gp_re", "lo_gp_im", "lo_gn_re", "lo_gn_im"]
     table = read_table(folder / "lo_balun_ac.txt", names)
@@ -187,9 +200,9 @@ def gate_balance(folder, gate_p, gate_n):
     ac = (table["frequency"], [pair[0] for pair in pairs], [pair[1] for pair in pairs])
 
     transients = []
-    for frequency in BAND:
+    for frequency in frequencies:
         table = read_table(folder / f"lo_balun_{tag(frequency)}.txt", [gate_p, gate_n])
-        start, stop = last_window(table, LO_WINDOW)
+        start, stop = last_periods(table["time"], frequency, LO_WINDOW)
         gate_positive = tone(table["time"], table[gate_p], frequency, start, stop)
         gate_negative = tone(table["time"], table[gate_n], frequency, start, stop)
         common = tone(table["time"], 0.5 * (table[gate_p] + table[gate_n]), frequency, start, stop)
@@ -197,8 +210,8 @@ def gate_balance(folder, gate_p, gate_n):
     return ac, transients
 
 
-def lo_balance(folder, gate_p, gate_n):
-    (_, amplitudes, phases), transients = gate_balance(folder, gate_p, gate_n)
+def lo_balance(folder, gate_p, gate_n, frequencies):
+    (_, amplitudes, phases), transients = gate_balance(folder, gate_p, gate_n, frequencies)
     report("ac_amplitude_imbalance_db", worst(amplitudes, "max"))
     report("ac_phase_imbalance_deg", worst(phases, "max"))
 
@@ -206,6 +219,8 @@ def lo_balance(folder, gate_p, gate_n):
         amplitude, phase = imbalance(positive, negative)
         amplitudes.append(amplitude)
         phases.append(phase)
+        report("tran_amplitude_imbalance_db", amplitude)
+        report("tran_phase_imbalance_deg", phase)
         report("lo_diff_peak_v", abs(positive - negative))
         report("lo_cm_peak_v", abs(common))
 
@@ -214,26 +229,34 @@ def lo_balance(folder, gate_p, gate_n):
 
 
 def isolation(folder):
-    frequency = 2.43e9
     table = read_table(folder / "isolation.txt", [IF_P, IF_N])
-    start, stop = last_window(table)
-    leak = tone(table["time"], table[IF_P] - table[IF_N], frequency, start, stop)
+    times = table["time"]
+    start, stop = last_periods(times, LO_FREQUENCY, LO_WINDOW)
+    leak = tone(times, table[IF_P] - table[IF_N], LO_FREQUENCY, start, stop)
     report("lo_if_dbm", dbm_from_peak(abs(leak), LOAD_OHMS))
     report("lo_if_isolation_db", LO_DBM - dbm_from_peak(abs(leak), LOAD_OHMS))
 
 
+def compression_file(folder, dbm):
+    return folder / f"compression_m{-dbm:g}.txt"
+
+
+def compression_tones(folder):
+    """RF and IF tones of each step of the compression bench, which must be exactly its steps."""
+    expected = {compression_file(folder, dbm).name for dbm in COMPRESSION_DBM}
+    found = {path.name for path in folder.glob("compression_*.txt")}
+    if found != expected:
+        missing = ", ".join(sorted(expected - found)) or "none"
+        extra = ", ".join(sorted(found - expected)) or "none"
+        raise MeasureError(f"{folder}: the compression steps differ from the deck's (missing {missing}, extra {extra})")
+    return [conversion_tones(compression_file(folder, dbm), 2.45e9) for dbm in COMPRESSION_DBM]
+
+
 def compression(folder):
-    frequency = 2.45e9
-    levels = sorted(folder.glob("compression_*.txt"))
-    if len(levels) < 2:
-        raise MeasureError(f"{folder}: fewer than two compression steps")
-    powers, gains = [], []
-    for path in levels:
-        powers.append(-float(path.stem.split("_m")[-1]))
-        gains.append(conversion_gain(path, frequency))
-    for power, gain in sorted(zip(powers, gains)):
+    gains = [gain_db(output, rf) for rf, output in compression_tones(folder)]
+    for power, gain in zip(COMPRESSION_DBM, gains):
         print(f"step {power:g} dBm: gain {gain:.3f} dB")
-    report("ip1db_dbm", compression_point(powers, gains))
+    report("ip1db_dbm", compression_point(COMPRESSION_DBM, gains))
 
 
 def power_down(folder):
@@ -245,26 +268,46 @@ def power_down(folder):
     if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
         raise MeasureError(f"pd must rise once and then fall once, not {len(rising)} and {len(falling)} times")
     asserted, released = rising[0], falling[0]
+    common = 0.5 * (table[IF_P] + table[IF_N])
+    current = -table[supply]
+
+    # awake, over the last whole window before pd rises
+    stop = asserted - EDGE_GUARD
+    start = stop - PD_WINDOW
+    if start < START_SETTLED:
+        raise MeasureError(f"only {start * 1e9:.0f} ns of settling before the window ahead of pd")
+    if np.max(table["v(pd)"][window(times, start, stop)]) > 0.05 * vdd:
+        raise MeasureError("pd is not low over the window before it rises")
+    awake_common = mean(times, common, start, stop)
+    awake_current = mean(times, current, start, stop)
+    if awake_current <= 0:
+        raise MeasureError(f"the mixer draws {awake_current * 1e3:.3g} mA before pd rises")
+    report("if_cm_awake_v", awake_common)
+    report("idd_awake_ma", 1e3 * awake_current)
 
     # current drawn from vdd over the last whole window before pd falls
     stop = released - EDGE_GUARD
-    start = stop - WINDOW
+    start = stop - PD_WINDOW
     if start - asserted < SETTLED:
         raise MeasureError(f"pd is high for only {(start - asserted) * 1e9:.0f} ns before the current window")
     if np.min(table["v(pd)"][window(times, start, stop)]) < 0.95 * vdd:
         raise MeasureError("pd is not at vdd over the current window")
-    report("idd_ua", -1e6 * mean(times, table[supply], start, stop))
+    report("idd_ua", 1e6 * mean(times, current, start, stop))
 
-    # IF common mode after release, window by window against its final value
-    common = 0.5 * (table[IF_P] + table[IF_N])
-    final = mean(times, common, released + FINAL, released + FINAL + WINDOW)
-    errors = []
-    start = released + WAKE - WINDOW
-    while start < released + FINAL - WINDOW / 2:
-        errors.append(abs(mean(times, common, start, start + WINDOW) - final))
-        start += WINDOW
+    # after release, window by window against the final value and the value before pd rose
+    final = mean(times, common, released + FINAL, released + FINAL + PD_WINDOW)
+    settle, level, drift = [], [], []
+    start = released + WAKE - PD_WINDOW
+    while start < released + FINAL + PD_WINDOW / 2:
+        woken = mean(times, common, start, start + PD_WINDOW)
+        settle.append(abs(woken - final))
+        level.append(abs(woken - awake_common))
+        drift.append(abs(mean(times, current, start, start + PD_WINDOW) / awake_current - 1))
+        start += PD_WINDOW
     report("if_cm_final_v", final)
-    report("wake_error_mv", 1e3 * max(errors))
+    report("wake_error_mv", 1e3 * max(settle))
+    report("wake_level_error_mv", 1e3 * max(level))
+    report("wake_current_error_pct", 100 * max(drift))
 
 
 def noise_holds(path):
@@ -312,7 +355,9 @@ def noise(folder):
 
 BENCHES = {
     "conversion": conversion,
+    "conversion_mismatch": conversion_mismatch,
     "lo_balun": lo_balun,
+    "lo_balun_mismatch": lo_balun_mismatch,
     "core_lo_balun": core_lo_balun,
     "isolation": isolation,
     "compression": compression,

@@ -99,7 +99,7 @@ def test_lo_power_gains_read_every_level(tmp_path):
 
 
 def compression_folder(folder, gains):
-    for level, gain in zip(datasheet.RF_LEVELS_DBM, gains):
+    for level, gain in zip(post.COMPRESSION_DBM, gains):
         rf_peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
         write_conversion(folder / f"compression_m{-level}.txt", 2.45e9, gain, rf_peak)
 

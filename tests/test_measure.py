@@ -1,5 +1,7 @@
+import importlib.util
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -244,6 +246,17 @@ def conversion_folder(folder, gains_db):
     write_table(folder / "conversion_devices.txt", {"time": times, **nets})
 
 
+def printed(capsys, name):
+    return [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith(f"{name} = ")]
+
+
+@pytest.mark.parametrize("gains", [[9.0, 11.0, 12.0], [12.0, 11.0, 9.0], [11.0, 9.0, 12.0]])
+def test_conversion_post_takes_the_least_gain_wherever_it_falls(tmp_path, capsys, gains):
+    conversion_folder(tmp_path, gains)
+    assert post.main(["post", "conversion", str(tmp_path)]) == 0
+    assert printed(capsys, "gain_worst_db") == pytest.approx([9.0], abs=1e-4)
+
+
 def test_conversion_post_prints_each_gain_and_levels(tmp_path, capsys):
     conversion_folder(tmp_path, [12.0, 9.0, 11.0])
     assert post.main(["post", "conversion", str(tmp_path)]) == 0
@@ -284,49 +297,113 @@ def test_conversion_post_fails_without_the_device_nets(tmp_path):
     assert post.main(["post", "conversion", str(tmp_path)]) == 1
 
 
-def test_lo_balun_post_takes_the_worst_of_ac_and_transient(tmp_path, capsys):
-    shutil.copy(CASES / "lo_balun_ac_5deg.txt", tmp_path / "lo_balun_ac.txt")
-    times = samples(200e-9)
-    for frequency in post.BAND:
-        phase = math.radians(177.0)
+def lo_balun_folder(folder, amplitudes_db, phases_deg, frequencies=post.BAND):
+    """The .ac case beside one transient a frequency, with gn smaller by each amplitude and late by each phase."""
+    shutil.copy(CASES / "lo_balun_ac_5deg.txt", folder / "lo_balun_ac.txt")
+    times = samples(50e-9)
+    for frequency, amplitude, phase in zip(frequencies, amplitudes_db, phases_deg):
         write_table(
-            tmp_path / f"lo_balun_{post.tag(frequency)}.txt",
+            folder / f"lo_balun_{post.tag(frequency)}.txt",
             {
                 "time": times,
                 post.LO_GP: 1.2 + 0.30 * np.cos(2 * math.pi * frequency * times),
-                post.LO_GN: 1.2 + 0.28 * np.cos(2 * math.pi * frequency * times + phase),
+                post.LO_GN: 1.2 + 0.30 * 10 ** (-amplitude / 20) * np.cos(2 * math.pi * frequency * times + math.radians(180 + phase)),
             },
         )
+
+
+# In the first two the transient sets the amplitude (1.6 dB against the .ac's 1 dB) and the
+# .ac the phase (5 deg against 3.5), with the worst transient first and last; in the other two
+# the transient sets the phase (6.5 deg) and the .ac the amplitude.
+@pytest.mark.parametrize(
+    "amplitudes, phases, expected",
+    [
+        ([1.6, 0.4, 0.2], [3.5, 1.0, 2.0], (1.6, 5.0)),
+        ([0.2, 0.4, 1.6], [2.0, 1.0, 3.5], (1.6, 5.0)),
+        ([0.3, 0.5, 0.7], [6.5, 1.0, 2.0], (1.0, 6.5)),
+        ([0.7, 0.5, 0.3], [2.0, 1.0, -6.5], (1.0, 6.5)),
+    ],
+)
+def test_lo_balun_post_takes_the_worst_of_ac_and_transient(tmp_path, capsys, amplitudes, phases, expected):
+    lo_balun_folder(tmp_path, amplitudes, phases)
     assert post.main(["post", "lo_balun", str(tmp_path)]) == 0
-    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(values["ac_phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-5)
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(values["ac_amplitude_imbalance_db"]) == pytest.approx(1.0, abs=1e-5)
-    assert float(values["phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-5)
-    assert float(values["amplitude_imbalance_db"]) == pytest.approx(1.0, abs=1e-5)
+    assert float(values["ac_phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-5)
+    assert float(values["amplitude_imbalance_db"]) == pytest.approx(expected[0], abs=1e-5)
+    assert float(values["phase_imbalance_deg"]) == pytest.approx(expected[1], abs=1e-5)
+
+
+def test_lo_balun_mismatch_post_reads_its_one_transient(tmp_path, capsys):
+    lo_balun_folder(tmp_path, [1.6], [6.5], [post.LO_MISMATCH_FREQUENCY])
+    assert post.main(["post", "lo_balun_mismatch", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(values["amplitude_imbalance_db"]) == pytest.approx(1.6, abs=1e-5)
+    assert float(values["phase_imbalance_deg"]) == pytest.approx(6.5, abs=1e-5)
+    (tmp_path / f"lo_balun_{post.tag(post.LO_MISMATCH_FREQUENCY)}.txt").unlink()
+    assert post.main(["post", "lo_balun_mismatch", str(tmp_path)]) == 1
+
+
+def test_lo_balun_post_fails_without_a_transient(tmp_path):
+    lo_balun_folder(tmp_path, [0.2, 0.4, 1.6], [2.0, 1.0, 3.5])
+    (tmp_path / "lo_balun_2450.txt").unlink()
+    assert post.main(["post", "lo_balun", str(tmp_path)]) == 1
+
+
+def test_conversion_mismatch_post_reads_its_one_frequency(tmp_path, capsys):
+    times = samples(70e-9)
+    frequency = post.CONVERSION_MISMATCH_FREQUENCY
+    output = 0.01 * 10 ** (7.5 / 20) * np.cos(2 * math.pi * 20e6 * times)
+    write_table(
+        tmp_path / f"conversion_{post.tag(frequency)}.txt",
+        {"time": times, "v(rf_in)": 0.01 * np.cos(2 * math.pi * frequency * times), "v(if_p)": output, "v(if_n)": 0 * output},
+    )
+    assert post.main(["post", "conversion_mismatch", str(tmp_path)]) == 0
+    assert printed(capsys, "gain_db") == pytest.approx([7.5], abs=1e-4)
 
 
 def test_isolation_post_refers_to_the_load(tmp_path, capsys):
-    times = samples(200e-9)
-    # 0.1 V peak into 10 kohm is 0.5 uW, -33 dBm
-    leak = 0.1 * np.cos(2 * math.pi * 2.43e9 * times)
+    step = 1 / (33 * post.LO_FREQUENCY)
+    times = np.arange(0.0, 50e-9 + step / 2, step)
+    # 0.1 V peak into 10 kohm is 0.5 uW, -33 dBm, beside an offset and a second harmonic
+    leak = 0.05 + 0.1 * np.cos(2 * math.pi * 2.43e9 * times) + 0.2 * np.cos(4 * math.pi * 2.43e9 * times)
     write_table(tmp_path / "isolation.txt", {"time": times, "v(if_p)": leak / 2, "v(if_n)": -leak / 2})
     assert post.main(["post", "isolation", str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(values["lo_if_isolation_db"]) == pytest.approx(28.0103, abs=1e-3)
 
 
-def test_compression_post_finds_the_step(tmp_path, capsys):
-    times = samples(200e-9)
-    for power, gain in [(30, 10.0), (28, 10.0), (26, 9.6), (24, 8.6)]:
+COMPRESSION_GAINS = [10.0] * 9 + [9.6, 8.6, 7.0, 5.0]
+
+
+def compression_folder(folder, gains=COMPRESSION_GAINS):
+    times = samples(70e-9)
+    for power, gain in zip(post.COMPRESSION_DBM, gains):
         rf = 0.01 * np.cos(2 * math.pi * 2.45e9 * times)
         output = 0.01 * 10 ** (gain / 20) * np.cos(2 * math.pi * 20e6 * times)
         write_table(
-            tmp_path / f"compression_m{power}.txt",
+            post.compression_file(folder, power),
             {"time": times, "v(rf_in)": rf, "v(if_p)": output, "v(if_n)": 0 * output},
         )
+
+
+def test_compression_post_finds_the_step(tmp_path, capsys):
+    compression_folder(tmp_path)
     assert post.main(["post", "compression", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "ip1db_dbm = -24.8\n" in out
+    assert printed(capsys, "ip1db_dbm") == pytest.approx([-10.8], abs=1e-6)
+
+
+@pytest.mark.parametrize("power", [-30, -14, -12, -6])
+def test_compression_post_needs_every_step_of_the_deck(tmp_path, power):
+    compression_folder(tmp_path)
+    post.compression_file(tmp_path, power).unlink()
+    assert post.main(["post", "compression", str(tmp_path)]) == 1
+
+
+def test_compression_post_refuses_a_step_the_deck_does_not_take(tmp_path):
+    compression_folder(tmp_path)
+    shutil.copy(post.compression_file(tmp_path, -6), post.compression_file(tmp_path, -4))
+    assert post.main(["post", "compression", str(tmp_path)]) == 1
 
 
 def noise_folder(folder, holds):
@@ -363,24 +440,24 @@ def test_noise_post_fails_without_the_hold_levels(tmp_path):
     assert post.main(["post", "noise", str(tmp_path)]) == 1
 
 
-# A power-down run on a 100 ps grid. pd crosses half supply at 20.5 ns and
-# 1520.5 ns, and the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
+# A power-down run on a 100 ps grid. pd crosses half supply at 150.5 ns and
+# 1280.5 ns, and the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
 PD_STEP = 100e-12
-PD_RISE = 20.5e-9
-PD_FALL = 1520.5e-9
+PD_RISE = 150.5e-9
+PD_FALL = 1280.5e-9
 WAKE_VOLTS = 0.2
 WAKE_TAU = 300e-9
 
 
-def power_down_folder(folder, fall=PD_FALL):
-    times = np.arange(0.0, 3.6e-6, PD_STEP)
+def power_down_folder(folder, fall=PD_FALL, rise=PD_RISE, stop=None):
+    times = np.arange(0.0, stop or fall + 1.51e-6, PD_STEP)
     ripple = np.sin(2 * math.pi * 2.43e9 * times)
-    pd = 1.8 * np.clip((times - PD_RISE) / 1e-9 + 0.5, 0, 1) * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
-    asserted = (times > PD_RISE) & (times < fall)
-    decay = np.exp(-np.clip(times - PD_RISE, 0, None) / 50e-9)
+    pd = 1.8 * np.clip((times - rise) / 1e-9 + 0.5, 0, 1) * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
+    asserted = (times > rise) & (times < fall)
+    decay = np.exp(-np.clip(times - rise, 0, None) / 50e-9)
     supply = np.where(asserted, -(4e-6 + 1e-3 * decay), -15e-3) + 200e-6 * ripple
     settle = np.exp(-np.clip(times - fall, 0, None) / WAKE_TAU)
-    common = np.where(times < PD_RISE, 0.62, np.where(asserted, 0.0, 0.62 + WAKE_VOLTS * settle)) + 5e-3 * ripple
+    common = np.where(times < rise, 0.62, np.where(asserted, 0.0, 0.62 + WAKE_VOLTS * settle)) + 5e-3 * ripple
     write_table(
         folder / "power_down.txt",
         {
@@ -403,23 +480,77 @@ def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
     assert post.main(["post", "power_down", str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(values["idd_ua"]) == pytest.approx(4.0, abs=1e-3)
+    assert float(values["idd_awake_ma"]) == pytest.approx(15.0, abs=1e-6)
+    assert float(values["if_cm_awake_v"]) == pytest.approx(0.62, abs=1e-6)
 
-    # worst window is the one that ends 1 us after pd falls
+    # worst window is the one that ends 1 us after pd falls, against the final value and the awake one
     final = window_mean_of_decay(1.4e-6, 1.5e-6)
-    expected = window_mean_of_decay(0.9e-6, 1.0e-6) - final
+    first = window_mean_of_decay(0.9e-6, 1.0e-6)
     assert float(values["if_cm_final_v"]) == pytest.approx(0.62 + final, abs=1e-6)
-    assert float(values["wake_error_mv"]) == pytest.approx(1e3 * expected, rel=2e-3)
-    assert 1e3 * expected == pytest.approx(6.87, abs=0.01)
+    assert float(values["wake_error_mv"]) == pytest.approx(1e3 * (first - final), rel=2e-3)
+    assert float(values["wake_level_error_mv"]) == pytest.approx(1e3 * first, rel=2e-3)
+    assert 1e3 * (first - final) == pytest.approx(6.87, abs=0.01)
+    assert 1e3 * first == pytest.approx(8.47, abs=0.01)
+    assert float(values["wake_current_error_pct"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_power_down_post_needs_a_settled_current(tmp_path):
-    power_down_folder(tmp_path, fall=800.5e-9)
+    power_down_folder(tmp_path, fall=1000.5e-9)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_needs_a_settled_start(tmp_path):
+    power_down_folder(tmp_path, rise=100.5e-9)
     assert post.main(["post", "power_down", str(tmp_path)]) == 1
 
 
 def test_power_down_post_needs_pd_to_fall(tmp_path):
-    power_down_folder(tmp_path, fall=5e-6)
+    power_down_folder(tmp_path, fall=5e-6, stop=3e-6)
     assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def row_limit(name):
+    with open(Path(__file__).parent.parent / "signoff" / "mixer.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return rows[name]["max"]
+
+
+def power_down_case(tmp_path, capsys, case):
+    shutil.copy(CASES / case, tmp_path / "power_down.txt")
+    assert post.main(["post", "power_down", str(tmp_path)]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_power_down_rows_pass_a_mixer_that_wakes(tmp_path, capsys):
+    values = power_down_case(tmp_path, capsys, "power_down_woken.txt")
+    assert values["wake_level_error_mv"] < row_limit("powerdown_wake_level")
+    assert values["wake_current_error_pct"] < row_limit("powerdown_wake_current")
+    assert values["wake_error_mv"] < row_limit("powerdown_wake")
+
+
+def test_power_down_rows_fail_a_mixer_that_stays_down(tmp_path, capsys):
+    values = power_down_case(tmp_path, capsys, "power_down_dead.txt")
+    assert values["wake_level_error_mv"] == pytest.approx(620.0, rel=1e-3)
+    assert values["wake_level_error_mv"] > row_limit("powerdown_wake_level")
+    assert values["wake_current_error_pct"] > row_limit("powerdown_wake_current")
+    # the settling figure alone reads a dead mixer as settled
+    assert values["wake_error_mv"] < row_limit("powerdown_wake")
+
+
+def test_power_down_rows_fail_a_mixer_that_wakes_at_half_current(tmp_path, capsys):
+    values = power_down_case(tmp_path, capsys, "power_down_half_current.txt")
+    assert values["wake_current_error_pct"] == pytest.approx(50.0, abs=0.2)
+    assert values["wake_current_error_pct"] > row_limit("powerdown_wake_current")
+    assert values["wake_level_error_mv"] < row_limit("powerdown_wake_level")
+
+
+def test_power_down_records_are_those_of_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("power_down_records", CASES / "power_down_records.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.main(tmp_path)
+    for name in generator.RECORDS:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()
 
 
 def test_power_down_post_fails_on_a_missing_or_garbled_file(tmp_path):

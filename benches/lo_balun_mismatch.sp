@@ -1,0 +1,29 @@
+* lo_balun_mismatch: LO balance at the quad gates, small-signal and at -5 dBm at 2.50 GHz, for the mismatch samples
+.param rf_dbm = -200 rf_freq = 2.45e9 rf_ac = 0 lo_dbm = -5 lo_freq = 2.45e9 lo_ac = 1
+.include mixer_fixture.sp
+
+* KLU, about 15 percent faster on the extracted core
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* small-signal, 11 points over the band
+ac lin 11 2.40e9 2.50e9
+let lo_gp_re = real(v(xdut.xcore.lo_gp))
+let lo_gp_im = imag(v(xdut.xcore.lo_gp))
+let lo_gn_re = real(v(xdut.xcore.lo_gn))
+let lo_gn_im = imag(v(xdut.xcore.lo_gn))
+wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
+destroy all
+
+* -5 dBm, 30 ns to settle and one 20 ns window of 50 periods
+let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
+alter @vlo[sin] = [ 0 $&lo_amp 2.50e9 ]
+save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
+tran 12.5p 50n 0 12.5p
+linearize v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
+wrdata lo_balun_2500.txt v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
+.endc
+.end
