@@ -9,9 +9,9 @@
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-* 30 ns to settle and a 20 ns window, stepped at a 33rd of the LO period so that
+* 32 ns to settle and an 8 ns window, stepped at a 33rd of the LO period so that
 * the window holds whole LO periods
-tran 12.4703828408p 50n 0 12.4703828408p
+tran 12.4703828408p 40n 0 12.4703828408p
 linearize v(if_p) v(if_n)
 wrdata isolation.txt v(if_p) v(if_n)
 .endc

@@ -29,7 +29,7 @@ from .tones import (
 IF_FREQUENCY = 20e6
 # one IF period, which also holds whole periods of each RF tone on the decks' grids
 IF_WINDOW = 50e-9
-LO_WINDOW = 20e-9
+LO_WINDOW = 8e-9
 LO_FREQUENCY = 2.43e9
 BAND = (2.40e9, 2.45e9, 2.50e9)
 LO_DBM = -5.0

@@ -7,7 +7,7 @@ import pytest
 
 from lbm_measure import datasheet, post
 from lbm_measure.tones import MeasureError
-from test_measure import samples, write_table
+from test_measure import lo_samples, samples, write_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -134,8 +134,8 @@ def test_compression_curve_refuses_a_garbled_step(tmp_path):
 
 def test_lo_balance_curve_keeps_each_point(tmp_path):
     shutil.copy(CASES / "lo_balun_ac_5deg.txt", tmp_path / "lo_balun_ac.txt")
-    times = samples(80e-9)
     for frequency, phase in zip(post.BAND, (180.0, 177.0, 182.0)):
+        times = lo_samples(frequency, 40e-9)
         write_table(
             tmp_path / f"lo_balun_{post.tag(frequency)}.txt",
             {

@@ -29,6 +29,12 @@ def samples(stop):
     return np.arange(0.0, stop + STEP / 2, STEP)
 
 
+def lo_samples(frequency, stop):
+    """The LO decks' grid, a 33rd of the LO period."""
+    step = 1 / (33 * frequency)
+    return np.arange(0.0, stop + step / 2, step)
+
+
 def write_table(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
@@ -300,8 +306,8 @@ def test_conversion_post_fails_without_the_device_nets(tmp_path):
 def lo_balun_folder(folder, amplitudes_db, phases_deg, frequencies=post.BAND):
     """The .ac case beside one transient a frequency, with gn smaller by each amplitude and late by each phase."""
     shutil.copy(CASES / "lo_balun_ac_5deg.txt", folder / "lo_balun_ac.txt")
-    times = samples(50e-9)
     for frequency, amplitude, phase in zip(frequencies, amplitudes_db, phases_deg):
+        times = lo_samples(frequency, 40e-9)
         write_table(
             folder / f"lo_balun_{post.tag(frequency)}.txt",
             {
@@ -363,8 +369,7 @@ def test_conversion_mismatch_post_reads_its_one_frequency(tmp_path, capsys):
 
 
 def test_isolation_post_refers_to_the_load(tmp_path, capsys):
-    step = 1 / (33 * post.LO_FREQUENCY)
-    times = np.arange(0.0, 50e-9 + step / 2, step)
+    times = lo_samples(post.LO_FREQUENCY, 40e-9)
     # 0.1 V peak into 10 kohm is 0.5 uW, -33 dBm, beside an offset and a second harmonic
     leak = 0.05 + 0.1 * np.cos(2 * math.pi * 2.43e9 * times) + 0.2 * np.cos(4 * math.pi * 2.43e9 * times)
     write_table(tmp_path / "isolation.txt", {"time": times, "v(if_p)": leak / 2, "v(if_n)": -leak / 2})
