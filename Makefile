@@ -1,7 +1,7 @@
 # lumpless-balun-mixer
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion lo_balun isolation compression noise power_down model
+BENCHES := conversion conversion_mismatch lo_balun lo_balun_mismatch isolation compression noise power_down wake model
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
@@ -11,15 +11,17 @@ CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 mixer: deps layout
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
-# the core layout, then the tests and every sign-off configuration at once
-# They run side by side, because each leaves cores idle while its last runs finish.
+# the core layout, then the tests beside the sign-off configurations, one configuration at a time
+# JOBS bounds the simulations at once. On the 8-core CI machine an isolation run at tt took
+# 28 s with six runs at once and 42 s with eight, so more than six gains nothing.
+JOBS ?= 6
 test: deps layout
 	@mkdir -p build/logs && rm -f build/logs/*.rc
 	@( $(PYTHON) -m pytest -q tests; echo $$? > build/logs/pytest.rc ) 2>&1 | sed -u "s/^/pytest: /" & \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config"; \
-		( signoff run $$config; echo $$? > build/logs/$$name.rc ) 2>&1 | sed -u "s/^/$$name: /" & \
+		echo "== signoff run $$config -j $(JOBS)"; \
+		( signoff run $$config -j $(JOBS); echo $$? > build/logs/$$name.rc ) 2>&1 | sed -u "s/^/$$name: /"; \
 	done; wait
 	@status=0; for name in pytest $(notdir $(CONFIGS:.toml=)); do \
 		rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \

@@ -8,9 +8,9 @@
 set wr_singlescale
 set wr_vecnames
 
-* 20 ns to settle, then one IF period
+* 10 ns to settle, then one IF period
 save v(rf_in) v(if_p) v(if_n)
-tran 12.5p 70n 0 12.5p
+tran 12.5p 60n 0 12.5p
 linearize v(rf_in) v(if_p) v(if_n)
 wrdata conversion_2500.txt v(rf_in) v(if_p) v(if_n)
 .endc

@@ -9,9 +9,9 @@
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-* 32 ns to settle and an 8 ns window, stepped at a 33rd of the LO period so that
+* 12 ns to settle and an 8 ns window, stepped at a 33rd of the LO period so that
 * the window holds whole LO periods
-tran 12.4703828408p 40n 0 12.4703828408p
+tran 12.4703828408p 20n 0 12.4703828408p
 linearize v(if_p) v(if_n)
 wrdata isolation.txt v(if_p) v(if_n)
 .endc

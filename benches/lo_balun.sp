@@ -18,7 +18,7 @@ let lo_gn_im = imag(v(xdut.xcore.lo_gn))
 wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
 destroy all
 
-* -5 dBm, 32 ns to settle and one 8 ns window, stepped at a 33rd of the LO period
+* -5 dBm, 20 ns to settle and one 8 ns window, stepped at a 33rd of the LO period
 * The steps are strings, because ngspice rounds a number to six digits and the
 * window would then hold no whole number of periods.
 let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
@@ -35,7 +35,7 @@ foreach tag 2400 2450 2500
   let lo_f = $tag * 1e6
   alter @vlo[sin] = [ 0 $&lo_amp $&lo_f ]
   save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
-  tran $step 40n 0 $step
+  tran $step 28n 0 $step
   linearize v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   wrdata lo_balun_{$tag}.txt v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
   destroy all

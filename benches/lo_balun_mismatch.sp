@@ -18,11 +18,11 @@ let lo_gn_im = imag(v(xdut.xcore.lo_gn))
 wrdata lo_balun_ac.txt lo_gp_re lo_gp_im lo_gn_re lo_gn_im
 destroy all
 
-* -5 dBm, 32 ns to settle and one 8 ns window of 20 periods
+* -5 dBm, 20 ns to settle and one 8 ns window of 20 periods
 let lo_amp = sqrt(8*50*1e-3*10^(-5/10))
 alter @vlo[sin] = [ 0 $&lo_amp 2.50e9 ]
 save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
-tran 12.5p 40n 0 12.5p
+tran 12.5p 28n 0 12.5p
 linearize v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
 wrdata lo_balun_2500.txt v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
 .endc

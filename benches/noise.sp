@@ -9,11 +9,11 @@ vhold_p hold_p 0 dc 0
 vhold_n hold_n 0 dc 0
 
 .control
-* swing at the quad gates from a -5 dBm LO, 30 ns to settle
+* swing at the quad gates from a -5 dBm LO, 20 ns to settle
 save v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn)
-tran 12.5p 50n 0 12.5p
-meas tran gate_mean avg v(xdut.xcore.lo_gp) from=30n to=50n
-meas tran gate_pp pp v(xdut.xcore.lo_gp) from=30n to=50n
+tran 12.5p 30n 0 12.5p
+meas tran gate_mean avg v(xdut.xcore.lo_gp) from=20n to=30n
+meas tran gate_pp pp v(xdut.xcore.lo_gp) from=20n to=30n
 let high = gate_mean + gate_pp/2
 let low = gate_mean - gate_pp/2
 set hold_high = "$&high"

@@ -259,42 +259,62 @@ def compression(folder):
     report("ip1db_dbm", compression_point(COMPRESSION_DBM, gains))
 
 
-def power_down(folder):
-    supply = "i(vdd)"
-    table = read_table(folder / "power_down.txt", ["v(pd)", "v(vdd)", supply, IF_P, IF_N])
-    times = table["time"]
+def pd_record(path):
+    """A power-down record, with its mean supply and the times at which pd crosses half of it."""
+    table = read_table(path, ["v(pd)", "v(vdd)", "i(vdd)", IF_P, IF_N])
     vdd = float(np.mean(table["v(vdd)"]))
-    rising, falling = edges(times, table["v(pd)"], vdd / 2)
-    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
-        raise MeasureError(f"pd must rise once and then fall once, not {len(rising)} and {len(falling)} times")
-    asserted, released = rising[0], falling[0]
-    common = 0.5 * (table[IF_P] + table[IF_N])
-    current = -table[supply]
+    rising, falling = edges(table["time"], table["v(pd)"], vdd / 2)
+    return table, vdd, rising, falling
 
-    # awake, over the last whole window before pd rises
-    stop = asserted - EDGE_GUARD
+
+def pd_level(table, vdd, start, stop, high):
+    times = table["time"]
+    levels = table["v(pd)"][(times >= start) & (times < stop)]
+    if not len(levels):
+        raise MeasureError(f"no samples of pd from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    if (high and np.min(levels) < 0.95 * vdd) or (not high and np.max(levels) > 0.05 * vdd):
+        raise MeasureError(f"pd is not {'at vdd' if high else 'low'} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+
+
+def power_down(folder):
+    # current drawn from vdd over the last window, which starts at least 1 us after pd rose
+    table, vdd, rising, falling = pd_record(folder / "power_down.txt")
+    if len(rising) != 1 or falling:
+        raise MeasureError(f"pd must rise once and stay high, not rise {len(rising)} and fall {len(falling)} times")
+    times = table["time"]
+    stop = times[-1]
     start = stop - PD_WINDOW
-    if start < START_SETTLED:
-        raise MeasureError(f"only {start * 1e9:.0f} ns of settling before the window ahead of pd")
-    if np.max(table["v(pd)"][window(times, start, stop)]) > 0.05 * vdd:
-        raise MeasureError("pd is not low over the window before it rises")
-    awake_common = mean(times, common, start, stop)
-    awake_current = mean(times, current, start, stop)
+    if start - rising[0] < SETTLED:
+        raise MeasureError(f"pd is high for only {(start - rising[0]) * 1e9:.0f} ns before the current window")
+    pd_level(table, vdd, start, stop, high=True)
+    report("idd_ua", -1e6 * mean(times, table["i(vdd)"], start, stop))
+
+
+def wake(folder):
+    # awake, over the last window of the first run
+    table, vdd, rising, falling = pd_record(folder / "wake_awake.txt")
+    times = table["time"]
+    stop = times[-1]
+    start = stop - PD_WINDOW
+    if rising or falling or start < START_SETTLED:
+        raise MeasureError("the awake run must hold pd low and settle before its window")
+    pd_level(table, vdd, start, stop, high=False)
+    awake_common = mean(times, 0.5 * (table[IF_P] + table[IF_N]), start, stop)
+    awake_current = -mean(times, table["i(vdd)"], start, stop)
     if awake_current <= 0:
-        raise MeasureError(f"the mixer draws {awake_current * 1e3:.3g} mA before pd rises")
+        raise MeasureError(f"the awake mixer draws {awake_current * 1e3:.3g} mA")
     report("if_cm_awake_v", awake_common)
     report("idd_awake_ma", 1e3 * awake_current)
 
-    # current drawn from vdd over the last whole window before pd falls
-    stop = released - EDGE_GUARD
-    start = stop - PD_WINDOW
-    if start - asserted < SETTLED:
-        raise MeasureError(f"pd is high for only {(start - asserted) * 1e9:.0f} ns before the current window")
-    if np.min(table["v(pd)"][window(times, start, stop)]) < 0.95 * vdd:
-        raise MeasureError("pd is not at vdd over the current window")
-    report("idd_ua", 1e6 * mean(times, current, start, stop))
-
-    # after release, window by window against the final value and the value before pd rose
+    # from power-down, window by window after pd falls, against the final value and the awake one
+    table, vdd, rising, falling = pd_record(folder / "wake.txt")
+    if rising or len(falling) != 1:
+        raise MeasureError(f"pd must fall once and stay low, not fall {len(falling)} and rise {len(rising)} times")
+    times = table["time"]
+    released = falling[0]
+    pd_level(table, vdd, times[0], released - EDGE_GUARD, high=True)
+    common = 0.5 * (table[IF_P] + table[IF_N])
+    current = -table["i(vdd)"]
     final = mean(times, common, released + FINAL, released + FINAL + PD_WINDOW)
     settle, level, drift = [], [], []
     start = released + WAKE - PD_WINDOW
@@ -363,6 +383,7 @@ BENCHES = {
     "compression": compression,
     "noise": noise,
     "power_down": power_down,
+    "wake": wake,
 }
 
 

@@ -445,46 +445,74 @@ def test_noise_post_fails_without_the_hold_levels(tmp_path):
     assert post.main(["post", "noise", str(tmp_path)]) == 1
 
 
-# A power-down run on a 100 ps grid. pd crosses half supply at 150.5 ns and
-# 1280.5 ns, and the LO leaves a ripple at 2.43 GHz on the supply and the outputs.
+# Power-down runs on a 100 ps grid, with the LO ripple at 2.43 GHz on the supply and the outputs.
 PD_STEP = 100e-12
-PD_RISE = 150.5e-9
-PD_FALL = 1280.5e-9
+PD_RISE = 19.5e-9
+WAKE_FALL = 19.5e-9
 WAKE_VOLTS = 0.2
 WAKE_TAU = 300e-9
 
 
-def power_down_folder(folder, fall=PD_FALL, rise=PD_RISE, stop=None):
-    times = np.arange(0.0, stop or fall + 1.51e-6, PD_STEP)
+def pd_table(folder, name, times, pd, supply, common):
     ripple = np.sin(2 * math.pi * 2.43e9 * times)
-    pd = 1.8 * np.clip((times - rise) / 1e-9 + 0.5, 0, 1) * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
-    asserted = (times > rise) & (times < fall)
-    decay = np.exp(-np.clip(times - rise, 0, None) / 50e-9)
-    supply = np.where(asserted, -(4e-6 + 1e-3 * decay), -15e-3) + 200e-6 * ripple
-    settle = np.exp(-np.clip(times - fall, 0, None) / WAKE_TAU)
-    common = np.where(times < rise, 0.62, np.where(asserted, 0.0, 0.62 + WAKE_VOLTS * settle)) + 5e-3 * ripple
     write_table(
-        folder / "power_down.txt",
+        folder / name,
         {
             "time": times,
             "v(pd)": pd,
             "v(vdd)": np.full_like(times, 1.8),
-            "i(vdd)": supply,
-            "v(if_p)": common + 0.1 * ripple,
-            "v(if_n)": common - 0.1 * ripple,
+            "i(vdd)": supply + 200e-6 * ripple,
+            "v(if_p)": common + 5e-3 * ripple + 0.1 * ripple,
+            "v(if_n)": common + 5e-3 * ripple - 0.1 * ripple,
         },
     )
+
+
+def power_down_folder(folder, rise=PD_RISE, stop=1.14e-6, fall=None):
+    times = np.arange(0.0, stop + PD_STEP / 2, PD_STEP)
+    pd = 1.8 * np.clip((times - rise) / 1e-9 + 0.5, 0, 1)
+    if fall is not None:
+        pd *= np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
+    decay = np.exp(-np.clip(times - rise, 0, None) / 50e-9)
+    supply = np.where(times > rise, -(4e-6 + 1e-3 * decay), -15e-3)
+    pd_table(folder, "power_down.txt", times, pd, supply, np.where(times > rise, 0.0, 0.62))
+
+
+def wake_folder(folder, fall=WAKE_FALL, stop=1.52e-6):
+    times = np.arange(0.0, 140e-9 + PD_STEP / 2, PD_STEP)
+    pd_table(folder, "wake_awake.txt", times, 0 * times, np.full_like(times, -15e-3), np.full_like(times, 0.62))
+    times = np.arange(0.0, stop + PD_STEP / 2, PD_STEP)
+    pd = 1.8 * np.clip((fall - times) / 1e-9 + 0.5, 0, 1)
+    settle = np.exp(-np.clip(times - fall, 0, None) / WAKE_TAU)
+    common = np.where(times < fall, 0.0, 0.62 + WAKE_VOLTS * settle)
+    supply = np.where(times < fall, -4e-6, -15e-3)
+    pd_table(folder, "wake.txt", times, pd, supply, common)
 
 
 def window_mean_of_decay(start, stop):
     return WAKE_VOLTS * WAKE_TAU / (stop - start) * (math.exp(-start / WAKE_TAU) - math.exp(-stop / WAKE_TAU))
 
 
-def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
+def test_power_down_post_reads_the_current_a_microsecond_after_pd_rose(tmp_path, capsys):
     power_down_folder(tmp_path)
     assert post.main(["post", "power_down", str(tmp_path)]) == 0
+    assert printed(capsys, "idd_ua") == pytest.approx([4.0], abs=1e-3)
+
+
+def test_power_down_post_needs_a_settled_current(tmp_path):
+    power_down_folder(tmp_path, stop=1.0e-6)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_power_down_post_needs_pd_to_stay_high(tmp_path):
+    power_down_folder(tmp_path, fall=1.1e-6)
+    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+
+
+def test_wake_post_reads_the_wake_against_final_and_awake_levels(tmp_path, capsys):
+    wake_folder(tmp_path)
+    assert post.main(["post", "wake", str(tmp_path)]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(values["idd_ua"]) == pytest.approx(4.0, abs=1e-3)
     assert float(values["idd_awake_ma"]) == pytest.approx(15.0, abs=1e-6)
     assert float(values["if_cm_awake_v"]) == pytest.approx(0.62, abs=1e-6)
 
@@ -499,19 +527,17 @@ def test_power_down_post_reads_the_current_and_the_wake(tmp_path, capsys):
     assert float(values["wake_current_error_pct"]) == pytest.approx(0.0, abs=1e-6)
 
 
-def test_power_down_post_needs_a_settled_current(tmp_path):
-    power_down_folder(tmp_path, fall=1000.5e-9)
-    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+def test_wake_post_needs_pd_to_fall_and_the_run_to_go_on(tmp_path):
+    wake_folder(tmp_path, fall=2e-6, stop=2.5e-6)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    wake_folder(tmp_path, stop=1.45e-6)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
 
 
-def test_power_down_post_needs_a_settled_start(tmp_path):
-    power_down_folder(tmp_path, rise=100.5e-9)
-    assert post.main(["post", "power_down", str(tmp_path)]) == 1
-
-
-def test_power_down_post_needs_pd_to_fall(tmp_path):
-    power_down_folder(tmp_path, fall=5e-6, stop=3e-6)
-    assert post.main(["post", "power_down", str(tmp_path)]) == 1
+def test_wake_post_needs_the_awake_run(tmp_path):
+    wake_folder(tmp_path)
+    (tmp_path / "wake_awake.txt").unlink()
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
 
 
 def row_limit(name):
@@ -520,21 +546,20 @@ def row_limit(name):
     return rows[name]["max"]
 
 
-def power_down_case(tmp_path, capsys, case):
-    shutil.copy(CASES / case, tmp_path / "power_down.txt")
-    assert post.main(["post", "power_down", str(tmp_path)]) == 0
+def wake_case(capsys, case):
+    assert post.main(["post", "wake", str(CASES / case)]) == 0
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-def test_power_down_rows_pass_a_mixer_that_wakes(tmp_path, capsys):
-    values = power_down_case(tmp_path, capsys, "power_down_woken.txt")
+def test_wake_rows_pass_a_mixer_that_wakes(capsys):
+    values = wake_case(capsys, "wake_woken")
     assert values["wake_level_error_mv"] < row_limit("powerdown_wake_level")
     assert values["wake_current_error_pct"] < row_limit("powerdown_wake_current")
     assert values["wake_error_mv"] < row_limit("powerdown_wake")
 
 
-def test_power_down_rows_fail_a_mixer_that_stays_down(tmp_path, capsys):
-    values = power_down_case(tmp_path, capsys, "power_down_dead.txt")
+def test_wake_rows_fail_a_mixer_that_stays_down(capsys):
+    values = wake_case(capsys, "wake_dead")
     assert values["wake_level_error_mv"] == pytest.approx(620.0, rel=1e-3)
     assert values["wake_level_error_mv"] > row_limit("powerdown_wake_level")
     assert values["wake_current_error_pct"] > row_limit("powerdown_wake_current")
@@ -542,20 +567,21 @@ def test_power_down_rows_fail_a_mixer_that_stays_down(tmp_path, capsys):
     assert values["wake_error_mv"] < row_limit("powerdown_wake")
 
 
-def test_power_down_rows_fail_a_mixer_that_wakes_at_half_current(tmp_path, capsys):
-    values = power_down_case(tmp_path, capsys, "power_down_half_current.txt")
+def test_wake_rows_fail_a_mixer_that_wakes_at_half_current(capsys):
+    values = wake_case(capsys, "wake_half_current")
     assert values["wake_current_error_pct"] == pytest.approx(50.0, abs=0.2)
     assert values["wake_current_error_pct"] > row_limit("powerdown_wake_current")
     assert values["wake_level_error_mv"] < row_limit("powerdown_wake_level")
 
 
-def test_power_down_records_are_those_of_their_generator(tmp_path):
-    spec = importlib.util.spec_from_file_location("power_down_records", CASES / "power_down_records.py")
+def test_wake_records_are_those_of_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("wake_records", CASES / "wake_records.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     generator.main(tmp_path)
     for name in generator.RECORDS:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+        for record in ("wake_awake.txt", "wake.txt"):
+            assert (tmp_path / name / record).read_text() == (CASES / name / record).read_text()
 
 
 def test_power_down_post_fails_on_a_missing_or_garbled_file(tmp_path):

@@ -15,7 +15,7 @@ Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's w
 | model_params_illustrative.json | a JSON parameter set of the real-number model with illustrative values near the typical corner, not taken from a simulation, which `make records PARAMS=...` can take in place of a model bench's file |
 | return_loss_loads.txt | pin and source phasors of a 50 ohm source into an open, 100 ohm, 25 ohm and 50 + j50 ohm, with the other port's source idle |
 | return_loss_other_driven.txt | the same with the other port's source driven at one point, which must be refused |
-| power_down_woken.txt | a power_down record on a 5 ns grid whose IF common mode and supply current come back to their levels before pd rose, written by power_down_records.py |
-| power_down_dead.txt | the same, but the IF common mode stays at 0 V and the current at its power-down value after pd falls, written by power_down_records.py |
-| power_down_half_current.txt | the same, but the supply current wakes to half its level before pd rose, written by power_down_records.py |
-| power_down_records.py | the generator of the three power_down records above; a test checks that the committed files are its output |
+| wake_woken/ | the two files of a wake run on a 5 ns grid, awake and then from power-down, whose IF common mode and supply current come back to their awake levels, written by wake_records.py |
+| wake_dead/ | the same, but the IF common mode stays at 0 V and the current at its power-down value after pd falls, written by wake_records.py |
+| wake_half_current/ | the same, but the supply current wakes to half its awake level, written by wake_records.py |
+| wake_records.py | the generator of the three wake records above; a test checks that the committed files are its output |
