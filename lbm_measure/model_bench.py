@@ -1,4 +1,4 @@
-"""The model bench: the model's parameters from the transistors, and its gain against theirs.
+"""The model bench: the model's parameters from the transistors, and its gain against theirs at held-out conditions.
 
 Run by signoff as a command bench, from the project's root, with SIGNOFF_DIR,
 SIGNOFF_HEADER and SIGNOFF_NETLIST set: python3 -m lbm_measure.model_bench
@@ -11,30 +11,118 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import model
-from .post import IF_FREQUENCY, IF_N, IF_P, LO_GN, LO_GP, RF_IN, conversion_tones, report
-from .tones import MeasureError, gain_db, peak_from_dbm, read_table, tone
+from .figures import worst
+from .post import IF_FREQUENCY, IF_N, IF_P, LO_GN, LO_GP, RF_IN, report
+from .tones import MeasureError, gain_db, last_periods, peak_from_dbm, read_table, tone
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("model_blocks.sp", "model_reference.sp")
+AC_DECK = "model_blocks.sp"
+TRAN_DECKS = {"parameter": "model_tran.sp", "comparison": "model_compare.sp"}
+TRAN_OUTPUT = "model_tran.txt"
 
-RF_FREQUENCY = 2.45e9
-LO_FREQUENCY = 2.43e9
 SOURCE_OHMS = 50.0
-REFERENCE_DBM = -30.0
-WINDOW = (60e-9, 160e-9)
+NOMINAL_RF_DBM = -30.0
+
+# every run settles this long, then is measured over its last IF period
+SETTLE = 20e-9
+IF_PERIOD = 1.0 / IF_FREQUENCY
+# a coarser step moves the conversion gain by hundredths of a dB
+STEPS_PER_RF_PERIOD = 30
 
 # ngspice gets this long for each deck, far above the few minutes a deck takes
 DECK_TIMEOUT = 3600
 
 IFX_P, IFX_N = "v(xdut.ifx_p)", "v(xdut.ifx_n)"
 RF_GP, RF_GN = "v(xdut.xcore.rf_gp)", "v(xdut.xcore.rf_gn)"
-PROBES = [RF_IN, IF_P, IF_N, IFX_P, IFX_N, RF_GP, RF_GN, LO_GP, LO_GN]
+PROBES = {
+    "parameter": [RF_IN, IF_P, IF_N, IFX_P, IFX_N, RF_GP, RF_GN, LO_GP, LO_GN],
+    "comparison": [RF_IN, IF_P, IF_N, LO_GP, LO_GN],
+}
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: its role, its RF source and its LO source, which sits one IF below."""
+
+    name: str
+    kind: str
+    rf_frequency: float
+    rf_dbm: float
+    lo_dbm: float
+
+    @property
+    def lo_frequency(self):
+        return self.rf_frequency - IF_FREQUENCY
+
+    @property
+    def conditions(self):
+        return (self.rf_frequency, self.rf_dbm, self.lo_dbm)
+
+    def describe(self):
+        return (f"RF {self.rf_dbm:g} dBm at {self.rf_frequency / 1e9:.2f} GHz, "
+                f"LO {self.lo_dbm:g} dBm at {self.lo_frequency / 1e9:.2f} GHz")
+
+
+# The fits run at 2.44 GHz rather than the band's centre, because 2.45 GHz with its LO at
+# 2.43 GHz needs a 100 ns window on the 10 ps grid, where 2.44 GHz and 2.42 GHz fit one IF period.
+FIT_FREQUENCY = 2.44e9
+RUNS = (
+    Run("small", "parameter", FIT_FREQUENCY, -40.0, -5.0),
+    Run("weak_lo", "parameter", FIT_FREQUENCY, -40.0, -11.0),
+    Run("rf12", "parameter", FIT_FREQUENCY, -12.0, -5.0),
+    Run("rf6", "parameter", FIT_FREQUENCY, -6.0, -5.0),
+    Run("low_edge", "comparison", 2.40e9, -30.0, -8.0),
+    Run("high_edge", "comparison", 2.50e9, -9.0, -5.0),
+)
+
+
+def check_runs(runs):
+    """Refuse a table whose comparisons are not held out from every parameter run.
+
+    A comparison must sit at an RF frequency where no parameter run was taken, use an RF
+    level or a LO level that no parameter run uses, and keep its LO level within the fitted
+    ones, because V_lo is interpolated between them and never extrapolated.
+    """
+    names = [run.name for run in runs]
+    if len(set(names)) != len(names):
+        raise MeasureError("two runs share a name")
+    unknown = [run.name for run in runs if run.kind not in TRAN_DECKS]
+    if unknown:
+        raise MeasureError(f"runs of no known kind: {', '.join(unknown)}")
+    fitted = [run for run in runs if run.kind == "parameter"]
+    compared = [run for run in runs if run.kind == "comparison"]
+    if not fitted or not compared:
+        raise MeasureError("the table needs parameter runs and comparisons")
+
+    lo_levels = [run.lo_dbm for run in fitted]
+    for run in compared:
+        same = [other.name for other in fitted if other.conditions == run.conditions]
+        if same:
+            raise MeasureError(f"comparison {run.name} repeats parameter run {same[0]}")
+        if any(other.rf_frequency == run.rf_frequency for other in fitted):
+            raise MeasureError(f"comparison {run.name} is at the RF frequency of a parameter run")
+        if (any(other.rf_dbm == run.rf_dbm for other in fitted)
+                and any(other.lo_dbm == run.lo_dbm for other in fitted)):
+            raise MeasureError(f"comparison {run.name} uses only RF and LO levels of the parameter runs")
+        if not min(lo_levels) <= run.lo_dbm <= max(lo_levels):
+            raise MeasureError(f"comparison {run.name} has its LO outside the fitted levels")
+    return fitted, compared
+
+
+def find_run(runs, name):
+    for run in runs:
+        if run.name == name:
+            return run
+    raise MeasureError(f"no run {name} in the table")
 
 
 # decks on signoff's netlist
@@ -70,10 +158,34 @@ def inline(path, cells, seen):
     return lines
 
 
-def compose(deck, header, netlist, cells):
-    """A runnable deck: the title line, signoff's header and netlist, then the rest inlined."""
+def set_params(lines, values, source):
+    """The deck's lines with its one .param line giving values, which must name the same parameters."""
+    found = [index for index, line in enumerate(lines) if PARAM.match(line)]
+    if len(found) != 1:
+        raise MeasureError(f"{source}: {len(found)} .param lines, expected one")
+    index = found[0]
+    names = [name for name, _ in ASSIGNMENT.findall(PARAM.match(lines[index]).group(1))]
+    if sorted(names) != sorted(values):
+        raise MeasureError(f"{source}: the .param line sets {', '.join(names)}, "
+                           f"not {', '.join(sorted(values))}")
+    line = ".param " + " ".join(f"{name} = {values[name]!r}" for name in names)
+    return lines[:index] + [line] + lines[index + 1:]
+
+
+def compose(deck, header, netlist, cells, values=None):
+    """A runnable deck: the title line, signoff's header and netlist, then the rest inlined.
+
+    With values, the deck's .param line is rewritten to give them.
+    """
     title, *body = inline(deck, cells, set())
+    if values is not None:
+        body = set_params(body, values, deck)
     return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def run_values(run):
+    return {"rf_dbm": run.rf_dbm, "rf_freq": run.rf_frequency, "rf_ac": 0,
+            "lo_dbm": run.lo_dbm, "lo_freq": run.lo_frequency, "lo_ac": 0}
 
 
 def simulate(deck, folder):
@@ -97,7 +209,20 @@ def simulate(deck, folder):
             raise MeasureError(f"ngspice on {deck.name}: '{pattern}' in {log}")
 
 
-# parameters
+def simulate_run(run, folder, header, netlist, cells):
+    """One transient of the table, written to model_tran_NAME.txt."""
+    deck = folder / f"model_tran_{run.name}.sp"
+    deck.write_text(compose(ROOT / "benches" / TRAN_DECKS[run.kind], header, netlist, cells,
+                            run_values(run)))
+    output = folder / TRAN_OUTPUT
+    output.unlink(missing_ok=True)
+    simulate(deck, folder)
+    if not output.is_file():
+        raise MeasureError(f"ngspice on {deck.name} wrote no {TRAN_OUTPUT}")
+    output.replace(folder / f"model_tran_{run.name}.txt")
+
+
+# small-signal parameters
 
 def phasors(path, names):
     """Complex values at each .ac point, from the NAME_re and NAME_im columns."""
@@ -106,12 +231,12 @@ def phasors(path, names):
     return table["frequency"], values
 
 
-def rf_balun(folder):
-    """G_rf, the RF balun's imbalance and the pin's share of the source, from the .ac at 2.45 GHz."""
+def rf_balun(folder, frequency):
+    """G_rf, the RF balun's imbalance and the pin's share of the source, from the .ac at frequency."""
     frequencies, values = phasors(folder / "model_rf_ac.txt", ["src", "pin", "gp", "gn"])
-    index = int(abs(frequencies - RF_FREQUENCY).argmin())
-    if abs(frequencies[index] - RF_FREQUENCY) > 1e3:
-        raise MeasureError("the RF .ac has no point at 2.45 GHz")
+    index = int(abs(frequencies - frequency).argmin())
+    if abs(frequencies[index] - frequency) > 1e3:
+        raise MeasureError(f"the RF .ac has no point at {frequency / 1e9:g} GHz")
     source, pin, positive, negative = (values[name][index] for name in ("src", "pin", "gp", "gn"))
     if abs(pin) == 0 or abs(positive) == 0 or abs(source) == 0:
         raise MeasureError("the RF .ac reads zero at the pin, the source or rf_gp")
@@ -140,24 +265,42 @@ def buffer_gain(folder):
     return gain
 
 
-def tones_of(path):
-    """Phasors over the window of one transient: RF, IF and LO tones at the probed nets."""
-    table = read_table(path, PROBES)
+# transient tones
+
+def run_window(times, run):
+    """The last IF period of a run, which must start after the settling time on a fine enough grid."""
+    step = times[1] - times[0]
+    if step * run.rf_frequency > 1.0 / STEPS_PER_RF_PERIOD:
+        raise MeasureError(f"run {run.name}: a {step:g} s step is coarser than 1/{STEPS_PER_RF_PERIOD} "
+                           "of the RF period")
+    start, stop = last_periods(times, IF_FREQUENCY, IF_PERIOD)
+    if start < SETTLE * (1 - 1e-9):
+        raise MeasureError(f"run {run.name}: its window starts at {start:g} s, "
+                           f"before {SETTLE:g} s of settling")
+    return start, stop
+
+
+def tones_of(path, run):
+    """Phasors over the last IF period of one run: RF, IF and LO tones at the probed nets."""
+    table = read_table(path, PROBES[run.kind])
     times = table["time"]
-    start, stop = WINDOW
+    start, stop = run_window(times, run)
 
     def at(values, frequency):
         return tone(times, values, frequency, start, stop)
 
-    return {
-        "pin": at(table[RF_IN], RF_FREQUENCY),
-        "gates_rf": at(table[RF_GP] - table[RF_GN], RF_FREQUENCY),
-        "drains_if": at(table[IFX_P] - table[IFX_N], IF_FREQUENCY),
-        "loads_if": at(table[IF_P] - table[IF_N], IF_FREQUENCY),
-        "loads_lo": at(table[IF_P] - table[IF_N], LO_FREQUENCY),
-        "lo_p": at(table[LO_GP], LO_FREQUENCY),
-        "lo_n": at(table[LO_GN], LO_FREQUENCY),
+    loads = table[IF_P] - table[IF_N]
+    phasors = {
+        "pin": at(table[RF_IN], run.rf_frequency),
+        "loads_if": at(loads, IF_FREQUENCY),
+        "loads_lo": at(loads, run.lo_frequency),
+        "lo_p": at(table[LO_GP], run.lo_frequency),
+        "lo_n": at(table[LO_GN], run.lo_frequency),
     }
+    if run.kind == "parameter":
+        phasors["gates_rf"] = at(table[RF_GP] - table[RF_GN], run.rf_frequency)
+        phasors["drains_if"] = at(table[IFX_P] - table[IFX_N], IF_FREQUENCY)
+    return phasors
 
 
 def lo_drive(phasors):
@@ -180,6 +323,14 @@ def switching_gain(phasors):
         raise MeasureError("no RF at the gm pair gates")
     return abs(phasors["drains_if"]) / abs(phasors["gates_rf"])
 
+
+def pin_to_load(phasors):
+    if abs(phasors["pin"]) == 0:
+        raise MeasureError("no RF at the pin")
+    return abs(phasors["loads_if"]) / abs(phasors["pin"])
+
+
+# fits
 
 def fit_switching(high, low):
     """G_SW_MAX and LO_SAT_V of G_sw(V) = G_SW_MAX tanh(V / LO_SAT_V), through two (V, G_sw) points."""
@@ -240,54 +391,108 @@ def fit_rapp(first, second):
     return saturation(smoothness), smoothness
 
 
-def parameters(folder):
-    params = rf_balun(folder)
+def fit_lo_level(levels, dbm):
+    """V_lo at the quad gates at dbm of LO, interpolated in dB between two (dBm, V_lo) points."""
+    (low_dbm, low_v), (high_dbm, high_v) = sorted(levels)
+    if not low_dbm < high_dbm:
+        raise MeasureError("the LO fit needs two different LO levels")
+    if low_v <= 0 or high_v <= 0:
+        raise MeasureError("the LO fit needs an LO at the quad gates at both levels")
+    if not low_dbm <= dbm <= high_dbm:
+        raise MeasureError(f"LO {dbm:g} dBm is outside the fitted {low_dbm:g} to {high_dbm:g} dBm")
+    slope = math.log(high_v / low_v) / (high_dbm - low_dbm)
+    return low_v * math.exp(slope * (dbm - low_dbm))
+
+
+def source_peak(dbm):
+    """Open-circuit peak of the 50 ohm source, twice the peak that its available power makes in 50 ohm."""
+    return 2.0 * peak_from_dbm(dbm, SOURCE_OHMS)
+
+
+# parameters and comparisons
+
+def parameters(folder, runs=RUNS):
+    """The model's parameters at the fit frequency, the LO levels of its LO fit, and checks."""
+    fitted, _ = check_runs(runs)
+    frequencies = {run.rf_frequency for run in fitted}
+    if len(frequencies) != 1:
+        raise MeasureError("the parameter runs must share one RF frequency")
+
+    params = rf_balun(folder, frequencies.pop())
     params["g_buf"] = buffer_gain(folder)
 
-    small = tones_of(folder / "model_tran_rf40_lo5.txt")
-    weak_lo = tones_of(folder / "model_tran_rf40_lo11.txt")
-    levels = [tones_of(folder / f"model_tran_rf{loss}_lo5.txt") for loss in (12, 6)]
+    small_run, weak_run = find_run(runs, "small"), find_run(runs, "weak_lo")
+    level_runs = [find_run(runs, name) for name in ("rf12", "rf6")]
+    small = tones_of(folder / "model_tran_small.txt", small_run)
+    weak_lo = tones_of(folder / "model_tran_weak_lo.txt", weak_run)
+    levels = [tones_of(folder / f"model_tran_{run.name}.txt", run) for run in level_runs]
 
-    drive = lo_drive(small)
-    params["lo_amp_v"] = drive["lo_amp_v"]
-    params["lo_amp_error"] = drive["lo_amp_error"]
-    params["lo_phase_error_deg"] = drive["lo_phase_error_deg"]
+    drive, weak_drive = lo_drive(small), lo_drive(weak_lo)
+    for name in ("lo_amp_v", "lo_amp_error", "lo_phase_error_deg"):
+        params[name] = drive[name]
     if drive["lo_cm_v"] == 0:
         raise MeasureError("no LO common mode at the quad gates")
+    # FT_GAIN is a fit through this one run, so the model's feedthrough matches it here by construction.
     params["ft_gain"] = abs(small["loads_lo"]) / drive["lo_cm_v"]
 
     params["g_sw_max"], params["lo_sat_v"] = fit_switching(
         (drive["lo_amp_v"], switching_gain(small)),
-        (lo_drive(weak_lo)["lo_amp_v"], switching_gain(weak_lo)),
+        (weak_drive["lo_amp_v"], switching_gain(weak_lo)),
     )
 
-    def pin_to_load(phasors):
-        return abs(phasors["loads_if"]) / abs(phasors["pin"])
-
+    # the Rapp curve is a fit through the two compression steps
     small_gain = pin_to_load(small)
     params["rapp_sat_v"], params["rapp_p"] = fit_rapp(
         *[(abs(level["pin"]), pin_to_load(level) / small_gain) for level in levels]
     )
 
-    # the model is driven as the reference run drives the pin, from the .ac's share of the
-    # source's open-circuit peak, twice the peak that its available power makes in 50 ohm
-    source_peak = 2.0 * peak_from_dbm(REFERENCE_DBM, SOURCE_OHMS)
-    params["rf_amp_v"] = params["rf_pin_ratio"] * source_peak
+    # the model is driven as a run drives the pin, from the .ac's share of the source's peak
+    params["rf_amp_v"] = params["rf_pin_ratio"] * source_peak(NOMINAL_RF_DBM)
 
+    lo_levels = [(small_run.lo_dbm, drive["lo_amp_v"]), (weak_run.lo_dbm, weak_drive["lo_amp_v"])]
     checks = {
         "lo_cm_v": drive["lo_cm_v"],
+        "lo_amp_weak_v": weak_drive["lo_amp_v"],
         "g_sw_db": gain_db(small["drains_if"], small["gates_rf"]),
         "g_rf_tran_db": gain_db(small["gates_rf"], small["pin"]),
         "g_buf_tran_db": gain_db(small["loads_if"], small["drains_if"]),
         "small_signal_gain_db": gain_db(small["loads_if"], small["pin"]),
     }
-    return params, checks
+    return params, lo_levels, checks
 
 
-def reference_gain(folder):
-    """The transistors' gain, RF at the pin to IF at the loads, in the reference run."""
-    pin, output = conversion_tones(folder / "model_reference.txt", RF_FREQUENCY)
-    return gain_db(output, pin), abs(pin)
+def comparison_params(params, lo_levels, folder, run):
+    """The model's parameters at a comparison: the RF balun from the .ac at its frequency, V_lo from the LO fit."""
+    held = dict(params, **rf_balun(folder, run.rf_frequency))
+    held["lo_amp_v"] = fit_lo_level(lo_levels, run.lo_dbm)
+    held["rf_amp_v"] = held["rf_pin_ratio"] * source_peak(run.rf_dbm)
+    return held
+
+
+def compare_run(run, held, figures, phasors):
+    """Print one comparison, model against transistors, and return the gain difference in dB."""
+    print(f"{run.name}: {run.describe()}")
+    transistor_db = gain_db(phasors["loads_if"], phasors["pin"])
+    difference = figures["model_gain_db"] - transistor_db
+    report(f"{run.name}_lo_amp_fit_v", held["lo_amp_v"])
+    report(f"{run.name}_lo_amp_v", lo_drive(phasors)["lo_amp_v"])
+    report(f"{run.name}_model_gain_db", figures["model_gain_db"])
+    report(f"{run.name}_transistor_gain_db", transistor_db)
+    report(f"{run.name}_gain_difference_db", difference)
+    report(f"{run.name}_model_feedthrough_v", figures["lo_feedthrough_v"])
+    report(f"{run.name}_transistor_feedthrough_v", abs(phasors["loads_lo"]))
+    return difference
+
+
+def comparisons(params, lo_levels, folder, compared):
+    """Run the model at each comparison, print it against the transistors, return the worst difference."""
+    differences = []
+    for run in compared:
+        held = comparison_params(params, lo_levels, folder, run)
+        figures = model.run(held, folder / f"model_{run.name}").figures
+        phasors = tones_of(folder / f"model_tran_{run.name}.txt", run)
+        differences.append(compare_run(run, held, figures, phasors))
+    return worst(differences, "max")
 
 
 def main():
@@ -300,13 +505,15 @@ def main():
         return 2
 
     try:
+        _, compared = check_runs(RUNS)
         cells = supplied_cells(netlist)
-        for name in DECKS:
-            deck = folder / name
-            deck.write_text(compose(ROOT / "benches" / name, header, netlist, cells))
-            simulate(deck, folder)
+        deck = folder / AC_DECK
+        deck.write_text(compose(ROOT / "benches" / AC_DECK, header, netlist, cells))
+        simulate(deck, folder)
+        for run in RUNS:
+            simulate_run(run, folder, header, netlist, cells)
 
-        params, checks = parameters(folder)
+        params, lo_levels, checks = parameters(folder)
         with open(folder / "model_params.json", "w") as handle:
             json.dump(params, handle, indent=2, sort_keys=True)
         for name in sorted(params):
@@ -314,15 +521,7 @@ def main():
         for name in sorted(checks):
             report(name, checks[name])
 
-        figures = model.run(params, folder / "model_run").figures
-        for name in ("if_amplitude_v", "lo_feedthrough_v", "k_rf_db", "compression_db"):
-            report(name, figures[name])
-
-        transistor_db, pin = reference_gain(folder)
-        report("reference_pin_v", pin)
-        report("transistor_gain_db", transistor_db)
-        report("model_gain_db", figures["model_gain_db"])
-        report("gain_error_db", abs(figures["model_gain_db"] - transistor_db))
+        report("gain_error_db", comparisons(params, lo_levels, folder, compared))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -3,9 +3,11 @@
 // Real-number baseband model of lbm_mixer, from the RF pin to the differential IF at the loads.
 // The RF input is the complex envelope x about the LO, so the IF is Re{x} scaled by each stage
 // of the chain, v_if = G_rf * k_rf * G_sw(V_lo) * G_buf * c(|x|) * Re{x}, where k_rf is the loss
-// of differential drive from the RF balun's imbalance and c is a Rapp compression of the envelope.
+// of differential drive from the RF balun's imbalance and c is a Rapp curve fitted through two
+// compression steps. G_sw(V_lo) is a tanh law fitted through two LO levels.
 // The LO balun's imbalance leaves the gain of the hard-switched quad alone, but the LO common
 // mode it leaves at the quad gates feeds through to the loads as a tone at the LO frequency.
+// FT_GAIN is a fit through one LO level, so the feedthrough is exact there and an estimate elsewhere.
 module lbm_mixer_model #(
     parameter real G_RF               = 4.6,    // .ac at 2.45 GHz, 2*abs(v(rf_gp)/v(rf_in))
     parameter real RF_AMP_ERROR       = 0.05,   // .ac at 2.45 GHz, abs(v(rf_gn)/v(rf_gp)) - 1

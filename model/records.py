@@ -23,7 +23,7 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 2 * 5e3
 LO_DBM = -5.0
 IF_FREQUENCY = 20e6
-LO_FREQUENCY = 2.43e9
+LO_FREQUENCY = 2.42e9
 POWERS_DBM = list(range(-40, 1))
 TABLE_STEP_DB = 5
 SPECTRUM_DBM = -30.0
@@ -49,7 +49,7 @@ def pin_peak(params, dbm):
 
 
 def rapp_p1db_dbm(params):
-    """Available power at which c(A) alone has fallen 1 dB, from the Rapp law."""
+    """Available power at which c(A) alone has fallen 1 dB, from the Rapp fit."""
     p = params["rapp_p"]
     amplitude = params["rapp_sat_v"] * (10.0 ** (p / 10.0) - 1.0) ** (1.0 / (2.0 * p))
     source_peak = amplitude / params["rf_pin_ratio"]
@@ -82,7 +82,7 @@ def gain_curve(params, build, record):
         record.check("input P1dB", False, str(error))
     closed_form = rapp_p1db_dbm(params)
     if p1db is not None:
-        record.check("input P1dB against the Rapp law", abs(p1db - closed_form) <= P1DB_TOLERANCE_DB,
+        record.check("input P1dB against the Rapp fit", abs(p1db - closed_form) <= P1DB_TOLERANCE_DB,
                      f"{p1db:.2f} dBm from the curve, {closed_form:.2f} dBm in closed form")
     return gains, p1db, closed_form
 
@@ -200,7 +200,9 @@ def write_rst(path, command, params_path, corner, version, params, gains, p1db, 
         "These records come from lbm_mixer_model, the real-number baseband model of the mixer, "
         f"run in {version} alone. {origin} The gain is taken from the RF tone at the input pin to the "
         "differential IF tone at the loads, as in the conversion bench, with the LO at "
-        f"{params['lo_amp_v']:.3f} V differential peak at the quad gates.",
+        f"{params['lo_amp_v']:.3f} V differential peak at the quad gates. RAPP_SAT_V and RAPP_P "
+        "are a Rapp fit through two compression steps, and FT_GAIN a fit through the LO tone at the "
+        "loads at one LO level, so the model meets the transistors at those points by construction.",
         "",
     ]
     lines += table(["Parameter", "Value"], [[name, f"{params[name]:.6g}"] for name in PARAMETERS
@@ -220,7 +222,7 @@ def write_rst(path, command, params_path, corner, version, params, gains, p1db, 
     else:
         lines[-1] += (
             f"The small-signal gain is {gains[0]:.2f} dB and the input 1 dB compression point is "
-            f"{p1db:.2f} dBm, interpolated between the two steps that straddle it. The Rapp law "
+            f"{p1db:.2f} dBm, interpolated between the two steps that straddle it. The Rapp fit "
             f"alone puts it at {closed_form:.2f} dBm. The table gives the gain at every {TABLE_STEP_DB} dB.")
     rows = [[f"{dbm}", f"{gain:.3f}"] for dbm, gain in zip(POWERS_DBM, gains)
             if dbm % TABLE_STEP_DB == 0]
@@ -237,7 +239,8 @@ def write_rst(path, command, params_path, corner, version, params, gains, p1db, 
         "",
         f"The RF is held at {SPECTRUM_DBM:.0f} dBm ({figures['rf_pin_peak_v'] * 1e3:.3f} mV peak at "
         "the pin) and the model's two outputs are sampled every 50 ps for 10 us. The differential "
-        "output at the loads is if_out plus the LO feedthrough peak times a 2.43 GHz cosine, and its "
+        f"output at the loads is if_out plus the LO feedthrough peak times a {LO_FREQUENCY / 1e9:.2f} GHz "
+        "cosine, and its "
         "DFT has 100 kHz bins that fall on both tones. Power is the power of each tone into the "
         "2 x 5 kohm differential load, and the LO-to-IF isolation is the LO's available -5 dBm "
         "over the power of the LO-frequency tone in that load. The model gives no other tone, "
@@ -251,8 +254,8 @@ def write_rst(path, command, params_path, corner, version, params, gains, p1db, 
         ["IF tone at 20 MHz, peak", f"{figures['if_peak_v'] * 1e3:.4f} mV"],
         ["IF tone at 20 MHz, power", f"{figures['if_dbm']:.2f} dBm"],
         ["Conversion gain", f"{figures['model_gain_db']:.3f} dB"],
-        ["LO tone at 2.43 GHz, peak", f"{figures['lo_peak_v'] * 1e6:.3f} uV"],
-        ["LO tone at 2.43 GHz, power", f"{figures['lo_dbm']:.2f} dBm"],
+        [f"LO tone at {LO_FREQUENCY / 1e9:.2f} GHz, peak", f"{figures['lo_peak_v'] * 1e6:.3f} uV"],
+        [f"LO tone at {LO_FREQUENCY / 1e9:.2f} GHz, power", f"{figures['lo_dbm']:.2f} dBm"],
         ["LO-to-IF isolation", f"{figures['isolation_db']:.2f} dB"],
     ])
 
@@ -264,7 +267,7 @@ def write_rst(path, command, params_path, corner, version, params, gains, p1db, 
     else:
         lines.append(
             "Every run passed the testbench's self-check, and every check of the records passed. "
-            "The compression point agrees with the Rapp law "
+            "The compression point agrees with the Rapp fit "
             f"within {P1DB_TOLERANCE_DB} dB, and both tones of the spectrum agree with the figures "
             "that the testbench printed within 1 ppm.")
     path.write_text("\n".join(lines) + "\n")
@@ -314,7 +317,7 @@ def main():
 
     print(f"small-signal gain {gains[0]:.3f} dB")
     if p1db is not None:
-        print(f"input P1dB {p1db:.2f} dBm, Rapp law {closed_form:.2f} dBm")
+        print(f"input P1dB {p1db:.2f} dBm, Rapp fit {closed_form:.2f} dBm")
     print(f"IF {spectrum_figures['if_dbm']:.2f} dBm, LO {spectrum_figures['lo_dbm']:.2f} dBm, "
           f"isolation {spectrum_figures['isolation_db']:.2f} dB")
     for failure in record.failures:
