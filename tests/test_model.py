@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lbm_measure import model
+from lbm_measure import model, model_defaults
 from lbm_measure.model import ModelError, compare, parse_figures, run, write_params
 from lbm_measure.tones import MeasureError
 
@@ -184,3 +184,54 @@ def test_command_line_fails_on_missing_key(tmp_path, capsys):
     assert model.main([str(path), str(tmp_path / "run")]) == 1
     assert "ft_gain" in capsys.readouterr().err
 
+
+
+# defaults written from a model bench run
+
+RUN = ["--corner", "tt", "--commit", "1234567"]
+
+
+def test_defaults_are_written_from_a_run(tmp_path, monkeypatch):
+    source = tmp_path / "lbm_mixer_model.sv"
+    source.write_text(model.SOURCES[0].read_text())
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(known_params()))
+    assert model_defaults.main([str(path), *RUN, "--model", str(source)]) == 0
+
+    text = source.read_text()
+    assert "parameters at tt, from signoff sim signoff/mixer.toml model --corner tt at commit 1234567," in text
+    assert "parameter real RAPP_SAT_V         = 0.1,  // Rapp fit" in text
+    assert "parameter real G_SW_MAX           = 2.5,  // tanh fit" in text
+    expected = {name: float(known_params()[name]) for name, _ in model_defaults.SOURCES}
+    assert model_defaults.defaults(text) == expected
+
+    # the rewritten model still builds and passes its self-check
+    monkeypatch.setattr(model, "SOURCES", (source, model.SOURCES[1]))
+    run(known_params(), tmp_path / "run", simulators=("icarus",))
+
+
+def test_committed_defaults_are_the_generators_own():
+    text = model.SOURCES[0].read_text()
+    notes = [line for line in text.splitlines() if model_defaults.NOTE in line]
+    assert len(notes) == 1
+    commit = notes[0].rstrip(",").rsplit(" at commit ", 1)[-1]
+    assert notes[0].strip() == model_defaults.note("tt", commit) + ","
+    assert model_defaults.rewrite(text, model_defaults.defaults(text), "tt", commit) == text
+
+
+def test_defaults_refuse_a_missing_parameter_or_a_model_without_its_list(tmp_path, capsys):
+    original = model.SOURCES[0].read_text()
+    source = tmp_path / "lbm_mixer_model.sv"
+    source.write_text(original)
+    params = known_params()
+    del params["rapp_p"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    assert model_defaults.main([str(path), *RUN, "--model", str(source)]) == 1
+    assert "rapp_p" in capsys.readouterr().err
+    assert source.read_text() == original
+
+    path.write_text(json.dumps(known_params()))
+    source.write_text(original.replace("module lbm_mixer_model #(", "module lbm_mixer_model ("))
+    assert model_defaults.main([str(path), *RUN, "--model", str(source)]) == 1
+    assert "parameter list" in capsys.readouterr().err
