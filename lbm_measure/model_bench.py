@@ -469,7 +469,7 @@ def comparison_params(params, lo_levels, folder, run):
     return held
 
 
-def compare_run(run, held, figures, phasors):
+def compare_run(run, held, figures, phasors, feedthrough):
     """Print one comparison, model against transistors, and return the gain difference in dB."""
     print(f"{run.name}: {run.describe()}")
     transistor_db = gain_db(phasors["loads_if"], phasors["pin"])
@@ -479,8 +479,9 @@ def compare_run(run, held, figures, phasors):
     report(f"{run.name}_model_gain_db", figures["model_gain_db"])
     report(f"{run.name}_transistor_gain_db", transistor_db)
     report(f"{run.name}_gain_difference_db", difference)
-    report(f"{run.name}_model_feedthrough_v", figures["lo_feedthrough_v"])
-    report(f"{run.name}_transistor_feedthrough_v", abs(phasors["loads_lo"]))
+    if feedthrough:
+        report(f"{run.name}_model_feedthrough_v", figures["lo_feedthrough_v"])
+        report(f"{run.name}_transistor_feedthrough_v", abs(phasors["loads_lo"]))
     return difference
 
 
@@ -491,7 +492,10 @@ def comparisons(params, lo_levels, folder, compared):
         held = comparison_params(params, lo_levels, folder, run)
         figures = model.run(held, folder / f"model_{run.name}").figures
         phasors = tones_of(folder / f"model_tran_{run.name}.txt", run)
-        differences.append(compare_run(run, held, figures, phasors))
+        # The feedthrough is compared at held-out LO levels only. Under a large RF the LO tone
+        # at the loads is still drifting after 150 ns, while the gain has settled.
+        feedthrough = all(run.lo_dbm != dbm for dbm, _ in lo_levels)
+        differences.append(compare_run(run, held, figures, phasors, feedthrough))
     return worst(differences, "max")
 
 

@@ -409,8 +409,10 @@ def test_gain_error_is_the_worst_difference(tmp_path, monkeypatch, capsys, model
     assert "low_edge: RF -30 dBm at 2.40 GHz, LO -8 dBm at 2.38 GHz" in printed
     assert "low_edge_transistor_gain_db = 20" in printed
     assert f"low_edge_gain_difference_db = {model_db['low_edge'] - 20:.6g}" in printed
-    assert "high_edge_transistor_feedthrough_v = 0.0003" in printed
-    assert "high_edge_model_feedthrough_v = 0.0002" in printed
+    assert "low_edge_transistor_feedthrough_v = 0.0003" in printed
+    assert "low_edge_model_feedthrough_v = 0.0002" in printed
+    assert "high_edge_lo_amp_v = 0.5" in printed
+    assert "high_edge_transistor_feedthrough_v" not in printed
 
 
 # decks on signoff's netlist
