@@ -134,7 +134,7 @@ The netlists in ``circuits/`` are the schematics, with estimated wire loads. For
 Electrical characteristics
 --------------------------
 
-Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The CI run of commit 5161e8b gave every figure of these rows again, to the digits shown, and the model row with it. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
+Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The CI run of commit 5161e8b gave every figure of these rows again, to the digits shown. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
 
 .. list-table::
    :header-rows: 1
@@ -203,14 +203,14 @@ Each row of the specification and each project row, with its least, typical and 
      - extracted core
      - conversion
      - CI
-   * - model_gain_error, model against transistors at 2.45 GHz
-     - 0.084 dB (ss_hot)
-     - 0.110 dB
-     - 0.110 dB (ss_cold)
+   * - model_gain_error, model against transistors at held-out conditions
+     - 0.160 dB (ff_hot)
+     - 0.197 dB
+     - 0.270 dB (ss_cold)
      - at most 1 dB
      - model against the extracted core
      - model
-     - CI of 5161e8b
+     - signoff sim of 18ee61d
    * - noise_figure_dsb, estimate
      - 11.13 dB (ss_cold)
      - 12.24 dB
@@ -260,7 +260,7 @@ Each row of the specification and each project row, with its least, typical and 
      - core_lo_balun
      - CI
 
-The model row's transistor and model gains are 13.879 and 13.989 dB at tt, 14.965 and 15.075 dB at ss_cold, 10.525 and 10.609 dB at ss_hot, and 11.991 and 12.086 dB at ff_hot.
+The model row is the larger gain difference of the model bench's two held-out comparisons, which are described with the model below.
 
 Levels at the corners
 ~~~~~~~~~~~~~~~~~~~~~
@@ -371,9 +371,9 @@ The real-number model
 
     v_if = G_rf k_rf G_sw(V_lo) G_buf c(abs(x)) Re{x}
 
-with k_rf = abs(1 + (1 + a) e^(j phi)) / 2 for the RF balun's amplitude error a and phase error phi, G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V) and the Rapp compression c(A) = (1 + (A / RAPP_SAT_V)^(2p))^(-1/(2p)). The LO balun's imbalance does not scale the gain of the hard-switched quad. It sets the LO common mode at the quad gates, and FT_GAIN times that common mode is the LO feedthrough, a separate output at the LO frequency. FT_GAIN is taken afresh at each corner. On the extracted core without mismatch most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, so the model's feedthrough holds at the LO balance it was taken at, and does not predict how it moves when that balance moves (see the design failures).
+with k_rf = abs(1 + (1 + a) e^(j phi)) / 2 for the RF balun's amplitude error a and phase error phi, the switching law G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V), a fit through two LO levels, and the Rapp curve c(A) = (1 + (A / RAPP_SAT_V)^(2p))^(-1/(2p)), a fit through two compression steps. The LO balun's imbalance does not scale the gain of the hard-switched quad. It sets the LO common mode at the quad gates, and FT_GAIN times that common mode is the LO feedthrough, a separate output at the LO frequency. FT_GAIN is a fit, made afresh at each corner through the transistors' LO tone at the loads at -5 dBm of LO, so the model's feedthrough matches that run by construction. On the extracted core without mismatch most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, so the model's feedthrough holds near the LO balance of that run, and does not predict how it moves when that balance moves (see the design failures). The module's defaults are the tt column of the table below, written into the file by ``python3 -m lbm_measure.model_defaults``, which names the run there.
 
-The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner: G_rf, a, phi and the pin's share of the source from an .ac of rf_in to rf_gp and rf_gn at 2.45 GHz, G_buf from an .ac at 20 MHz with a test current into the quad drains, G_sw and the LO balun's imbalance from transients at -5 and -11 dBm of LO, and the Rapp curve from transients at -12 and -6 dBm of RF. The parameters at each corner (``signoff sim signoff/mixer.toml model``, commit f42b4ca):
+The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner. G_rf, a, phi and the pin's share of the source come from an .ac of rf_in to rf_gp and rf_gn every 20 MHz over the band, and G_buf from an .ac at 20 MHz with a test current into the quad drains. Four transients with the RF at 2.44 GHz and the LO at 2.42 GHz give the rest: G_sw and the LO balun's imbalance with the LO at -5 and -11 dBm and the RF at -40 dBm, and the Rapp fit with the RF at -12 and -6 dBm and the LO at -5 dBm. The fits run at 2.44 GHz rather than 2.45 GHz because one 50 ns IF period holds whole periods of 2.44 and 2.42 GHz on the 10 ps grid, where 2.45 and 2.43 GHz need 100 ns. The parameters at each corner, with G_rf, a, phi and the pin's share at 2.44 GHz (``signoff sim signoff/mixer.toml model``, commit 18ee61d):
 
 .. list-table::
    :header-rows: 1
@@ -384,26 +384,26 @@ The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``si
      - ss_hot
      - ff_hot
    * - G_RF
-     - 4.478
-     - 4.970
-     - 3.581
-     - 3.922
+     - 4.479
+     - 4.972
+     - 3.582
+     - 3.923
    * - RF_AMP_ERROR
      - 0.0005
      - -0.0356
      - -0.0390
-     - 0.0441
+     - 0.0440
    * - RF_PHASE_ERROR_DEG
      - -0.65
      - -0.57
-     - -1.11
+     - -1.10
      - -0.26
-   * - G_SW_MAX
-     - 1.343
+   * - G_SW_MAX, tanh fit
+     - 1.344
      - 1.416
-     - 1.228
+     - 1.229
      - 1.231
-   * - LO_SAT_V
+   * - LO_SAT_V, tanh fit
      - 0.262 V
      - 0.233 V
      - 0.281 V
@@ -413,38 +413,106 @@ The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``si
      - 0.826
      - 0.820
      - 0.852
-   * - RAPP_SAT_V
-     - 0.113 V
-     - 0.098 V
-     - 0.136 V
+   * - RAPP_SAT_V, Rapp fit
+     - 0.114 V
+     - 0.099 V
+     - 0.137 V
      - 0.129 V
-   * - RAPP_P
-     - 1.39
+   * - RAPP_P, Rapp fit
+     - 1.38
      - 1.48
      - 1.25
      - 1.31
    * - LO_AMP_ERROR
-     - 0.040
-     - -0.008
+     - 0.041
+     - -0.007
      - 0.004
      - 0.097
    * - LO_PHASE_ERROR_DEG
-     - -1.34
-     - -1.98
-     - -2.66
-     - -0.76
-   * - FT_GAIN
-     - 0.0564
-     - 0.0574
-     - 0.0577
-     - 0.0347
+     - -1.31
+     - -1.93
+     - -2.63
+     - -0.73
+   * - FT_GAIN, fit
+     - 0.0562
+     - 0.0593
+     - 0.0583
+     - 0.0346
    * - V_lo at the quad gates at -5 dBm
-     - 0.652 V
-     - 0.685 V
-     - 0.546 V
-     - 0.608 V
+     - 0.653 V
+     - 0.686 V
+     - 0.547 V
+     - 0.609 V
+   * - V_lo at the quad gates at -11 dBm
+     - 0.325 V
+     - 0.341 V
+     - 0.275 V
+     - 0.304 V
 
-``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm, whose 1 dB point (-12.26 dBm) is within 0.15 dB of the transistors' -12.40 dBm, and a 10 us output spectrum with the LO feedthrough, whose LO-to-IF isolation (75.56 dB) is within 0.1 dB of the transistors' nominal 75.6 dB at tt.
+The model's gain is then compared with the transistors' at two conditions that no parameter run uses, each in a pin-to-load transient of its own. At low_edge the RF is at -30 dBm and 2.40 GHz and the LO at -8 dBm and 2.38 GHz, a LO level between the fitted ones. At high_edge the RF is at -9 dBm and 2.50 GHz, a compression step that was not fitted, and the LO at -5 dBm and 2.48 GHz. The model takes G_rf, a, phi and the pin's share from the .ac at the comparison's frequency, and V_lo at -8 dBm from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The bench refuses a table of runs in which a comparison sits at the RF frequency of a parameter run, uses only the parameter runs' levels, or has its LO outside the fitted levels. Every run settles for 20 ns and is measured over the next 50 ns, one IF period, which holds whole periods of its RF and LO on the 10 ps grid. On a copy of commit 18ee61d with every run 170 ns long and measured over its last IF period (``signoff sim`` at tt), gain_error_db moved by 0.001 dB, each high_edge gain by 0.018 dB and LO_PHASE_ERROR_DEG by 0.02 deg. At low_edge the bench also prints the LO tone at the loads beside the model's feedthrough, and no row reads them. It leaves them out at high_edge, where the LO level was fitted and the LO tone at the loads under -9 dBm of RF was still drifting after 150 ns in that run (403, 315 and 276 uV in three successive IF periods at tt). The figures of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - low_edge, model gain
+     - 13.605 dB
+     - 14.871 dB
+     - 9.879 dB
+     - 11.303 dB
+   * - low_edge, transistors' gain
+     - 13.521 dB
+     - 14.762 dB
+     - 9.933 dB
+     - 11.318 dB
+   * - low_edge, model minus transistors
+     - 0.084 dB
+     - 0.109 dB
+     - -0.054 dB
+     - -0.014 dB
+   * - high_edge, model gain
+     - 11.748 dB
+     - 12.334 dB
+     - 8.714 dB
+     - 10.201 dB
+   * - high_edge, transistors' gain
+     - 11.550 dB
+     - 12.064 dB
+     - 8.543 dB
+     - 10.040 dB
+   * - high_edge, model minus transistors
+     - 0.197 dB
+     - 0.270 dB
+     - 0.170 dB
+     - 0.160 dB
+   * - V_lo at -8 dBm, fit
+     - 0.461 V
+     - 0.484 V
+     - 0.388 V
+     - 0.430 V
+   * - V_lo at -8 dBm, transistors
+     - 0.464 V
+     - 0.488 V
+     - 0.390 V
+     - 0.432 V
+   * - LO at the loads at low_edge, model
+     - 296.7 uV
+     - 246.3 uV
+     - 260.8 uV
+     - 347.7 uV
+   * - LO at the loads at low_edge, transistors
+     - 298.0 uV
+     - 250.0 uV
+     - 264.5 uV
+     - 347.3 uV
+
+The model reads high at high_edge at every corner, by 0.16 to 0.27 dB, and model_gain_error is that difference. At the held-out LO level the model's feedthrough is within 2 percent of the transistors'.
+
+``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm and a 10 us output spectrum with the LO feedthrough. The model's 1 dB point there (-12.24 dBm) lies close to the fitted -12 dBm step, so its agreement with the transistors' -12.40 dBm (compression bench at 2.45 GHz) is largely built in. The same holds for the spectrum's LO-to-IF isolation (75.53 dB against the transistors' nominal 75.6 dB at tt), because FT_GAIN is fitted at -5 dBm of LO.
 
 Main curves
 -----------

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reading it against the
      - Model parameters taken from schematic blocks would be compared with an extracted whole, an error near 1.5 dB against the 1 dB row.
      - serious
      - Every model parameter comes from the model bench's own .ac and transient runs on the netlist that signoff supplies at the corner, probing the extracted core's labelled nets (rf_gp, rf_gn, lo_gp, lo_gn, ifx_p, ifx_n). G_sw is taken with the LO balun's own waveform, and the LO balun's imbalance enters only the LO feedthrough.
-     - model bench at every corner on the extracted core: gain error 0.110, 0.110, 0.084 and 0.094 dB at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/mixer.toml model``)
+     - model bench at every corner on the extracted core, against pin-to-load transients at conditions that no parameter run uses (RF at 2.40 GHz with the LO at -8 dBm, and RF at -9 dBm and 2.50 GHz): gain error 0.197, 0.270, 0.170 and 0.160 dB at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/mixer.toml model``, commit 18ee61d)
    * - R6
      - In power-down the IF followers would feed their loads from vdd, 26 to 55 times the 10 uA power-down target.
      - serious

@@ -196,4 +196,4 @@ Switching law that a starved quad breaks
    The bench fits G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V) through the Gilbert gain at -5 and -11 dBm of LO. At the four sign-off corners the gain at -11 dBm is 0.77 to 0.90 of that at -5 dBm (the LO at the gates halves), well inside what the law can give. With the gm pair's bias mirror at L = 0.15 um (about five times its current) the ratio fell to 0.30, and with every bias current doubled to 0.43, below the 0.5 that a quad acting as a plain multiplier would give, because the quad and the gm pair had lost their headroom. No tanh curve passes through such points, so the bench stops with an error there rather than print a fit that does not hold. The model is meant for a working quad, and the planted model fault is a slip that leaves the quad switching.
 
 LO feedthrough not set by the LO common mode
-   With the LO balun's bias mirror at half width, the LO common mode at the quad gates rose from 7.4 to 45.1 mV at tt, but the LO tone at the loads only went from 0.42 to 0.44 mV, so FT_GAIN fell from 0.056 to 0.0098. On the extracted core without mismatch, most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, not from the common mode. FT_GAIN is therefore taken afresh at each corner, and the model's feedthrough is right at the LO balance it was taken at. It does not predict how the feedthrough moves when the LO balance moves, and the datasheet says so.
+   With the LO balun's bias mirror at half width, the LO common mode at the quad gates rose from 7.4 to 45.1 mV at tt, but the LO tone at the loads only went from 0.42 to 0.44 mV, so FT_GAIN fell from 0.056 to 0.0098. On the extracted core without mismatch, most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, not from the common mode. FT_GAIN is therefore a fit, made afresh at each corner through the run at -5 dBm of LO, and the model's feedthrough is right at the LO balance of that run. It does not predict how the feedthrough moves when the LO balance moves, and the datasheet says so.

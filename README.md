@@ -12,7 +12,7 @@ lumpless-balun-mixer is an inductorless double-balanced downconversion mixer for
 
 ## Results
 
-The figures below come from the CI run of the commit that drew the bias mirrors with wide fingers (`.ci/run` on a clean clone, `signoff run signoff/mixer.toml` and `signoff run signoff/core.toml`, the benches under `benches/`, at the corner named in the column). The CI run of the commit that added the datasheet (5161e8b) gave every one of them again to the digits shown, and the model_gain_error row with it. In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
+The figures below come from the CI run of the commit that drew the bias mirrors with wide fingers (`.ci/run` on a clean clone, `signoff run signoff/mixer.toml` and `signoff run signoff/core.toml`, the benches under `benches/`, at the corner named in the column). The CI run of the commit that added the datasheet (5161e8b) gave every one of them again to the digits shown. The model_gain_error row comes from `signoff sim signoff/mixer.toml model` at each corner on commit 18ee61d, which moved the model's comparison to held-out conditions. In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below come from the CI run of the commit that drew the bias mirrors 
 | lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 67.5 dB | | | | isolation | met, extracted core (tt, 30 samples) |
 | input_p1db | at least -18 dBm, tt | -12.40 dBm | | | | compression | met, extracted core (tt) |
 | supply_current | at most 25 mA, tt | 15.12 mA | 13.20 mA | 14.55 mA | 17.08 mA | conversion | met, extracted core (tt) |
-| model_gain_error | at most 1 dB | 0.110 dB | 0.110 dB | 0.084 dB | 0.094 dB | model | met, extracted core (CI of 5161e8b) |
+| model_gain_error | at most 1 dB | 0.197 dB | 0.270 dB | 0.170 dB | 0.160 dB | model | met, extracted core (signoff sim of 18ee61d) |
 | lo_balun_phase_stretch | at most 3 deg (stretch) | 1.49 deg | 2.26 deg | 2.83 deg | 0.81 deg | lo_balun | met, extracted core |
 | noise_figure_dsb | at most 12 dB (stretch), estimate | 12.24 dB | 11.13 dB | 14.07 dB | 13.34 dB | noise | missed at tt, ss_hot and ff_hot, listed in `signoff/pending` |
 | quad_headroom (project row) | at least 0.1 V | 0.315 V | 0.321 V | 0.416 V | 0.311 V | conversion | met, extracted core |
@@ -66,7 +66,7 @@ The power_down bench raises pd through 500 ohm with 1 ns edges at 19 ns, while t
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets of the core, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
-Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.28 to 3.06 dB), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy: LO amplitude error 0.040 to 0.348, LO common mode at the quad gates 7.4 to 45.1 mV, LO at the gates 0.652 to 0.606 V). In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.8 to 9.2 deg).
+Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.28 to 3.06 dB), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy of commit 18ee61d: LO amplitude error 0.041 to 0.358, LO common mode at the quad gates 7.5 to 46.3 mV, LO at the gates 0.653 to 0.609 V, FT_GAIN 0.056 to 0.0096). model_gain_error stays met (0.197 to 0.178 dB), because the bench fits every parameter afresh on the faulted netlist. In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.8 to 9.2 deg).
 
 The whole mixer was also run at five crossings of process, supply, temperature and passives that the sign-off corners leave out, outside CI (`doc/crossings.rst`). Every row that those benches print held there.
 
@@ -74,7 +74,16 @@ Open items, rows missed and parts not yet built are listed in `signoff/pending`,
 
 ## The real-number model
 
-`model/lbm_mixer_model.sv` is a real-number SystemVerilog model of the mixer, v_if = G_rf k_rf G_sw(V_lo) G_buf c(|x|) Re{x}, with the RF balun's imbalance in k_rf, a tanh switching law for the quad, a Rapp compression curve, and the LO feedthrough as a separate output. Its testbench (`model/lbm_mixer_model_tb.sv`) checks itself on tones of known answer and runs unchanged in Icarus Verilog and Verilator. The model bench (`lbm_measure/model_bench.py`, bench `model` in `signoff/mixer.toml`) takes every parameter from its own .ac and transient runs on the netlist that signoff supplies, probing the labelled nets of the extracted core, runs the model in both simulators, which must agree to 0.001 dB, and compares its gain with a separate pin-to-load transient at 2.45 GHz. With `signoff sim signoff/mixer.toml model` at each corner on the extracted core, the transistors give 13.88, 14.97, 10.52 and 11.99 dB at tt, ss_cold, ss_hot and ff_hot, and the model 13.99, 15.08, 10.61 and 12.09 dB. The datasheet gives the parameters at each corner. `make records` runs the model bench at tt and writes the records that are too long for CI into `doc/model_records.rst`: the gain from -40 to 0 dBm of RF, with its 1 dB point at -12.26 dBm against the transistors' -12.40 dBm, and a 10 us output spectrum with the LO feedthrough.
+`model/lbm_mixer_model.sv` is a real-number SystemVerilog model of the mixer, v_if = G_rf k_rf G_sw(V_lo) G_buf c(|x|) Re{x}, with the RF balun's imbalance in k_rf, a tanh switching law fitted to the quad, a Rapp curve fitted to the compression, and the LO feedthrough as a separate output whose gain, FT_GAIN, is a fit through one LO level. Its defaults are the parameters of the model bench's run at tt, written into the file by `python3 -m lbm_measure.model_defaults`, which names the run there. Its testbench (`model/lbm_mixer_model_tb.sv`) checks itself on tones of known answer and runs unchanged in Icarus Verilog and Verilator.
+
+The model bench (`lbm_measure/model_bench.py`, bench `model` in `signoff/mixer.toml`) takes every parameter from its own runs on the netlist that signoff supplies, probing the labelled nets of the extracted core: an .ac of the RF balun over the band, an .ac of the IF buffer at 20 MHz, and four transients at 2.44 GHz with the LO 20 MHz below (LO at -5 and -11 dBm with the RF at -40 dBm, and the RF at -12 and -6 dBm with the LO at -5 dBm). It then compares the model's gain with the transistors' in two pin-to-load transients at conditions that no parameter run uses:
+
+| Comparison | RF | LO | Held out |
+|---|---|---|---|
+| low_edge | -30 dBm at 2.40 GHz | -8 dBm at 2.38 GHz | band edge, LO level between the fitted ones |
+| high_edge | -9 dBm at 2.50 GHz | -5 dBm at 2.48 GHz | band edge, compression step that was not fitted |
+
+At each comparison the model takes G_rf, the RF balun's imbalance and the pin's share of the source from the .ac at that frequency, and V_lo from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The model runs in both simulators, which must agree to 0.001 dB, and `gain_error_db` is the larger of the two gain differences. Each run settles for 20 ns and is measured over the next IF period, 420 ns of transient a corner in all. With `signoff sim signoff/mixer.toml model` at each corner on the extracted core (commit 18ee61d), the model minus the transistors is 0.08, 0.11, -0.05 and -0.01 dB at low_edge and 0.20, 0.27, 0.17 and 0.16 dB at high_edge, at tt, ss_cold, ss_hot and ff_hot. The datasheet gives the gains and the parameters at each corner. `make records` runs the model bench at tt and writes the records that are too long for CI into `doc/model_records.rst`: the gain from -40 to 0 dBm of RF and a 10 us output spectrum with the LO feedthrough.
 
 ## Datasheet
 
@@ -136,7 +145,7 @@ Both `make` and `make test` install their Python packages (numpy, pytest, klayou
 | benches | the mixer benches (plain ngspice decks) and their shared fixture |
 | benches/blocks | block benches and their configurations, used while designing |
 | benches/datasheet | the decks, configuration and plot script of the datasheet curves |
-| lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, the benches' post scripts, the model bench and the model's runner |
+| lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, the benches' post scripts, the model bench, the model's runner and the writer of its defaults |
 | model | the real-number model, its self-checking testbench and the script of its records |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
