@@ -10,10 +10,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 20 ns to settle, then one IF period, which holds whole periods of the RF and the LO
+* 20 ns to settle, then one IF period, which holds whole periods of the RF and the LO on a 12.5 ps grid
 set probes = ( v(rf_in) v(if_p) v(if_n) v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.xcore.rf_gp) v(xdut.xcore.rf_gn) v(xdut.xcore.lo_gp) v(xdut.xcore.lo_gn) )
 save $probes
-tran 10p 70n 0 10p
+tran 12.5p 70n 0 12.5p
 linearize $probes
 wrdata model_tran.txt $probes
 .endc
