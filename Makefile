@@ -5,7 +5,7 @@ BENCHES := conversion conversion_mismatch lo_balun lo_balun_mismatch isolation c
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records datasheet deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records model-defaults datasheet deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps layout
@@ -84,6 +84,12 @@ ifeq ($(PARAMS),)
 else
 	PYTHONPATH=$(CURDIR) $(PYTHON) model/records.py --params $(PARAMS) --corner $(CORNER)
 endif
+
+# the model's defaults from the model bench at tt, on a commit with no uncommitted change
+model-defaults: deps layout
+	@git diff --quiet HEAD || { echo "commit first: the defaults name the commit of their run" >&2; exit 1; }
+	signoff sim signoff/mixer.toml model --corner tt --out build/signoff/defaults
+	$(PYTHON) -m lbm_measure.model_defaults build/signoff/defaults/spec/model/tt/model_params.json --corner tt --commit $$(git rev-parse --short=7 HEAD)
 
 tools:
 	@for tool in signoff ngspice iverilog verilator; do \

@@ -197,3 +197,20 @@ Switching law that a starved quad breaks
 
 LO feedthrough not set by the LO common mode
    With the LO balun's bias mirror at half width, the LO common mode at the quad gates rose from 7.4 to 45.1 mV at tt, but the LO tone at the loads only went from 0.42 to 0.44 mV, so FT_GAIN fell from 0.056 to 0.0098. On the extracted core without mismatch, most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, not from the common mode. FT_GAIN is therefore a fit, made afresh at each corner through the run at -5 dBm of LO, and the model's feedthrough is right at the LO balance of that run. It does not predict how the feedthrough moves when the LO balance moves, and the datasheet says so.
+
+Checks that could not fail
+--------------------------
+
+These checks passed while the case they were written for could not have made them fail. Each was found by reading the check against a broken record, and each fix comes with a test that feeds it one.
+
+Model compared at its own fitting point
+   The model bench fitted the switching law through transients at LO -5 and -11 dBm and then compared the model with a transient at LO -5 dBm, 2.45 GHz, on the same fixture. G_sw cancelled, so the 0.11 dB of agreement at tt was only the .ac against the transient of the RF balun and the buffer, and no fault in the quad or the gm pair could move it. The comparison now runs at conditions that no parameter run uses (RF at 2.40 GHz with the LO at -8 dBm, and RF at -9 dBm at 2.50 GHz), the bench refuses a comparison that repeats a fitting condition (``check_runs``, with its tests in ``tests/test_model_bench.py``), and FT_GAIN and the Rapp curve are called fits.
+
+Wake-up row that a dead mixer passes
+   ``powerdown_wake`` compared the IF common mode after pd fell with its own final value, so a common mode that stayed at 0 V read as settled (the ``wake_dead`` record gives 0 mV). The wake bench now also runs the same sample awake, and ``powerdown_wake_level`` and ``powerdown_wake_current`` hold the woken IF common mode and supply current to 10 mV and 5 percent of it. The records ``wake_dead`` and ``wake_half_current`` in ``tests/cases`` fail them.
+
+Worst-case picks tested only where the .ac was worse
+   The LO balun post takes the worst of the .ac points and the -5 dBm transients, but every test case had the .ac worst, so the post passed its tests with the transients dropped from the pick, although the transient sets ``lo_balun_amplitude`` at tt and ff_hot. The tests now have distinct values at each frequency, with the transient worst in one quantity and the .ac in the other, and the worst first and last. Dropping either list fails five of them. The three conversion gains have the same cases.
+
+Compression sweep with missing steps
+   The compression post read whatever step files it found and needed two, so a sweep without its -14 and -12 dBm steps still gave a 1 dB point. On the compression run at tt of this change (extracted core), the whole sweep gives -12.35 dBm and the same sweep without those two steps -13.39 dBm. It now requires exactly the deck's steps, and the tests remove steps at each end and in the middle, and add one.

@@ -9,19 +9,19 @@
 // mode it leaves at the quad gates feeds through to the loads as a tone at the LO frequency.
 // FT_GAIN is a fit through one LO level, so the feedthrough is exact there and an estimate elsewhere.
 module lbm_mixer_model #(
-    // Defaults: the model bench's parameters at tt, from signoff sim signoff/mixer.toml model --corner tt at commit 18ee61d,
+    // Defaults: the model bench's parameters at tt, from signoff sim signoff/mixer.toml model --corner tt at commit 374807c,
     // written by python3 -m lbm_measure.model_defaults. Edit them only through it.
     parameter real G_RF               = 4.479103977,  // .ac at 2.44 GHz, 2 abs(v(rf_gp) / v(rf_in))
     parameter real RF_AMP_ERROR       = 0.000488466994,  // .ac at 2.44 GHz, abs(v(rf_gn) / v(rf_gp)) - 1
     parameter real RF_PHASE_ERROR_DEG = -0.6473052317,  // .ac at 2.44 GHz, angle of -v(rf_gn) / v(rf_gp)
-    parameter real G_SW_MAX           = 1.343903934,  // tanh fit through the LO at -5 and -11 dBm
-    parameter real LO_SAT_V           = 0.2623752295,  // tanh fit through the LO at -5 and -11 dBm
+    parameter real G_SW_MAX           = 1.345959051,  // tanh fit through the LO at -5 and -11 dBm
+    parameter real LO_SAT_V           = 0.2619108992,  // tanh fit through the LO at -5 and -11 dBm
     parameter real G_BUF              = 0.8438983058,  // .ac at 20 MHz, ifx to the loads
-    parameter real RAPP_SAT_V         = 0.1136603469,  // Rapp fit through the RF at -12 and -6 dBm
-    parameter real RAPP_P             = 1.384916299,  // Rapp fit through the RF at -12 and -6 dBm
-    parameter real LO_AMP_ERROR       = 0.04055110315,  // transient at -5 dBm LO, abs(v(lo_gn) / v(lo_gp)) - 1
-    parameter real LO_PHASE_ERROR_DEG = -1.305284241,  // transient at -5 dBm LO, angle of -v(lo_gn) / v(lo_gp)
-    parameter real FT_GAIN            = 0.05621536586,  // fit through the -5 dBm LO run, LO tone at the loads over lo_cm
+    parameter real RAPP_SAT_V         = 0.1135328967,  // Rapp fit through the RF at -12 and -6 dBm
+    parameter real RAPP_P             = 1.384380058,  // Rapp fit through the RF at -12 and -6 dBm
+    parameter real LO_AMP_ERROR       = 0.04054623925,  // transient at -5 dBm LO, abs(v(lo_gn) / v(lo_gp)) - 1
+    parameter real LO_PHASE_ERROR_DEG = -1.307332865,  // transient at -5 dBm LO, angle of -v(lo_gn) / v(lo_gp)
+    parameter real FT_GAIN            = 0.0562645556,  // fit through the -5 dBm LO run, LO tone at the loads over lo_cm
     parameter real RF_PIN_RATIO       = 0.5151068482  // .ac at 2.44 GHz, abs(v(rf_in) / v(rf_src))
 ) (
     input  real rf_i,
