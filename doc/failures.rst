@@ -198,6 +198,9 @@ Switching law that a starved quad breaks
 LO feedthrough not set by the LO common mode
    With the LO balun's bias mirror at half width, the LO common mode at the quad gates rose from 7.4 to 45.1 mV at tt, but the LO tone at the loads only went from 0.42 to 0.44 mV, so FT_GAIN fell from 0.056 to 0.0098. On the extracted core without mismatch, most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, not from the common mode. FT_GAIN is therefore a fit, made afresh at each corner through the run at -5 dBm of LO, and the model's feedthrough is right at the LO balance of that run. It does not predict how the feedthrough moves when the LO balance moves, and the datasheet says so.
 
+Model bench in a run of several benches
+   ``make`` in a fresh clone ran every bench at tt, and the model bench stopped in Verilator with "Cannot find include file: 'lbm_mixer_params.svh'". signoff names the folder of a run of several benches with a "+" between their names, and Verilator reads ``+incdir+PATH`` as a list of folders split at each "+". The runner now passes the folder with ``-I``, and a test runs the model in a folder with "+" in its name.
+
 Checks that could not fail
 --------------------------
 

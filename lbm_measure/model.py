@@ -241,7 +241,9 @@ def run_verilator(folder, include, waveform=False):
                    if key not in CLEARED_ENVIRONMENT}
     build_command = [
         "verilator", "--binary", "--timing", "-j", "1", "-Mdir", "build",
-        f"+incdir+{include}", "--top-module", TOP,
+        # -I, not +incdir+, which splits a path at every "+" as signoff's folders for
+        # several benches have them
+        f"-I{include}", "--top-module", TOP,
     ]
     build_output, seconds = _execute(build_command + [str(source) for source in SOURCES], folder,
                                      "compile.log", COMPILE_TIMEOUT, environment)

@@ -51,6 +51,14 @@ def test_known_answer_in_both_simulators(tmp_path):
     assert figures["lo_feedthrough_v"] == pytest.approx(feedthrough, rel=1e-6)
 
 
+def test_model_runs_in_a_folder_named_with_plus_signs(tmp_path):
+    # signoff names the folder of a run of several benches with "+" between them
+    folder = tmp_path / "mixer.sim.conversion+lo_balun+" / "model" / "tt"
+    result = run(known_params(), folder)
+    gain = 4.0 * 1.125 * 1.5 * 0.8 * 2.0 ** -0.25
+    assert result.figures["model_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+
+
 def test_broken_model_fails_in_both_simulators(tmp_path, monkeypatch):
     source = model.SOURCES[0].read_text()
     broken = source.replace("* compression * rf_i;", "* compression * -rf_i;")
