@@ -110,6 +110,15 @@ def check_params(params):
     return values
 
 
+def read_params(path):
+    """The checked parameters of a JSON file, as a model bench writes them."""
+    try:
+        params = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    return check_params(params)
+
+
 def write_params(params, path):
     """Write the testbench's include file of localparam lines from a parameter dict."""
     values = check_params(params)
@@ -299,11 +308,7 @@ def main(argv=None):
         print("usage: python3 -m lbm_measure.model PARAMS.json FOLDER", file=sys.stderr)
         return 2
     try:
-        try:
-            params = json.loads(Path(argv[0]).read_text())
-        except (OSError, ValueError) as error:
-            raise ModelError(f"cannot read {argv[0]}: {error}") from error
-        result = run(params, argv[1])
+        result = run(read_params(argv[0]), argv[1])
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -5,12 +5,11 @@ python3 -m lbm_measure.model_defaults PARAMS.json --corner CORNER --commit COMMI
 """
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
-from .model import MODEL_FOLDER, check_params
+from .model import MODEL_FOLDER, read_params
 from .model_bench import FIT_FREQUENCY
 from .tones import MeasureError
 
@@ -95,11 +94,7 @@ def main(argv=None):
     parser.add_argument("--model", type=Path, default=MODEL)
     arguments = parser.parse_args(argv)
     try:
-        try:
-            params = json.loads(arguments.params.read_text())
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"cannot read {arguments.params}: {error}") from error
-        values = check_params(params)
+        values = read_params(arguments.params)
         text = rewrite(arguments.model.read_text(), values, arguments.corner, arguments.commit)
     except MeasureError as error:
         print(f"defaults: {error}", file=sys.stderr)

@@ -2,7 +2,6 @@
 # Records of the real-number model: gain against input power and a long output spectrum
 
 import argparse
-import json
 import math
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from lbm_measure.figures import compression_point
-from lbm_measure.model import PARAMETERS, check_params, run
+from lbm_measure.model import PARAMETERS, read_params, run
 from lbm_measure.tones import MeasureError, dbm_from_peak, peak_from_dbm
 
 SOURCE_OHMS = 50.0
@@ -286,11 +285,7 @@ def main():
         command = f"make records PARAMS={arguments.params} CORNER={arguments.corner}"
     record = Record()
     try:
-        try:
-            params = json.loads(arguments.params.read_text())
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"cannot read {arguments.params}: {error}") from error
-        values = check_params(params)
+        values = read_params(arguments.params)
         version = icarus_version()
 
         if arguments.build.exists():
