@@ -12,17 +12,17 @@ Every figure in this datasheet is untrimmed. The design has no trim, and the mis
      - Typical (tt)
      - Over the corners
    * - Voltage conversion gain, 2.40 to 2.50 GHz
-     - 13.85 dB
-     - 10.49 to 14.93 dB
+     - 13.86 dB
+     - 10.51 to 14.94 dB
    * - Input 1 dB compression point
-     - -12.40 dBm
-     - -13.31 to -11.71 dBm
+     - -12.35 dBm
+     - -13.31 to -11.71 dBm (earlier benches)
    * - LO-to-IF isolation, worst of 30 mismatch samples
      - 67.5 dB
      -
    * - Supply current
-     - 15.12 mA
-     - 13.20 to 17.08 mA
+     - 15.13 mA
+     - 13.21 to 17.08 mA
    * - LO power at the pin
      - -5 dBm
      -
@@ -134,7 +134,7 @@ The netlists in ``circuits/`` are the schematics, with estimated wire loads. For
 Electrical characteristics
 --------------------------
 
-Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit ebbec73 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The CI run of commit 5161e8b gave every figure of these rows again, to the digits shown. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the same commit, and the Min and Max columns give those.
+Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit 7c72286 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the commit that drew the bias mirrors with wide fingers (ebbec73), with the benches of that commit, and the Min and Max columns give those.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ Each row of the specification and each project row, with its least, typical and 
      - Bench
      - Run
    * - conversion_gain (and conversion_gain_typ), 2.40 to 2.50 GHz
-     - 10.49 dB (ss_hot)
-     - 13.85 dB
-     - 14.93 dB (ss_cold)
+     - 10.51 dB (ss_hot)
+     - 13.86 dB
+     - 14.94 dB (ss_cold)
      - at least 2 dB
      - extracted core
      - conversion
@@ -165,8 +165,8 @@ Each row of the specification and each project row, with its least, typical and 
      - CI
    * - lo_balun_amplitude
      - 0.27 dB (ss_hot)
-     - 0.34 dB
-     - 0.81 dB (ff_hot)
+     - 0.36 dB
+     - 0.82 dB (ff_hot)
      - at most 1 dB
      - extracted core
      - lo_balun
@@ -189,28 +189,28 @@ Each row of the specification and each project row, with its least, typical and 
      - make corners
    * - input_p1db, available power
      - -13.31 dBm (ss_cold)
-     - -12.40 dBm
+     - -12.35 dBm
      - -11.71 dBm (ff_hot)
      - at least -18 dBm at tt
      - extracted core
      - compression
      - CI (tt), make corners
    * - supply_current, with LO and RF applied
-     - 13.20 mA (ss_cold)
-     - 15.12 mA
+     - 13.21 mA (ss_cold)
+     - 15.13 mA
      - 17.08 mA (ff_hot)
      - at most 25 mA at tt
      - extracted core
      - conversion
      - CI
    * - model_gain_error, model against transistors at held-out conditions
-     - 0.160 dB (ff_hot)
-     - 0.197 dB
-     - 0.270 dB (ss_cold)
+     - 0.154 dB (ff_hot)
+     - 0.190 dB
+     - 0.261 dB (ss_cold)
      - at most 1 dB
      - model against the extracted core
      - model
-     - signoff sim of 18ee61d
+     - CI
    * - noise_figure_dsb, estimate
      - 11.13 dB (ss_cold)
      - 12.24 dB
@@ -221,7 +221,7 @@ Each row of the specification and each project row, with its least, typical and 
      - CI
    * - quad_headroom, least quad Vds
      - 0.311 V (ff_hot)
-     - 0.315 V
+     - 0.314 V
      - 0.416 V (ss_hot)
      - at least 0.1 V
      - extracted core
@@ -243,13 +243,29 @@ Each row of the specification and each project row, with its least, typical and 
      - extracted core
      - power_down
      - CI
-   * - powerdown_wake, IF common mode 1 us after pd falls
+   * - powerdown_wake, IF common mode 1 us after pd falls, against its final value
      - below 1e-8 mV
      - below 1e-8 mV
      - below 1e-8 mV
      - at most 10 mV
      - extracted core
-     - power_down
+     - wake
+     - CI
+   * - powerdown_wake_level, IF common mode 0.9 to 1.5 us after pd falls, against the same sample awake
+     - 0.005 mV (ff_hot)
+     - 0.011 mV
+     - 0.020 mV (ss_cold)
+     - at most 10 mV
+     - extracted core
+     - wake
+     - CI
+   * - powerdown_wake_current, supply current 0.9 to 1.5 us after pd falls, against the same sample awake
+     - 0.006 % (ss_hot)
+     - 0.013 %
+     - 0.023 % (ss_cold)
+     - at most 5 %
+     - extracted core
+     - wake
      - CI
    * - core_lo_balun_phase, core alone
      - 0.83 deg (ff_hot)
@@ -282,46 +298,53 @@ Levels at the corners
      - 0.65 V
      - 0.68 V
      - 0.54 V
-     - 0.60 V
+     - 0.61 V
    * - LO common mode at the quad gates, peak
-     - 7.5 mV
-     - 6.2 mV
+     - 7.7 mV
+     - 5.9 mV
      - 6.5 mV
-     - 14.2 mV
+     - 14.4 mV
 
 Mismatch
 --------
 
-The mismatch rows take 30 fixed-seed samples of the kit's device mismatch at tt, on the extracted core, before any trim (CI run of ebbec73).
+The mismatch rows take 30 fixed-seed samples of the kit's device mismatch on the extracted core, before any trim, each at the corner where its nominal figure has the least margin (CI run of 7c72286). The LO balun rows run on the .ac over the band and one -5 dBm transient at 2.50 GHz, the worst frequency at both of their corners, and the conversion gain row at 2.50 GHz, where the gain was the least of the band in each of 30 samples of the three-frequency bench at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (30 samples, tt)
+   * - Figure (30 samples)
+     - Corner
      - Least
      - Greatest
      - Sigma
      - Limit on the worst
    * - LO balun phase imbalance
-     - 0.57 deg
-     - 2.38 deg
-     - 0.43 deg
+     - ss_hot
+     - 2.18 deg
+     - 3.48 deg
+     - 0.33 deg
      - at most 5 deg
    * - LO balun amplitude imbalance
-     - 0.12 dB
-     - 0.66 dB
-     - 0.12 dB
-     - at most 1 dB
-   * - Conversion gain
-     - 13.43 dB
-     - 14.23 dB
+     - ff_hot
+     - 0.55 dB
+     - 1.16 dB
+     - 0.14 dB
+     - at most 1 dB, missed by 3 samples
+   * - Conversion gain at 2.50 GHz
+     - tt
+     - 13.44 dB
+     - 14.24 dB
      - 0.17 dB
      - at least 2 dB
    * - LO-to-IF isolation
+     - tt
      - 67.5 dB
      - 75.9 dB
      - 2.2 dB
      - at least 30 dB
+
+The LO balun's amplitude imbalance at ff_hot is 0.82 dB without mismatch, so 3 of the 30 samples exceed 1 dB. That row is listed as missed in ``signoff/pending`` until the core is redrawn with both-end gate contacts and a CS/CG ratio re-centred for ff_hot.
 
 Noise
 -----
@@ -373,7 +396,7 @@ The real-number model
 
 with k_rf = abs(1 + (1 + a) e^(j phi)) / 2 for the RF balun's amplitude error a and phase error phi, the switching law G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V), a fit through two LO levels, and the Rapp curve c(A) = (1 + (A / RAPP_SAT_V)^(2p))^(-1/(2p)), a fit through two compression steps. The LO balun's imbalance does not scale the gain of the hard-switched quad. It sets the LO common mode at the quad gates, and FT_GAIN times that common mode is the LO feedthrough, a separate output at the LO frequency. FT_GAIN is a fit, made afresh at each corner through the transistors' LO tone at the loads at -5 dBm of LO, so the model's feedthrough matches that run by construction. On the extracted core without mismatch most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, so the model's feedthrough holds near the LO balance of that run, and does not predict how it moves when that balance moves (see the design failures). The module's defaults are the tt column of the table below, written into the file by ``python3 -m lbm_measure.model_defaults``, which names the run there.
 
-The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner. G_rf, a, phi and the pin's share of the source come from an .ac of rf_in to rf_gp and rf_gn every 20 MHz over the band, and G_buf from an .ac at 20 MHz with a test current into the quad drains. Four transients with the RF at 2.44 GHz and the LO at 2.42 GHz give the rest: G_sw and the LO balun's imbalance with the LO at -5 and -11 dBm and the RF at -40 dBm, and the Rapp fit with the RF at -12 and -6 dBm and the LO at -5 dBm. The fits run at 2.44 GHz rather than 2.45 GHz because one 50 ns IF period holds whole periods of 2.44 and 2.42 GHz on the 10 ps grid, where 2.45 and 2.43 GHz need 100 ns. The parameters at each corner, with G_rf, a, phi and the pin's share at 2.44 GHz (``signoff sim signoff/mixer.toml model``, commit 18ee61d):
+The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner. G_rf, a, phi and the pin's share of the source come from an .ac of rf_in to rf_gp and rf_gn every 20 MHz over the band, and G_buf from an .ac at 20 MHz with a test current into the quad drains. Four transients with the RF at 2.44 GHz and the LO at 2.42 GHz give the rest: G_sw and the LO balun's imbalance with the LO at -5 and -11 dBm and the RF at -40 dBm, and the Rapp fit with the RF at -12 and -6 dBm and the LO at -5 dBm. The fits run at 2.44 GHz rather than 2.45 GHz because one 50 ns IF period holds whole periods of 2.44 and 2.42 GHz on the 12.5 ps grid, where 2.45 and 2.43 GHz need 100 ns. The parameters at each corner, with G_rf, a, phi and the pin's share at 2.44 GHz (bench ``model`` in the CI run of commit 7c72286):
 
 .. list-table::
    :header-rows: 1
@@ -399,14 +422,14 @@ The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``si
      - -1.10
      - -0.26
    * - G_SW_MAX, tanh fit
-     - 1.344
-     - 1.416
-     - 1.229
+     - 1.346
+     - 1.418
      - 1.231
+     - 1.233
    * - LO_SAT_V, tanh fit
      - 0.262 V
      - 0.233 V
-     - 0.281 V
+     - 0.280 V
      - 0.319 V
    * - G_BUF
      - 0.844
@@ -431,25 +454,25 @@ The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``si
    * - LO_PHASE_ERROR_DEG
      - -1.31
      - -1.93
-     - -2.63
-     - -0.73
+     - -2.64
+     - -0.74
    * - FT_GAIN, fit
-     - 0.0562
+     - 0.0563
      - 0.0593
-     - 0.0583
+     - 0.0582
      - 0.0346
    * - V_lo at the quad gates at -5 dBm
-     - 0.653 V
-     - 0.686 V
-     - 0.547 V
-     - 0.609 V
+     - 0.652 V
+     - 0.685 V
+     - 0.546 V
+     - 0.608 V
    * - V_lo at the quad gates at -11 dBm
      - 0.325 V
-     - 0.341 V
+     - 0.340 V
      - 0.275 V
-     - 0.304 V
+     - 0.303 V
 
-The model's gain is then compared with the transistors' at two conditions that no parameter run uses, each in a pin-to-load transient of its own. At low_edge the RF is at -30 dBm and 2.40 GHz and the LO at -8 dBm and 2.38 GHz, a LO level between the fitted ones. At high_edge the RF is at -9 dBm and 2.50 GHz, a compression step that was not fitted, and the LO at -5 dBm and 2.48 GHz. The model takes G_rf, a, phi and the pin's share from the .ac at the comparison's frequency, and V_lo at -8 dBm from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The bench refuses a table of runs in which a comparison sits at the RF frequency of a parameter run, uses only the parameter runs' levels, or has its LO outside the fitted levels. Every run settles for 20 ns and is measured over the next 50 ns, one IF period, which holds whole periods of its RF and LO on the 10 ps grid. On a copy of commit 18ee61d with every run 170 ns long and measured over its last IF period (``signoff sim`` at tt), gain_error_db moved by 0.001 dB, each high_edge gain by 0.018 dB and LO_PHASE_ERROR_DEG by 0.02 deg. At low_edge the bench also prints the LO tone at the loads beside the model's feedthrough, and no row reads them. It leaves them out at high_edge, where the LO level was fitted and the LO tone at the loads under -9 dBm of RF was still drifting after 150 ns in that run (403, 315 and 276 uV in three successive IF periods at tt). The figures of the same runs:
+The model's gain is then compared with the transistors' at two conditions that no parameter run uses, each in a pin-to-load transient of its own. At low_edge the RF is at -30 dBm and 2.40 GHz and the LO at -8 dBm and 2.38 GHz, a LO level between the fitted ones. At high_edge the RF is at -9 dBm and 2.50 GHz, a compression step that was not fitted, and the LO at -5 dBm and 2.48 GHz. The model takes G_rf, a, phi and the pin's share from the .ac at the comparison's frequency, and V_lo at -8 dBm from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The bench refuses a table of runs in which a comparison sits at the RF frequency of a parameter run, uses only the parameter runs' levels, or has its LO outside the fitted levels. Every run settles for 20 ns and is measured over the next 50 ns, one IF period, which holds whole periods of its RF and LO on the 12.5 ps grid (at tt the step from 10 to 12.5 ps moved gain_error_db from 0.197 to 0.190 dB). On a copy of commit 18ee61d, with the 10 ps grid, every run 170 ns long and measured over its last IF period (``signoff sim`` at tt), gain_error_db moved by 0.001 dB, each high_edge gain by 0.018 dB and LO_PHASE_ERROR_DEG by 0.02 deg. At low_edge the bench also prints the LO tone at the loads beside the model's feedthrough, and no row reads them. It leaves them out at high_edge, where the LO level was fitted and the LO tone at the loads under -9 dBm of RF was still drifting after 150 ns in that run (403, 315 and 276 uV in three successive IF periods at tt). The figures of the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -460,59 +483,59 @@ The model's gain is then compared with the transistors' at two conditions that n
      - ss_hot
      - ff_hot
    * - low_edge, model gain
-     - 13.605 dB
-     - 14.871 dB
-     - 9.879 dB
-     - 11.303 dB
+     - 13.618 dB
+     - 14.884 dB
+     - 9.891 dB
+     - 11.316 dB
    * - low_edge, transistors' gain
-     - 13.521 dB
-     - 14.762 dB
-     - 9.933 dB
-     - 11.318 dB
+     - 13.533 dB
+     - 14.774 dB
+     - 9.945 dB
+     - 11.330 dB
    * - low_edge, model minus transistors
      - 0.084 dB
-     - 0.109 dB
-     - -0.054 dB
+     - 0.110 dB
+     - -0.053 dB
      - -0.014 dB
    * - high_edge, model gain
-     - 11.748 dB
-     - 12.334 dB
-     - 8.714 dB
-     - 10.201 dB
+     - 11.755 dB
+     - 12.340 dB
+     - 8.721 dB
+     - 10.209 dB
    * - high_edge, transistors' gain
-     - 11.550 dB
-     - 12.064 dB
-     - 8.543 dB
-     - 10.040 dB
+     - 11.566 dB
+     - 12.079 dB
+     - 8.558 dB
+     - 10.055 dB
    * - high_edge, model minus transistors
-     - 0.197 dB
-     - 0.270 dB
-     - 0.170 dB
-     - 0.160 dB
+     - 0.190 dB
+     - 0.261 dB
+     - 0.164 dB
+     - 0.154 dB
    * - V_lo at -8 dBm, fit
-     - 0.461 V
-     - 0.484 V
-     - 0.388 V
-     - 0.430 V
+     - 0.460 V
+     - 0.483 V
+     - 0.387 V
+     - 0.429 V
    * - V_lo at -8 dBm, transistors
-     - 0.464 V
-     - 0.488 V
+     - 0.463 V
+     - 0.487 V
      - 0.390 V
      - 0.432 V
    * - LO at the loads at low_edge, model
-     - 296.7 uV
-     - 246.3 uV
-     - 260.8 uV
-     - 347.7 uV
+     - 296.5 uV
+     - 246.1 uV
+     - 260.5 uV
+     - 347.4 uV
    * - LO at the loads at low_edge, transistors
-     - 298.0 uV
-     - 250.0 uV
-     - 264.5 uV
-     - 347.3 uV
+     - 297.7 uV
+     - 249.7 uV
+     - 264.1 uV
+     - 346.9 uV
 
-The model reads high at high_edge at every corner, by 0.16 to 0.27 dB, and model_gain_error is that difference. At the held-out LO level the model's feedthrough is within 2 percent of the transistors'.
+The model reads high at high_edge at every corner, by 0.15 to 0.26 dB, and model_gain_error is that difference. At the held-out LO level the model's feedthrough is within 2 percent of the transistors'.
 
-``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm and a 10 us output spectrum with the LO feedthrough. The model's 1 dB point there (-12.24 dBm) lies close to the fitted -12 dBm step, so its agreement with the transistors' -12.40 dBm (compression bench at 2.45 GHz) is largely built in. The same holds for the spectrum's LO-to-IF isolation (75.53 dB against the transistors' nominal 75.6 dB at tt), because FT_GAIN is fitted at -5 dBm of LO.
+``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm and a 10 us output spectrum with the LO feedthrough. The model's 1 dB point there (-12.24 dBm) lies close to the fitted -12 dBm step, so its agreement with the transistors' -12.35 dBm (compression bench at 2.45 GHz, CI run of 7c72286) is largely built in. The same holds for the spectrum's LO-to-IF isolation (75.53 dB against the transistors' nominal 75.6 dB at tt), because FT_GAIN is fitted at -5 dBm of LO.
 
 Main curves
 -----------

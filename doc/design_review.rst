@@ -96,7 +96,7 @@ The first circuit was reviewed again once it ran at the four corners, from its n
      - The balun ratios rest on small replicas whose placement decides their matching, and no row held the spread that mismatch gives.
      - moderate
      - Project rows hold the LO balun's phase and amplitude imbalance and the conversion gain over 30 fixed-seed mismatch samples at tt, to the corner rows' limits. The layout places each replica beside its own main device.
-     - ``lo_balun_phase_mismatch`` (worst 2.38 deg), ``lo_balun_amplitude_mismatch`` (0.66 dB) and ``conversion_gain_mismatch`` (13.43 dB), on the extracted core, where each replica sits beside its own main device
+     - ``lo_balun_phase_mismatch`` (worst 2.38 deg at tt, 3.48 deg at ss_hot since G5), ``lo_balun_amplitude_mismatch`` (0.66 dB at tt, 1.16 dB at ff_hot since G5, listed as missed) and ``conversion_gain_mismatch`` (13.43 dB, 13.44 dB at 2.50 GHz since G9), on the extracted core, where each replica sits beside its own main device
    * - F5
      - The crossings left out fast silicon with high passives. At ff, -40 C, 1.98 V with high resistors and capacitors the quad's least Vds came to 0.08 V with the LO at -5 dBm, under the project's 0.1 V row.
      - moderate
@@ -114,3 +114,102 @@ The first circuit was reviewed again once it ran at the four corners, from its n
      - ``device_voltage`` on conversion at every corner on the extracted core: 1.30 to 1.57 V, worst the RF balun CS's drain-source at ff_hot
 
 The conversion bench also prints the highest quad gate voltage to vss, ``quad_gate_max_v``. On the extracted core, with the gates 110 mV below vdd since F5, it is 2.01 V at tt, 1.84 V at ss_cold, 1.79 V at ss_hot and 2.18 V at ff_hot, so at tt and ff_hot it is above 1.98 V. It has no row. A quad device is switched on whenever its gate is that high, with its sources 0.8 to 1.25 V above vss on average, so its oxide sees the gate-source and gate-drain voltages, which stay under 1.1 V.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+Once both configurations ended SIGNOFF PASS on the extracted core, the result was read again for checks that could not have failed, for margins that the capacitance-only extraction hides, and for a newcomer's first steps. Findings G1 to G9 came out of that reading. G5 to G7 concern the core's layout and are fixed when the core is redrawn, except the move of the mismatch rows under G5, which is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model was compared with a transient at LO -5 dBm and 2.45 GHz, the very point through which its switching law was fitted, so G_sw cancelled and no fault in the quad or the gm pair could move ``model_gain_error``. FT_GAIN and the Rapp curve likewise agreed by construction.
+     - serious
+     - The parameter runs moved to 2.44 GHz, and the model is compared in two pin-to-load transients at conditions that no parameter run uses (RF -30 dBm at 2.40 GHz with the LO at -8 dBm, and RF -9 dBm at 2.50 GHz). V_lo at -8 dBm is a fit between the -5 and -11 dBm runs. The bench refuses a comparison that repeats a fitting condition. FT_GAIN and the Rapp curve are called fits, and the feedthrough is printed beside the transistors' at -8 dBm. The model's defaults are the tt parameters of a named run, written by ``lbm_measure.model_defaults``.
+     - ``model_gain_error`` at every corner on the extracted core, CI run of 7c72286: 0.190, 0.261, 0.164 and 0.154 dB at tt, ss_cold, ss_hot and ff_hot, each set by the -9 dBm comparison at 2.50 GHz; ``check_runs`` and its tests in ``tests/test_model_bench.py``
+   * - G2
+     - ``powerdown_wake`` compared the IF common mode after pd fell with its own final value, so a mixer that never woke read 0 mV and passed.
+     - serious
+     - The wake bench runs the same sample awake first, then wakes it from power-down. ``powerdown_wake_level`` holds the woken IF common mode to 10 mV and ``powerdown_wake_current`` the woken supply current to 5 percent of the awake values, in every 100 ns window from 0.9 to 1.5 us after pd falls.
+     - wake at every corner on the extracted core, CI run of 7c72286: the woken IF common mode within 0.020 mV and the current within 0.023 percent of the awake values; the records ``wake_dead`` and ``wake_half_current`` in ``tests/cases`` fail both new rows
+   * - G3
+     - The worst-case picks of the LO balun and conversion posts were tested only where the .ac was worse, so dropping the transients from the pick passed every test, although the transient sets ``lo_balun_amplitude`` at tt and ff_hot.
+     - moderate
+     - Test cases with distinct values at each frequency, the transient worst in one quantity and the .ac in the other, with the worst first and last, and the same for the three conversion gains.
+     - ``tests/test_measure.py``: dropping either list from the pick fails five tests
+   * - G4
+     - The compression post accepted a sweep with steps missing (the run at tt of this change gives -13.39 dBm without the -14 and -12 dBm steps, against -12.35 dBm whole).
+     - moderate
+     - The post requires exactly the deck's steps, ``COMPRESSION_DBM``, which the datasheet curve shares.
+     - ``tests/test_measure.py`` removes steps at each end and in the middle, and adds one
+   * - G5
+     - The LO amplitude imbalance at ff_hot is 0.81 dB nominal against 1 dB, and the mismatch rows ran only at tt, where the margin is widest. Gate resistance, which the extraction leaves out, takes the nominal figure higher still.
+     - serious
+     - Layout, next change. Done here: the amplitude mismatch row moved to ff_hot and the phase mismatch row to ss_hot, the corners of least nominal margin, each with 30 samples.
+     - CI run of 7c72286 on the extracted core: ``lo_balun_phase_mismatch`` at ss_hot 2.18 to 3.48 deg (met), ``lo_balun_amplitude_mismatch`` at ff_hot 0.55 to 1.16 dB with 3 of 30 samples over 1 dB, listed in ``signoff/pending`` until the redraw
+   * - G6
+     - The LO balun's largest branch currents sit at the via limit of their lines.
+     - moderate
+     - Layout, next change.
+     - open
+   * - G7
+     - The core's supply spines drop 50 to 90 mV, which the capacitance-only extraction makes one node.
+     - serious
+     - Layout, next change.
+     - open
+   * - G8
+     - ``make`` on a fresh clone simulated the mixer without building the core's GDS, so every row read "not measured".
+     - moderate
+     - ``make``, ``make corners``, ``make records``, ``make crossings`` and ``make datasheet`` build the layout first.
+     - ``make`` in a fresh clone with an empty HOME (commit e573d21): exit 0 after 8 min 17 s on 8 cores, layout and every bench at tt. The try before it stopped at the model bench, which is mended (Design failures, Model bench in a run of several benches)
+   * - G9
+     - CI took about 13,400 s of single-core simulation, so a 2-core machine would need close to the two hours that a CI run may take.
+     - serious
+     - Shorter settling and windows where a run at tt shows the figures hold, one-frequency mismatch benches, no model reference run, the power-down bench split, and six simulations at once, each given below.
+     - ``.ci/run`` prints the sum of its run logs (``.ci/run_seconds.py``). Clean-clone run of 7c72286: 10,951 s, still over the 7,000 s budget and listed in ``signoff/pending``
+
+The CI time was cut without weakening a row. Every transient now settles only as long as a run at tt shows the figures need, and measures over the shortest window that holds whole periods of its tones, on a 12.5 ps grid or a 33rd of the LO period (the step had been 10 ps). The conversion-gain mismatch row runs on a one-frequency bench at 2.50 GHz, the LO balun mismatch rows on the .ac and one -5 dBm transient at 2.50 GHz, the model's reference run is gone (G1), and power-down is split so that the planted fault reruns only the 1.14 us current run. The table gives each change's effect on the bench's figures at tt on the extracted core, against the benches of the commit before this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Change
+     - Figure at tt, before and after
+   * - conversion
+     - 20 ns settling (was 60), one 50 ns IF period (was 100 ns), 12.5 ps grid
+     - gain at 2.40, 2.45 and 2.50 GHz 13.910, 13.879 and 13.847 dB, then 13.923, 13.892 and 13.861 dB
+   * - conversion_mismatch
+     - new, 2.50 GHz alone, 10 ns settling
+     - 13.861 dB at 2.50 GHz, as in conversion. Over 30 samples of the three-frequency bench at tt the 2.50 GHz gain was the least of the three in every sample, and the band's shape (2.45 less 2.50 GHz: 0.031 to 0.033 dB) moved by under 0.005 dB, so the one frequency gives the same worst sample (13.443 dB, sample 25)
+   * - lo_balun, core_lo_balun
+     - 20 ns settling (was 60), an 8 ns window (was 20), a 33rd of the LO period
+     - transient amplitude imbalance 0.340 to 0.344 dB, then 0.352 to 0.357 dB; transient phase imbalance 1.31 to 1.39 deg, then 1.26 to 1.34 deg; the .ac is unchanged
+   * - lo_balun_mismatch
+     - new, the .ac and one transient at 2.50 GHz, the worst frequency at ss_hot and ff_hot
+     - 0.357 dB and 1.487 deg
+   * - isolation
+     - 12 ns settling and an 8 ns window (was 60 and 100 ns), a 33rd of the LO period
+     - 75.562 dB, then 75.526 dB
+   * - compression
+     - 10 ns settling, one IF period, 12.5 ps grid
+     - -12.40 dBm, then -12.35 dBm
+   * - noise
+     - swing transient of 30 ns (was 200 ns)
+     - 12.24 dB, then 12.24 dB
+   * - power_down, wake
+     - split, see G2; the fault reruns only power_down
+     - 1.37 uA, then 1.37 uA
+   * - model
+     - see G1; 12.5 ps grid
+     - not comparable, the comparison moved
+
+The clean-clone CI run of 7c72286 took 2,168 s on 8 cores and 10,951 s of single-core simulation, summed from its run logs. Power-down takes the largest share, 3,842 s for power_down, its planted fault and wake, because the LO must be followed at 40 ps for about 1.1 us with pd high and 1.5 us after it falls. The two mismatch benches take 3,082 s for their 90 runs, the model 1,368 s and the isolation row's 30 samples 509 s. The budget is therefore not met, and ``ci_time`` stays in ``signoff/pending`` with these figures. A time step of the whole mixer costs about 5 ms with three runs at once and up to 11 ms with six, because the extraction gives each drawn finger its own MOSFET (418 in the core). The redraw of the core in the next change is where the device count can come down.

@@ -12,31 +12,33 @@ lumpless-balun-mixer is an inductorless double-balanced downconversion mixer for
 
 ## Results
 
-The figures below come from the CI run of the commit that drew the bias mirrors with wide fingers (`.ci/run` on a clean clone, `signoff run signoff/mixer.toml` and `signoff run signoff/core.toml`, the benches under `benches/`, at the corner named in the column). The CI run of the commit that added the datasheet (5161e8b) gave every one of them again to the digits shown. The model_gain_error row comes from `signoff sim signoff/mixer.toml model` at each corner on commit 18ee61d, which moved the model's comparison to held-out conditions. In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
+The figures below come from the CI run of commit 7c72286 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/core.toml` and then `signoff run signoff/mixer.toml`, the benches under `benches/`, at the corner named in the column). In every mixer run lbm_core is the drawn core, extracted by signoff from `build/layout/lbm_core.gds` with its wiring capacitance, and lbm_if_buffer and lbm_bias are schematics with their estimated wire loads. signoff's own table marks these rows "on the schematic", because two of the three cells have no layout. Every figure is untrimmed, and the mismatch figures are taken before any trim. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 105 C, low passives) and ff_hot (1.98 V, 105 C, low passives).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_gain_typ | at least 2 dB | 13.85 dB | | | | conversion | met, extracted core |
-| conversion_gain | at least 2 dB, extracted | 13.85 dB | 14.93 dB | 10.49 dB | 11.96 dB | conversion | met, extracted core |
+| conversion_gain_typ | at least 2 dB | 13.86 dB | | | | conversion | met, extracted core |
+| conversion_gain | at least 2 dB, extracted | 13.86 dB | 14.94 dB | 10.51 dB | 11.98 dB | conversion | met, extracted core |
 | lo_balun_phase | at most 5 deg, extracted | 1.49 deg | 2.26 deg | 2.83 deg | 0.81 deg | lo_balun | met, extracted core |
-| lo_balun_amplitude | at most 1 dB, extracted | 0.34 dB | 0.43 dB | 0.27 dB | 0.81 dB | lo_balun | met, extracted core |
+| lo_balun_amplitude | at most 1 dB, extracted | 0.36 dB | 0.43 dB | 0.27 dB | 0.82 dB | lo_balun | met, extracted core |
 | lo_if_isolation | at least 30 dB, worst of 30 mismatch samples | 67.5 dB | | | | isolation | met, extracted core (tt, 30 samples) |
-| input_p1db | at least -18 dBm, tt | -12.40 dBm | | | | compression | met, extracted core (tt) |
-| supply_current | at most 25 mA, tt | 15.12 mA | 13.20 mA | 14.55 mA | 17.08 mA | conversion | met, extracted core (tt) |
-| model_gain_error | at most 1 dB | 0.197 dB | 0.270 dB | 0.170 dB | 0.160 dB | model | met, extracted core (signoff sim of 18ee61d) |
+| input_p1db | at least -18 dBm, tt | -12.35 dBm | | | | compression | met, extracted core (tt) |
+| supply_current | at most 25 mA, tt | 15.13 mA | 13.21 mA | 14.56 mA | 17.08 mA | conversion | met, extracted core (tt) |
+| model_gain_error | at most 1 dB | 0.190 dB | 0.261 dB | 0.164 dB | 0.154 dB | model | met, model against the extracted core |
 | lo_balun_phase_stretch | at most 3 deg (stretch) | 1.49 deg | 2.26 deg | 2.83 deg | 0.81 deg | lo_balun | met, extracted core |
 | noise_figure_dsb | at most 12 dB (stretch), estimate | 12.24 dB | 11.13 dB | 14.07 dB | 13.34 dB | noise | missed at tt, ss_hot and ff_hot, listed in `signoff/pending` |
-| quad_headroom (project row) | at least 0.1 V | 0.315 V | 0.321 V | 0.416 V | 0.311 V | conversion | met, extracted core |
+| quad_headroom (project row) | at least 0.1 V | 0.314 V | 0.322 V | 0.416 V | 0.311 V | conversion | met, extracted core |
 | device_voltage (project row) | at most 1.98 V | 1.44 V | 1.30 V | 1.32 V | 1.57 V | conversion | met, extracted core |
 | powerdown_current (project row) | at most 10 uA | 1.37 uA | 1.20 uA | 1.96 uA | 5.09 uA | power_down | met, extracted core |
-| powerdown_wake (project row) | at most 10 mV | 7e-10 mV | 2e-9 mV | 1e-9 mV | 1e-9 mV | power_down | met, extracted core |
-| lo_balun_phase_mismatch (project row) | at most 5 deg, worst of 30 mismatch samples at tt | 2.38 deg | | | | lo_balun | met, extracted core (tt, 30 samples) |
-| lo_balun_amplitude_mismatch (project row) | at most 1 dB, worst of 30 mismatch samples at tt | 0.66 dB | | | | lo_balun | met, extracted core (tt, 30 samples) |
-| conversion_gain_mismatch (project row) | at least 2 dB, worst of 30 mismatch samples at tt | 13.43 dB | | | | conversion | met, extracted core (tt, 30 samples) |
+| powerdown_wake (project row) | at most 10 mV | 2e-10 mV | 2e-10 mV | 4e-10 mV | 3e-10 mV | wake | met, extracted core |
+| powerdown_wake_level (project row) | at most 10 mV | 0.011 mV | 0.020 mV | 0.005 mV | 0.005 mV | wake | met, extracted core |
+| powerdown_wake_current (project row) | at most 5 % | 0.013 % | 0.023 % | 0.006 % | 0.007 % | wake | met, extracted core |
+| lo_balun_phase_mismatch (project row) | at most 5 deg, worst of 30 mismatch samples at ss_hot | | | 3.48 deg | | lo_balun_mismatch | met, extracted core (ss_hot, 30 samples) |
+| lo_balun_amplitude_mismatch (project row) | at most 1 dB, worst of 30 mismatch samples at ff_hot | | | | 1.16 dB | lo_balun_mismatch | missed, 3 of 30 samples over 1 dB, listed in `signoff/pending` |
+| conversion_gain_mismatch (project row) | at least 2 dB, worst of 30 mismatch samples at tt, 2.50 GHz | 13.44 dB | | | | conversion_mismatch | met, extracted core (tt, 30 samples) |
 
-The core alone is held to its LO balance by `signoff/core.toml` (bench `core_lo_balun`: the extracted core fed by reference currents, a 50 ohm LO source at -5 dBm and the RF port terminated, with ifx loaded by kit followers as the IF buffer loads it). Its phase imbalance at the quad gates is 1.56 deg at tt, 2.48 deg at ss_cold, 2.84 deg at ss_hot and 0.83 deg at ff_hot, against 5 deg. The same run passes DRC and LVS of the core.
+The core alone is held to its LO balance by `signoff/core.toml` (bench `core_lo_balun`: the extracted core fed by reference currents, a 50 ohm LO source at -5 dBm and the RF port terminated, with ifx loaded by kit followers as the IF buffer loads it). Its phase imbalance at the quad gates is 1.56 deg at tt, 2.48 deg at ss_cold, 2.84 deg at ss_hot and 0.83 deg at ff_hot, against 5 deg. The same run passes DRC and LVS of the core and ends SIGNOFF PASS. The mixer's run ends SIGNOFF OPEN, because `lo_balun_amplitude_mismatch` is missed and listed.
 
-Over the 30 mismatch samples at tt the LO balun's phase imbalance spans 0.57 to 2.38 deg (sigma 0.43 deg), its amplitude imbalance 0.12 to 0.66 dB (sigma 0.12 dB), the conversion gain 13.43 to 14.23 dB (sigma 0.17 dB) and the LO-to-IF isolation 67.5 to 75.9 dB (sigma 2.2 dB). The rows stated at tt alone were also run at every corner without mismatch with `make corners`, outside CI, on the extracted core of the same commit. The input P1dB is -12.40 dBm at tt, -13.31 dBm at ss_cold, -11.84 dBm at ss_hot and -11.71 dBm at ff_hot, and the nominal LO-to-IF isolation 75.6, 77.2, 76.7 and 74.2 dB.
+Each mismatch row runs at the corner where its nominal figure has the least margin, with 30 fixed-seed samples. The LO balun's phase imbalance at ss_hot spans 2.18 to 3.48 deg (sigma 0.33 deg) and its amplitude imbalance at ff_hot 0.55 to 1.16 dB (sigma 0.14 dB), so 3 of 30 samples miss the amplitude limit there, where the nominal figure is 0.82 dB. The core is redrawn for this (design review, G5). At tt the conversion gain spans 13.44 to 14.24 dB (sigma 0.17 dB) and the LO-to-IF isolation 67.5 to 75.9 dB (sigma 2.2 dB). The conversion-gain mismatch row runs on a bench at 2.50 GHz alone. Over 30 samples of the three-frequency conversion bench at tt, 2.50 GHz gave the least gain of the band in every sample, and the difference between frequencies moved by under 0.005 dB from sample to sample, so the one frequency gives the band's worst sample. The rows stated at tt alone were also run at every corner without mismatch with `make corners`, outside CI, on the extracted core of the commit that drew the bias mirrors with wide fingers, with the benches of that commit (100 ns windows on a 10 ps grid). The input P1dB was -12.40 dBm at tt, -13.31 dBm at ss_cold, -11.84 dBm at ss_hot and -11.71 dBm at ff_hot, and the nominal LO-to-IF isolation 75.6, 77.2, 76.7 and 74.2 dB.
 
 The conversion bench also prints these levels at each corner (same run):
 
@@ -51,7 +53,7 @@ and the largest voltages across the devices of the core over the 2.45 GHz window
 | Largest voltage | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gate-source | 1.02 V (quad) | 1.06 V (quad) | 1.01 V (LO balun CG) | 0.96 V (quad) |
-| gate-drain | 0.66 V (quad) | 0.71 V (gm pair) | 0.56 V (quad) | 0.79 V (RF balun CS) |
+| gate-drain | 0.66 V (quad) | 0.70 V (gm pair) | 0.56 V (quad) | 0.79 V (RF balun CS) |
 | drain-source | 1.44 V (RF balun CS) | 1.30 V (RF balun CS) | 1.32 V (RF balun CS) | 1.57 V (RF balun CS) |
 | quad gate to vss | 2.01 V | 1.84 V | 1.79 V | 2.18 V |
 
@@ -59,14 +61,14 @@ The lo_balun bench prints the LO at the quad gates at -5 dBm (same run, least sw
 
 | LO at the quad gates | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| differential swing, peak | 0.65 V | 0.68 V | 0.54 V | 0.60 V |
-| common mode at the LO frequency, peak | 7.5 mV | 6.2 mV | 6.5 mV | 14.2 mV |
+| differential swing, peak | 0.65 V | 0.68 V | 0.54 V | 0.61 V |
+| common mode at the LO frequency, peak | 7.7 mV | 5.9 mV | 6.5 mV | 14.4 mV |
 
-The power_down bench raises pd through 500 ohm with 1 ns edges at 19 ns, while the LO keeps running at -5 dBm, holds it high for 1.13 us and then releases it. The current is the mean drawn from vdd over the last 100 ns (243 LO periods) that end 10 ns before pd falls, with the IF loads and iref attached. The wake-up figure compares the IF output common mode, in 100 ns windows from 0.9 us after pd falls, with its mean from 1.4 to 1.5 us after, and the first window ends exactly 1 us after the fall. By then the common mode (0.39 to 0.90 V over the corners) is within a few picovolts of its final value, so the row has a wide margin. It is there to catch a bias that wakes up slowly or not at all. The run is stepped at 40 ps, about ten points a LO period, because the LO is only a disturbance here.
+Power-down is judged by two benches, both with the LO running at -5 dBm and with the IF loads and iref attached. The power_down bench raises pd through 500 ohm with a 1 ns edge at 19 ns and takes the mean current drawn from vdd over the last 100 ns of the run (243 LO periods), which starts 1.02 us after the edge. The wake bench first runs the mixer awake for 140 ns and takes the IF output common mode and the supply current over its last 100 ns. It then starts the same sample powered down at its operating point, which is the state that a long pd leaves, releases pd at 19 ns and runs on for 1.5 us. In 100 ns windows from 0.9 us after the release, the first ending exactly 1 us after it, three figures are taken: the IF common mode against its mean from 1.4 to 1.5 us after the release (``wake_error_mv``), the IF common mode against its awake value (``wake_level_error_mv``), and the supply current against its awake value (``wake_current_error_pct``). A mixer that never wakes passes the first, because its common mode sits still at 0 V, and fails the other two. Both runs are stepped at 40 ps, about ten points a LO period, because the LO is only a disturbance here. A coarser step saves little, because ngspice's error control then follows the LO on its own: a power-down run at tt with an 80 or 100 ps step still took about 61,000 steps, 16,000 to 19,000 of them rejected, against 69,750 at 40 ps.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets of the core, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
-Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.28 to 3.06 dB), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy of commit 18ee61d: LO amplitude error 0.041 to 0.358, LO common mode at the quad gates 7.5 to 46.3 mV, LO at the gates 0.653 to 0.609 V, FT_GAIN 0.056 to 0.0096). model_gain_error stays met (0.197 to 0.178 dB), because the bench fits every parameter afresh on the faulted netlist. In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.8 to 9.2 deg).
+Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.40 to 3.17 dB in the CI run of 7c72286), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy of commit 18ee61d: LO amplitude error 0.041 to 0.358, LO common mode at the quad gates 7.5 to 46.3 mV, LO at the gates 0.653 to 0.609 V, FT_GAIN 0.056 to 0.0096). model_gain_error stays met (0.197 to 0.178 dB), because the bench fits every parameter afresh on the faulted netlist. In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.7 to 9.2 deg).
 
 The whole mixer was also run at five crossings of process, supply, temperature and passives that the sign-off corners leave out, outside CI (`doc/crossings.rst`). Every row that those benches print held there.
 
@@ -83,7 +85,7 @@ The model bench (`lbm_measure/model_bench.py`, bench `model` in `signoff/mixer.t
 | low_edge | -30 dBm at 2.40 GHz | -8 dBm at 2.38 GHz | band edge, LO level between the fitted ones |
 | high_edge | -9 dBm at 2.50 GHz | -5 dBm at 2.48 GHz | band edge, compression step that was not fitted |
 
-At each comparison the model takes G_rf, the RF balun's imbalance and the pin's share of the source from the .ac at that frequency, and V_lo from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The model runs in both simulators, which must agree to 0.001 dB, and `gain_error_db` is the larger of the two gain differences. Each run settles for 20 ns and is measured over the next IF period, 420 ns of transient a corner in all. With `signoff sim signoff/mixer.toml model` at each corner on the extracted core (commit 18ee61d), the model minus the transistors is 0.08, 0.11, -0.05 and -0.01 dB at low_edge and 0.20, 0.27, 0.17 and 0.16 dB at high_edge, at tt, ss_cold, ss_hot and ff_hot. The datasheet gives the gains and the parameters at each corner. `make records` runs the model bench at tt and writes the records that are too long for CI into `doc/model_records.rst`: the gain from -40 to 0 dBm of RF and a 10 us output spectrum with the LO feedthrough.
+At each comparison the model takes G_rf, the RF balun's imbalance and the pin's share of the source from the .ac at that frequency, and V_lo from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The model runs in both simulators, which must agree to 0.001 dB, and `gain_error_db` is the larger of the two gain differences. Each run settles for 20 ns and is measured over the next IF period, 420 ns of transient a corner in all. In the CI run of 7c72286 on the extracted core, the model minus the transistors is 0.08, 0.11, -0.05 and -0.01 dB at low_edge and 0.19, 0.26, 0.16 and 0.15 dB at high_edge, at tt, ss_cold, ss_hot and ff_hot. At low_edge the model's LO tone at the loads is 296, 246, 261 and 347 uV against the transistors' 298, 250, 264 and 347 uV. The runs are stepped on the same 12.5 ps grid as the conversion bench. The datasheet gives the gains and the parameters at each corner. `make records` runs the model bench at tt and writes the records that are too long for CI into `doc/model_records.rst`: the gain from -40 to 0 dBm of RF and a 10 us output spectrum with the LO feedthrough.
 
 ## Datasheet
 
@@ -116,9 +118,9 @@ iref takes 50 uA from the user's source, which is not counted in the supply curr
 ## Running it
 
 ```
-make            # the whole mixer at tt, every bench once, figures printed
+make            # the core's layout, then the whole mixer at tt, every bench once, figures printed
 make layout     # the core's GDS from layout/lbm_core.py, written to build/layout (never committed)
-make test       # the layout, then pytest and signoff run on each configuration in signoff/, side by side
+make test       # the layout, then pytest beside signoff run on each configuration in signoff/ (JOBS=6 at once)
 make pictures   # the layout picture in doc/, made from the drawn core
 make corners    # the rows that the specification states at tt alone, run at every corner
 make blocks     # every block bench at the four corners and at the crossings of benches/blocks/crossings.toml
@@ -126,10 +128,11 @@ make crossings  # the whole mixer's conversion and lo_balun benches at those cro
 make lo-budget  # the LO balance against extra capacitance on each LO net
 make model-test # the model's self-checking testbench and its runner, in Icarus and Verilator
 make records    # the model bench at tt, then the model's gain curve and output spectrum in doc/
+make model-defaults # the model bench at tt on a clean commit, written into the model's defaults
 make datasheet  # the datasheet's curves in doc/datasheet/, from their own transistor runs
 ```
 
-`make test` runs the tests and the two configurations side by side. In the CI run of the commit that added the datasheet (5161e8b), with everything sharing the cores, one run of a bench at one corner on the extracted core took about 65 s (noise), 100 s (lo_balun), 135 to 225 s (conversion), 205 to 235 s (power_down) and 220 to 225 s (model), and the compression sweep 10.5 minutes. The 30-sample rows at tt make most of `signoff run signoff/mixer.toml`. The whole of `.ci/run` on a clean clone, with both configurations and their planted faults, took 1,782 s (29.7 minutes) on 8 cores with the tests run before the configurations, then 1,968 s (32.8 minutes) and 2,155 s (35.9 minutes) for two later commits, which run the tests beside the configurations and simulate the same. The mixer's sign-off alone took 1,525 s, 1,725 s and 1,873 s for the same runs, so the time moves by up to 20 percent from run to run, and CI is at or over the 30-minute aim. This is listed in `signoff/pending`.
+`make test` runs the tests beside the two sign-off configurations, one configuration after the other, with at most six simulations at once (`JOBS`). On the 8-core CI machine more than six gained nothing: an isolation run at tt took 28 s with six runs at once and 42 s with eight. The clean-clone CI run of commit 7c72286 took 2,168 s (36 minutes) on 8 cores, and `.ci/run` prints the single-core time of every simulation, summed from signoff's run logs by `.ci/run_seconds.py`: 10,951 s, of which 10,548 s for the mixer and 404 s for the core. The largest shares are power_down, its planted fault and wake (3,842 s), the two mismatch benches (3,082 s for 90 runs) and the model (1,368 s). This is over both the 7,000 s budget and the 30-minute aim, and is listed in `signoff/pending`. The benches already settle only as long as a run at tt shows the figures need, and measure over the shortest windows that hold whole periods of their tones (the design review, G9, gives each change and what it moved). `make` on a fresh clone with an empty HOME, which builds the layout and runs every bench once at tt, took 8 minutes 17 seconds on 8 cores (commit e573d21).
 
 Both `make` and `make test` install their Python packages (numpy, pytest, klayout and matplotlib, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
@@ -149,6 +152,7 @@ Both `make` and `make test` install their Python packages (numpy, pytest, klayou
 | model | the real-number model, its self-checking testbench and the script of its records |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| .ci | the CI script and the sum of its single-core simulation time from signoff's run logs |
 | layout | the script that draws the core (`lbm_core.py`) and the one that makes its picture (`picture.py`) |
 | doc | the datasheet and its curves, the design review table, the design failures met on the way, the layout notes, the LO capacitance budget, the runs at the crossings, the model's records, and the layout picture made by `make pictures` |
 
