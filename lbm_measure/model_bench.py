@@ -73,7 +73,7 @@ class Run:
 
 
 # The fits run at 2.44 GHz rather than the band's centre, because 2.45 GHz with its LO at
-# 2.43 GHz needs a 100 ns window on the 10 ps grid, where 2.44 GHz and 2.42 GHz fit one IF period.
+# 2.43 GHz needs a 100 ns window on the decks' 12.5 ps grid, where 2.44 GHz and 2.42 GHz fit one IF period.
 FIT_FREQUENCY = 2.44e9
 RUNS = (
     Run("small", "parameter", FIT_FREQUENCY, -40.0, -5.0),

@@ -15,6 +15,7 @@ from lbm_measure.tones import (
     edges,
     gain_db,
     imbalance,
+    last_periods,
     peak_from_dbm,
     read_figures,
     read_table,
@@ -92,6 +93,22 @@ def test_tone_needs_the_whole_window():
     times = samples(150e-9)
     with pytest.raises(MeasureError, match="samples"):
         tone(times, np.cos(2 * math.pi * 2.45e9 * times), 2.45e9, 100e-9, 200e-9)
+
+
+def test_last_periods_ends_at_the_last_sample_on_whole_periods():
+    times = samples(160e-9)
+    # 2.45 GHz is 40.82 samples a period on the 10 ps grid, so only multiples of 49 periods fit
+    assert last_periods(times, 2.45e9, 50e-9) == pytest.approx((120e-9, 160e-9), abs=1e-15)
+    assert last_periods(times, 20e6, 50e-9) == pytest.approx((110e-9, 160e-9), abs=1e-15)
+    step = 1 / (33 * 2.43e9)
+    times = np.arange(0.0, 20e-9 + step / 2, step)
+    start, stop = last_periods(times, 2.43e9, 8e-9)
+    assert (stop - start) * 2.43e9 == pytest.approx(19.0, abs=1e-6)
+
+
+def test_last_periods_refuses_a_grid_that_holds_no_whole_period():
+    with pytest.raises(MeasureError, match="whole number"):
+        last_periods(samples(160e-9), 2.43e9, 50e-9)
 
 
 def test_edges_are_interpolated_and_told_apart():
