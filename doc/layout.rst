@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. Each block is a function of its own, ``gilbert()``, ``rf_balun()`` and ``lo_balun()``, which draws the cell ``lbm_gilbert``, ``lbm_rf_balun`` or ``lbm_lo_balun``, and ``core()`` places the three in the top cell ``lbm_core``. The script writes ``lbm_core.gds`` and one GDS for each block, which the block configurations check on their own.
+The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. Its drawing helpers (primitives, the device cache, tiles, placement and the ``Router``) are in ``layout/lbm_draw.py``, which the scripts of the other blocks share. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. Each block is a function of its own, ``gilbert()``, ``rf_balun()`` and ``lo_balun()``, which draws the cell ``lbm_gilbert``, ``lbm_rf_balun`` or ``lbm_lo_balun``, and ``core()`` places the three in the top cell ``lbm_core``. The script writes ``lbm_core.gds`` and one GDS for each block, which the block configurations check on their own.
 
 How the script is built
 -----------------------
