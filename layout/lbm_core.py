@@ -310,8 +310,8 @@ def rf_balun():
     x_pin = 29.135
 
     size = sizes("lbm_rf_balun")
-    cg = mos("nfet", *fingers(size["xmcg"]))
-    cs = mos("nfet", *fingers(size["xmcs"]))
+    cg = mos("nfet", *fingers(size["xmcg"]), ends=2)
+    cs = mos("nfet", *fingers(size["xmcs"]), ends=2)
     cg_rep = mos("nfet", *fingers(size["xmcgrep"]))
     cs_rep = mos("nfet", *fingers(size["xmcsrep"]))
     sink_west, sink_east = (mos("nfet", *part) for part in split(size["xmsink"], 2))
@@ -472,8 +472,9 @@ def rf_balun():
     sources = [(cs_at, -x) for x in drains]
     sources += [(placed, placed.x + offset) for placed in (sinks[0], sinks[2]) for offset in (-2.8, 0.0, 2.8)]
     for placed, x in sources:
-        r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=0.9)
-        r.step("vss", x, y_vss, 0.9, 0.9)
+        width = 1.3 if placed is cs_at else 0.9
+        r.line("vss", x, placed.bar("s")[3], placed.bar("b")[1], bars=[(placed, "s"), (placed, "b")], width=width)
+        r.step("vss", x, y_vss, width, 0.9)
 
     # CG replica source through xrrep
     x = cg_rep_at.x - 0.15
@@ -486,15 +487,16 @@ def rf_balun():
     rect(cell, "met2", sub[0] + 0.06, a[1], a[0] + 0.1, a[3])
 
     # outputs
+    # 1.3 um lines land with three by two cut arrays, for up to 2.9 mA in xmcs at ff_hot
     for side, placed, net in ((1, cg_at, "out_p"), (-1, cs_at, "out_n")):
         for x in drains:
-            r.line(net, side * x, placed.bar("d")[1], c1[net], bars=[(placed, "d")], width=0.9)
-            r.step(net, side * x, c1[net], 0.9, 0.8)
+            r.line(net, side * x, placed.bar("d")[1], c1[net], bars=[(placed, "d")], width=1.3)
+            r.step(net, side * x, c1[net], 1.3, 0.8)
     for load, net in zip(loads, ("out_p", "out_n", "out_p", "out_n")):
-        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], width=0.9)
-        r.step(net, load.x, c1[net], 0.9, 0.8)
-        r.line("vdd", load.x, load.bar("a")[1], y_vdd, bars=[(load, "a")], width=0.9)
-        r.step("vdd", load.x, y_vdd, 0.9, 0.9)
+        r.line(net, load.x, load.bar("b")[3], c1[net], bars=[(load, "b")], width=1.3)
+        r.step(net, load.x, c1[net], 1.3, 0.8)
+        r.line("vdd", load.x, load.bar("a")[1], y_vdd, bars=[(load, "a")], width=1.3)
+        r.step("vdd", load.x, y_vdd, 1.3, 0.9)
         side = 1 if load.x > 0 else -1
         r.line("vss", load.x + side * 2.2, load.bar("sub")[3], c1["shield_n"], bars=[(load, "sub")], ends=[c1["shield_n"]])
     r.plate("out_p", trim, "top", "met4")
@@ -704,8 +706,8 @@ def lo_balun():
     gap, pitch, x_pin = 0.8, 0.8, 28.23
 
     size = sizes("lbm_lo_balun")
-    cg = mos("nfet", *fingers(size["xcg"], 2))
-    cs = mos("nfet", *fingers(size["xcs"], 2))
+    cg = mos("nfet", *fingers(size["xcg"], 2), ends=2)
+    cs = mos("nfet", *fingers(size["xcs"], 2), ends=2)
     sink = mos("nfet", *fingers(size["xsink"], 2))
     ref = mos("nfet", *fingers(size["xref"]))
     pull = mos("nfet", *fingers(size["xpull"], 2))
@@ -866,31 +868,39 @@ def lo_balun():
     for x, cap, net in ((x_dec, cdec_at[0], "cg_gate"), (x_ccs, ccs_at[0], "cs_gate")):
         r.fill("met4", net, (x - 0.5, c[net], x + 0.5, cap.bar("top")[1] + 0.5))
 
-    def branch(net, x, y1, y2, bars, end):
-        """A 0.9 um line for branch current, with two by two via3 onto its track."""
-        r.line(net, x, y1, y2, bars=bars, width=0.9)
-        r.step(net, x, end, 0.9, 0.8)
+    def branch(net, x, y1, y2, bars, end, width=0.9):
+        """A line for branch current, with a via3 array onto its track (two by two at 0.9 um, three by two at 1.3 um)."""
+        r.line(net, x, y1, y2, bars=bars, width=width)
+        r.step(net, x, end, width, 0.8)
 
     # CG halves: drains down to out_p, sources up to lo_x, gates up to cg_gate
-    x_out = (-x_pin, cg_at[2].x)
-    for half, x_d, sources, x_g in ((cg_at[0], x_out[0], (2.67, 3.87), 5.07), (cg_at[2], x_out[1], (-2.0, 1.2), 2.4)):
-        branch("out_p", x_d, half.bar("d")[3], t["out_p"], [(half, "d")], t["out_p"])
-        for offset in sources:
-            branch("lo_x", x_d + offset, half.bar("s")[1], c["lo_x"], [(half, "s")], c["lo_x"])
-        for offset in (0.0, x_g):
-            branch("cg_gate", x_d + offset, half.bar("g")[1], c["cg_gate"], [(half, "g")], c["cg_gate"])
+    # Each half carries up to 1.6 mA at ff_hot, so drains and sources take two 1.3 um lines each.
+    lines = {"out_p": [], "out_n": [], "lo_x": [], "cs_gate": []}
+    for half in (cg_at[0], cg_at[2]):
+        for offset in (-3.2, 3.0):
+            lines["out_p"].append(half.x + offset)
+            branch("out_p", half.x + offset, half.bar("d")[3], t["out_p"], [(half, "d")], t["out_p"], 1.3)
+        for offset in (-1.4, 1.4):
+            lines["lo_x"].append(half.x + offset)
+            branch("lo_x", half.x + offset, half.bar("s")[1], c["lo_x"], [(half, "s")], c["lo_x"], 1.3)
+        for offset in (0.0, 3.0):
+            branch("cg_gate", half.x + offset, half.bar("g")[1], c["cg_gate"], [(half, "g")], c["cg_gate"])
     rep = cg_at[1]
     r.line("cg_gate", rep.x - 0.32, rep.bar("d")[1], c["cg_gate"], bars=[(rep, "d"), (rep, "g")], ends=[c["cg_gate"]])
     r.line("cg_rep_s", rep.x + 0.32, rep.bar("s")[1], c["cg_rep_s"], bars=[(rep, "s")], ends=[c["cg_rep_s"]])
     r.line("vss", rep.x, rep.bar("b")[3], t["vss_high"], bars=[(rep, "b")], ends=[t["vss_high"]])
 
     # CS halves: drains down to out_n, sources up to the vss track, gates up to cs_gate
-    for half, x_d, x_g in ((cs_at[0], -x_out[1], 5.5), (cs_at[2], x_pin, 5.285)):
-        branch("out_n", x_d, half.bar("d")[3], t["out_n"], [(half, "d")], t["out_n"])
-        for offset in (-2.4, 1.2, 2.4):
-            branch("vss", x_d + offset, half.bar("s")[1], c_vss, [(half, "s")], c_vss)
-        for offset in (0.0, x_g):
-            branch("cs_gate", x_d + offset, half.bar("g")[1], c["cs_gate"], [(half, "g")], c["cs_gate"])
+    # Each half carries up to 2.2 mA at ff_hot: three 1.3 um drain lines and three source lines.
+    for half in (cs_at[0], cs_at[2]):
+        for offset in (-4.35, -1.15, 2.05):
+            lines["out_n"].append(half.x + offset)
+            branch("out_n", half.x + offset, half.bar("d")[3], t["out_n"], [(half, "d")], t["out_n"], 1.3)
+        for offset in (-2.75, 0.45, 3.65):
+            branch("vss", half.x + offset, half.bar("s")[1], c_vss, [(half, "s")], c_vss, 1.3)
+        for offset in (-4.35, 2.05):
+            lines["cs_gate"].append(half.x + offset)
+            branch("cs_gate", half.x + offset, half.bar("g")[1], c["cs_gate"], [(half, "g")], c["cs_gate"])
     rep = cs_at[1]
     r.line("cs_bias", rep.x - 0.32, rep.bar("d")[1], y_csb, bars=[(rep, "d"), (rep, "g")], ends=[y_csb])
     r.line("vss", rep.x + 0.32, rep.bar("s")[1], c_vss, bars=[(rep, "s")], ends=[c_vss])
@@ -930,14 +940,17 @@ def lo_balun():
     r.line("vss", x_rbias + 0.66, rbias_at.bar("sub")[3], c_vss, bars=[(rbias_at, "sub")], ends=[c_vss])
 
     # loads: out ends up to the output tracks, vdd ends down to the vdd track
-    x_load = []
+    # The outer line of each outer load shares its x with a CG or CS drain line, so that the two meet the
+    # track on one via array.
     for index, unit in enumerate(load_at):
         net = "out_p" if index % 2 == 0 else "out_n"
         side = -1 if unit.x < 0 else 1
-        x_load.append(unit.x - side * 1.2)
-        branch(net, x_load[-1], unit.bar("a")[1], t[net], [(unit, "a")], t[net])
-        branch("vdd", unit.x, unit.bar("b")[3], c_vdd, [(unit, "b")], c_vdd)
-        r.line("vss", unit.x + side * 2.4, unit.bar("sub")[1], t["vss_low"], bars=[(unit, "sub")], ends=[t["vss_low"]])
+        for offset in (-1.2, 1.795):
+            lines[net].append(unit.x + side * offset)
+            branch(net, unit.x + side * offset, unit.bar("a")[1], t[net], [(unit, "a")], t[net], 1.3)
+        for offset in (0.0, 1.6):
+            branch("vdd", unit.x + side * offset, unit.bar("b")[3], c_vdd, [(unit, "b")], c_vdd, 1.3)
+        r.line("vss", unit.x - side * 2.4, unit.bar("sub")[1], t["vss_low"], bars=[(unit, "sub")], ends=[t["vss_low"]])
 
     # pfet mirror: gates and diode drain to pbias, outputs to their feeds, sources down to vdd
     # one line of each net runs on up to its channel
@@ -977,32 +990,32 @@ def lo_balun():
         r.line("vss", x, t["vss_low"], x_chan["vss"], ends=[t["vss_low"], t["vss_high"], c_vss, x_chan["vss"]])
 
     # tracks
-    r.track("out_p", t["out_p"], -x_pin, x_load[2], width=0.9)
-    r.track("out_n", t["out_n"], x_load[1], x_pin, width=0.9)
+    r.track("out_p", t["out_p"], min(lines["out_p"]), max(lines["out_p"]), width=0.9)
+    r.track("out_n", t["out_n"], min(lines["out_n"]), max(lines["out_n"]), width=0.9)
     r.track("vss", t["vss_low"], trim_strip[0] + 0.25, x_pin + 1.0)
     r.track("vss", t["vss_high"], -x_pin - 1.0, x_pin + 1.0)
     r.track("vss", x_chan["vss"], -span(sink_row) / 2 - gap / 2, span(sink_row) / 2 + gap / 2)
     r.track("bias_d", x_chan["bias_d"], x_rshift + 0.32, pull_e.x + 0.32)
     r.track("pull_s", x_chan["pull_s"], pull_w.x - 0.32, pull_e.x - 0.32)
     r.track("ib", c["ib"], -edge + 0.25, pull_e.x + 0.32)
-    r.track("cs_gate", c["cs_gate"], -x_out[1], x_ccs, width=0.9)
+    r.track("cs_gate", c["cs_gate"], min(lines["cs_gate"]), x_ccs, width=0.9)
     r.track("cg_rep_s", c["cg_rep_s"], x_rrep, cg_at[1].x + 0.32)
     r.track("pbias", c["pbias"], pull_w.x - 0.32, x_feed["pbias"])
     r.track("bias_d", c["bias_d"], sink_at[1].x - 3.3, casc_at.x - 0.32)
     r.track("cg_gate", c["cg_gate"], x_dec, x_feed["cg_gate"], width=0.9)
-    r.track("lo_x", c["lo_x"], cg_at[0].x, x_strip, width=1.6)
+    r.track("lo_x", c["lo_x"], min(lines["lo_x"]), x_strip, width=1.6)
     r.track("cs_bias", y_csb, cs_at[1].x - 0.32, max(x_feed["cs_bias"], x_rbias))
 
     # outputs: straight down to the bottom edge
     for net, x in (("out_p", -x_pin), ("out_n", x_pin)):
-        r.line(net, x, t[net], 0.3, ends=[0.3], width=0.9)
+        r.line(net, x, t[net], 0.3, ends=[t[net], 0.3], width=0.9)
         r.fill("met4", net, (x - 0.45, 0, x + 0.45, 0.6))
         pin(cell, "met4", net, x - 0.45, 0, x + 0.45, 0.6)
 
     # power-down clamps between the out_n riser and the pfet mirror, drains up to the mirror's tracks
     # The pair abuts, so gates and sources are joined across the shared ring, and pd reaches the east gate bar.
     pd_cg, pd_cs = mos("nfet", *fingers(size["xpd_cg"])), mos("nfet", *fingers(size["xpd_cs"]))
-    x_vss = x_pin + 2.4
+    x_vss = cs_at[2].x + 0.45
     y_clamp = y_pf + pdiode.ring[3] - pd_cg.ring[3]
     cg_clamp = put(cell, pd_cg, x_vss + 0.32, y_clamp)
     cs_clamp = put(cell, pd_cs, cg_clamp.x + pd_cg.ring[2] - 0.17 - pd_cs.ring[0], y_clamp)

@@ -268,11 +268,19 @@ def ring_box(cell):
     return (min(b[0] for b in li), min(b[1] for b in li), max(b[2] for b in li), max(b[3] for b in li))
 
 
-def mos(kind, w, l, nf):
-    """MOSFET of nf fingers of width w, bars g (top), d, s and b (guard ring) on met2."""
+def mos(kind, w, l, nf, ends=1):
+    """MOSFET of nf fingers of width w, bars g (top), d, s and b (guard ring) on met2.
+
+    ends=2 contacts every finger at both ends, for a quarter of the gate resistance."""
     params = {"w": w, "l": l, "nf": nf, "viagb": 100}
-    if l >= 0.26:
+    if l >= 0.26 and ends == 1:
         params["botc"] = 0
+    if ends == 2 and l < 0.26 and nf > 1:
+        # The generator alternates the contacts of gates under 0.26 um, because the poly heads of
+        # neighbouring fingers would be too close. A finger pitch of 0.54 um, up from 0.44, gives
+        # room for a head on every finger (poly spacing 0.25 um).
+        params["min_allc"] = 0
+        params["gate_to_diffcont"] = 0.175
 
     def build():
         dev = device(kind, **params)
@@ -295,6 +303,11 @@ def mos(kind, w, l, nf):
             low = max(b[3] for b in bottom)
             rect(cell, "met1", join, low - 0.32, max(b[2] for b in bottom), low)
             rect(cell, "met1", join, low - 0.32, join + 0.17, gate_y + 0.32)
+            if ends == 2:
+                east = right + 0.2
+                rect(cell, "met1", min(b[0] for b in bottom), low - 0.32, east + 0.17, low)
+                rect(cell, "met1", east, low - 0.32, east + 0.17, gate_y + 0.32)
+                rect(cell, "met1", join, gate_y, east + 0.17, gate_y + 0.32)
         cuts(cell, "met1", join, gate_y, right, gate_y + 0.32)
         bars["g"] = (join, gate_y, right, gate_y + 0.32)
         if bottom and nf == 1:
@@ -328,7 +341,7 @@ def mos(kind, w, l, nf):
         bars["b"] = rail
         return Tile(cell, bars)
 
-    return tile_of((kind, w, l, nf), build)
+    return tile_of((kind, w, l, nf, ends), build)
 
 
 def res(w, l):
