@@ -45,7 +45,7 @@ xcg_dec1 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcg_dec2 cg_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * CS gate replica and bias feed
-* one CS finger at the CG density
+* one CG finger, so the CS runs 4 percent below the CG's current density
 xcs_replica cs_bias cs_bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 6 kohm, corner near 13 MHz with the coupling cap
@@ -86,12 +86,14 @@ xsink lo_x bias_d vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.25 nf=28
 + ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * Balun pair
+* Both gates are contacted at both ends, on 0.39 um source and drain strips.
 * 2.8 mA, gm + gmb near 28 mS
 xcg out_p cg_gate lo_x vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=28
-+ ad=12.18 as=13.05 pd=92.12 ps=98.7
++ ad=16.38 as=17.55 pd=94.92 ps=101.7
 * 3.7 mA, covers gmb and the gate divider loss
-xcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=114 l=0.15 nf=38
-+ ad=16.53 as=17.4 pd=125 ps=131.6
+* 2.89 um fingers set the amplitude balance midway between ss_cold and ff_hot
+xcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=109.82 l=0.15 nf=38
++ ad=21.42 as=22.54 pd=124.64 ps=131.2
 
 * Loads
 * 230 ohm each side, two 460 ohm in parallel, head end on vdd
@@ -101,8 +103,8 @@ xload_n1 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 xload_n2 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.84
 
 * Output trim
-* about 9.5 fF on the CG side, for the 9 fF more metal that the drawn CS
-* drain carries (38 fingers against 28)
-xtrim out_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* about 13.5 fF on the CG side, for the metal and drain strips that the drawn
+* CS drain carries beyond the CG's (38 fingers and six lines against 28 and four)
+xtrim out_p vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 
 .ends lbm_lo_balun

@@ -54,10 +54,11 @@ xccs2 cs_gate rf_x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmsink rf_x sink_gate vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.3 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 * balun pair
+* CG and CS gates contacted at both ends, on 0.39 um source and drain strips
 * CG, 20 mS gm+gmb at 2 mA
-xmcg out_p cg_gate rf_x vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=9.135 pd=57.48 ps=67.06
+xmcg out_p cg_gate rf_x vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=10.53 as=12.285 pd=58.68 ps=68.46
 * CS, 14/12 of the CG, for gmb/gm of 0.12 and the coupling loss
-xmcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.15 nf=14 ad=9.135 as=10.44 pd=67.06 ps=76.64
+xmcs out_n cs_gate vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.15 nf=14 ad=12.285 as=14.04 pd=68.46 ps=78.24
 
 * out_p leads by about 0.9 degrees without this trim, the smallest MIM the kit draws
 xcphase out_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

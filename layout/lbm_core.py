@@ -640,6 +640,11 @@ CORE_NETS = {
 }
 
 
+# supply spine and widened strap widths
+SPINE = 10.0
+STRAP = 4.8
+
+
 def core():
     cell = layout.create_cell("lbm_core")
     gap = 2.0
@@ -677,17 +682,25 @@ def core():
     for y in (y_low, y_high):
         via(cell, "met3", "met4", x_far - 0.15, y - 0.15, x_far + 0.15, y + 0.15)
 
-    # supplies: vdd spine on the west side, vss spine on the east side, each strap drawn out to its spine
-    x_spine = half + 2.4
-    for _, _, found in placed:
-        box = found["vdd"][1]
-        rect(cell, "met5", -x_spine, box[1], box[0], box[3])
-        box = found["vss"][1]
-        rect(cell, "met5", -box[0], box[1], x_spine, box[3])
-    rect(cell, "met5", -x_spine - 0.8, 0, -x_spine + 0.8, top)
-    rect(cell, "met5", x_spine - 0.8, 0, x_spine + 0.8, top)
-    pin(cell, "met5", "vdd", -x_spine - 0.8, top - 1.6, -x_spine + 0.8, top)
-    pin(cell, "met5", "vss", x_spine - 0.8, top - 1.6, x_spine + 0.8, top)
+    # supplies: a 10 um vdd spine on the west side and a vss spine on the east side, pinned at both ends
+    # Each block strap is drawn out to its spine and widened to 4.8 um over its whole length. The LO
+    # balun's vdd strap sits on its bottom edge, so it is widened upwards only, clear of the LO joins.
+    inner = half + 1.6
+    outer = inner + SPINE
+    for block, y, found in placed:
+        edge = block.bbox().right / 1000
+        for net, sign in (("vdd", -1), ("vss", 1)):
+            box = found[net][1]
+            low, high = box[1], box[3]
+            if block.name == "lbm_lo_balun" and net == "vdd":
+                high = low + STRAP
+            else:
+                low, high = (low + high - STRAP) / 2, (low + high + STRAP) / 2
+            rect(cell, "met5", sign * inner, low, -sign * edge, high)
+    for net, sign in (("vdd", -1), ("vss", 1)):
+        rect(cell, "met5", sign * inner, 0, sign * outer, top)
+        for low in (0, top - 1.6):
+            pin(cell, "met5", net, min(sign * inner, sign * outer), low, max(sign * inner, sign * outer), low + 1.6)
 
     # ports and probed nets, labelled on the blocks' own pins
     for (block, _, found) in placed:
