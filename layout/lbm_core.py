@@ -285,7 +285,7 @@ def gilbert():
         r.line("vss", x, c1["vss"], c4["vss"], ends=[c2["vss"], c3["vss"], c4["vss"]])
         r.step("vss", x, c1["vss"])
     r.track("vdd", c4["vdd"], -x_load - 1.15, x_load + 1.15, width=1.2)
-    r.tap("vdd", 0, c4["vdd"])
+    r.tap("vdd", 0, c4["vdd"], 4.8)
     rect(cell, "met5", -edge, c4["vdd"] - 0.8, edge, c4["vdd"] + 0.8)
     rect(cell, "met5", -edge, c1["vss"] - 0.8, edge, c1["vss"] + 0.8)
     for x in (-25.0, -18.0, -8.5, 8.5, 18.0, 25.0):
@@ -621,7 +621,7 @@ def rf_balun():
     a, b = cg_caps[0].bar("bottom"), cg_caps[1].bar("bottom")
     r.fill("met4", "vss", (a[0], a[3] - 0.1, a[2], b[1] + 0.1))
     for x in (-7.0, 0.0, 7.0):
-        r.tap("vdd", x, y_vdd)
+        r.tap("vdd", x, y_vdd, 3.2)
     pin(cell, "met5", "vdd", -edge, y_vdd - 0.8, -edge + 1.6, y_vdd + 0.8)
     pin(cell, "met5", "vss", -edge, y_vss - 0.8, -edge + 1.6, y_vss + 0.8)
     return cell
@@ -1051,7 +1051,7 @@ def lo_balun():
     r.track("vdd", c_vdd, load_at[0].x - 0.45, pf_at[-1].x, width=1.2)
     r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
     for x in (0.0, (load_at[0].x + load_at[1].x) / 2, (load_at[2].x + load_at[3].x) / 2, x_pf):
-        r.tap("vdd", x, c_vdd)
+        r.tap("vdd", x, c_vdd, 3.2)
     for x in (0.0, 11.7, -11.7, 20.5, -20.5, 27.0, -27.0, 38.0, -38.0, 46.0, -46.0):
         r.tap("vss", x, c_vss)
     rect(cell, "met5", -edge, c_vdd - 0.8, edge, c_vdd + 0.8)
