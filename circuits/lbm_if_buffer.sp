@@ -12,8 +12,4 @@ xmfn dtop in_n out_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=6 ad=8.7 as=11.6
 xmdio ib ib vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ receives ib
 xmsp out_p ib vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 $ 0.4 mA
 xmsn out_n ib vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 $ 0.4 mA
-
-* estimated wire loads
-cw_out_p out_p vss 10f
-cw_out_n out_n vss 10f
 .ends lbm_if_buffer
