@@ -26,7 +26,7 @@ def if_buffer():
         return [put(cell, tile, shift + offset, y, shift + offset > 0.01) for tile, offset in zip(tiles, offsets)]
 
     def drop(placed, net, offset, bars, y, width):
-        """A line from a tile's bars to the track at y, at offset from the tile's centre (towards its gate join)."""
+        """A line from a tile's bars to the track at y, offset east of the tile's centre (west on a mirrored tile)."""
         x = placed.x + (-offset if placed.mirror else offset)
         boxes = [placed.bar(name) for name in bars]
         y1, y2 = min([y] + [b[1] for b in boxes]), max([y] + [b[3] for b in boxes])
@@ -34,7 +34,8 @@ def if_buffer():
         r.step(net, x, y, width, 0.8 if width > 0.5 else 0.3)
 
     # sink row p n dio n p, the vss strap over its source bars
-    y_sink = 0.4 + sink.ring[3]
+    # The via pads on the guard rails reach 0.125 um under the rings, to the bottom edge.
+    y_sink = 0.125 + sink.ring[3]
     sinks = mirrored_row([sink, sink, diode, sink, sink], y_sink)
     y_vss = y_sink - 2.16
 
@@ -56,7 +57,6 @@ def if_buffer():
     switch_at = put(cell, switch, 0, y_switch)
     y_vdd = y_switch - 2.2
     y_pd = y_switch + switch.ring[3] + 0.8
-    top = y_pd + 0.8
 
     # sink and follower lines: net, offset from the tile's centre, bars, track, width
     sink_lines = {
@@ -115,11 +115,11 @@ def if_buffer():
                          ("in_p", c2["in_p"], True), ("in_n", c2["in_n"], False), ("pd", y_pd, False)):
         x = -edge if west else edge - 0.5
         pin(cell, "met4", net, x, y - 0.2, x + 0.5, y + 0.2)
-    return cell, top
+    return cell
 
 
 def main():
-    cell, _ = if_buffer()
+    cell = if_buffer()
     write(cell, os.path.join(OUT, "lbm_if_buffer.gds"))
 
 

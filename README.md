@@ -68,7 +68,7 @@ Power-down is judged by two benches, both with the LO running at -5 dBm and with
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad at each LO extreme with sources on its gates, runs `.noise` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. It leaves out the quad's own noise while it switches and noise folded from the LO harmonics. The holds hang on the quad gate nets of the core, so the deck also writes the gate levels and the hold currents of each held state, and the post fails unless every gate sits within 5 mV of its hold level with current flowing into its gate feed.
 
-Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_on_vss.patch` moves the IF buffer's power-down pfet to vss, and `powerdown_current` catches it at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.40 to 3.17 dB in the CI run of 7c72286), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy of commit 18ee61d: LO amplitude error 0.041 to 0.358, LO common mode at the quad gates 7.5 to 46.3 mV, LO at the gates 0.653 to 0.609 V, FT_GAIN 0.056 to 0.0096). model_gain_error stays met (0.197 to 0.178 dB), because the bench fits every parameter afresh on the faulted netlist. In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.7 to 9.2 deg).
+Three planted faults are run by CI, each a patch applied to a copy of the project. In the mixer, `tests/faults/follower_switch_bypassed.patch` joins the drain of the IF buffer's power-down pfet to vdd in the buffer's layout script, so the followers stay fed with pd high. It replaced a schematic patch that tied the pfet's gate to vss, once the buffer was drawn, and has not been run yet. `powerdown_current` caught the schematic patch at every corner (290 to 548 uA). `tests/faults/lo_bias_mirror_half_width.patch` draws the LO balun's bias mirror output with two fingers in place of four, so the LO balun runs at half its current and its branches no longer limit alike. `lo_balun_amplitude` catches it at every corner (1.40 to 3.17 dB in the CI run of 7c72286), and it moves the model bench's LO figures (at tt, with `signoff sim` on a patched copy of commit 18ee61d: LO amplitude error 0.041 to 0.358, LO common mode at the quad gates 7.5 to 46.3 mV, LO at the gates 0.653 to 0.609 V, FT_GAIN 0.056 to 0.0096). model_gain_error stays met (0.197 to 0.178 dB), because the bench fits every parameter afresh on the faulted netlist. In the core, `tests/faults/quad_device_on_wrong_lo_phase.patch` wires one quad half to the other LO phase in the layout script, and `core_lo_balun_phase` catches it at every corner (6.7 to 9.2 deg).
 
 The whole mixer was also run at five crossings of process, supply, temperature and passives that the sign-off corners leave out, outside CI (`doc/crossings.rst`). Every row that those benches print held there.
 
