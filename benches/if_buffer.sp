@@ -3,6 +3,7 @@
 
 vdd vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}
+vret vss_buf 0 0
 
 * Gilbert cell IF loads, each carrying the quad drain current less its bleeder's
 * The quad is a current output, so the signal enters as a differential current.
@@ -17,7 +18,7 @@ iref pbias 0 100u
 xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96
 xpbuf ib pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=4 ad=5.8 as=8.7 pd=44.64 ps=66.96
 
-xdut vdd_buf 0 in_p in_n out_p out_n ib 0 lbm_if_buffer
+xdut vdd_buf vss_buf in_p in_n out_p out_n ib 0 lbm_if_buffer
 
 * IF load, 0.5 pF and 5 kohm on each output
 xclp out_p 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=16.35
@@ -28,13 +29,13 @@ xrln out_n 0 0 sky130_fd_pr__res_high_po w=0.35 l=4.06
 .control
 op
 let buffer_ma = -1000 * i(vbuf)
+let vss_ma = 1000 * i(vret)
 let out_cm = (v(out_p) + v(out_n)) / 2
 let in_cm = (v(in_p) + v(in_n)) / 2
-let out_offset_mv = 1000 * abs(v(out_p) - v(out_n))
 echo "buffer_ma = $&buffer_ma"
+echo "vss_ma = $&vss_ma"
 echo "in_cm_v = $&in_cm"
 echo "out_cm_v = $&out_cm"
-echo "out_offset_mv = $&out_offset_mv"
 echo "ib_v = $&v(ib)"
 
 ac lin 1 20meg 20meg
