@@ -187,6 +187,17 @@ Tail vss lines on the strap's via stacks (via3.1_b, via3.2)
 xleg's vss via beside a via stack (via3.2)
    xleg's vss line first took the outer side of the tile at x = 17.55 um, where its via3 on the vss track came 0.05 um from the array of the via stack at 18 um. The vss and pmir lines of xleg changed sides.
 
+These were met while the IF buffer was drawn, and each fix is in ``layout/lbm_if_buffer.py``.
+
+Switch drain line at a corner of the follower drain lines
+   The script's check stopped the run because the drain line of xmpd, coming down onto the dtop track on the axis, met the drain lines of the two inner follower halves, coming up at x = -0.99 and 0.99 um, only at a corner 0.09 um apart. The router can fill a notch between shapes of one net only where they face each other. The switch's line now starts at the bottom of the via pads on the track, so the three lines face each other there and the notch is filled.
+
+ib track short of the outer east sink (LVS, m4.4a, met4.4a)
+   The layout had one nfet and one net more than the schematic, the gate of xmsp2 on a net of its own, and both decks found a met4 pad under the minimum area at the gate line of xmsp2. The ib track ended at the gate line of the inner east sink half, xmsn2, so the gate line of xmsp2 landed on its own via pad. The track now runs on to xmsp2.
+
+Power-down fault left in the schematic
+   The planted fault of the mixer's configuration tied the gate of xmpd to vss in ``circuits/lbm_if_buffer.sp``. Once the mixer simulates the buffer from its layout, a patch of the schematic leaves the extracted netlist unchanged, and ``powerdown_current`` could no longer fail. This was found by reading the configuration, not by a run. The fault is now a patch of the layout script, which adds a via3 where the switch's drain line passes under the vdd track, so dtop is joined to vdd. An extraction of the patched layout (``signoff run signoff/if_buffer.toml --only pex`` on a patched copy) shows the follower drains on vdd. The fault itself has not been run.
+
 Model
 -----
 

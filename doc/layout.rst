@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. Its drawing helpers (primitives, the device cache, tiles, placement and the ``Router``) are in ``layout/lbm_draw.py``, which the scripts of the other blocks share. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. Each block is a function of its own, ``gilbert()``, ``rf_balun()`` and ``lo_balun()``, which draws the cell ``lbm_gilbert``, ``lbm_rf_balun`` or ``lbm_lo_balun``, and ``core()`` places the three in the top cell ``lbm_core``. The script writes ``lbm_core.gds`` and one GDS for each block, which the block configurations check on their own.
+The core is drawn by one klayout.db script, ``layout/lbm_core.py``, which ``make layout`` runs. Its drawing helpers (primitives, the device cache, tiles, placement and the ``Router``) are in ``layout/lbm_draw.py``, which the scripts of the other blocks share. It draws no device of its own. Every transistor, resistor and MIM capacitor comes from the kit's Magic generator, and the script places those device cells, wires them and labels the ports. The output goes to ``build/layout`` and is never committed. Each block is a function of its own, ``gilbert()``, ``rf_balun()`` and ``lo_balun()``, which draws the cell ``lbm_gilbert``, ``lbm_rf_balun`` or ``lbm_lo_balun``, and ``core()`` places the three in the top cell ``lbm_core``. The script writes ``lbm_core.gds`` and one GDS for each block, which the block configurations check on their own. The IF buffer, which stands outside the core, is drawn by a script of its own on the same helpers (see IF buffer).
 
 How the script is built
 -----------------------
@@ -637,3 +637,180 @@ The clamps and the pd wiring were checked against an extraction of the core as i
      - none
 
 Almost all of rf_n's share comes from the one crossing of the out_n riser in the RF balun, and lo_n's from the clamps and the pd line 6 um from the LO balun's out_n line. rf_x's comes from the pd pin and the lower met4 piece beside the CS coupling caps. At the 0.11 deg per fF found for the RF balun's outputs, 0.15 fF on out_n moves its phase balance by under 0.02 deg, against outputs that already differ by 1.9 fF.
+
+IF buffer
+---------
+
+``layout/lbm_if_buffer.py`` draws the cell ``lbm_if_buffer`` on the helpers of ``lbm_draw.py`` and writes ``lbm_if_buffer.gds``. ``make layout`` runs it after the core's script. The script places three rows of tiles and takes the lines of each kind of tile from a table of (net, offset, bars, track, width), so one entry drops a line with its vias on each of its bars and its via3 onto the track.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 15.6 um wide and 34.6 um tall (540 um2). From the bottom edge up it holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Sinks
+     - xmsp1, xmsn1, xmdio, xmsn2 and xmsp2 in one row, with the vss strap over their source bars
+   * - Output channel
+     - the ib, out_n, out_p and vss tracks, 1.2 um apart
+   * - Followers
+     - xmfp1, xmfn1, xmfn2 and xmfp2 in one row
+   * - Input channel
+     - the in_p, in_n and dtop tracks
+   * - Switch
+     - xmpd on the axis, with the vdd strap over its source bar and the pd track above it
+
+Every line leaves its tile straight up or down to its track. In the output channel the sink drains come up and the follower sources come down. out_n runs below out_p, because the drain lines of the n sink halves pass 0.25 um from the source lines of the p follower halves, and in this order the two stop at different heights. The followers' guard rings drop to the vss track at the top of the channel, on one line at each shared ring edge, and met3 spines at x = -7.0 and 7.0 um join that track to the strap's track. The switch's drain line comes down onto the dtop track 0.09 um from the inner follower drain lines, so it starts at the bottom of their via pads and the router fills the notch between them.
+
+Matching
+~~~~~~~~
+
+Each follower is split into two halves of three 10 um fingers, placed p n n p, so both followers have their centroid on the axis. Each sink is split into two halves of two 5 um fingers, placed p n xmdio n p, so the diode, which has the same 5 um finger and 0.5 um length, sits on the common centroid of both sinks. The schematic lists each half as a device of its own (xmfp1 and xmfp2, and so on), with its own junction areas, so LVS and the mismatch runs see what is drawn. The tiles east of the axis are mirror images of those west of it, so each line of a west half has a mirror line of the same net.
+
+The two outputs differ only in their track heights. The extraction gives 27.7 fF of wiring capacitance on out_p (9.0 fF of it to vss, the track under the channel's vss track) and 26.5 fF on out_n (6.7 fF to vss and 3.1 fF to ib, the track under it). The 1.2 fF between them sits beside 0.5 pF of load at each pin. in_p and in_n carry 11.2 and 12.1 fF.
+
+Supplies
+~~~~~~~~
+
+The currents below are from the ``if_buffer`` bench at ff_hot on the extracted layout, the most current at any corner. Each follower carries its sink's current (0.39 mA at tt) plus that of its 5 kohm load, so 0.51 mA at tt and 0.60 mA at ff_hot. All of it passes through xmpd (1.02 mA at tt, 1.20 mA at ff_hot). vss returns only the sinks and xmdio (0.87 and 0.90 mA), since the loads return outside the cell. The limits are 0.48 mA a cut for via2 and via3, as for the baluns, and 0.29 mA for via1 and 2.49 mA for via4 (both from the kit's technology LEF). Every drain, source and supply line of the switch, the followers and the sinks is 0.9 um wide, with two by two via2 arrays on its bars and a two by two via3 array on its track. Only xmdio, at 0.1 mA, has 0.3 um lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current at ff_hot
+     - Cuts
+     - Current a cut
+   * - xmpd source, from the vdd strap
+     - 1.20 mA
+     - 2 via4, 8 via3, 8 via2, 15 via1
+     - 0.60, 0.15, 0.15 and 0.08 mA
+   * - xmpd drain, to the dtop track
+     - 1.20 mA
+     - 12 via1, 4 via2, 4 via3
+     - 0.10, 0.30 and 0.30 mA
+   * - each follower, drain and source alike
+     - 0.60 mA
+     - two halves, each with 4 via3, 4 via2 and 6 via1
+     - 0.075, 0.075 and 0.05 mA
+   * - each sink, drain and source
+     - 0.40 mA
+     - two halves, each with 4 via3 and 4 via2, and 3 via1 on its drain and 6 on its source
+     - 0.05, 0.05, 0.067 and 0.033 mA
+   * - vss strap
+     - 0.90 mA
+     - 3 via4
+     - 0.30 mA
+
+The drops below are worked out by hand from the drawn geometry, with the sheet and contact resistances used for the core (met3 and met4 0.047 ohm/sq, met2 0.125 ohm/sq, met5 0.0285 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm a cut) and the currents of the same bench at tt on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current at tt
+     - Resistance
+     - Drop
+   * - vdd strap taps to the source strips of xmpd: 2 via4, 8 via3, two 1.5 um lines of 0.9 um met3, 8 via2, the source bar, 15 via1
+     - 1.02 mA
+     - 1.43 ohm
+     - 1.5 mV
+   * - drain strips of xmpd to the dtop track: 12 via1, 4 via2, 5.0 um of 0.9 um met3, 4 via3
+     - 1.02 mA
+     - 2.34 ohm
+     - 2.4 mV
+   * - dtop track to the drain strips of a follower half: 4 via3, 7.8 um of 0.9 um met3, 4 via2, 6 via1
+     - 0.26 mA
+     - 2.86 ohm
+     - 0.7 mV
+   * - source strips of a sink half to the vss track: 6 via1, 4 via2, 1.3 um of 0.9 um met3, 4 via3
+     - 0.19 mA
+     - 2.5 ohm
+     - 0.5 mV
+   * - source strips of xmdio to the vss track: 3 via1, 2 via2, 1.3 um of 0.3 um met3, 1 via3
+     - 0.10 mA
+     - 6.8 ohm
+     - 0.7 mV
+
+The wiring from the vdd strap to the follower drains therefore drops 4.6 mV at tt, beside the switch's own drop, against at least 1.07 V between vdd and the output common mode at every corner. Between its straps and its devices the block loses 2.0 mV of vdd plus vss at tt. The straps add 0.1 ohm or less from the west pins to the taps, and the vss taps (3 via4) another 0.13 ohm, about 0.1 mV each. On the dtop track the outer follower halves (both p) sit 0.04 mV below the inner ones (both n), which the followers' output conductance turns into microvolts at the outputs. xmdio's single via3 puts its source 0.2 mV above the sinks' sources, which raises the sinks' current by about 0.13 percent at a gm/Id of 6.6 /V (a sink half at tt, schematic).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - in_p, in_n
+     - met4
+     - west and east edges, at y = 24.10 and 24.90 um, on the same sides as if_p and if_n of the Gilbert cell
+   * - out_p, out_n
+     - met4
+     - west and east edges, at y = 9.76 and 8.56 um
+   * - ib
+     - met4
+     - west edge, at y = 7.36 um
+   * - pd
+     - met4
+     - east edge, at y = 34.40 um
+   * - vdd
+     - met5
+     - strap across the cell at y = 28.00 um, 1.6 um wide
+   * - vss
+     - met5
+     - strap across the cell at y = 1.18 um, 1.6 um wide
+
+dtop, the only inner net, is not labelled. No bench probes it.
+
+Verification
+~~~~~~~~~~~~
+
+``signoff/if_buffer.toml`` judges the block alone: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and one row, ``if_buffer_gain``, at tt, ss_cold, ss_hot and ff_hot::
+
+   signoff run signoff/if_buffer.toml -j 2
+
+It ends SIGNOFF PASS. Netgen matches the 10 devices and the 8 ports, and the extraction holds 101.4 fF of wiring capacitance, 43.8 fF of it on dtop. The ``if_buffer`` bench feeds in_p and in_n through the Gilbert cell's 700 ohm loads (res_high_po, 2.85 by 4.88 um) from vdd, with 0.53 mA of DC current drawn from each, the quad's drain current less its bleeder's, and with the signal as a differential current at 20 MHz, because the quad is a current output. ib comes from a copy of the bias network's pfet mirror output on 100 uA, and each output drives 0.5 pF and 5 kohm of kit devices. The input common mode comes out within 20 mV of the IF level of ``gilbert_op`` at every corner. The gain is taken from in_p and in_n to out_p and out_n. The mixer's gain budget plans the buffer at -2 dB typical and allows it 0.5 dB of loss at the worst corner, so the row asks for -2.5 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, schematic
+     - Gain, extracted
+     - Input common mode
+     - Output common mode
+     - vdd current
+   * - tt
+     - -1.472 dB
+     - -1.472 dB
+     - 1.43 V
+     - 0.63 V
+     - 1.02 mA
+   * - ss_cold
+     - -1.675 dB
+     - -1.676 dB
+     - 1.21 V
+     - 0.37 V
+     - 0.87 mA
+   * - ss_hot
+     - -1.728 dB
+     - -1.729 dB
+     - 1.29 V
+     - 0.50 V
+     - 0.98 mA
+   * - ff_hot
+     - -1.395 dB
+     - -1.395 dB
+     - 1.65 V
+     - 0.91 V
+     - 1.20 mA
+
+The schematic column is ``signoff sim signoff/if_buffer.toml if_buffer --schematic`` at the same corners, with the estimated wire loads already removed. The extraction costs at most 1 mdB, since the 27 fF on each output is small against the 0.5 pF load.
+
+The mixer's configuration simulates the extracted buffer as well. ``signoff sim signoff/mixer.toml conversion --corner tt`` gives a worst conversion gain of 13.864 dB over 2.40 to 2.50 GHz, against 13.86 dB with the schematic buffer and its 10 fF wire loads in the CI run of commit 7c72286, and an IF output common mode of 0.632 V.

@@ -33,11 +33,11 @@ def if_buffer():
         r.line(net, x, y1, y2, bars=[(placed, name) for name in bars], width=width)
         r.step(net, x, y, width, 0.8 if width > 0.5 else 0.3)
 
-    # sink row p n dio n p, the vss strap over its source bars
+    # sink row p n dio n p, the vss strap between its guard rails and source bars
     # The via pads on the guard rails reach 0.125 um under the rings, to the bottom edge.
     y_sink = 0.125 + sink.ring[3]
     sinks = mirrored_row([sink, sink, diode, sink, sink], y_sink)
-    y_vss = y_sink - 2.16
+    y_vss = y_sink + (sink.bars["b"][3] + sink.bars["s"][1]) / 2
 
     # channel over the sinks
     c1 = {"ib": y_sink + sink.ring[3] + 0.8}
@@ -52,10 +52,10 @@ def if_buffer():
     # channel over the followers
     c2 = {"in_p": top_follow + 0.8, "in_n": top_follow + 1.6, "dtop": top_follow + 2.6}
 
-    # power-down switch, the vdd strap over its source bar
-    y_switch = c2["dtop"] + 0.8 + 3.49
+    # power-down switch, the vdd strap between its nwell rail and source bar
+    y_switch = c2["dtop"] + 0.8 - switch.bars["b"][1]
     switch_at = put(cell, switch, 0, y_switch)
-    y_vdd = y_switch - 2.2
+    y_vdd = y_switch + (switch.bars["b"][3] + switch.bars["s"][1]) / 2
     y_pd = y_switch + switch.ring[3] + 0.8
 
     # sink and follower lines: net, offset from the tile's centre, bars, track, width
