@@ -654,7 +654,7 @@ The cell is 15.6 um wide and 34.6 um tall (540 um2). From the bottom edge up it 
    * - Band
      - Contents
    * - Sinks
-     - xmsp1, xmsn1, xmdio, xmsn2 and xmsp2 in one row, with the vss strap over their source bars
+     - xmsp1, xmsn1, xmdio, xmsn2 and xmsp2 in one row, with the vss strap between their guard rails and source bars
    * - Output channel
      - the ib, out_n, out_p and vss tracks, 1.2 um apart
    * - Followers
@@ -662,7 +662,7 @@ The cell is 15.6 um wide and 34.6 um tall (540 um2). From the bottom edge up it 
    * - Input channel
      - the in_p, in_n and dtop tracks
    * - Switch
-     - xmpd on the axis, with the vdd strap over its source bar and the pd track above it
+     - xmpd on the axis, with the vdd strap between its nwell rail and source bar, and the pd track above it
 
 Every line leaves its tile straight up or down to its track. In the output channel the sink drains come up and the follower sources come down. out_n runs below out_p, because the drain lines of the n sink halves pass 0.25 um from the source lines of the p follower halves, and in this order the two stop at different heights. The followers' guard rings drop to the vss track at the top of the channel, on one line at each shared ring edge, and met3 spines at x = -7.0 and 7.0 um join that track to the strap's track. The switch's drain line comes down onto the dtop track 0.09 um from the inner follower drain lines, so it starts at the bottom of their via pads and the router fills the notch between them.
 
@@ -671,12 +671,12 @@ Matching
 
 Each follower is split into two halves of three 10 um fingers, placed p n n p, so both followers have their centroid on the axis. Each sink is split into two halves of two 5 um fingers, placed p n xmdio n p, so the diode, which has the same 5 um finger and 0.5 um length, sits on the common centroid of both sinks. The schematic lists each half as a device of its own (xmfp1 and xmfp2, and so on), with its own junction areas, so LVS and the mismatch runs see what is drawn. The tiles east of the axis are mirror images of those west of it, so each line of a west half has a mirror line of the same net.
 
-The two outputs differ only in their track heights. The extraction gives 27.7 fF of wiring capacitance on out_p (9.0 fF of it to vss, the track under the channel's vss track) and 26.5 fF on out_n (6.7 fF to vss and 3.1 fF to ib, the track under it). The 1.2 fF between them sits beside 0.5 pF of load at each pin. in_p and in_n carry 11.2 and 12.1 fF.
+The two outputs differ only in their track heights. The extraction gives 27.7 fF of wiring capacitance on out_p (9.0 fF of it to vss, the track under the channel's vss track) and 26.5 fF on out_n (6.7 fF to vss and 3.1 fF to ib, the track under it). The 1.2 fF by which they differ sits beside 0.5 pF of load at each pin. in_p and in_n carry 11.2 and 12.1 fF.
 
 Supplies
 ~~~~~~~~
 
-The currents below are from the ``if_buffer`` bench at ff_hot on the extracted layout, the most current at any corner. Each follower carries its sink's current (0.39 mA at tt) plus that of its 5 kohm load, so 0.51 mA at tt and 0.60 mA at ff_hot. All of it passes through xmpd (1.02 mA at tt, 1.20 mA at ff_hot). vss returns only the sinks and xmdio (0.87 and 0.90 mA), since the loads return outside the cell. The limits are 0.48 mA a cut for via2 and via3, as for the baluns, and 0.29 mA for via1 and 2.49 mA for via4 (both from the kit's technology LEF). Every drain, source and supply line of the switch, the followers and the sinks is 0.9 um wide, with two by two via2 arrays on its bars and a two by two via3 array on its track. Only xmdio, at 0.1 mA, has 0.3 um lines.
+The currents below are from the ``if_buffer`` bench at ff_hot on the extracted layout, the most current at any corner. Each follower carries its sink's current (about 0.39 mA at tt) plus that of its 5 kohm load, so 0.51 mA at tt and 0.60 mA at ff_hot. All of it passes through xmpd (1.02 mA at tt, 1.20 mA at ff_hot). vss returns only the sinks and xmdio (0.87 and 0.90 mA), since the loads return outside the cell. The limits are 0.48 mA a cut for via2 and via3, as for the baluns, and 0.29 mA for via1 and 2.49 mA for via4 (both from the kit's technology LEF). Every drain, source and supply line of the switch, the followers and the sinks is 0.9 um wide, with two by two via2 arrays on its bars and a two by two via3 array on its track. Only xmdio, at 0.1 mA, has 0.3 um lines.
 
 .. list-table::
    :header-rows: 1
@@ -706,7 +706,7 @@ The currents below are from the ``if_buffer`` bench at ff_hot on the extracted l
      - 3 via4
      - 0.30 mA
 
-The drops below are worked out by hand from the drawn geometry, with the sheet and contact resistances used for the core (met3 and met4 0.047 ohm/sq, met2 0.125 ohm/sq, met5 0.0285 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm a cut) and the currents of the same bench at tt on the extracted layout.
+The drops below are worked out by hand from the drawn geometry, with the kit's sheet and contact resistances (met3 and met4 0.047 ohm/sq, met2 0.125 ohm/sq, met5 0.0285 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm a cut) and the currents of the same bench at tt on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -736,7 +736,7 @@ The drops below are worked out by hand from the drawn geometry, with the sheet a
      - 6.8 ohm
      - 0.7 mV
 
-The wiring from the vdd strap to the follower drains therefore drops 4.6 mV at tt, beside the switch's own drop, against at least 1.07 V between vdd and the output common mode at every corner. Between its straps and its devices the block loses 2.0 mV of vdd plus vss at tt. The straps add 0.1 ohm or less from the west pins to the taps, and the vss taps (3 via4) another 0.13 ohm, about 0.1 mV each. On the dtop track the outer follower halves (both p) sit 0.04 mV below the inner ones (both n), which the followers' output conductance turns into microvolts at the outputs. xmdio's single via3 puts its source 0.2 mV above the sinks' sources, which raises the sinks' current by about 0.13 percent at a gm/Id of 6.6 /V (a sink half at tt, schematic).
+The wiring from the vdd strap to the follower drains therefore drops 4.6 mV at tt, beside the switch's own drop, against at least 1.07 V between vdd and the output common mode at every corner. Between its straps and its devices the block loses 2.0 mV of vdd plus vss at tt. The straps add 0.1 ohm or less from the west pins to the taps, and the vss taps (3 via4) another 0.13 ohm, about 0.1 mV each. On the dtop track the outer follower halves (both p) sit 0.04 mV below the inner ones (both n). xmdio's single via3 puts its source 0.2 mV above the sinks' sources, which raises the sinks' current by about 0.13 percent at a gm/Id of 6.6 /V (a sink half at tt, schematic).
 
 Ports
 ~~~~~
@@ -775,7 +775,7 @@ Verification
 
    signoff run signoff/if_buffer.toml -j 2
 
-It ends SIGNOFF PASS. Netgen matches the 10 devices and the 8 ports, and the extraction holds 101.4 fF of wiring capacitance, 43.8 fF of it on dtop. The ``if_buffer`` bench feeds in_p and in_n through the Gilbert cell's 700 ohm loads (res_high_po, 2.85 by 4.88 um) from vdd, with 0.53 mA of DC current drawn from each, the quad's drain current less its bleeder's, and with the signal as a differential current at 20 MHz, because the quad is a current output. ib comes from a copy of the bias network's pfet mirror output on 100 uA, and each output drives 0.5 pF and 5 kohm of kit devices. The input common mode comes out within 20 mV of the IF level of ``gilbert_op`` at every corner. The gain is taken from in_p and in_n to out_p and out_n. The mixer's gain budget plans the buffer at -2 dB typical and allows it 0.5 dB of loss at the worst corner, so the row asks for -2.5 dB at every corner.
+It ends SIGNOFF PASS. Netgen matches the 10 devices and the 8 ports, and the extraction holds 101.4 fF of wiring capacitance, 43.8 fF of it on dtop. The ``if_buffer`` bench feeds in_p and in_n through the Gilbert cell's 700 ohm loads (res_high_po, 2.85 by 4.88 um) from vdd, with 0.53 mA of DC current drawn from each, the quad's drain current less its bleeder's, and with the signal as a differential current at 20 MHz, because the quad is a current output. ib comes from a copy of the bias network's pfet mirror output on 100 uA, and each output drives 0.5 pF and 5 kohm of kit devices. The input common mode comes out within 20 mV of the IF level that ``gilbert_op`` gives on the schematic at every corner. The gain is taken from in_p and in_n to out_p and out_n. The mixer's gain budget plans the buffer at -2 dB typical and allows it 0.5 dB of loss at the worst corner, so the row asks for -2.5 dB at every corner.
 
 .. list-table::
    :header-rows: 1
