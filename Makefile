@@ -52,6 +52,7 @@ lo-budget: deps
 # core layout from the kit's Magic device generators, written to build/layout
 layout: deps
 	$(PYTHON) layout/lbm_core.py
+	$(PYTHON) layout/lbm_bias.py
 
 # the layout picture in doc/, made from the drawn core
 pictures: layout
