@@ -22,9 +22,9 @@ def bias():
     gap, pitch = 0.8, 0.8
 
     size = sizes("lbm_bias")
-    half = mos("pfet", *fingers(size["xmprf_a"]))
-    diode = mos("pfet", *fingers(size["xmpdio"]))
-    unit = mos("nfet", *fingers(size["xmref"]))
+    nfet_tiles = [mos("nfet", *fingers(size["xmref" if name == "dummy" else name])) for name in NFETS]
+    pfet_tiles = [mos("pfet", *fingers(size[PFETS[1] if name == "dummy" else name])) for name in PFETS]
+    unit, half = nfet_tiles[0], pfet_tiles[0]
     switch, inv_n = (mos("nfet", *fingers(size[name])) for name in ("xmnsw", "xminvn"))
     pull_up, inv_p = (mos("pfet", *fingers(size[name])) for name in ("xmpup", "xminvp"))
 
@@ -42,7 +42,6 @@ def bias():
         rect(cell, "met2", s[2] - 0.28, rail[1], s[2], s[3])
 
     # west column: inverter, then the pull-up beside the pfet row
-    pfet_tiles = [diode if name == "xmpdio" else half for name in PFETS]
     x_pull = -span(pfet_tiles) / 2 - gap - pull_up.ring[2]
     x_inv = x_pull + pull_up.ring[0] - gap - inv_p.ring[2]
     edge = -(x_inv + inv_p.ring[0]) + gap
@@ -52,7 +51,7 @@ def bias():
 
     # nfet band: inverter and switch at the west, the mirror on the axis
     y_n = c_vss + 1.4
-    mirror = row(cell, [unit] * len(NFETS), 0, y_n - unit.ring[1])
+    mirror = row(cell, nfet_tiles, 0, y_n - unit.ring[1])
     x_switch = mirror[0].x + unit.ring[0] - 2.0 - switch.ring[2]
     sw_at = put(cell, switch, x_switch, y_n - switch.ring[1])
     invn_at = put(cell, inv_n, x_inv, y_n - inv_n.ring[1])
@@ -68,7 +67,7 @@ def bias():
     pull_at = put(cell, pull_up, x_pull, y_p - pull_up.ring[1])
     invp_at = put(cell, inv_p, x_inv, y_p - inv_p.ring[1])
     top_p = y_p + 2 * half.ring[3]
-    rect(cell, "nwell", invp_at.x + inv_p.ring[0] - 0.2, y_p - 0.2, pfets[-1].x + half.ring[2] + 0.2, top_p + 0.2)
+    rect(cell, "nwell", invp_at.x + inv_p.ring[0] - 0.2, y_p - 0.2, span(pfet_tiles) / 2 + 0.2, top_p + 0.2)
     c2 = tracks(top_p, [net for _, net in OUTPUTS])
 
     # nfet mirror: gates and sources joined along the row, reference diode on the axis
@@ -140,7 +139,7 @@ def bias():
         r.track(net, y, min(halves[net]), edge - 0.25)
 
     # supplies
-    west, east = pfets[0].x + half.ring[0], pfets[-1].x + half.ring[2]
+    west, east = -span(pfet_tiles) / 2, span(pfet_tiles) / 2
     r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
     r.track("vdd", c_vdd, west, east, width=1.2)
     for x in (-24.0, -12.0, 0.0, 12.0, 24.0):
