@@ -54,6 +54,9 @@ Bias network
 Mirror outputs 10 percent low
    The power-down switch sat in the source of the nfet copy that feeds the pfet diode, so it degenerated that copy and every output came out near 90 uA instead of 100 uA. The switch now sits in the drain, and the outputs are 92 to 100 uA over the corners.
 
+Outputs under their band at ss_cold (open)
+   The drawn block's row holds every output within 7 % of 100 uA, the most that the LO balun's amplitude balance can take at ff_hot. At ss_cold the outputs are 90.4 to 92.7 uA, 9.62 % low at worst (``signoff run signoff/bias.toml``, extracted). The pfet diode needs 1.36 V of the 1.62 V supply there, so the nfet copy works at 0.25 V of Vds against its reference's 0.82 V and gives 94.0 uA, and the outputs, at 0.37 V of Vsd for ib_lo against the diode's 1.36 V, lose 1.4 to 3.9 % more (bias bench with a meter on the diode, schematic). The drawing cannot fix this, since it is the mirror's own operating point. A mirror with matched drain voltages, or a diode with less Vsg, would. The row is listed in ``signoff/pending``. The mixer's own LO rows still hold at ss_cold, where the balun has 0.57 dB of room.
+
 Power-down
 ----------
 
@@ -186,6 +189,11 @@ Tail vss lines on the strap's via stacks (via3.1_b, via3.2)
 
 xleg's vss via beside a via stack (via3.2)
    xleg's vss line first took the outer side of the tile at x = 17.55 um, where its via3 on the vss track came 0.05 um from the array of the via stack at 18 um. The vss and pmir lines of xleg changed sides.
+
+The bias network passed DRC, LVS and extraction on its first drawing. This was met around it.
+
+Half-width LO bias fault lost with the split outputs
+   The planted fault ``lo_bias_mirror_half_width.patch`` rewrote the schematic line of xmplo, which the split into xmplo_a and xmplo_b removed, so the patch no longer applied. Once the mixer simulates the extracted bias network, a patch of the schematic alone would not reach the simulated netlist either. The script now takes every tile from its own schematic size, the patch gives both halves one finger in place of two, and the fault rebuilds the layout before its run. In a copy of the project with the patch applied, the faulted block passes DRC and LVS, and ``lo_balun`` at tt gives 2.74 dB of amplitude imbalance against the 1 dB limit.
 
 Model
 -----

@@ -637,3 +637,176 @@ The clamps and the pd wiring were checked against an extraction of the core as i
      - none
 
 Almost all of rf_n's share comes from the one crossing of the out_n riser in the RF balun, and lo_n's from the clamps and the pd line 6 um from the LO balun's out_n line. rf_x's comes from the pd pin and the lower met4 piece beside the CS coupling caps. At the 0.11 deg per fF found for the RF balun's outputs, 0.15 fF on out_n moves its phase balance by under 0.02 deg, against outputs that already differ by 1.9 fF.
+
+Bias network
+------------
+
+``layout/lbm_bias.py`` draws the bias network as the cell ``lbm_bias`` on the same helpers and writes ``lbm_bias.gds``, which ``make layout`` builds after the core. ``signoff/bias.toml`` judges the cell alone, and the mixer's configuration simulates it extracted beside the drawn core.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 62.9 um wide and 31.0 um tall (1,951 um2). From the bottom edge up it holds these bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - vss
+     - the vss track under the vss strap, along the bottom edge
+   * - nfet mirror
+     - xmcopy_a, xmref and xmcopy_b between two dummies on the axis, the switch xmnsw west of them and xminvn at the west end
+   * - Channel
+     - the nsw, iref, pdb, pd and pbias tracks, bottom up
+   * - vdd
+     - the vdd track under the vdd strap
+   * - pfet mirror
+     - the matched row of the diode and the five outputs on the axis, with xmpup and xminvp at the west end, all in one nwell
+   * - Outputs
+     - the ib_buf, ib_sw, ib_gm, ib_lo and ib_rf tracks, bottom up, each running to the east edge
+
+The two inverter devices stand in one column at the west end, xminvn under xminvp, so a single pdb line and a single pd line join both. A tile of one or two fingers has room for two lines, and xmnsw needs three, so its gate bar is drawn on east in met2 past its ring to a pdb line of its own. The small devices tie their sources to their guard rails inside the tile, and their rails are joined in met2 to the rail of the mirror row beside them, whose dummy lines take them to the straps.
+
+Matching
+~~~~~~~~
+
+The pfet row is, from west to east, a dummy, xmprf_a, xmplo_a, xmpgm_a, xmpsw_a, xmpbuf_a, the diode xmpdio, the b halves in mirror order (xmpbuf_b to xmprf_b) and a dummy. Each output is split into two 2-finger halves at equal distances either side of the 4-finger diode, so every output shares its centroid with the diode and a linear gradient along the row moves none of them. All thirteen tiles have 10 um fingers at L = 1 um and abut, sharing their guard rings. The gate bars are joined in met2 along the row from xmprf_a to xmprf_b, and the source bars from dummy to dummy. Each half takes its drain up to its output track on one line, and each output track joins its two halves.
+
+The nfet mirror follows the same plan in small: xmcopy_a, xmref and xmcopy_b abut between two dummies, all with 5 um fingers at L = 1 um, so the copy's two halves stand either side of its reference. Their gate bars and their source bars are joined in met2, and a single line takes the reference's drain and gate to iref.
+
+Every dummy has all four terminals tied to its supply (vdd in the pfet row, vss in the nfet row), so netgen drops it, as in the Gilbert cell's gm pair. The schematic carries the splits as xmcopy_a and xmcopy_b and as the halves _a and _b of each output, with their junction areas worked out as for the other devices, so that LVS and the simulation see the drawn devices. The script takes every tile from its own schematic size, so a finger count changed in the schematic is drawn without an edit of the script.
+
+Supplies
+~~~~~~~~
+
+Each strap has its pin at the west edge and five via4 taps, at x = -24, -12, 0, 12 and 24 um, onto a 1.2 um met4 track under it. Every pfet half and each half of the diode has its own 0.3 um source line down to the vdd track, and every device of the nfet mirror its own source line down to the vss track, so each line carries one half's current of about 50 uA. The drops below are worked out by hand from the drawn geometry, with the resistances used for the core and the currents of the bias bench at tt on the schematic, with a meter on the diode (0.58 mA into vdd, of which 98 uA is the diode's, and 0.15 mA out of vss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+     - Path
+     - Drop
+   * - each pfet source line
+     - 49 uA
+     - one via3 (3.41 ohm), 6.6 um of 0.3 um met3 (1.0 ohm), two via2 cuts on the source bar (1.7 ohm)
+     - 0.30 mV
+   * - each nfet source line
+     - 49 uA
+     - one via3, 4.3 um of 0.3 um met3 (0.7 ohm), two via2 cuts
+     - 0.28 mV
+   * - vdd strap, west pin to each tap
+     - 0.58 mA, a fifth less after each tap
+     - 55 um of 1.6 um met5 (0.018 ohm/um), one via4 a tap
+     - 0.07 mV (x = -24 um) to 0.32 mV (x = 24 um)
+   * - vdd track, a line to its nearest tap
+     - at most 0.1 mA
+     - at most 5 um of 1.2 um met4
+     - 0.02 mV
+
+Every source line carries nearly the same current through the same path, so all source bars sit about 0.3 mV under their tracks, and the joined source bar evens out the rest. What is left is the slope of the strap from its west pin, 0.25 mV from the west tap to the east tap. Because the two halves of each output sit at mirrored places about the diode, an output's mean source voltage lands within 0.04 mV of the diode's (ib_rf, the outermost pair). On the schematic at tt, 1 mV taken off the source of one half of xmprf lowered ib_rf by 0.44 uA, so 0.04 mV is worth about 0.04 % of an output. The vss side carries a quarter of the current and is symmetric about xmref in the same way.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - iref
+     - met4
+     - west edge, at y = 10.54 um
+   * - pd
+     - met4
+     - west edge, at y = 12.14 um
+   * - ib_buf, ib_sw, ib_gm, ib_lo, ib_rf
+     - met4
+     - east edge, at y = 27.62, 28.42, 29.22, 30.02 and 30.82 um
+   * - vdd
+     - met5
+     - strap across the cell at y = 14.14 um, 1.6 um wide
+   * - vss
+     - met5
+     - strap across the cell at y = 0.8 um, 1.6 um wide
+
+The outputs leave on the east edge, so that the cell can stand west of the core, whose ib_lo, ib_gm and ib_sw pins are on its west edge. iref and pd enter on the west edge.
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/bias.toml -j 2`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen matches 18 devices and the 9 ports, with the four dummies dropped) and extraction (216.7 fF of wiring). Magic extracts each finger as a MOSFET of its own, 43 in all with the dummies, against the schematic's 18.
+
+The row ``bias_current_band`` runs the bench ``bias`` on the extracted cell. Each output drives the reference device that receives it in its block, iref comes from an ideal 50 uA source and pd is held at vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ib_rf
+     - 97.30
+     - 92.43
+     - 95.94
+     - 100.39
+   * - ib_lo
+     - 95.91
+     - 90.38
+     - 94.35
+     - 99.33
+   * - ib_gm
+     - 97.53
+     - 92.68
+     - 96.24
+     - 100.60
+   * - ib_sw
+     - 97.30
+     - 92.44
+     - 95.92
+     - 100.37
+   * - ib_buf
+     - 97.04
+     - 92.18
+     - 95.53
+     - 100.11
+   * - largest error
+     - 4.09 %
+     - 9.62 %
+     - 5.65 %
+     - 0.67 %
+
+The band of 7 % comes from the mixer's LO balance. The LO balun's sink and its CS feed both mirror ib_lo, so a low ib_lo moves its amplitude balance, and that row has the least room of the mixer's rows (0.82 dB against 1 dB at ff_hot). The runs below were made with the previous, unsplit schematic of the bias network and the extracted core, each from a local configuration in which xmplo or xmpgm was drawn 36 um wide instead of 40 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Change
+     - Figure before
+     - Figure after
+   * - lo_balun, tt
+     - ib_lo 95.9 to 86.9 uA
+     - 0.357 dB, 1.49 deg
+     - 0.576 dB, 1.35 deg
+   * - lo_balun, tt
+     - ib_lo 95.9 to 104.9 uA
+     - 0.357 dB, 1.49 deg
+     - 0.202 dB, 1.64 deg
+   * - lo_balun, ff_hot
+     - ib_lo 99.1 to 89.7 uA
+     - 0.817 dB, 0.81 deg
+     - 1.078 dB, 0.70 deg
+   * - conversion, tt
+     - ib_gm 97.5 to 88.2 uA
+     - 13.86 dB, quad Vds 0.314 V
+     - 13.64 dB, quad Vds 0.342 V
+
+At ff_hot the amplitude balance loses 0.028 dB per uA of ib_lo, so its 0.183 dB of room lets ib_lo fall to 92.5 uA, 7.5 % under 100 uA, which is rounded down to 7 %. The gain and the quad headroom have far more room. The extracted block meets the band at tt, ss_hot and ff_hot and misses it at ss_cold, where ib_lo is 9.62 % low, so the run ends SIGNOFF OPEN with the row listed in ``signoff/pending``. The cause is the circuit, not the drawing (see Design failures, Bias network), and the mixer itself still meets its LO rows at ss_cold, where the balun has 0.57 dB of room.
+
+With the bias network extracted in the mixer, ``signoff sim signoff/mixer.toml lo_balun --corner tt`` gives 0.356 dB of amplitude and 1.487 deg of phase imbalance, against 0.357 dB and 1.487 deg with the unsplit schematic of the bias network in the same bench at the same corner.
