@@ -50,6 +50,7 @@ def bias():
     c_vss = 0.8
 
     # nfet band: inverter and switch at the west, the mirror on the axis
+    # The switch keeps 2 um from the mirror's ring for the gate line east of it.
     y_n = c_vss + 1.4
     mirror = row(cell, nfet_tiles, 0, y_n - unit.ring[1])
     x_switch = mirror[0].x + unit.ring[0] - 2.0 - switch.ring[2]
