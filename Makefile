@@ -53,6 +53,7 @@ lo-budget: deps
 layout: deps
 	$(PYTHON) layout/lbm_core.py
 	$(PYTHON) layout/lbm_if_buffer.py
+	$(PYTHON) layout/lbm_bias.py
 
 # the layout picture in doc/, made from the drawn core
 pictures: layout
