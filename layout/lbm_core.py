@@ -684,7 +684,8 @@ def core():
 
     # supplies: a 10 um vdd spine on the west side and a vss spine on the east side, pinned at both ends
     # Each block strap is drawn out to its spine and widened to 4.8 um over its whole length. The LO
-    # balun's vdd strap sits on its bottom edge, so it is widened upwards only, clear of the LO joins.
+    # balun's vdd strap sits on its bottom edge, so it is widened upwards only, clear of the LO joins,
+    # and to 10.8 um, over the loads' vdd ends and the pfet mirror, for its 7 mA.
     inner = half + 1.6
     outer = inner + SPINE
     for block, y, found in placed:
@@ -693,7 +694,7 @@ def core():
             box = found[net][1]
             low, high = box[1], box[3]
             if block.name == "lbm_lo_balun" and net == "vdd":
-                high = low + STRAP
+                high = low + 10.8
             else:
                 low, high = (low + high - STRAP) / 2, (low + high + STRAP) / 2
             rect(cell, "met5", sign * inner, low, -sign * edge, high)
