@@ -24,7 +24,7 @@ Tiles
       * - ``mim``
         - ``top`` plate (met4), ``bottom`` plate strip (met4 at the east side), ``ring`` the met3 bottom plate
 
-   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. A single finger has nothing to join, so the tile widens its lone bottom contact to the met1 minimum area. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones. A single finger's bars are drawn across its ring, so that two lines fit on each, at +-0.32 um from its centre.
+   Gates of 0.26 um or longer are contacted at the top only. Shorter gates get the generator's alternating top and bottom contacts, which the tile joins with met1 at its west side. A single finger has nothing to join, so the tile widens its lone bottom contact to the met1 minimum area. A tile asked for both ends (``mos(..., ends=2)``) has every finger contacted at the top and at the bottom, which cuts the gate resistance seen from the bar to a quarter. The generator can only do that with room for a poly head on every finger, so it is given a finger pitch of 0.54 um in place of 0.44 um (``gate_to_diffcont`` of 0.175 um, no interleaving), and the tile joins its two contact rows with met1 at both sides. The CG and CS devices of both baluns are drawn this way, on 0.39 um source and drain strips, and their schematic areas follow. The source bar takes the even source/drain strips, counted from the west end, and the drain bar the odd ones. A single finger's bars are drawn across its ring, so that two lines fit on each, at +-0.32 um from its centre.
 
 Placement
    ``put(cell, tile, x, y, mirror)`` places a tile by its centre, mirrored about its own vertical axis if asked, and returns a handle whose ``bar(name)`` gives that bar in the block's coordinates. ``row(cell, tiles, x, y)`` abuts tiles so that neighbours share one guard-ring edge, or keeps ``gap`` between their rings if it is given. Resistor tiles may not share a ring, because their rpm implants would be 0.73 um apart against 0.84 um. Separate tiles keep 0.8 um between rings, and stacked rows keep 0.8 um as well, because of the implant spacing.
@@ -244,7 +244,7 @@ Supplies
 
 The balun takes vdd from its own met5 strap, which runs between the loads and the pfet rows, so none of its 4.9 mA passes through the tap that the Gilbert cell's loads and quad bias share. Its vss strap runs over row one. Each strap reaches met4 through via4 taps (three for vdd, six for vss).
 
-The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot, against the kit's limit of 0.48 mA for each via2 or via3 cut and 6.8 mA/um of met3 or met4. Every line that carries more than 0.3 mA is 0.9 um wide and lands with two by two via arrays, and the output tracks are 0.8 um wide to hold two rows of via3. The drops below are worked out as for the Gilbert cell, with the currents of ``rf_balun_op`` at tt (4.94 mA into vdd, 1.99 mA in xmcg and 2.41 mA in xmcs), met5 at 0.029 ohm/sq and 0.38 ohm for each via4.
+The drains of xmcg and xmcs carry 2.1 and 2.9 mA at ff_hot. Their drain lines, the xmcs source lines and the load lines are 1.3 um wide and land with three by two via arrays, and the output tracks are 0.8 um wide to hold two rows of via3. The current a cut of each of them is in the Core section. The drops below are worked out as for the Gilbert cell, with the currents of ``rf_balun_op`` at tt (4.94 mA into vdd, 1.99 mA in xmcg and 2.41 mA in xmcs), met5 at 0.029 ohm/sq and 0.38 ohm for each via4.
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +480,7 @@ The mirrored routing leaves the outputs only 1.1 fF apart, but the devices do no
 Supplies
 ~~~~~~~~
 
-The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. The loads drop onto the 1.2 um vdd track through 0.9 um lines of about 1.3 ohm each (10 via2 and 4 via3), and the track meets the strap through a via4 on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.91 mA, and their vdd ends sit 2.7 to 3.8 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
+The balun takes vdd on its own strap at the bottom edge, apart from the Gilbert cell's single vdd tap. Each load drops onto the 1.2 um vdd track through two 1.3 um lines (15 via2 and 6 via3 each), and the track meets the strap through a two-cut via4 tap on the axis and one between the loads of each pair. At tt the p loads carry 1.42 mA each and the n loads 1.85 mA, and their vdd ends sit about 1.5 to 2 mV under the strap. Because the outputs are coupled into the quad gates through the Gilbert cell's LO caps, this moves only their DC level. The pfet mirror's 0.4 mA meets the strap through its own via4 at the mirror's centre.
 
 The vss strap runs over the sink's source bars, on a 1.2 um track with eleven via4. The CS sources reach the track through six 0.9 um lines (4 via2 and 4 via3 each), 0.32 ohm together, and the sink through six more. The CG has no path to vss of its own, since its current returns through the sink.
 
@@ -553,14 +553,47 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
 Before the trim the extracted phase error reached 2.96 deg at ss_cold. At tt, extraction costs 0.7 dB of differential gain (12.92 dB on the schematic, 12.25 dB extracted), and the input match goes from -14.9 to -14.0 dB.
 
-The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. A local run with ``parasitics = "rc"`` gives up to 3.24 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance is in the device tiles, whose fingers each have a single poly contact. From the gate bar to the fingers there are 52 ohm in a CG half and 39 ohm in a CS half, and from the source bar 4.5 and 3.3 ohm. With them, the CG gate decoupling reaches the CG gates through 54 ohm, the CS coupling caps reach the CS gates through 22 ohm, and the CS coupling plates sit 3.5 ohm above the CG sources on lo_x. Gates contacted at both ends would be the next step if the core's balance needs the room.
+The extraction for sign-off is capacitance only, and wire and contact resistance move the balance further. Before the redraw, a local run with ``parasitics = "rc"`` gave up to 3.24 deg (ss_hot) and 0.96 dB (ff_hot, -5 dBm), against 5 deg and 1 dB. Most of that resistance was in the device tiles, whose fingers each had a single poly contact: 52 ohm from the gate bar to the fingers in a CG half and 39 ohm in a CS half. The CG and CS gates are now contacted at both ends, and ``make rc-record`` writes the balance of the redrawn core with resistance to ``doc/rc_record.rst``.
+
+The redraw also moved the balance of the capacitance-only extraction. The wider source and drain strips and the extra drain lines put more on out_n than on out_p, so the trim grew to 2.4 by 2.4 um (about 13.5 fF). The amplitude imbalance at -5 dBm and in the .ac then spread from -0.76 dB (ff_hot, p below n) to +0.52 dB (ss_cold, .ac), and the CS fingers were narrowed from 3 to 2.89 um while its replica kept 3 um, which runs the CS about 4 percent below the CG's current density and moves every corner by about +0.12 dB. ``lo_balun`` on the extracted mixer (every block drawn, commit 9b749bd) then gives these figures, the amplitude as p over n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - .ac amplitude
+     - .ac phase
+     - -5 dBm amplitude
+     - -5 dBm phase
+   * - tt
+     - +0.12 dB
+     - 1.40 deg
+     - -0.20 dB
+     - 1.20 deg
+   * - ss_cold
+     - +0.59 dB
+     - 2.24 deg
+     - +0.17 dB
+     - 1.87 deg
+   * - ss_hot
+     - +0.45 dB
+     - 2.82 deg
+     - +0.12 dB
+     - 2.70 deg
+   * - ff_hot
+     - -0.31 dB
+     - 0.89 deg
+     - -0.65 dB
+     - 0.78 deg
+
+The worst nominal amplitude is 0.65 dB at ff_hot, against 0.82 dB before, and the 30 mismatch samples of ``lo_balun_mismatch`` at ff_hot reach 0.85 dB (commit 2cd6085, with the bias network and IF buffer still schematics).
 
 Core
 ----
 
-The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 80.39 um), the Gilbert cell above it (82.39 to 206.36 um) and the LO balun on top (208.36 to 323.51 um). The cell is 127.4 um wide and 323.5 um tall (41,228 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
+The top cell ``lbm_core`` stacks the three blocks on one vertical axis, with 2 um between them. The RF balun sits at the bottom (y = 0 to 80.39 um), the Gilbert cell above it (82.39 to 206.36 um) and the LO balun on top (208.36 to 323.51 um). The cell is 144.2 um wide and 323.5 um tall (46,663 um2). Each balun output meets its Gilbert input across the gap on a 0.48 um met4 piece, at x = -29.135 and 29.135 um on the RF side and at x = -28.23 and 28.23 um on the LO side.
 
-Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine at x = -62.92 um, and each vss strap east to a vss spine at x = 62.92 um. Both spines are 1.6 um wide and run the full height of the cell.
+Every block brings its own met5 straps. In the top cell each vdd strap is drawn out west to a vdd spine from x = -72.12 to -62.12 um, and each vss strap east to a vss spine from 62.12 to 72.12 um. Both spines are 10 um wide, run the full height of the cell and carry a pin at each end. Over its whole length each strap is widened in the top cell to 4.8 um, and the LO balun's vdd strap, which carries 7 mA, to 10.8 um. That strap sits on the LO balun's bottom edge, so it grows upwards only, over the loads' vdd ends and the pfet mirror, and stays clear of the LO joins in the gap below.
 
 The pd pins of the two baluns face each other across the Gilbert cell at x = 34.5 um, on the RF balun's top edge and the LO balun's bottom edge. From each pin a met4 piece runs into the gap and east, and a met3 line joins the two at x = 39.75 um, 9 um clear of the Gilbert cell. That is beyond the 8 um over which Magic couples side by side, so the line adds nothing to rf_n, lo_n or the Gilbert cell's inner nets. The lower piece runs 1.5 um above the RF balun, high in its gap, because its via must keep 1.34 um from the CS coupling caps below.
 
