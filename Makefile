@@ -5,7 +5,7 @@ BENCHES := conversion conversion_mismatch lo_balun lo_balun_mismatch isolation c
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records model-defaults datasheet deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records model-defaults datasheet noise-breakdown deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps layout
@@ -65,6 +65,14 @@ datasheet: layout
 	signoff sim benches/datasheet/datasheet.toml lo_power --corner tt,ss_hot --samples 0 -j 4 --out build/signoff/datasheet_lo_power
 	signoff sim benches/datasheet/datasheet.toml compression --corner tt --samples 0 -j 4 --out build/signoff/datasheet_compression
 	$(PYTHON) benches/datasheet/plot.py build/signoff doc/datasheet --commit $$(git describe --always --dirty --abbrev=7)
+
+# output noise by schematic device in the noise bench's two held states, on the extracted core
+noise-breakdown: layout
+	signoff sim benches/datasheet/datasheet.toml noise_breakdown --corner ss_hot,tt --samples 0 -j 2 --out build/signoff/noise_breakdown
+	@for corner in ss_hot tt; do \
+		echo "== $$corner"; \
+		sed -n '/^group /,/^source_share_pct/p' build/signoff/noise_breakdown/spec/noise_breakdown/$$corner/run.log; \
+	done
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
