@@ -71,7 +71,7 @@ noise-breakdown: layout
 	signoff sim benches/datasheet/datasheet.toml noise_breakdown --corner ss_hot,tt --samples 0 -j 2 --out build/signoff/noise_breakdown
 	@for corner in ss_hot tt; do \
 		echo "== $$corner"; \
-		sed -n '/^group /,/^source_share_pct/p' build/signoff/noise_breakdown/spec/noise_breakdown/$$corner/run.log; \
+		sed -n '/^group /,/^source_share_pct/p' build/signoff/noise_breakdown/spec/noise_breakdown/$$corner/post.log; \
 	done
 
 deps: tools

@@ -158,9 +158,9 @@ def device_groups(extracted, schematic, label):
     return groups
 
 
-def mixer_groups(cells_path, circuits=CIRCUITS, top=TOP):
+def mixer_groups(cells_path, schematic_paths=None, top=TOP):
     """Group of every extracted device in the run's cells, keyed by (instance in the top cell, device)."""
-    schematic = read_subckts(sorted(Path(circuits).glob("*.sp")))
+    schematic = read_subckts(schematic_paths or sorted(CIRCUITS.glob("*.sp")))
     extracted = read_subckts([cells_path])
     if top not in schematic:
         raise MeasureError(f"no schematic of {top}")

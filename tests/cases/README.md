@@ -19,3 +19,4 @@ Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's w
 | wake_dead/ | the same, but the IF common mode stays at 0 V and the current at its power-down value after pd falls, written by wake_records.py |
 | wake_half_current/ | the same, but the supply current wakes to half its awake level, written by wake_records.py |
 | wake_records.py | the generator of the three wake records above; a test checks that the committed files are its output |
+| noise_breakdown/ | a small amplifier for the noise grouping: its schematic (schematic.sp), its extraction with split fingers, a finger with drain and source swapped, a shorted dummy and two parallel loads (cells.spice), and the per-generator noise of two held states at 2.40, 2.45 and 2.50 GHz whose groups sum to the total (noise_a.txt, noise_b.txt, state b at a quarter of state a's gain) |
