@@ -351,6 +351,93 @@ Noise
 
 The noise figure is an estimate, and it is the one row that is not met: 12.24 dB at tt and 14.07 dB at ss_hot against a 12 dB stretch goal. ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench therefore holds the quad at each LO extreme with sources on its gates, runs ``.noise`` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. The estimate leaves out the quad's own noise while it switches and the noise folded from the LO harmonics. The circuit has not been designed for noise.
 
+Noise contributors
+~~~~~~~~~~~~~~~~~~
+
+The datasheet bench ``noise_breakdown`` runs the noise bench's two held states with ngspice's noise summary, which gives the output noise of every noise generator. ``lbm_measure.noise_breakdown`` groups the generators by schematic device: each extracted finger and resistor is matched to the schematic device with the same gate, drain-source pair, bulk and kind. Devices that share every net, such as the two halves of one resistor load, form one group. Shorted dummies form a group of their own. A generator that matches no device fails the run, as does a sum of the groups more than 1 % off ngspice's total. The shares below are of the output noise power at 2.45 GHz. The mean weights each state by its noise referred to the source, as the noise figure does.
+
+The run is ``make noise-breakdown``, at commit 7496199, with the core, the IF buffer and the bias network all extracted. At ss_hot the groups sum to the total within 1e-8 %, and the same run gives a noise figure of 14.13 dB (13.22 dB held in either state). At tt it gives 12.28 dB, as does the noise bench itself (``signoff sim signoff/mixer.toml noise --corner tt`` on the same layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (ss_hot)
+     - Role
+     - State a
+     - State b
+     - Mean
+     - Mean at tt
+   * - xcore.xrf.xmcs
+     - RF balun, CS device
+     - 13.24 %
+     - 13.46 %
+     - 13.35 %
+     - 13.90 %
+   * - xcore.xrf.xmsink
+     - RF balun, rf_x sink
+     - 12.44 %
+     - 12.43 %
+     - 12.43 %
+     - 17.39 %
+   * - xcore.xgil.xgm_p
+     - gm pair
+     - 7.66 %
+     - 7.50 %
+     - 7.58 %
+     - 4.86 %
+   * - xcore.xgil.xgm_n
+     - gm pair
+     - 7.45 %
+     - 7.60 %
+     - 7.52 %
+     - 4.79 %
+   * - xcore.xgil.xbleed_p
+     - bleeder
+     - 6.22 %
+     - 6.22 %
+     - 6.22 %
+     - 6.09 %
+   * - xcore.xgil.xrdeg_n
+     - degeneration resistor
+     - 5.90 %
+     - 5.99 %
+     - 5.94 %
+     - 5.51 %
+   * - xcore.xgil.xrdeg_p
+     - degeneration resistor
+     - 5.99 %
+     - 5.89 %
+     - 5.94 %
+     - 5.50 %
+   * - xcore.xgil.xbleed_n
+     - bleeder
+     - 5.84 %
+     - 5.83 %
+     - 5.83 %
+     - 5.70 %
+   * - xcore.xgil.xrl_p
+     - Gilbert load
+     - 4.77 %
+     - 4.78 %
+     - 4.77 %
+     - 3.51 %
+   * - xcore.xgil.xrl_n
+     - Gilbert load
+     - 4.48 %
+     - 4.47 %
+     - 4.48 %
+     - 3.29 %
+   * - rrf
+     - 50 ohm source
+     - 6.15 %
+     - 6.14 %
+     - 6.15 %
+     - 7.54 %
+
+These ten make 74.1 % of the output noise at ss_hot. Next come the rf_x sink's reference diode xcore.xrf.xmsinkdiode (3.88 %), the RF balun's loads (3.59 % and 3.01 %), the sink's pfet feed xcore.xrf.xpsink (1.76 %), the CG device (1.52 %) and each quad device at 2.6 to 2.8 % in the state in which it conducts. The LO balun, the IF buffer and the bias network together stay below 0.4 %.
+
+The next design step should aim at the RF balun, whose devices hold 39.7 % of the output noise at ss_hot, six times the source's share. Within it, the rf_x sink with its reference diode and pfet feed is the largest group at both corners (18.1 % at ss_hot, 28.6 % at tt), ahead of the CS device (13.3 %) and of the whole gm pair (15.1 %). Reaching 12 dB at ss_hot needs 38 % of the output noise removed, about the RF balun's whole share, while removing the sink's part alone would leave the estimate near 13.2 dB.
+
 LO port
 -------
 
