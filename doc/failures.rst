@@ -190,6 +190,17 @@ Tail vss lines on the strap's via stacks (via3.1_b, via3.2)
 xleg's vss via beside a via stack (via3.2)
    xleg's vss line first took the outer side of the tile at x = 17.55 um, where its via3 on the vss track came 0.05 um from the array of the via stack at 18 um. The vss and pmir lines of xleg changed sides.
 
+These were met while the core was redrawn with both-end balun gate contacts, wider branch lines and wider supply spines.
+
+Branch lines against fixed lines of the LO balun (script stops)
+   With 1.3 um lines in place of 0.9 um, the lines of the LO balun's CG and CS halves first kept their old offsets from the output pins. The script stopped four times: on a CG source line 0.24 um from the vss line of the CG decoupling caps at x = -29.52 um, on a CG gate line on the same vss line, on a CS source line beside the cg_gate feed of the pfet mirror at x = 35.8 um, and on the power-down clamps' vss line at x = 30.63 um. The lines of each half are now placed from the half's own centre, drains and sources alternating at a 1.6 um pitch within its bar, and the clamps' vss line runs up the middle of a CS source line.
+
+Load and drain lines meeting at a corner (script stops), then overlapping via arrays (via3.1_b, via3.2)
+   The outer line of each outer LO load and the nearest CG or CS drain line both land on the output track, and they first met there at a corner, then, once moved, overlapped by part of a line width. KLayout read the two via3 arrays as oversized cuts under the spacing, at x = -13.2 and 13.2 um. The outer load line now shares its x with the drain line exactly, so the two meet the track on one via array.
+
+LO outputs cut off from their tracks (LVS)
+   Each LO output used to leave the balun on the riser of a drain line at x = -28.23 and 28.23 um, which took the via3 onto the output track. With the drain lines moved, the risers had no via at the track, and lo_p and lo_n fell apart from the balun. The risers now take their own via3 on the track.
+
 These were met while the IF buffer was drawn, and each fix is in ``layout/lbm_if_buffer.py``.
 
 Switch drain line at a corner of the follower drain lines
