@@ -55,9 +55,10 @@ layout: deps
 	$(PYTHON) layout/lbm_if_buffer.py
 	$(PYTHON) layout/lbm_bias.py
 
-# the layout picture in doc/, made from the drawn core
+# the layout pictures in doc/, the core and the IF buffer beside the bias network
 pictures: layout
 	$(PYTHON) layout/picture.py build/layout/lbm_core.gds doc/lbm_core_layout.png
+	$(PYTHON) layout/picture.py build/layout/lbm_if_buffer.gds build/layout/lbm_bias.gds doc/lbm_buffer_bias_layout.png 1000 400
 
 # datasheet curves on the extracted core, then their pictures in doc/datasheet
 datasheet: layout
