@@ -12,9 +12,10 @@ mixer: deps layout
 	signoff sim signoff/mixer.toml $(BENCHES) --corner tt --samples 0
 
 # the core layout, then the tests beside the sign-off configurations, one configuration at a time
-# JOBS bounds the simulations at once. On the 8-core CI machine an isolation run at tt took
-# 28 s with six runs at once and 42 s with eight, so more than six gains nothing.
-JOBS ?= 6
+# JOBS bounds the simulations at once. The CI budget sums each run's own time, which grows
+# with the runs beside it: on the 8-core machine an isolation run at tt took 16 to 22 s alone,
+# 16 to 27 s with four at once and 33 to 40 s with six.
+JOBS ?= 4
 test: deps layout
 	@mkdir -p build/logs && rm -f build/logs/*.rc
 	@( $(PYTHON) -m pytest -q tests; echo $$? > build/logs/pytest.rc ) 2>&1 | sed -u "s/^/pytest: /" & \
