@@ -597,6 +597,120 @@ Every block brings its own met5 straps. In the top cell each vdd strap is drawn 
 
 The pd pins of the two baluns face each other across the Gilbert cell at x = 34.5 um, on the RF balun's top edge and the LO balun's bottom edge. From each pin a met4 piece runs into the gap and east, and a met3 line joins the two at x = 39.75 um, 9 um clear of the Gilbert cell. That is beyond the 8 um over which Magic couples side by side, so the line adds nothing to rf_n, lo_n or the Gilbert cell's inner nets. The lower piece runs 1.5 um above the RF balun, high in its gap, because its via must keep 1.34 um from the CS coupling caps below.
 
+Current density
+~~~~~~~~~~~~~~~
+
+The kit gives its electromigration limits in the technology LEF of its standard cells (``sky130_fd_sc_hd__nom.tlef``): 0.48 mA for each via2 or via3 cut, 2.49 mA for each via4 cut, 6.8 mA/um of met3 or met4 and 10.17 mA/um of met5, all at a junction temperature of 90 C. The corners reach 105 C. We take the limits down by a factor of 0.64 there, from Black's equation with an activation energy of 0.7 eV and a current exponent of 2 (our assumption, since the kit states no temperature rule), which leaves 0.31 mA a via2 or via3 cut and 1.6 mA a via4 cut. The table holds every branch of the core that carries more than 1 mA, with its current at ff_hot from ``lo_balun_op``, ``rf_balun_op`` and ``gilbert_op`` (``benches/blocks``, schematic, ff_hot) and its cuts counted on the drawn GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current at ff_hot
+     - Lines and cuts
+     - Current a cut
+   * - LO balun CG half, drain and source
+     - 1.43 mA
+     - two 1.3 um lines each, 12 via2 and 12 via3
+     - 0.12 mA
+   * - LO balun CS half, drain and source
+     - 2.05 mA
+     - three 1.3 um lines each, 18 via2 and 18 via3
+     - 0.11 mA
+   * - LO balun n load, out end and vdd end
+     - 2.05 mA
+     - two 1.3 um lines each, 30 via2 and 12 via3
+     - 0.17 mA (via3)
+   * - LO balun p load
+     - 1.43 mA
+     - as the n load
+     - 0.12 mA (via3)
+   * - LO balun sink half, drain
+     - 1.43 mA
+     - two 0.9 um lines, 8 via2 and 8 via3
+     - 0.18 mA
+   * - RF balun xmcg, drain
+     - 2.13 mA
+     - two 1.3 um lines, 12 via2 and 12 via3
+     - 0.18 mA
+   * - RF balun xmcg, source onto rf_x
+     - 2.13 mA
+     - two 0.9 um lines, 8 via2 and 8 via3
+     - 0.27 mA
+   * - RF balun xmcs, drain
+     - 2.90 mA
+     - two 1.3 um lines, 12 via2 and 12 via3
+     - 0.24 mA
+   * - RF balun xmcs, source
+     - 2.90 mA
+     - two 1.3 um lines, 18 via2 and 12 via3
+     - 0.24 mA (via3)
+   * - RF balun n load, out end and vdd end
+     - 1.45 mA
+     - one 1.3 um line each, 15 via2 and 6 via3
+     - 0.24 mA (via3)
+   * - RF balun p load
+     - 1.06 mA
+     - as the n load
+     - 0.18 mA (via3)
+   * - RF balun sink, drains onto rf_x
+     - 2.13 mA
+     - four 0.9 um lines, 16 via2 and 16 via3
+     - 0.13 mA
+   * - Gilbert tail
+     - 1.58 mA
+     - six 0.9 um lines, 24 via3
+     - 0.07 mA
+   * - RF balun vdd taps
+     - 5.60 mA
+     - three taps of two via4 cuts
+     - 0.93 mA
+   * - LO balun vdd taps
+     - 7.45 mA
+     - four taps of two via4 cuts, the load taps carrying most
+     - about 1.2 mA
+   * - Gilbert cell vdd tap
+     - 1.89 mA
+     - one tap of three via4 cuts
+     - 0.63 mA
+
+Every cut stays under the 0.31 mA and 1.6 mA taken for 105 C. The widest metal current is the LO balun's 7.45 mA on a 10.8 um met5 strap, 0.7 mA/um.
+
+Supply drops
+~~~~~~~~~~~~
+
+The drops below are worked out by hand from the drawn geometry, with met5 at 0.029 ohm/sq, 0.38 ohm for each via4 cut and the tt currents of the block benches (4.93 mA for the RF balun, 1.86 mA for the Gilbert cell and 7.03 mA for the LO balun, each returned through vss with its 0.1 mA of bias current). Each spine is a 10 um line of 2.9 mohm/um fed from both ends, and each block draws its current where its strap meets the spine. Each strap runs 4.8 um wide (10.8 um for the LO balun's vdd) from the spine to its taps, with the block's current shared equally between its taps, and the figure is the drop to its farthest tap, via4 included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - vdd spine
+     - vdd strap
+     - vss spine
+     - vss strap
+     - vdd plus vss
+   * - RF balun
+     - 1.2 mV
+     - 2.2 mV
+     - 0.7 mV
+     - 2.5 mV
+     - 6.6 mV
+   * - Gilbert cell
+     - 2.0 mV
+     - 0.9 mV
+     - 1.4 mV
+     - 0.9 mV
+     - 5.2 mV
+   * - LO balun
+     - 2.1 mV
+     - 1.7 mV
+     - 1.6 mV
+     - 2.9 mV
+     - 8.4 mV
+
+The core therefore loses at most 8.4 mV of vdd plus vss at tt, at the LO balun, against 51 to 90 mV with the 1.6 um spines pinned at the top end only. The drops inside each block, from its taps to its devices, are given in the block's own Supplies section. ``make rc-record`` measures the same drops on an extraction with resistance (``doc/rc_record.rst``).
+
 Ports
 ~~~~~
 
