@@ -3,7 +3,7 @@
 
 import os
 
-from lbm_draw import OUT, Router, cuts, fingers, layout, mos, pin, put, rect, row, sizes, span, write
+from lbm_draw import OUT, Router, cuts, fingers, layout, mos, pin, put, rect, res, row, sizes, span, write
 
 # nfet mirror from west to east, the copy in halves about the reference
 NFETS = ["dummy", "xmcopy_a", "xmref", "xmcopy_b", "dummy"]
@@ -27,6 +27,7 @@ def bias():
     unit, half = nfet_tiles[0], pfet_tiles[0]
     switch, inv_n = (mos("nfet", *fingers(size[name])) for name in ("xmnsw", "xminvn"))
     pull_up, inv_p = (mos("pfet", *fingers(size[name])) for name in ("xmpup", "xminvp"))
+    shift = res(size["xrshift"]["w"], size["xrshift"]["l"])
 
     def tracks(bottom, names):
         return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
@@ -49,15 +50,17 @@ def bias():
     # vss strap along the bottom edge
     c_vss = 0.8
 
-    # nfet band: inverter and switch at the west, the mirror on the axis
+    # nfet band: inverter and switch at the west, the mirror on the axis, the drain resistor at the east
     # The switch keeps 2 um from the mirror's ring for the gate line east of it.
     y_n = c_vss + 1.4
     mirror = row(cell, nfet_tiles, 0, y_n - unit.ring[1])
     x_switch = mirror[0].x + unit.ring[0] - 2.0 - switch.ring[2]
     sw_at = put(cell, switch, x_switch, y_n - switch.ring[1])
     invn_at = put(cell, inv_n, x_inv, y_n - inv_n.ring[1])
-    top_n = y_n + 2 * max(unit.ring[3], switch.ring[3], inv_n.ring[3])
-    c1 = tracks(top_n, ["nsw", "iref", "pdb", "pd", "pbias"])
+    x_shift = mirror[-1].x + unit.ring[2] + gap - shift.ring[0]
+    shift_at = put(cell, shift, x_shift, y_n - shift.ring[1])
+    top_n = y_n + max(2 * max(unit.ring[3], switch.ring[3], inv_n.ring[3]), shift.ring[3] - shift.ring[1])
+    c1 = tracks(top_n, ["nsw", "nref", "iref", "pdb", "pd", "pbias"])
 
     # vdd strap under the pfet band
     c_vdd = c1["pbias"] + 1.2
@@ -71,7 +74,7 @@ def bias():
     rect(cell, "nwell", invp_at.x + inv_p.ring[0] - 0.2, y_p - 0.2, span(pfet_tiles) / 2 + 0.2, top_p + 0.2)
     c2 = tracks(top_p, [net for _, net in OUTPUTS])
 
-    # nfet mirror: gates and sources joined along the row, reference diode on the axis
+    # nfet mirror: gates and sources joined along the row, reference on the axis
     link(mirror[1], mirror[-2], "g")
     link(mirror[0], mirror[-1], "s")
     for placed, name in zip(mirror, NFETS):
@@ -79,10 +82,17 @@ def bias():
         if name == "dummy":
             r.line("vss", x, placed.bar("g")[3], c_vss, bars=[(placed, b) for b in ("g", "d", "s", "b")], ends=[c_vss])
             continue
-        net = "iref" if name == "xmref" else "nsw"
-        bars = [(placed, "d"), (placed, "g")] if name == "xmref" else [(placed, "d")]
-        r.line(net, x, placed.bar("d")[1], c1[net], bars=bars, ends=[c1[net]])
+        if name == "xmref":
+            r.line("nref", x - 1.0, placed.bar("d")[1], c1["nref"], bars=[(placed, "d")], ends=[c1["nref"]])
+            r.line("iref", x + 1.0, placed.bar("g")[1], c1["iref"], bars=[(placed, "g")], ends=[c1["iref"]])
+        else:
+            r.line("nsw", x, placed.bar("d")[1], c1["nsw"], bars=[(placed, "d")], ends=[c1["nsw"]])
         r.line("vss", x, placed.bar("s")[3], c_vss, bars=[(placed, "s"), (placed, "b")], ends=[c_vss])
+
+    # drain resistor: top end to iref, bottom end to nref, guard ring to vss
+    r.line("iref", x_shift - 0.32, shift_at.bar("a")[1], c1["iref"], bars=[(shift_at, "a")], ends=[c1["iref"]])
+    r.line("nref", x_shift + 0.32, shift_at.bar("b")[1], c1["nref"], bars=[(shift_at, "b")], ends=[c1["nref"]])
+    r.line("vss", x_shift, shift_at.bar("sub")[3], c_vss, bars=[(shift_at, "sub")], ends=[c_vss])
 
     # switch: source to nsw, drain to pbias, gate carried east in met2 to its own line
     r.line("nsw", sw_at.x - 0.32, sw_at.bar("s")[1], c1["nsw"], bars=[(sw_at, "s")], ends=[c1["nsw"]])
@@ -132,7 +142,8 @@ def bias():
 
     # tracks
     r.track("nsw", c1["nsw"], sw_at.x - 0.32, mirror[-2].x)
-    r.track("iref", c1["iref"], -edge + 0.25, 0)
+    r.track("nref", c1["nref"], -1.0, x_shift + 0.32)
+    r.track("iref", c1["iref"], -edge + 0.25, x_shift - 0.32)
     r.track("pdb", c1["pdb"], x_inv - 0.32, x_gate)
     r.track("pd", c1["pd"], -edge + 0.25, x_inv + 0.32)
     r.track("pbias", c1["pbias"], pull_at.x - 0.32, 0)
@@ -143,7 +154,9 @@ def bias():
     west, east = -span(pfet_tiles) / 2, span(pfet_tiles) / 2
     r.track("vss", c_vss, -edge + 0.4, edge - 0.4, width=1.2)
     r.track("vdd", c_vdd, west, east, width=1.2)
-    for x in (-24.0, -12.0, 0.0, 12.0, 24.0):
+    # taps every 12 um along the pfet row, under both straps
+    reach = int((east - 1.0) // 12)
+    for x in (12.0 * k for k in range(-reach, reach + 1)):
         r.tap("vss", x, c_vss)
         r.tap("vdd", x, c_vdd)
     for net, y in (("vss", c_vss), ("vdd", c_vdd)):
