@@ -571,4 +571,4 @@ Not built or not met
 
 ``signoff/pending`` lists what is open, and CI prints it. At this revision it holds one row: the double-sideband noise figure, a stretch goal, missed at tt, ss_hot and ff_hot as given above.
 
-The design has no logic that acts during a run. pd is a static pin that drives one inverter in lbm_bias, and the gates of the balun clamps and of the IF buffer's power-down switch directly, so there is no logic bench, no OpenROAD flow and no logic fault. No block is a feedback amplifier and none biases itself. Every bias is a mirror or a diode-connected replica fed from iref through lbm_bias, and the only loops are diode connections (one of them, the RF balun's CS replica, through a level-shift resistor), so stability and start-up have nothing to show.
+The design has no logic that acts during a run. pd is a static pin that drives one inverter in lbm_bias, and the gates of the balun clamps and of the IF buffer's power-down switch directly, so there is no logic bench, no OpenROAD flow and no logic fault. No block is a feedback amplifier and none biases itself. Every bias is a mirror or a diode-connected replica fed from iref through lbm_bias, and the only loops are diode connections (two of them, the RF balun's CS replica and the bias network's reference, through a level-shift resistor), so stability and start-up have nothing to show.

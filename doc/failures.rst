@@ -54,8 +54,10 @@ Bias network
 Mirror outputs 10 percent low
    The power-down switch sat in the source of the nfet copy that feeds the pfet diode, so it degenerated that copy and every output came out near 90 uA instead of 100 uA. The switch now sits in the drain, and the outputs are 92 to 100 uA over the corners.
 
-Outputs under their band at ss_cold (open)
-   The drawn block's row holds every output within 7 % of 100 uA, the most that the LO balun's amplitude balance can take at ff_hot. At ss_cold the outputs are 90.4 to 92.7 uA, 9.62 % low at worst (``signoff run signoff/bias.toml``, extracted). The pfet diode needs 1.36 V of the 1.62 V supply there, so the nfet copy works at 0.25 V of Vds against its reference's 0.82 V and gives 94.0 uA, and the outputs, at 0.37 V of Vsd for ib_lo against the diode's 1.36 V, lose 1.4 to 3.9 % more (bias bench with a meter on the diode, schematic). The drawing cannot fix this, since it is the mirror's own operating point. A mirror with matched drain voltages, or a diode with less Vsg, would. The row is listed in ``signoff/pending``. The mixer's own LO rows still hold at ss_cold, where the balun has 0.57 dB of room.
+Outputs under their band at ss_cold
+   The drawn block's row holds every output within 7 % of 100 uA, the most that the LO balun's amplitude balance can take at ff_hot. The first drawing, with both mirrors at L = 1 um and the reference a plain diode, gave 90.4 to 92.7 uA at ss_cold, 9.62 % low at worst (``signoff run signoff/bias.toml``, extracted). The pfet diode needed 1.36 V of the 1.62 V supply there, so the nfet copy worked at 0.25 V of Vds against its reference's 0.82 V and gave 94.0 uA, and the outputs, at 0.37 V of Vsd for ib_lo against the diode's 1.36 V, lost 1.4 to 3.9 % more (bias bench with a meter on the diode, schematic).
+
+   Longer channels alone did not reach the band. In trial copies of the schematic in the bias bench, every mirror device at L = 4 um with W scaled still left ss_cold 5.1 % low, because the copy's drain swings from 0.25 V at ss_cold to 0.79 V at ff_hot while a diode holds its reference at Vgs. A cascode that would hold the copy's drain has no room, since only 0.27 V is left under the pfet diode at ss_cold. The reference's drain now hangs 0.3 V below its gate on a 6.2 kohm resistor (xrshift), so it works at 0.42 to 0.46 V, inside the copy's range, and both mirrors are longer for a lower gds: the nfets at L = 4 um and the pfets at L = 2 um with W/L 30 a half, which also takes the diode's Vsg at ss_cold down to 1.34 V. The extracted block now gives 96.7 to 101.9 uA over the four corners, 3.29 % off at worst (ib_lo at ss_cold). A longer resistor centres the band better at the sign-off corners, but in the same trial copies 8 kohm dropped the reference's Vds to 0.22 V at ff_hot_high (ff, 1.98 V, 105 C, high resistors) and raised the outputs by up to 8.3 %, so the resistor stays at 6.2 kohm. With it, the block bench ``bias_currents`` (equal diode loads, schematic) gives 97.5 to 102.7 uA at the five crossings of ``benches/blocks/crossings.toml``.
 
 Power-down
 ----------
@@ -201,7 +203,7 @@ ib track short of the outer east sink (LVS, m4.4a, met4.4a)
 Power-down fault left in the schematic
    The planted fault of the mixer's configuration tied the gate of xmpd to vss in ``circuits/lbm_if_buffer.sp``. Once the mixer simulates the buffer from its layout, a patch of the schematic leaves the extracted netlist unchanged, and ``powerdown_current`` could no longer fail. This was found by reading the configuration, not by a run. The fault is now a patch of the layout script, which adds a via3 where the switch's drain line passes under the vdd track, so dtop is joined to vdd. An extraction of the patched layout (``signoff run signoff/if_buffer.toml --only pex`` on a patched copy) shows the follower drains on vdd. The fault itself has not been run.
 
-The bias network passed DRC, LVS and extraction on its first drawing. This was met around it.
+The bias network passed DRC, LVS and extraction on its first drawing, and again when it was redrawn with the longer mirrors and the drain resistor. This was met around it.
 
 Half-width LO bias fault lost with the split outputs
    The planted fault ``lo_bias_mirror_half_width.patch`` rewrote the schematic line of xmplo, which the split into xmplo_a and xmplo_b removed, so the patch no longer applied. Once the mixer simulates the extracted bias network, a patch of the schematic alone would not reach the simulated netlist either. The script now takes every tile from its own schematic size, the patch gives both halves one finger in place of two, and the fault rebuilds the layout before its run. In a copy of the project with the patch applied, the faulted block passes DRC and LVS, and ``lo_balun`` at tt gives 2.74 dB of amplitude imbalance against the 1 dB limit.

@@ -823,7 +823,7 @@ Bias network
 Floorplan
 ~~~~~~~~~
 
-The cell is 62.9 um wide and 31.0 um tall (1,951 um2). From the bottom edge up it holds these bands.
+The cell is 90.9 um wide and 66.5 um tall (6,046 um2). The mirrors run at L = 2 um (pfet) and L = 4 um (nfet), so the two rows set its size (see Design failures, Bias network). From the bottom edge up it holds these bands.
 
 .. list-table::
    :header-rows: 1
@@ -833,9 +833,9 @@ The cell is 62.9 um wide and 31.0 um tall (1,951 um2). From the bottom edge up i
    * - vss
      - the vss track under the vss strap, along the bottom edge
    * - nfet mirror
-     - xmcopy_a, xmref and xmcopy_b between two dummies on the axis, the switch xmnsw west of them and xminvn at the west end
+     - xmcopy_a, xmref and xmcopy_b between two dummies on the axis, the switch xmnsw west of them, xminvn at the west end and the drain resistor xrshift east of them
    * - Channel
-     - the nsw, iref, pdb, pd and pbias tracks, bottom up
+     - the nsw, nref, iref, pdb, pd and pbias tracks, bottom up
    * - vdd
      - the vdd track under the vdd strap
    * - pfet mirror
@@ -843,21 +843,21 @@ The cell is 62.9 um wide and 31.0 um tall (1,951 um2). From the bottom edge up i
    * - Outputs
      - the ib_buf, ib_sw, ib_gm, ib_lo and ib_rf tracks, bottom up, each running to the east edge
 
-The two inverter devices stand in one column at the west end, xminvn under xminvp, so a single pdb line and a single pd line join both. A tile of one or two fingers has room for two lines, and xmnsw needs three, so its gate bar is drawn on east in met2 past its ring to a pdb line of its own. The small devices tie their sources to their guard rails inside the tile, and their rails are joined in met2 to the rail of the mirror row beside them, whose dummy lines take them to the straps.
+The two inverter devices stand in one column at the west end, xminvn under xminvp, so a single pdb line and a single pd line join both. A tile of one or two fingers has room for two lines, and xmnsw needs three, so its gate bar is drawn on east in met2 past its ring to a pdb line of its own. The small devices tie their sources to their guard rails inside the tile, and their rails are joined in met2 to the rail of the mirror row beside them, whose dummy lines take them to the straps. xrshift stands upright east of the row, with its top end on a line to iref and its bottom end on a line to nref, 0.32 um either side of its axis, and its guard ring on a line down to the vss track.
 
 Matching
 ~~~~~~~~
 
-The pfet row is, from west to east, a dummy, xmprf_a, xmplo_a, xmpgm_a, xmpsw_a, xmpbuf_a, the diode xmpdio, the b halves in mirror order (xmpbuf_b to xmprf_b) and a dummy. Each output is split into two 2-finger halves at equal distances either side of the 4-finger diode, so every output shares its centroid with the diode and a linear gradient along the row moves none of them. All thirteen tiles have 10 um fingers at L = 1 um and abut, sharing their guard rings. The gate bars are joined in met2 along the row from xmprf_a to xmprf_b, and the source bars from dummy to dummy. Each half takes its drain up to its output track on one line, and each output track joins its two halves.
+The pfet row is, from west to east, a dummy, xmprf_a, xmplo_a, xmpgm_a, xmpsw_a, xmpbuf_a, the diode xmpdio, the b halves in mirror order (xmpbuf_b to xmprf_b) and a dummy. Each output is split into two 2-finger halves at equal distances either side of the 4-finger diode, so every output shares its centroid with the diode and a linear gradient along the row moves none of them. All thirteen tiles have 30 um fingers at L = 2 um and abut, sharing their guard rings. The gate bars are joined in met2 along the row from xmprf_a to xmprf_b, and the source bars from dummy to dummy. Each half takes its drain up to its output track on one line, and each output track joins its two halves.
 
-The nfet mirror follows the same plan in small: xmcopy_a, xmref and xmcopy_b abut between two dummies, all with 5 um fingers at L = 1 um, so the copy's two halves stand either side of its reference. Their gate bars and their source bars are joined in met2, and a single line takes the reference's drain and gate to iref.
+The nfet mirror follows the same plan in small: xmcopy_a, xmref and xmcopy_b abut between two dummies, all with 20 um fingers at L = 4 um, so the copy's two halves stand either side of its reference. Their gate bars and their source bars are joined in met2. xmref takes its gate up to the iref track and its drain to the nref track on two lines, 1 um either side of the axis, and xrshift joins the two tracks east of the row. The resistor needs no matching, since it only sets where the reference's Vds lies.
 
 Every dummy has all four terminals tied to its supply (vdd in the pfet row, vss in the nfet row), so netgen drops it, as in the Gilbert cell's gm pair. The schematic carries the splits as xmcopy_a and xmcopy_b and as the halves _a and _b of each output, with their junction areas worked out as for the other devices, so that LVS and the simulation see the drawn devices. The script takes every tile from its own schematic size, so a finger count changed in the schematic is drawn without an edit of the script.
 
 Supplies
 ~~~~~~~~
 
-Each strap has its pin at the west edge and five via4 taps, at x = -24, -12, 0, 12 and 24 um, onto a 1.2 um met4 track under it. Every pfet half and each half of the diode has its own 0.3 um source line down to the vdd track, and every device of the nfet mirror its own source line down to the vss track, so each line carries one half's current of about 50 uA. The drops below are worked out by hand from the drawn geometry, with the resistances used for the core and the currents of the bias bench at tt on the schematic, with a meter on the diode (0.58 mA into vdd, of which 98 uA is the diode's, and 0.15 mA out of vss).
+Each strap has its pin at the west edge and seven via4 taps, every 12 um from x = -36 to 36 um, onto a 1.2 um met4 track under it. Every pfet half and each half of the diode has its own 0.3 um source line down to the vdd track, and every device of the nfet mirror its own source line down to the vss track, so each line carries one half's current of about 50 uA. The drops below are worked out by hand from the drawn geometry, with the resistances used for the core and the currents of the bias bench at tt on the schematic, with the diode's current read out (0.60 mA into vdd, of which 101 uA is the diode's, and 0.15 mA out of vss).
 
 .. list-table::
    :header-rows: 1
@@ -867,23 +867,23 @@ Each strap has its pin at the west edge and five via4 taps, at x = -24, -12, 0, 
      - Path
      - Drop
    * - each pfet source line
-     - 49 uA
-     - one via3 (3.41 ohm), 6.6 um of 0.3 um met3 (1.0 ohm), two via2 cuts on the source bar (1.7 ohm)
-     - 0.30 mV
+     - 50 uA
+     - one via3 (3.41 ohm), 16.6 um of 0.3 um met3 (2.6 ohm), two via2 cuts on the source bar (1.7 ohm)
+     - 0.39 mV
    * - each nfet source line
-     - 49 uA
-     - one via3, 4.3 um of 0.3 um met3 (0.7 ohm), two via2 cuts
-     - 0.28 mV
+     - 50 uA
+     - one via3, 11.8 um of 0.3 um met3 (1.8 ohm), two via2 cuts
+     - 0.35 mV
    * - vdd strap, west pin to each tap
-     - 0.58 mA, a fifth less after each tap
-     - 55 um of 1.6 um met5 (0.018 ohm/um), one via4 a tap
-     - 0.07 mV (x = -24 um) to 0.32 mV (x = 24 um)
+     - 0.60 mA, a seventh less after each tap
+     - 81.5 um of 1.6 um met5 (0.018 ohm/um), one via4 a tap
+     - 0.10 mV (x = -36 um) to 0.49 mV (x = 36 um)
    * - vdd track, a line to its nearest tap
      - at most 0.1 mA
-     - at most 5 um of 1.2 um met4
+     - at most 6 um of 1.2 um met4
      - 0.02 mV
 
-Every source line carries nearly the same current through the same path, so all source bars sit about 0.3 mV under their tracks, and the joined source bar evens out the rest. What is left is the slope of the strap from its west pin, 0.25 mV from the west tap to the east tap. Because the two halves of each output sit at mirrored places about the diode, an output's mean source voltage lands within 0.04 mV of the diode's (ib_rf, the outermost pair). On the schematic at tt, 1 mV taken off the source of one half of xmprf lowered ib_rf by 0.44 uA, so 0.04 mV is worth about 0.04 % of an output. The vss side carries a quarter of the current and is symmetric about xmref in the same way.
+Every source line carries nearly the same current through the same path, so all source bars sit about 0.4 mV under their tracks, and the joined source bar evens out the rest. What is left is the slope of the strap from its west pin, 0.39 mV from the west tap to the east tap. It flattens towards the east, where less current is left, so the mirrored halves of an output do not cancel it exactly, and an output's mean source voltage lands within 0.06 mV of the diode's (ib_rf, the outermost pair). On the schematic at tt, 1 mV taken off the source of xmprf_a lowered ib_rf by 0.54 uA, so 0.06 mV on both halves is worth about 0.07 % of an output. The vss side carries a quarter of the current and is symmetric about xmref in the same way.
 
 Ports
 ~~~~~
@@ -896,16 +896,16 @@ Ports
      - Place
    * - iref
      - met4
-     - west edge, at y = 10.54 um
+     - west edge, at y = 26.03 um
    * - pd
      - met4
-     - west edge, at y = 12.14 um
+     - west edge, at y = 27.63 um
    * - ib_buf, ib_sw, ib_gm, ib_lo, ib_rf
      - met4
-     - east edge, at y = 27.62, 28.42, 29.22, 30.02 and 30.82 um
+     - east edge, at y = 63.11, 63.91, 64.71, 65.51 and 66.31 um
    * - vdd
      - met5
-     - strap across the cell at y = 14.14 um, 1.6 um wide
+     - strap across the cell at y = 29.63 um, 1.6 um wide
    * - vss
      - met5
      - strap across the cell at y = 0.8 um, 1.6 um wide
@@ -915,7 +915,7 @@ The outputs leave on the east edge, so that the cell can stand west of the core,
 Verification
 ~~~~~~~~~~~~
 
-``signoff run signoff/bias.toml -j 2`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen matches 18 devices and the 9 ports, with the four dummies dropped) and extraction (216.7 fF of wiring). Magic extracts each finger as a MOSFET of its own, 43 in all with the dummies, against the schematic's 18.
+``signoff run signoff/bias.toml -j 2`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen matches 19 devices and the 9 ports, with the four dummies dropped) and extraction (617.1 fF of wiring), and ends SIGNOFF PASS. Magic extracts each finger as a MOSFET of its own, 43 in all with the dummies, against the schematic's 18 MOSFETs and one resistor.
 
 The row ``bias_current_band`` runs the bench ``bias`` on the extracted cell. Each output drives the reference device that receives it in its block, iref comes from an ideal 50 uA source and pd is held at vss.
 
@@ -928,37 +928,39 @@ The row ``bias_current_band`` runs the bench ``bias`` on the extracted cell. Eac
      - ss_hot
      - ff_hot
    * - ib_rf
-     - 97.30
-     - 92.43
-     - 95.94
-     - 100.39
+     - 100.30
+     - 97.91
+     - 99.44
+     - 101.79
    * - ib_lo
-     - 95.91
-     - 90.38
-     - 94.35
-     - 99.33
+     - 99.63
+     - 96.71
+     - 98.63
+     - 101.33
    * - ib_gm
-     - 97.53
-     - 92.68
-     - 96.24
-     - 100.60
+     - 100.40
+     - 98.03
+     - 99.58
+     - 101.88
    * - ib_sw
-     - 97.30
-     - 92.44
-     - 95.92
-     - 100.37
+     - 100.30
+     - 97.91
+     - 99.43
+     - 101.78
    * - ib_buf
-     - 97.04
-     - 92.18
-     - 95.53
-     - 100.11
+     - 100.18
+     - 97.79
+     - 99.25
+     - 101.67
    * - largest error
-     - 4.09 %
-     - 9.62 %
-     - 5.65 %
-     - 0.67 %
+     - 0.40 %
+     - 3.29 %
+     - 1.37 %
+     - 1.88 %
 
-The band of 7 % comes from the mixer's LO balance. The LO balun's sink and its CS feed both mirror ib_lo, so a low ib_lo moves its amplitude balance, and that row has the least room of the mixer's rows (0.82 dB against 1 dB at ff_hot). The runs below were made with the previous, unsplit schematic of the bias network and the extracted core, each from a local configuration in which xmplo or xmpgm was drawn 36 um wide instead of 40 um.
+Every output stays within 3.3 % of 100 uA, so the band has 3.7 points of room. ib_lo is the lowest output at every corner, because the LO balun's reference leg leaves its pfet the least Vsd (0.34 V at ss_cold). The copy's drain follows vdd while the reference's stays near 0.44 V, so the copy gives 98.6 uA at ss_cold and 101.7 uA at ff_hot, and at ss_cold the outputs lose up to 1.9 % more to their lower Vsd (bias bench on the schematic with the diode's current read out, and see Design failures, Bias network).
+
+The band of 7 % comes from the mixer's LO balance. The LO balun's sink and its CS feed both mirror ib_lo, so a low ib_lo moves its amplitude balance, and that row has the least room of the mixer's rows (0.82 dB against 1 dB at ff_hot). The runs below were made with the first, unsplit schematic of the bias network and the extracted core, each from a local configuration in which xmplo or xmpgm was drawn 36 um wide instead of 40 um.
 
 .. list-table::
    :header-rows: 1
@@ -984,6 +986,23 @@ The band of 7 % comes from the mixer's LO balance. The LO balun's sink and its C
      - 13.86 dB, quad Vds 0.314 V
      - 13.64 dB, quad Vds 0.342 V
 
-At ff_hot the amplitude balance loses 0.028 dB per uA of ib_lo, so its 0.183 dB of room lets ib_lo fall to 92.5 uA, 7.5 % under 100 uA, which is rounded down to 7 %. The gain and the quad headroom have far more room. The extracted block meets the band at tt, ss_hot and ff_hot and misses it at ss_cold, where ib_lo is 9.62 % low, so the run ends SIGNOFF OPEN with the row listed in ``signoff/pending``. The cause is the circuit, not the drawing (see Design failures, Bias network), and the mixer itself still meets its LO rows at ss_cold, where the balun has 0.57 dB of room.
+At ff_hot the amplitude balance loses 0.028 dB per uA of ib_lo, so its 0.183 dB of room lets ib_lo fall to 92.5 uA, 7.5 % under 100 uA, which is rounded down to 7 %. The gain and the quad headroom have far more room.
 
-With the bias network extracted in the mixer, ``signoff sim signoff/mixer.toml lo_balun --corner tt`` gives 0.356 dB of amplitude and 1.487 deg of phase imbalance, against 0.357 dB and 1.487 deg with the unsplit schematic of the bias network in the same bench at the same corner.
+The mixer's configuration simulates the extracted cell beside the drawn core. ``signoff sim signoff/mixer.toml lo_balun --corner ss_cold,ff_hot -j 2`` gives the LO balance below, next to the same run in a copy of the project at the first drawing (mirrors at L = 1 um, no drain resistor), on the same core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First drawing
+     - This drawing
+   * - ss_cold
+     - 0.597 dB, 2.363 deg
+     - 0.612 dB, 2.525 deg
+   * - ff_hot
+     - 0.640 dB, 1.005 deg
+     - 0.595 dB, 1.032 deg
+
+Of these two corners the amplitude balance is now worst at ss_cold, 0.39 dB inside its 1 dB limit, and the phase balance keeps 0.47 deg of room against the 3 deg stretch row there. ``signoff sim signoff/mixer.toml power_down --corner ss_cold,ff_hot -j 2`` gives 1.25 uA at ss_cold and 5.25 uA at ff_hot against the 10 uA limit, with the pfet mirror's gates now six times the area they were.
+
+The wake bench checks that the larger gates still settle in time. ``signoff sim signoff/mixer.toml wake --corner ss_cold,ss_hot -j 2`` meets its three rows at both corners, and 1 us after pd falls at ss_cold the IF common mode is 0.019 mV and the supply current 0.018 % from their awake values.
