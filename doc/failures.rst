@@ -206,7 +206,7 @@ Power-down fault left in the schematic
 The bias network passed DRC, LVS and extraction on its first drawing, and again when it was redrawn with the longer mirrors and the drain resistor. This was met around it.
 
 Half-width LO bias fault lost with the split outputs
-   The planted fault ``lo_bias_mirror_half_width.patch`` rewrote the schematic line of xmplo, which the split into xmplo_a and xmplo_b removed, so the patch no longer applied. Once the mixer simulates the extracted bias network, a patch of the schematic alone would not reach the simulated netlist either. The script now takes every tile from its own schematic size, the patch gives both halves one finger in place of two, and the fault rebuilds the layout before its run. In a copy of the project with the patch applied, the faulted block passes DRC and LVS, and ``lo_balun`` at tt gives 2.74 dB of amplitude imbalance against the 1 dB limit.
+   The planted fault ``lo_bias_mirror_half_width.patch`` rewrote the schematic line of xmplo, which the split into xmplo_a and xmplo_b removed, so the patch no longer applied. Once the mixer simulates the extracted bias network, a patch of the schematic alone would not reach the simulated netlist either. The script now takes every tile from its own schematic size, the patch gives both halves one finger in place of two, and the fault rebuilds the layout before its run. In a copy of the project with the patch applied, the faulted block passes DRC and LVS, and ``lo_balun`` at tt gives 2.74 dB of amplitude imbalance against the 1 dB limit. Once the mirrors were lengthened, the patch was rewritten for the new halves (one 30 um finger at L = 2 um in place of two), and a patched copy again passes DRC and LVS and gives 2.39 dB in ``lo_balun`` at tt.
 
 Model
 -----
