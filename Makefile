@@ -5,7 +5,7 @@ BENCHES := conversion conversion_mismatch lo_balun lo_balun_mismatch isolation c
 BLOCKS := $(filter-out %/crossings.toml %/mixer.toml %/lo_budget.toml,$(wildcard benches/blocks/*.toml))
 CROSSINGS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ff_hot_high
 
-.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records model-defaults datasheet deps tools
+.PHONY: mixer test corners blocks crossings lo-budget layout pictures model-test records model-defaults datasheet rc-record deps tools
 
 # whole mixer at the typical corner, every bench once
 mixer: deps layout
@@ -63,6 +63,19 @@ datasheet: layout
 	signoff sim benches/datasheet/datasheet.toml lo_power --corner tt,ss_hot --samples 0 -j 4 --out build/signoff/datasheet_lo_power
 	signoff sim benches/datasheet/datasheet.toml compression --corner tt --samples 0 -j 4 --out build/signoff/datasheet_compression
 	$(PYTHON) benches/datasheet/plot.py build/signoff doc/datasheet --commit $$(git describe --always --dirty --abbrev=7)
+
+# LO balance, gain and supply drops of the core extracted with wire resistance and with capacitance
+# only, at the two hot corners, written to doc/rc_record.rst. Outside CI: about an hour on two cores.
+# A failed run is recorded as failed, so the runs go on past one and the generator's exit tells.
+RC_RUNS := build/signoff/rc_record
+RC_CORNERS := ss_hot,ff_hot
+rc-record: deps layout
+	@mkdir -p $(RC_RUNS)
+	git describe --always --dirty > $(RC_RUNS)/commit
+	-signoff sim benches/rc/rc.toml lo_balun conversion supply_drop --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RC_RUNS)/rc 2>&1 | tee $(RC_RUNS)/rc.log
+	-signoff sim signoff/mixer.toml lo_balun conversion --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RC_RUNS)/c 2>&1 | tee $(RC_RUNS)/c.log
+	-signoff sim benches/rc/rc.toml supply_drop -D parasitics=c --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RC_RUNS)/c_supply 2>&1 | tee $(RC_RUNS)/c_supply.log
+	$(PYTHON) -m lbm_measure.rc_record $(RC_RUNS) --corners $(RC_CORNERS) --out doc/rc_record.rst
 
 deps: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
