@@ -19,3 +19,6 @@ Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's w
 | wake_dead/ | the same, but the IF common mode stays at 0 V and the current at its power-down value after pd falls, written by wake_records.py |
 | wake_half_current/ | the same, but the supply current wakes to half its awake level, written by wake_records.py |
 | wake_records.py | the generator of the three wake records above; a test checks that the committed files are its output |
+| supply_drop_rc.txt | an ngspice ASCII raw file of the supply_drop bench with two vdd pieces (10 and 3 mV below the pin) and one vss piece that climbs from 2 to 6 mV over the last 50 ns, and sits at 0 V before it |
+| supply_drop_c.txt | the same run without pieces, as the capacitance-only netlist gives it |
+| rc_record/ | typed-in runs of `make rc-record` at ss_hot, not taken from a simulation: each signoff log beside its run folder with the posts' output, an RC lo_balun run that misses the phase limit, and an RC conversion run whose post failed after printing one gain |
