@@ -130,6 +130,7 @@ make model-test # the model's self-checking testbench and its runner, in Icarus 
 make records    # the model bench at tt, then the model's gain curve and output spectrum in doc/
 make model-defaults # the model bench at tt on a clean commit, written into the model's defaults
 make datasheet  # the datasheet's curves in doc/datasheet/, from their own transistor runs
+make rc-record  # LO balance, gain and supply drops at ss_hot and ff_hot, core extracted with and without wire resistance, in doc/rc_record.rst
 ```
 
 `make test` runs the tests beside the two sign-off configurations, one configuration after the other, with at most six simulations at once (`JOBS`). On the 8-core CI machine more than six gained nothing: an isolation run at tt took 28 s with six runs at once and 42 s with eight. The clean-clone CI run of commit 7c72286 took 2,168 s (36 minutes) on 8 cores, and `.ci/run` prints the single-core time of every simulation, summed from signoff's run logs by `.ci/run_seconds.py`: 10,951 s, of which 10,548 s for the mixer and 404 s for the core. The largest shares are power_down, its planted fault and wake (3,842 s), the two mismatch benches (3,082 s for 90 runs) and the model (1,368 s). This is over both the 7,000 s budget and the 30-minute aim, and is listed in `signoff/pending`. The benches already settle only as long as a run at tt shows the figures need, and measure over the shortest windows that hold whole periods of their tones (the design review, G9, gives each change and what it moved). `make` on a fresh clone with an empty HOME, which builds the layout and runs every bench once at tt, took 8 minutes 17 seconds on 8 cores (commit e573d21).
@@ -148,6 +149,7 @@ Both `make` and `make test` install their Python packages (numpy, pytest, klayou
 | benches | the mixer benches (plain ngspice decks) and their shared fixture |
 | benches/blocks | block benches and their configurations, used while designing |
 | benches/datasheet | the decks, configuration and plot script of the datasheet curves |
+| benches/rc | the configuration with wire resistance on the core and the supply drop bench, run by `make rc-record` |
 | lbm_measure | Python measurement code: coherent DFT, gain, imbalance, compression point, worst case, the benches' post scripts, the model bench, the model's runner and the writer of its defaults |
 | model | the real-number model, its self-checking testbench and the script of its records |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases |
