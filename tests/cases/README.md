@@ -20,3 +20,6 @@ Inputs written for the tests of `lbm_measure`. The .txt files are in ngspice's w
 | wake_half_current/ | the same, but the supply current wakes to half its awake level, written by wake_records.py |
 | wake_records.py | the generator of the three wake records above; a test checks that the committed files are its output |
 | noise_breakdown/ | a small amplifier for the noise grouping: its schematic (schematic.sp), its extraction with split fingers, a finger with drain and source swapped, a shorted dummy and two parallel loads (cells.spice), and the per-generator noise of two held states at 2.40, 2.45 and 2.50 GHz whose groups sum to the total (noise_a.txt, noise_b.txt, state b at a quarter of state a's gain) |
+| supply_drop_rc.txt | an ngspice ASCII raw file of the supply_drop bench with two vdd pieces (10 and 3 mV below the pin) and one vss piece that climbs from 2 to 6 mV over the last 50 ns, and sits at 0 V before it |
+| supply_drop_c.txt | the same run without pieces, as the capacitance-only netlist gives it |
+| rc_record/ | typed-in runs of `make rc-record` at ss_hot, not taken from a simulation: each signoff log beside its run folder with the posts' output, an RC lo_balun run that misses the phase limit, and an RC conversion run whose post failed after printing one gain |
