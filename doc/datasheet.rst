@@ -129,12 +129,12 @@ The top level is the subcircuit lbm_mixer in ``circuits/lbm_mixer.sp``, which in
 
 Tie pd to vss for normal operation. ``benches/mixer_fixture.sp`` is a complete example with 50 ohm RF and LO sources, the IF loads, the reference current and a pd drive through 500 ohm.
 
-The netlists in ``circuits/`` are the schematics, with estimated wire loads. For the drawn core, take the extracted lbm_core that signoff writes from ``build/layout/lbm_core.gds`` (``make layout``, then ``signoff run signoff/mixer.toml``), which has the same ports.
+The netlists in ``circuits/`` are the schematics, without wiring. Every block is drawn, so for the drawn mixer take the extracted lbm_core, lbm_if_buffer and lbm_bias that signoff writes from the GDS files in ``build/layout`` (``make layout``, then ``signoff run signoff/mixer.toml``), which have the same ports.
 
 Electrical characteristics
 --------------------------
 
-Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every row is the extracted core with the schematic IF buffer and bias network, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit 7c72286 (``signoff run signoff/core.toml`` for the core row), except where the Run column names another. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were also run at every corner with ``make corners`` on the commit that drew the bias mirrors with wide fingers (ebbec73), with the benches of that commit, and the Min and Max columns give those.
+Each row of the specification and each project row, with its least, typical and greatest value over the four corners. Unless the row says otherwise, the RF is at -30 dBm and the LO at -5 dBm, 20 MHz below, both from 50 ohm, with the IF loads attached. The source of every mixer row is the mixer with all three blocks drawn and extracted, and the run is ``signoff run signoff/mixer.toml`` in the CI run of commit 0d76eda (``signoff run`` on ``signoff/core.toml``, ``signoff/if_buffer.toml`` or ``signoff/bias.toml`` for the rows on one block), except where the Run column names another. The bench is the deck under ``benches/`` of that name. Rows stated at tt alone were last run at every corner with ``make corners`` on an older drawing of the core, in which the IF buffer and the bias network were schematics (ebbec73, with the benches of that commit), and the Min and Max columns give those where marked.
 
 .. list-table::
    :header-rows: 1
@@ -148,35 +148,35 @@ Each row of the specification and each project row, with its least, typical and 
      - Bench
      - Run
    * - conversion_gain (and conversion_gain_typ), 2.40 to 2.50 GHz
-     - 10.51 dB (ss_hot)
-     - 13.86 dB
-     - 14.94 dB (ss_cold)
+     - 10.56 dB (ss_hot)
+     - 13.88 dB
+     - 15.05 dB (ss_cold)
      - at least 2 dB
-     - extracted core
+     - extracted mixer
      - conversion
      - CI
    * - lo_balun_phase, at the quad gates, 2.40 to 2.50 GHz
-     - 0.81 deg (ff_hot)
-     - 1.49 deg
-     - 2.83 deg (ss_hot)
+     - 0.92 deg (ff_hot)
+     - 1.47 deg
+     - 2.84 deg (ss_hot)
      - at most 5 deg, stretch 3 deg
-     - extracted core
+     - extracted mixer
      - lo_balun
      - CI
    * - lo_balun_amplitude
-     - 0.27 dB (ss_hot)
-     - 0.36 dB
-     - 0.82 dB (ff_hot)
+     - 0.15 dB (tt)
+     - 0.15 dB
+     - 0.60 dB (ff_hot, ss_cold)
      - at most 1 dB
-     - extracted core
+     - extracted mixer
      - lo_balun
      - CI
    * - lo_if_isolation, worst of 30 mismatch samples
-     -
-     - 67.5 dB
-     -
+     - 
+     - 67.95 dB
+     - 
      - at least 30 dB
-     - extracted core
+     - extracted mixer
      - isolation
      - CI (tt, 30 samples)
    * - lo_if_isolation, nominal
@@ -184,63 +184,63 @@ Each row of the specification and each project row, with its least, typical and 
      - 75.6 dB
      - 77.2 dB (ss_cold)
      - (row is on the mismatch run)
-     - extracted core
+     - extracted core, older drawing
      - isolation
-     - make corners
+     - make corners, ebbec73
    * - input_p1db, available power
-     - -13.31 dBm (ss_cold)
-     - -12.35 dBm
-     - -11.71 dBm (ff_hot)
+     - -13.31 dBm (ss_cold, ebbec73)
+     - -11.97 dBm
+     - -11.71 dBm (ff_hot, ebbec73)
      - at least -18 dBm at tt
-     - extracted core
+     - extracted mixer
      - compression
-     - CI (tt), make corners
+     - CI (tt), make corners (ebbec73)
    * - supply_current, with LO and RF applied
-     - 13.21 mA (ss_cold)
-     - 15.13 mA
-     - 17.08 mA (ff_hot)
+     - 13.77 mA (ss_cold)
+     - 15.45 mA
+     - 17.18 mA (ff_hot)
      - at most 25 mA at tt
-     - extracted core
+     - extracted mixer
      - conversion
      - CI
    * - model_gain_error, model against transistors at held-out conditions
-     - 0.154 dB (ff_hot)
-     - 0.190 dB
-     - 0.261 dB (ss_cold)
+     - 0.142 dB (ff_hot)
+     - 0.166 dB
+     - 0.197 dB (ss_cold)
      - at most 1 dB
-     - model against the extracted core
+     - model against the extracted mixer
      - model
      - CI
    * - noise_figure_dsb, estimate
-     - 11.13 dB (ss_cold)
-     - 12.24 dB
-     - 14.07 dB (ss_hot)
+     - 11.22 dB (ss_cold)
+     - 12.30 dB
+     - 14.09 dB (ss_hot)
      - at most 12 dB (stretch)
-     - extracted core, estimate
+     - extracted mixer, estimate
      - noise
      - CI
    * - quad_headroom, least quad Vds
-     - 0.311 V (ff_hot)
-     - 0.314 V
-     - 0.416 V (ss_hot)
+     - 0.317 V (ss_cold)
+     - 0.324 V
+     - 0.415 V (ss_hot)
      - at least 0.1 V
-     - extracted core
+     - extracted mixer
      - conversion
      - CI
    * - device_voltage, largest across a core device
-     - 1.30 V (ss_cold)
-     - 1.44 V
-     - 1.57 V (ff_hot)
+     - 1.28 V (ss_cold)
+     - 1.43 V
+     - 1.56 V (ff_hot)
      - at most 1.98 V
-     - extracted core
+     - extracted mixer
      - conversion
      - CI
    * - powerdown_current, pd high, LO applied
-     - 1.20 uA (ss_cold)
-     - 1.37 uA
-     - 5.09 uA (ff_hot)
+     - 1.25 uA (ss_cold)
+     - 1.53 uA
+     - 5.25 uA (ff_hot)
      - at most 10 uA
-     - extracted core
+     - extracted mixer
      - power_down
      - CI
    * - powerdown_wake, IF common mode 1 us after pd falls, against its final value
@@ -248,32 +248,48 @@ Each row of the specification and each project row, with its least, typical and 
      - below 1e-8 mV
      - below 1e-8 mV
      - at most 10 mV
-     - extracted core
+     - extracted mixer
      - wake
      - CI
    * - powerdown_wake_level, IF common mode 0.9 to 1.5 us after pd falls, against the same sample awake
      - 0.005 mV (ff_hot)
-     - 0.011 mV
-     - 0.020 mV (ss_cold)
+     - 0.010 mV
+     - 0.019 mV (ss_cold)
      - at most 10 mV
-     - extracted core
+     - extracted mixer
      - wake
      - CI
    * - powerdown_wake_current, supply current 0.9 to 1.5 us after pd falls, against the same sample awake
-     - 0.006 % (ss_hot)
-     - 0.013 %
-     - 0.023 % (ss_cold)
+     - 0.005 % (ss_hot)
+     - 0.011 %
+     - 0.018 % (ss_cold)
      - at most 5 %
-     - extracted core
+     - extracted mixer
      - wake
      - CI
    * - core_lo_balun_phase, core alone
-     - 0.83 deg (ff_hot)
-     - 1.56 deg
-     - 2.84 deg (ss_hot)
+     - 0.91 deg (ff_hot)
+     - 1.48 deg
+     - 2.83 deg (ss_hot)
      - at most 5 deg
      - extracted core
      - core_lo_balun
+     - CI
+   * - if_buffer_gain, IF buffer alone, 20 MHz
+     - -1.73 dB (ss_hot)
+     - -1.47 dB
+     - -1.40 dB (ff_hot)
+     - at least -2.5 dB
+     - extracted IF buffer
+     - if_buffer
+     - CI
+   * - bias_current_band, bias network alone, largest distance from 100 uA
+     - 0.40 % (tt)
+     - 0.40 %
+     - 3.29 % (ss_cold)
+     - at most 7 %
+     - extracted bias network
+     - bias
      - CI
 
 The model row is the larger gain difference of the model bench's two held-out comparisons, which are described with the model below.
@@ -290,25 +306,25 @@ Levels at the corners
      - ss_hot
      - ff_hot
    * - IF output common mode
-     - 0.63 V
-     - 0.39 V
-     - 0.50 V
-     - 0.90 V
+     - 0.62 V
+     - 0.37 V
+     - 0.49 V
+     - 0.89 V
    * - LO differential swing at the quad gates, peak
+     - 0.63 V
      - 0.65 V
-     - 0.68 V
-     - 0.54 V
-     - 0.61 V
+     - 0.53 V
+     - 0.59 V
    * - LO common mode at the quad gates, peak
-     - 7.7 mV
-     - 5.9 mV
-     - 6.5 mV
-     - 14.4 mV
+     - 4.2 mV
+     - 7.8 mV
+     - 6.8 mV
+     - 10.4 mV
 
 Mismatch
 --------
 
-The mismatch rows take 30 fixed-seed samples of the kit's device mismatch on the extracted core, before any trim, each at the corner where its nominal figure has the least margin (CI run of 7c72286). The LO balun rows run on the .ac over the band and one -5 dBm transient at 2.50 GHz, the worst frequency at both of their corners, and the conversion gain row at 2.50 GHz, where the gain was the least of the band in each of 30 samples of the three-frequency bench at tt.
+The mismatch rows take 30 fixed-seed samples of the kit's device mismatch on the extracted mixer, before any trim, each at the corner where its nominal figure has the least margin (CI run of 0d76eda). The LO balun rows run on the .ac over the band and one -5 dBm transient at 2.50 GHz, the worst frequency at both of their corners, and the conversion gain row at 2.50 GHz, where the gain was the least of the band in each of 30 samples of the three-frequency bench at tt (commit 7c72286).
 
 .. list-table::
    :header-rows: 1
@@ -321,35 +337,35 @@ The mismatch rows take 30 fixed-seed samples of the kit's device mismatch on the
      - Limit on the worst
    * - LO balun phase imbalance
      - ss_hot
-     - 2.18 deg
-     - 3.48 deg
-     - 0.33 deg
+     - 2.27 deg
+     - 3.29 deg
+     - 0.28 deg
      - at most 5 deg
    * - LO balun amplitude imbalance
      - ff_hot
-     - 0.55 dB
-     - 1.16 dB
-     - 0.14 dB
-     - at most 1 dB, missed by 3 samples
+     - 0.34 dB
+     - 0.82 dB
+     - 0.11 dB
+     - at most 1 dB
    * - Conversion gain at 2.50 GHz
      - tt
-     - 13.44 dB
-     - 14.24 dB
-     - 0.17 dB
+     - 13.58 dB
+     - 14.12 dB
+     - 0.15 dB
      - at least 2 dB
    * - LO-to-IF isolation
      - tt
-     - 67.5 dB
-     - 75.9 dB
-     - 2.2 dB
+     - 67.95 dB
+     - 76.28 dB
+     - 2.4 dB
      - at least 30 dB
 
-The LO balun's amplitude imbalance at ff_hot is 0.82 dB without mismatch, so 3 of the 30 samples exceed 1 dB. That row is listed as missed in ``signoff/pending`` until the core is redrawn with both-end gate contacts and a CS/CG ratio re-centred for ff_hot.
+The LO balun's amplitude imbalance at ff_hot is 0.60 dB without mismatch, and the worst of the 30 samples stays 0.18 dB under the limit. Before the core was redrawn with both-end gate contacts and a re-centred CS/CG ratio, the nominal figure there was 0.82 dB and 3 of 30 samples exceeded 1 dB (CI run of 7c72286).
 
 Noise
 -----
 
-The noise figure is an estimate, and it is the one row that is not met: 12.24 dB at tt and 14.07 dB at ss_hot against a 12 dB stretch goal. ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench therefore holds the quad at each LO extreme with sources on its gates, runs ``.noise`` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. The estimate leaves out the quad's own noise while it switches and the noise folded from the LO harmonics. The circuit has not been designed for noise.
+The noise figure is an estimate, and it is the one row that is not met: 12.30 dB at tt and 14.09 dB at ss_hot against a 12 dB stretch goal (CI run of 0d76eda). ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench therefore holds the quad at each LO extreme with sources on its gates, runs ``.noise`` over the band with the output at the quad drains, and scales the held noise factor by pi^2/8 for the switching gain of 2/pi in each sideband. The estimate leaves out the quad's own noise while it switches and the noise folded from the LO harmonics. The circuit has not been designed for noise.
 
 Noise contributors
 ~~~~~~~~~~~~~~~~~~
@@ -483,7 +499,7 @@ The real-number model
 
 with k_rf = abs(1 + (1 + a) e^(j phi)) / 2 for the RF balun's amplitude error a and phase error phi, the switching law G_sw(V_lo) = G_SW_MAX tanh(V_lo / LO_SAT_V), a fit through two LO levels, and the Rapp curve c(A) = (1 + (A / RAPP_SAT_V)^(2p))^(-1/(2p)), a fit through two compression steps. The LO balun's imbalance does not scale the gain of the hard-switched quad. It sets the LO common mode at the quad gates, and FT_GAIN times that common mode is the LO feedthrough, a separate output at the LO frequency. FT_GAIN is a fit, made afresh at each corner through the transistors' LO tone at the loads at -5 dBm of LO, so the model's feedthrough matches that run by construction. On the extracted core without mismatch most of the feedthrough comes from the differential LO through the small asymmetries of the drawn quad, so the model's feedthrough holds near the LO balance of that run, and does not predict how it moves when that balance moves (see the design failures). The module's defaults are the tt column of the table below, written into the file by ``python3 -m lbm_measure.model_defaults``, which names the run there.
 
-The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner. G_rf, a, phi and the pin's share of the source come from an .ac of rf_in to rf_gp and rf_gn every 20 MHz over the band, and G_buf from an .ac at 20 MHz with a test current into the quad drains. Four transients with the RF at 2.44 GHz and the LO at 2.42 GHz give the rest: G_sw and the LO balun's imbalance with the LO at -5 and -11 dBm and the RF at -40 dBm, and the Rapp fit with the RF at -12 and -6 dBm and the LO at -5 dBm. The fits run at 2.44 GHz rather than 2.45 GHz because one 50 ns IF period holds whole periods of 2.44 and 2.42 GHz on the 12.5 ps grid, where 2.45 and 2.43 GHz need 100 ns. The parameters at each corner, with G_rf, a, phi and the pin's share at 2.44 GHz (bench ``model`` in the CI run of commit 7c72286):
+The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``signoff/mixer.toml``) takes every parameter from its own runs on the extracted core at the corner. G_rf, a, phi and the pin's share of the source come from an .ac of rf_in to rf_gp and rf_gn every 20 MHz over the band, and G_buf from an .ac at 20 MHz with a test current into the quad drains. Four transients with the RF at 2.44 GHz and the LO at 2.42 GHz give the rest: G_sw and the LO balun's imbalance with the LO at -5 and -11 dBm and the RF at -40 dBm, and the Rapp fit with the RF at -12 and -6 dBm and the LO at -5 dBm. The fits run at 2.44 GHz rather than 2.45 GHz because one 50 ns IF period holds whole periods of 2.44 and 2.42 GHz on the 12.5 ps grid, where 2.45 and 2.43 GHz need 100 ns. The parameters at each corner, with G_rf, a, phi and the pin's share at 2.44 GHz (bench ``model`` in the CI run of commit 0d76eda, extracted mixer):
 
 .. list-table::
    :header-rows: 1
@@ -494,70 +510,70 @@ The model bench (``python3 -m lbm_measure.model_bench``, bench ``model`` in ``si
      - ss_hot
      - ff_hot
    * - G_RF
-     - 4.479
-     - 4.972
-     - 3.582
-     - 3.923
+     - 4.492
+     - 5.024
+     - 3.605
+     - 3.915
    * - RF_AMP_ERROR
-     - 0.0005
-     - -0.0356
-     - -0.0390
-     - 0.0440
+     - -0.0076
+     - -0.0453
+     - -0.0469
+     - 0.0362
    * - RF_PHASE_ERROR_DEG
-     - -0.65
-     - -0.57
-     - -1.10
-     - -0.26
+     - -0.72
+     - -0.66
+     - -1.14
+     - -0.30
    * - G_SW_MAX, tanh fit
-     - 1.346
-     - 1.418
-     - 1.231
-     - 1.233
+     - 1.355
+     - 1.432
+     - 1.249
+     - 1.241
    * - LO_SAT_V, tanh fit
-     - 0.262 V
-     - 0.233 V
-     - 0.280 V
-     - 0.319 V
+     - 0.267 V
+     - 0.240 V
+     - 0.290 V
+     - 0.324 V
    * - G_BUF
      - 0.844
-     - 0.826
-     - 0.820
+     - 0.824
+     - 0.819
      - 0.852
    * - RAPP_SAT_V, Rapp fit
-     - 0.114 V
-     - 0.099 V
-     - 0.137 V
-     - 0.129 V
+     - 0.117 V
+     - 0.101 V
+     - 0.140 V
+     - 0.132 V
    * - RAPP_P, Rapp fit
-     - 1.38
+     - 1.39
      - 1.48
-     - 1.25
+     - 1.26
      - 1.31
    * - LO_AMP_ERROR
-     - 0.041
-     - -0.007
-     - 0.004
-     - 0.097
+     - 0.014
+     - -0.031
+     - -0.021
+     - 0.070
    * - LO_PHASE_ERROR_DEG
-     - -1.31
-     - -1.93
-     - -2.64
-     - -0.74
+     - -1.23
+     - -2.08
+     - -2.62
+     - -0.78
    * - FT_GAIN, fit
-     - 0.0563
-     - 0.0593
-     - 0.0582
-     - 0.0346
+     - 0.0976
+     - 0.0414
+     - 0.0513
+     - 0.0453
    * - V_lo at the quad gates at -5 dBm
-     - 0.652 V
-     - 0.685 V
-     - 0.546 V
-     - 0.608 V
+     - 0.630 V
+     - 0.660 V
+     - 0.531 V
+     - 0.590 V
    * - V_lo at the quad gates at -11 dBm
-     - 0.325 V
-     - 0.340 V
-     - 0.275 V
-     - 0.303 V
+     - 0.314 V
+     - 0.328 V
+     - 0.267 V
+     - 0.295 V
 
 The model's gain is then compared with the transistors' at two conditions that no parameter run uses, each in a pin-to-load transient of its own. At low_edge the RF is at -30 dBm and 2.40 GHz and the LO at -8 dBm and 2.38 GHz, a LO level between the fitted ones. At high_edge the RF is at -9 dBm and 2.50 GHz, a compression step that was not fitted, and the LO at -5 dBm and 2.48 GHz. The model takes G_rf, a, phi and the pin's share from the .ac at the comparison's frequency, and V_lo at -8 dBm from a fit in dB between the -5 and -11 dBm runs, never from the held-out run. The bench refuses a table of runs in which a comparison sits at the RF frequency of a parameter run, uses only the parameter runs' levels, or has its LO outside the fitted levels. Every run settles for 20 ns and is measured over the next 50 ns, one IF period, which holds whole periods of its RF and LO on the 12.5 ps grid (at tt the step from 10 to 12.5 ps moved gain_error_db from 0.197 to 0.190 dB). On a copy of commit 18ee61d, with the 10 ps grid, every run 170 ns long and measured over its last IF period (``signoff sim`` at tt), gain_error_db moved by 0.001 dB, each high_edge gain by 0.018 dB and LO_PHASE_ERROR_DEG by 0.02 deg. At low_edge the bench also prints the LO tone at the loads beside the model's feedthrough, and no row reads them. It leaves them out at high_edge, where the LO level was fitted and the LO tone at the loads under -9 dBm of RF was still drifting after 150 ns in that run (403, 315 and 276 uV in three successive IF periods at tt). The figures of the same runs:
 
@@ -570,57 +586,57 @@ The model's gain is then compared with the transistors' at two conditions that n
      - ss_hot
      - ff_hot
    * - low_edge, model gain
-     - 13.618 dB
-     - 14.884 dB
-     - 9.891 dB
-     - 11.316 dB
+     - 13.562 dB
+     - 14.907 dB
+     - 9.833 dB
+     - 11.163 dB
    * - low_edge, transistors' gain
-     - 13.533 dB
-     - 14.774 dB
-     - 9.945 dB
-     - 11.330 dB
+     - 13.496 dB
+     - 14.815 dB
+     - 9.916 dB
+     - 11.204 dB
    * - low_edge, model minus transistors
-     - 0.084 dB
-     - 0.110 dB
-     - -0.053 dB
-     - -0.014 dB
+     - 0.066 dB
+     - 0.092 dB
+     - -0.083 dB
+     - -0.041 dB
    * - high_edge, model gain
-     - 11.755 dB
-     - 12.340 dB
-     - 8.721 dB
-     - 10.209 dB
+     - 11.913 dB
+     - 12.581 dB
+     - 8.871 dB
+     - 10.226 dB
    * - high_edge, transistors' gain
-     - 11.566 dB
-     - 12.079 dB
-     - 8.558 dB
-     - 10.055 dB
+     - 11.747 dB
+     - 12.384 dB
+     - 8.725 dB
+     - 10.085 dB
    * - high_edge, model minus transistors
-     - 0.190 dB
-     - 0.261 dB
-     - 0.164 dB
-     - 0.154 dB
+     - 0.166 dB
+     - 0.197 dB
+     - 0.146 dB
+     - 0.142 dB
    * - V_lo at -8 dBm, fit
-     - 0.460 V
-     - 0.483 V
-     - 0.387 V
-     - 0.429 V
+     - 0.445 V
+     - 0.465 V
+     - 0.376 V
+     - 0.417 V
    * - V_lo at -8 dBm, transistors
-     - 0.463 V
-     - 0.487 V
-     - 0.390 V
-     - 0.432 V
+     - 0.448 V
+     - 0.469 V
+     - 0.379 V
+     - 0.419 V
    * - LO at the loads at low_edge, model
-     - 296.5 uV
-     - 246.1 uV
-     - 260.5 uV
-     - 347.4 uV
+     - 278.6 uV
+     - 229.9 uV
+     - 244.1 uV
+     - 327.4 uV
    * - LO at the loads at low_edge, transistors
-     - 297.7 uV
-     - 249.7 uV
-     - 264.1 uV
-     - 346.9 uV
+     - 280.3 uV
+     - 234.7 uV
+     - 248.0 uV
+     - 327.1 uV
 
-The model reads high at high_edge at every corner, by 0.15 to 0.26 dB, and model_gain_error is that difference. At the held-out LO level the model's feedthrough is within 2 percent of the transistors'.
+The model reads high at high_edge at every corner, by 0.14 to 0.20 dB, and model_gain_error is that difference. At the held-out LO level the model's feedthrough is within 2.1 percent of the transistors'.
 
 ``doc/model_records.rst`` holds the records too long for CI, made from the model with the tt parameters: the gain against RF input power from -40 to 0 dBm and a 10 us output spectrum with the LO feedthrough. The model's 1 dB point there (-12.24 dBm) lies close to the fitted -12 dBm step, so its agreement with the transistors' -12.35 dBm (compression bench at 2.45 GHz, CI run of 7c72286) is largely built in. The same holds for the spectrum's LO-to-IF isolation (75.53 dB against the transistors' nominal 75.6 dB at tt), because FT_GAIN is fitted at -5 dBm of LO.
 

@@ -118,7 +118,7 @@ The conversion bench also prints the highest quad gate voltage to vss, ``quad_ga
 Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
 
-Once both configurations ended SIGNOFF PASS on the extracted core, the result was read again for checks that could not have failed, for margins that the capacitance-only extraction hides, and for a newcomer's first steps. Findings G1 to G9 came out of that reading. G5 to G7 concern the core's layout and are fixed when the core is redrawn, except the move of the mismatch rows under G5, which is done.
+Once both configurations ended SIGNOFF PASS on the extracted core, the result was read again for checks that could not have failed, for margins that the capacitance-only extraction hides, and for a newcomer's first steps. Findings G1 to G9 came out of that reading. G5 to G7 concern the core's layout, and the core was redrawn for them after the other findings were closed.
 
 .. list-table::
    :header-rows: 1
@@ -152,18 +152,18 @@ Once both configurations ended SIGNOFF PASS on the extracted core, the result wa
    * - G5
      - The LO amplitude imbalance at ff_hot is 0.81 dB nominal against 1 dB, and the mismatch rows ran only at tt, where the margin is widest. Gate resistance, which the extraction leaves out, takes the nominal figure higher still.
      - serious
-     - Layout, next change. Done here: the amplitude mismatch row moved to ff_hot and the phase mismatch row to ss_hot, the corners of least nominal margin, each with 30 samples.
-     - CI run of 7c72286 on the extracted core: ``lo_balun_phase_mismatch`` at ss_hot 2.18 to 3.48 deg (met), ``lo_balun_amplitude_mismatch`` at ff_hot 0.55 to 1.16 dB with 3 of 30 samples over 1 dB, listed in ``signoff/pending`` until the redraw
+     - The amplitude mismatch row moved to ff_hot and the phase mismatch row to ss_hot, the corners of least nominal margin, each with 30 samples. The CG and CS gates of both baluns are contacted at both ends. The LO balun's CS fingers were narrowed to 2.89 um against a 3 um replica and its trim grew to 2.4 um, which centres the amplitude balance between ss_cold (.ac, p above n) and ff_hot (-5 dBm, p below n). ``make rc-record`` extracts the core with resistance outside CI. The quad and the gm pair keep their alternating contacts: with both-end contacts the quad's wider columns brought the via3 arrays of two column lines under the 0.2 um via3 spacing (via3.2), and the change was set aside, since the capacitance-only sign-off does not see their gate resistance.
+     - CI run of 0d76eda on the extracted mixer: ``lo_balun_amplitude`` at ff_hot 0.60 dB (0.82 dB before the redraw) and ``lo_balun_amplitude_mismatch`` at ff_hot 0.34 to 0.82 dB over 30 samples (met, off the open list), ``lo_balun_phase_mismatch`` at ss_hot 2.27 to 3.29 deg. The balance with wire and gate resistance at ss_hot and ff_hot is in ``doc/rc_record.rst`` (@RC5@)
    * - G6
      - The LO balun's largest branch currents sit at the via limit of their lines.
      - moderate
-     - Layout, next change.
-     - open
+     - Every branch of the core above 1 mA runs on 1.3 um lines with three by two via arrays, two or three lines to a branch in the baluns, and the vdd taps of the baluns and the Gilbert cell take two or three via4 cuts.
+     - The current a cut of each such branch at ff_hot, against the kit's LEF limits taken down for 105 C, in ``doc/layout.rst`` (Core, Current density): at most 0.27 mA a via2 or via3 cut against 0.31 mA, and 0.93 mA a via4 cut against 1.6 mA
    * - G7
      - The core's supply spines drop 50 to 90 mV, which the capacitance-only extraction makes one node.
      - serious
-     - Layout, next change.
-     - open
+     - 10 um met5 spines with a pin at each end, and the block straps widened to 4.8 um (10.8 um for the LO balun's vdd) over their whole length.
+     - The spine and strap drops worked out from the drawn geometry in ``doc/layout.rst`` (Core, Supply drops): at most 8.4 mV of vdd plus vss at tt, at the LO balun. The drops on the RC extraction are in ``doc/rc_record.rst`` (@RC7@)
    * - G8
      - ``make`` on a fresh clone simulated the mixer without building the core's GDS, so every row read "not measured".
      - moderate
@@ -173,7 +173,7 @@ Once both configurations ended SIGNOFF PASS on the extracted core, the result wa
      - CI took about 13,400 s of single-core simulation, so a 2-core machine would need close to the two hours that a CI run may take.
      - serious
      - Shorter settling and windows where a run at tt shows the figures hold, one-frequency mismatch benches, no model reference run, the power-down bench split, and six simulations at once, each given below.
-     - ``.ci/run`` prints the sum of its run logs (``.ci/run_seconds.py``). Clean-clone run of 7c72286: 10,951 s, still over the 7,000 s budget and listed in ``signoff/pending``
+     - ``.ci/run`` prints the sum of its run logs (``.ci/run_seconds.py``), now over every configuration in ``signoff/``. Clean-clone run of 7c72286: 10,951 s. Clean-clone run of 0d76eda, with all three blocks extracted and four simulations at once: 13,434 s and 63 minutes. Both are over the 7,000 s budget, which stays in ``signoff/pending``
 
 The CI time was cut without weakening a row. Every transient now settles only as long as a run at tt shows the figures need, and measures over the shortest window that holds whole periods of its tones, on a 12.5 ps grid or a 33rd of the LO period (the step had been 10 ps). The conversion-gain mismatch row runs on a one-frequency bench at 2.50 GHz, the LO balun mismatch rows on the .ac and one -5 dBm transient at 2.50 GHz, the model's reference run is gone (G1), and power-down is split so that the planted fault reruns only the 1.14 us current run. The table gives each change's effect on the bench's figures at tt on the extracted core, against the benches of the commit before this change.
 
@@ -212,4 +212,4 @@ The CI time was cut without weakening a row. Every transient now settles only as
      - see G1; 12.5 ps grid
      - not comparable, the comparison moved
 
-The clean-clone CI run of 7c72286 took 2,168 s on 8 cores and 10,951 s of single-core simulation, summed from its run logs. Power-down takes the largest share, 3,842 s for power_down, its planted fault and wake, because the LO must be followed at 40 ps for about 1.1 us with pd high and 1.5 us after it falls. The two mismatch benches take 3,082 s for their 90 runs, the model 1,368 s and the isolation row's 30 samples 509 s. The budget is therefore not met, and ``ci_time`` stays in ``signoff/pending`` with these figures. A time step of the whole mixer costs about 5 ms with three runs at once and up to 11 ms with six, because the extraction gives each drawn finger its own MOSFET (418 in the core). The redraw of the core in the next change is where the device count can come down.
+The clean-clone CI run of 7c72286 took 2,168 s on 8 cores and 10,951 s of single-core simulation, summed from its run logs. Power-down takes the largest share, 3,842 s for power_down, its planted fault and wake, because the LO must be followed at 40 ps for about 1.1 us with pd high and 1.5 us after it falls. The two mismatch benches take 3,082 s for their 90 runs, the model 1,368 s and the isolation row's 30 samples 509 s. The budget is therefore not met, and ``ci_time`` stays in ``signoff/pending`` with these figures. A time step of the whole mixer costs about 5 ms with three runs at once and up to 11 ms with six, because the extraction gives each drawn finger its own MOSFET (418 in the core). The redraw of the core did not bring the device count down. The both-end contacts keep one MOSFET a finger, and drawing the IF buffer and the bias network added 72 extracted MOSFETs against their schematics. The CI run of 0d76eda, the first with every block extracted, took 3,803 s on 8 cores with four simulations at once, and its run logs sum to 13,434 s: power_down, its fault and wake 4,881 s, the two mismatch benches 3,324 s, the model 1,753 s, conversion 755 s and compression 742 s. Two simulations of ``make rc-record`` ran beside it for most of the run, so these are somewhat high. An isolation run at tt took 16 to 22 s alone, 16 to 27 s with four at once and 33 to 40 s with six on the same machine, which is why ``make test`` now runs four at once. Drawing the RF balun's pfet mirror with 15 um fingers (89 MOSFETs to 33) was tried and set aside, because its three rows grew 30 um taller and its feed lines no longer met their bars.

@@ -757,7 +757,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS (netgen) and extraction
 
    signoff run core.toml --only drc,lvs,pex -j 2
 
-All three pass with no error. Netgen matches 91 devices and the 11 ports, and the extraction holds 2,775 fF of wiring capacitance. Magic extracts each drawn finger as a MOSFET of its own, 418 in all, and the time of every transient on the extracted core grows with that count, so bias devices are drawn with wide fingers. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
+All three pass with no error. In the CI run of 0d76eda (``signoff run signoff/core.toml``) netgen matches 99 devices and the 11 ports, and the extraction holds 2,883 fF of wiring capacitance. Before the redraw the same check matched 91 devices and found 2,775 fF. Where the eight more devices come from was not looked into. Magic extracts each drawn finger as a MOSFET of its own, 418 in all, and the time of every transient on the extracted core grows with that count, so bias devices are drawn with wide fingers. The block configurations still pass DRC and LVS on the GDS that the script writes for each block.
 
 The clamps and the pd wiring were checked against an extraction of the core as it was drawn before them. The table gives the wiring capacitance that each signal net gained and its coupling to pd. The gain is smaller than the coupling, because pd takes over some of the coupling that vss had.
 
