@@ -77,16 +77,23 @@ def printed(path, figure):
 def run_of(runs, side, bench, corner):
     """The run folder and signoff's lines for one bench at one corner of a side, or a Failed."""
     missing = []
+    empty = []
     for name in SIDES[side]:
         log = read_log(runs / f"{name}.log")
         if log is None:
             missing.append(f"{name}.log")
             continue
+        if not log.strip():
+            empty.append(f"{name}.log")
         lines = bench_lines(log, bench, corner)
         if lines:
             return runs / name / "spec" / bench / corner, lines
     if missing:
         return Failed(f"no log of the run ({', '.join(missing)})")
+    # an empty log is a run cut off before signoff printed anything
+    if empty:
+        verb = "is" if len(empty) == 1 else "are"
+        return Failed(f"the bench did not run to its end: {' and '.join(empty)} {verb} empty")
     return Failed("the bench did not run: signoff printed nothing for it")
 
 

@@ -84,6 +84,16 @@ def test_written_record_says_it_is_generated_and_exits_on_failures(tmp_path):
     assert "``worst vdd node: xdut.xcore.vdd__label32xt252" in text
 
 
+def test_run_cut_off_before_any_output_is_failed(tmp_path):
+    shutil.copytree(RUNS, tmp_path / "runs")
+    (tmp_path / "runs" / "rc.log").write_text("")
+    text, failures = rc_record.record(tmp_path / "runs", ["ss_hot"], "1a2b3c4", LIMITS)
+    rows = rows_of(text, "ss_hot")
+    assert rows["vdd drop plus vss rise"][2] == "failed: the bench did not run to its end: rc.log is empty"
+    assert rows["vdd drop plus vss rise"][1] == "0.0"
+    assert failures == len(rc_record.FIGURES)
+
+
 # supply drop post
 
 
@@ -122,3 +132,4 @@ def test_supply_drop_fails_on_an_rc_run_without_pieces(tmp_path, capsys):
 def test_supply_drop_refuses_pieces_on_a_capacitance_only_run(tmp_path, capsys):
     with pytest.raises(MeasureError, match="capacitance-only"):
         run_post(tmp_path, "supply_drop_rc.txt", "c", capsys)
+
