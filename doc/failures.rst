@@ -69,6 +69,12 @@ Noise bench with no data
 Sign-off too slow on the extracted core
    With the core extracted, both sign-off configurations took 2,103 s in CI against the 30-minute aim, about six times the schematic's cost a transient. Magic extracts every finger as its own MOSFET, 556 in the core, and a conversion transient ran 6.6 times faster on a copy of the extracted netlist with its parallel fingers merged by hand (a timing test only, never used for a figure). The bias mirrors with the most fingers (the Gilbert tail and pfet mirrors and the RF balun's sink) are now drawn with 8 to 15 um fingers, which leaves 418 MOSFETs, and ``make test`` runs the two configurations side by side. CI now takes about 1,410 s.
 
+Supply drop window one step short
+   The first supply_drop deck stored its transient from 20 ns, where the conversion bench starts its window. ngspice's first stored point fell 0.6 ps after that, so the file held a little less than the last 50 ns IF period and the post refused it. The deck now stores from 19 ns.
+
+Conversion bench cut off on the RC netlist
+   With wire resistance the whole mixer has about 4,100 nodes against 1,400 with capacitance only, and one 70 ns transient took 10 minutes at tt (supply_drop bench). The conversion bench runs three of them, and at ss_hot it had finished two when signoff stopped it at its default limit of 30 minutes. The benches of ``benches/rc/rc.toml`` now have 90 minutes.
+
 Layout
 ------
 
