@@ -193,6 +193,14 @@ Tail vss lines on the strap's via stacks (via3.1_b, via3.2)
 xleg's vss via beside a via stack (via3.2)
    xleg's vss line first took the outer side of the tile at x = 17.55 um, where its via3 on the vss track came 0.05 um from the array of the via stack at 18 um. The vss and pmir lines of xleg changed sides.
 
+These were met in the RC record of the core (``make rc-record`` on commit 6df01b8), which runs the lo_balun, conversion and supply_drop benches at ss_hot and ff_hot on the core extracted with ``parasitics = "rc"`` beside the sign-off's capacitance-only extraction.
+
+Supply spines dropping about 100 mV
+   With LO and RF applied, the worst vdd node of the core sat 48.1 mV below its vdd pin at ss_hot and 57.9 mV at ff_hot, at one of the RF balun's loads, and the worst vss node 52.4 and 63.2 mV above its vss pin, at the RF balun's CS. That is 100 and 121 mV in all. Both supplies enter at the top ends of the 1.6 um met5 spines, which run the 323 um height of the core at about 0.018 ohm per um, and the RF balun at the bottom draws about 5 mA through their whole length. The capacitance-only extraction makes each supply one node, so no sign-off run sees this. It is not fixed in this drawing. The redraw widens or meshes the spines and pins them at both ends (design review, G7).
+
+LO balance and gain lost to wire resistance
+   With wire resistance the LO balun misses both of its rows, 5.18 deg of phase imbalance at ss_hot (2.83 deg with capacitance only) and 1.018 dB of amplitude imbalance at ff_hot (0.817 dB), and the LO at the quad gates falls from 0.54 to 0.49 V peak at ss_hot. The conversion gain falls by about 3 dB at both corners, from 10.51 to 7.68 dB at ss_hot and from 11.98 to 8.80 dB at ff_hot, still above 2 dB. The record does not split the causes between the gate contacts of the tiles, the wiring and the supply drop above. It is not fixed in this drawing, and the record is to be run again on the redrawn core, whose balun gates are contacted at both ends (design review, G5 and G7).
+
 Model
 -----
 
