@@ -74,6 +74,12 @@ Noise bench with no data
 Sign-off too slow on the extracted core
    With the core extracted, both sign-off configurations took 2,103 s in CI against the 30-minute aim, about six times the schematic's cost a transient. Magic extracts every finger as its own MOSFET, 556 in the core, and a conversion transient ran 6.6 times faster on a copy of the extracted netlist with its parallel fingers merged by hand (a timing test only, never used for a figure). The bias mirrors with the most fingers (the Gilbert tail and pfet mirrors and the RF balun's sink) are now drawn with 8 to 15 um fingers, which leaves 418 MOSFETs, and ``make test`` runs the two configurations side by side. CI now takes about 1,410 s.
 
+Supply drop window one step short
+   The first supply_drop deck stored its transient from 20 ns, where the conversion bench starts its window. ngspice's first stored point fell 0.6 ps after that, so the file held a little less than the last 50 ns IF period and the post refused it. The deck now stores from 19 ns.
+
+Conversion bench cut off on the RC netlist
+   With wire resistance the whole mixer has about 4,100 nodes against 1,400 with capacitance only, and one 70 ns transient took 10 minutes at tt (supply_drop bench). The conversion bench runs three of them, and at ss_hot it had finished two when signoff stopped it at its default limit of 30 minutes. The benches of ``benches/rc/rc.toml`` now have 90 minutes.
+
 Layout
 ------
 
@@ -218,6 +224,14 @@ The bias network passed DRC, LVS and extraction on its first drawing, and again 
 
 Half-width LO bias fault lost with the split outputs
    The planted fault ``lo_bias_mirror_half_width.patch`` rewrote the schematic line of xmplo, which the split into xmplo_a and xmplo_b removed, so the patch no longer applied. Once the mixer simulates the extracted bias network, a patch of the schematic alone would not reach the simulated netlist either. The script now takes every tile from its own schematic size, the patch gives both halves one finger in place of two, and the fault rebuilds the layout before its run. In a copy of the project with the patch applied, the faulted block passes DRC and LVS, and ``lo_balun`` at tt gives 2.74 dB of amplitude imbalance against the 1 dB limit. Once the mirrors were lengthened, the patch was rewritten for the new halves (one 30 um finger at L = 2 um in place of two), and a patched copy again passes DRC and LVS and gives 2.39 dB in ``lo_balun`` at tt.
+
+These were met in the first RC record, on the core as drawn before the redraw (``make rc-record`` on commit 6df01b8), which runs the lo_balun, conversion and supply_drop benches at ss_hot and ff_hot on the core extracted with ``parasitics = "rc"`` beside the sign-off's capacitance-only extraction.
+
+Supply spines dropping about 100 mV
+   With LO and RF applied, the worst vdd node of the core sat 48.1 mV below its vdd pin at ss_hot and 57.9 mV at ff_hot, at one of the RF balun's loads, and the worst vss node 52.4 and 63.2 mV above its vss pin, at the RF balun's CS. That is 100 and 121 mV in all. Both supplies enter at the top ends of the 1.6 um met5 spines, which run the 323 um height of the core at about 0.018 ohm per um, and the RF balun at the bottom draws about 5 mA through their whole length. The capacitance-only extraction makes each supply one node, so no sign-off run sees this. The redraw widened the spines to 10 um, pinned them at both ends and widened the block straps (design review, G7). @RCFAIL7@
+
+LO balance and gain lost to wire resistance
+   With wire resistance the LO balun misses both of its rows, 5.18 deg of phase imbalance at ss_hot (2.83 deg with capacitance only) and 1.018 dB of amplitude imbalance at ff_hot (0.817 dB), and the LO at the quad gates falls from 0.54 to 0.49 V peak at ss_hot. The conversion gain falls by about 3 dB at both corners, from 10.51 to 7.68 dB at ss_hot and from 11.98 to 8.80 dB at ff_hot, still above 2 dB. The record does not split the causes between the gate contacts of the tiles, the wiring and the supply drop above. The redrawn core contacts the balun gates at both ends and re-centres the balance (design review, G5 and G7). @RCFAIL5@
 
 Model
 -----
