@@ -218,7 +218,7 @@ ib track short of the outer east sink (LVS, m4.4a, met4.4a)
    The layout had one nfet and one net more than the schematic, the gate of xmsp2 on a net of its own, and both decks found a met4 pad under the minimum area at the gate line of xmsp2. The ib track ended at the gate line of the inner east sink half, xmsn2, so the gate line of xmsp2 landed on its own via pad. The track now runs on to xmsp2.
 
 Power-down fault left in the schematic
-   The planted fault of the mixer's configuration tied the gate of xmpd to vss in ``circuits/lbm_if_buffer.sp``. Once the mixer simulates the buffer from its layout, a patch of the schematic leaves the extracted netlist unchanged, and ``powerdown_current`` could no longer fail. This was found by reading the configuration, not by a run. The fault is now a patch of the layout script, which adds a via3 where the switch's drain line passes under the vdd track, so dtop is joined to vdd. An extraction of the patched layout (``signoff run signoff/if_buffer.toml --only pex`` on a patched copy) shows the follower drains on vdd. The fault itself has not been run.
+   The planted fault of the mixer's configuration tied the gate of xmpd to vss in ``circuits/lbm_if_buffer.sp``. Once the mixer simulates the buffer from its layout, a patch of the schematic leaves the extracted netlist unchanged, and ``powerdown_current`` could no longer fail. This was found by reading the configuration, not by a run. The fault is now a patch of the layout script, which adds a via3 where the switch's drain line passes under the vdd track, so dtop is joined to vdd. An extraction of the patched layout (``signoff run signoff/if_buffer.toml --only pex`` on a patched copy) shows the follower drains on vdd. In the CI run of 0d76eda ``powerdown_current`` caught it at every corner (290 to 550 uA).
 
 The bias network passed DRC, LVS and extraction on its first drawing, and again when it was redrawn with the longer mirrors and the drain resistor. This was met around it.
 
