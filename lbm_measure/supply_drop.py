@@ -5,12 +5,13 @@ The first argument is the core's extraction in the configuration that runs the b
 FOLDER defaults to $SIGNOFF_DIR, the run folder of the deck.
 """
 
-import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
+from .post import dispatch, report
 from .tones import MeasureError
 
 RAW = "supply_drop.raw"
@@ -123,12 +124,6 @@ def device_at(netlist, node):
     return "no device line found"
 
 
-def report(name, value):
-    if not np.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
-
 def supply_drop(folder, extraction):
     names, data = read_raw(folder / RAW)
     for name in ("time", PIN_VDD, SUPPLY_CURRENT):
@@ -164,19 +159,8 @@ def supply_drop(folder, extraction):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("rc", "c"):
-        print("usage: python3 -m lbm_measure.supply_drop {rc,c} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        supply_drop(Path(folder), argv[1])
-    except MeasureError as error:
-        print(f"supply_drop: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return dispatch(argv, {extraction: partial(supply_drop, extraction=extraction) for extraction in ("rc", "c")},
+                    "lbm_measure.supply_drop")
 
 
 if __name__ == "__main__":
