@@ -144,7 +144,7 @@ make noise-breakdown # the held noise at ss_hot and tt by schematic device, on t
 make rc-record  # LO balance, gain and supply drops at ss_hot and ff_hot, core extracted with and without wire resistance, in doc/rc_record.rst
 ```
 
-`make test` runs the tests beside the four sign-off configurations, one configuration after the other, with at most four simulations at once (`JOBS`). `.ci/run` prints the single-core time of every simulation, summed from signoff's run logs by `.ci/run_seconds.py`. The clean-clone CI run of commit 0d76eda took 3,803 s (63 minutes) on 8 cores, and its run logs sum to 13,434 s: 12,895 s for the mixer, 533 s for the core and 6 s for the IF buffer and the bias network. Two simulations of `make rc-record`, outside CI, ran beside it for most of that time, so both figures are somewhat high. The largest shares are power_down, its planted fault and wake (4,881 s), the two mismatch benches (3,324 s for 90 runs), the model (1,753 s), compression (742 s) and conversion (755 s). This is over both the 7,000 s budget and the 30-minute aim, and is listed in `signoff/pending`. Every transient is a time step of the whole extracted mixer, where Magic gives each drawn finger a MOSFET of its own (418 in the core and 72 in the IF buffer and the bias network), and the LO must be followed through every run. The benches already settle only as long as a run at tt shows the figures need, and measure over the shortest windows that hold whole periods of their tones (the design review, G9, gives each change and what it moved). @MAKE@
+`make test` runs the tests beside the four sign-off configurations, one configuration after the other, with at most four simulations at once (`JOBS`). `.ci/run` prints the single-core time of every simulation, summed from signoff's run logs by `.ci/run_seconds.py`. The clean-clone CI run of commit 0d76eda took 3,803 s (63 minutes) on 8 cores, and its run logs sum to 13,434 s: 12,895 s for the mixer, 533 s for the core and 6 s for the IF buffer and the bias network. Two simulations of `make rc-record`, outside CI, ran beside it for most of that time, so both figures are somewhat high. The largest shares are power_down, its planted fault and wake (4,881 s), the two mismatch benches (3,324 s for 90 runs), the model (1,753 s), compression (742 s) and conversion (755 s). This is over both the 7,000 s budget and the 30-minute aim, and is listed in `signoff/pending`. Every transient is a time step of the whole extracted mixer, where Magic gives each drawn finger a MOSFET of its own (418 in the core and 72 in the IF buffer and the bias network), and the LO must be followed through every run. The benches already settle only as long as a run at tt shows the figures need, and measure over the shortest windows that hold whole periods of their tones (the design review, G9, gives each change and what it moved). `make` on a fresh clone of commit 0d76eda with an empty HOME, which builds the layout and runs every bench once at tt, exited 0 after 12 minutes 14 seconds on 8 cores, with two simulations of `make rc-record` beside it. Every row it printed was met except the noise stretch row (12.30 dB).
 
 Both `make` and `make test` install their Python packages (numpy, pytest, klayout and matplotlib, from PyPI) on a fresh machine. The project needs these tools, which come with the chip machine and are not installed by it:
 
