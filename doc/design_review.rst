@@ -153,7 +153,7 @@ Once both configurations ended SIGNOFF PASS on the extracted core, the result wa
      - The LO amplitude imbalance at ff_hot is 0.81 dB nominal against 1 dB, and the mismatch rows ran only at tt, where the margin is widest. Gate resistance, which the extraction leaves out, takes the nominal figure higher still.
      - serious
      - The amplitude mismatch row moved to ff_hot and the phase mismatch row to ss_hot, the corners of least nominal margin, each with 30 samples. The CG and CS gates of both baluns are contacted at both ends. The LO balun's CS fingers were narrowed to 2.89 um against a 3 um replica and its trim grew to 2.4 um, which centres the amplitude balance between ss_cold (.ac, p above n) and ff_hot (-5 dBm, p below n). ``make rc-record`` extracts the core with resistance outside CI. The quad and the gm pair keep their alternating contacts: with both-end contacts the quad's wider columns brought the via3 arrays of two column lines under the 0.2 um via3 spacing (via3.2), and the change was set aside, since the capacitance-only sign-off does not see their gate resistance.
-     - CI run of 0d76eda on the extracted mixer: ``lo_balun_amplitude`` at ff_hot 0.60 dB (0.82 dB before the redraw) and ``lo_balun_amplitude_mismatch`` at ff_hot 0.34 to 0.82 dB over 30 samples (met, off the open list), ``lo_balun_phase_mismatch`` at ss_hot 2.27 to 3.29 deg. The balance with wire and gate resistance at ss_hot and ff_hot is in ``doc/rc_record.rst`` (@RC5@)
+     - CI run of 0d76eda on the extracted mixer: ``lo_balun_amplitude`` at ff_hot 0.60 dB (0.82 dB before the redraw) and ``lo_balun_amplitude_mismatch`` at ff_hot 0.34 to 0.82 dB over 30 samples (met, off the open list), ``lo_balun_phase_mismatch`` at ss_hot 2.27 to 3.29 deg. The balance with wire and gate resistance at ss_hot and ff_hot is in ``doc/rc_record.rst`` (``make rc-record`` on commit 0d76eda, RC against capacitance only: 3.34 against 2.84 deg of phase at ss_hot and 0.95 against 0.60 dB of amplitude at ff_hot, both met, against 5.18 deg and 1.02 dB, both missed, on the drawing before the redraw; conversion gain 9.01 and 10.20 dB at ss_hot and ff_hot, against 7.68 and 8.80 dB before). With resistance the amplitude at ff_hot keeps only 0.05 dB of room, which the capacitance-only mismatch row does not see
    * - G6
      - The LO balun's largest branch currents sit at the via limit of their lines.
      - moderate
@@ -163,7 +163,7 @@ Once both configurations ended SIGNOFF PASS on the extracted core, the result wa
      - The core's supply spines drop 50 to 90 mV, which the capacitance-only extraction makes one node.
      - serious
      - 10 um met5 spines with a pin at each end, and the block straps widened to 4.8 um (10.8 um for the LO balun's vdd) over their whole length.
-     - The spine and strap drops worked out from the drawn geometry in ``doc/layout.rst`` (Core, Supply drops): at most 8.4 mV of vdd plus vss at tt, at the LO balun. The drops on the RC extraction are in ``doc/rc_record.rst`` (@RC7@)
+     - The spine and strap drops worked out from the drawn geometry in ``doc/layout.rst`` (Core, Supply drops): at most 8.4 mV of vdd plus vss at tt, at the LO balun. The drops on the RC extraction are in ``doc/rc_record.rst`` (``make rc-record`` on commit 0d76eda: 30.1 mV at ss_hot and 34.0 mV at ff_hot from one supply pin to the worst device terminal, at the LO balun's n load and CS replica, against 100 and 121 mV before the redraw). The RC figure includes the lines inside the blocks and takes its drop against one pin, with the other end of each spine left open, so it is not the hand figure's quantity. The two are not reconciled yet, and the drop is listed in ``signoff/pending``
    * - G8
      - ``make`` on a fresh clone simulated the mixer without building the core's GDS, so every row read "not measured".
      - moderate

@@ -228,10 +228,10 @@ Half-width LO bias fault lost with the split outputs
 These were met in the first RC record, on the core as drawn before the redraw (``make rc-record`` on commit 6df01b8), which runs the lo_balun, conversion and supply_drop benches at ss_hot and ff_hot on the core extracted with ``parasitics = "rc"`` beside the sign-off's capacitance-only extraction.
 
 Supply spines dropping about 100 mV
-   With LO and RF applied, the worst vdd node of the core sat 48.1 mV below its vdd pin at ss_hot and 57.9 mV at ff_hot, at one of the RF balun's loads, and the worst vss node 52.4 and 63.2 mV above its vss pin, at the RF balun's CS. That is 100 and 121 mV in all. Both supplies enter at the top ends of the 1.6 um met5 spines, which run the 323 um height of the core at about 0.018 ohm per um, and the RF balun at the bottom draws about 5 mA through their whole length. The capacitance-only extraction makes each supply one node, so no sign-off run sees this. The redraw widened the spines to 10 um, pinned them at both ends and widened the block straps (design review, G7). @RCFAIL7@
+   With LO and RF applied, the worst vdd node of the core sat 48.1 mV below its vdd pin at ss_hot and 57.9 mV at ff_hot, at one of the RF balun's loads, and the worst vss node 52.4 and 63.2 mV above its vss pin, at the RF balun's CS. That is 100 and 121 mV in all. Both supplies enter at the top ends of the 1.6 um met5 spines, which run the 323 um height of the core at about 0.018 ohm per um, and the RF balun at the bottom draws about 5 mA through their whole length. The capacitance-only extraction makes each supply one node, so no sign-off run sees this. The redraw widened the spines to 10 um, pinned them at both ends and widened the block straps (design review, G7). On the redrawn core the RC record gives 30.1 and 34.0 mV (``make rc-record`` on commit 0d76eda, ``doc/rc_record.rst``), taken against one pin of each spine.
 
 LO balance and gain lost to wire resistance
-   With wire resistance the LO balun misses both of its rows, 5.18 deg of phase imbalance at ss_hot (2.83 deg with capacitance only) and 1.018 dB of amplitude imbalance at ff_hot (0.817 dB), and the LO at the quad gates falls from 0.54 to 0.49 V peak at ss_hot. The conversion gain falls by about 3 dB at both corners, from 10.51 to 7.68 dB at ss_hot and from 11.98 to 8.80 dB at ff_hot, still above 2 dB. The record does not split the causes between the gate contacts of the tiles, the wiring and the supply drop above. The redrawn core contacts the balun gates at both ends and re-centres the balance (design review, G5 and G7). @RCFAIL5@
+   With wire resistance the LO balun misses both of its rows, 5.18 deg of phase imbalance at ss_hot (2.83 deg with capacitance only) and 1.018 dB of amplitude imbalance at ff_hot (0.817 dB), and the LO at the quad gates falls from 0.54 to 0.49 V peak at ss_hot. The conversion gain falls by about 3 dB at both corners, from 10.51 to 7.68 dB at ss_hot and from 11.98 to 8.80 dB at ff_hot, still above 2 dB. The record does not split the causes between the gate contacts of the tiles, the wiring and the supply drop above. The redrawn core contacts the balun gates at both ends and re-centres the balance (design review, G5 and G7). On the redrawn core the RC record gives 3.34 deg at ss_hot and 0.95 dB at ff_hot, both met, and 9.01 and 10.20 dB of gain (``make rc-record`` on commit 0d76eda).
 
 Model
 -----
