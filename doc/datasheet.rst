@@ -643,7 +643,7 @@ The model reads high at high_edge at every corner, by 0.14 to 0.20 dB, and model
 Main curves
 -----------
 
-The curves come from ``make datasheet`` (decks under ``benches/datasheet/``, commit 06f9049), on the extracted core with the schematic IF buffer and bias network, with the RF at -30 dBm and the LO at -5 dBm unless the curve sweeps them. Each picture names its run in its footer.
+The curves come from ``make datasheet`` (decks under ``benches/datasheet/``, commit 8b52ade, whose layout is that of 0d76eda), with every block extracted, with the RF at -30 dBm and the LO at -5 dBm unless the curve sweeps them. Each picture names its run in its footer.
 
 The conversion gain falls by about 0.2 dB from 2.30 to 2.60 GHz at every corner. Its least value in the band is 13.85 dB at tt, 14.93 dB at ss_cold, 10.49 dB at ss_hot and 11.96 dB at ff_hot, and over the whole sweep 13.78, 14.85, 10.42 and 11.91 dB.
 

@@ -31,7 +31,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LO_POWER_CORNERS = ("tt", "ss_hot")
 COMPRESSION_CORNER = "tt"
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:purple"}
-SOURCE = "extracted core, schematic buffer and bias"
+SOURCE = "every block extracted"
 COMMAND = "make datasheet"
 
 SIZE_IN = (6, 4)
