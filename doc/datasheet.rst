@@ -645,23 +645,23 @@ Main curves
 
 The curves come from ``make datasheet`` (decks under ``benches/datasheet/``, commit 8b52ade, whose layout is that of 0d76eda), with every block extracted, with the RF at -30 dBm and the LO at -5 dBm unless the curve sweeps them. Each picture names its run in its footer.
 
-The conversion gain falls by about 0.2 dB from 2.30 to 2.60 GHz at every corner. Its least value in the band is 13.85 dB at tt, 14.93 dB at ss_cold, 10.49 dB at ss_hot and 11.96 dB at ff_hot, and over the whole sweep 13.78, 14.85, 10.42 and 11.91 dB.
+The conversion gain falls by about 0.2 dB from 2.30 to 2.60 GHz at every corner. Its least value in the band is 13.87 dB at tt, 15.03 dB at ss_cold, 10.54 dB at ss_hot and 11.90 dB at ff_hot, and over the whole sweep 13.80, 14.95, 10.47 and 11.84 dB.
 
 .. image:: datasheet/conversion_gain_band.png
 
-The gain falls slowly as the LO power drops, because the LO balun limits. From -10 to 0 dBm of LO it goes from 12.97 to 13.99 dB at tt (14.01 dB at -2 dBm) and from 9.05 to 10.84 dB at ss_hot, so -5 dBm is within 0.2 dB (tt) and 0.4 dB (ss_hot) of the top of the curve.
+The gain falls slowly as the LO power drops, because the LO balun limits. From -10 to 0 dBm of LO it goes from 12.87 to 14.05 dB at tt (14.06 dB at -2 dBm) and from 8.93 to 10.93 dB at ss_hot, so -5 dBm is within 0.2 dB (tt) and 0.4 dB (ss_hot) of the top of the curve.
 
 .. image:: datasheet/conversion_gain_lo_power.png
 
-The IF output against RF input power at tt comes from the compression bench (-30 to -6 dBm in 2 dB steps). The small-signal gain is 13.88 dB and the input 1 dB point -12.40 dBm, where the IF output is -22.17 dBm into the 10 kohm differential load. The point sits 0.87 dB under the slope-1 line of available power rather than 1 dB, because the gain is taken over the voltage at the pin, which rises by about 0.13 dB against the available power at that level.
+The IF output against RF input power at tt comes from the compression bench (-30 to -6 dBm in 2 dB steps). The small-signal gain is 13.91 dB and the input 1 dB point -11.97 dBm, where the IF output is -21.76 dBm into the 10 kohm differential load. The point sits 0.87 dB under the slope-1 line of available power rather than 1 dB, because the gain is taken over the voltage at the pin, which rises by about 0.13 dB against the available power at that level.
 
 .. image:: datasheet/compression.png
 
-The LO balun's imbalance at the quad gates is shown both from the .ac at the bias point over the band and from the transient at -5 dBm at 2.40, 2.45 and 2.50 GHz. The rows take the worse of the two. The phase is set by the .ac at every corner (at most 2.83 deg at ss_hot), and the amplitude by the transient at tt and ff_hot (0.34 and 0.81 dB) and by the .ac at ss_cold and ss_hot (0.43 and 0.27 dB).
+The LO balun's imbalance at the quad gates is shown both from the .ac at the bias point over the band and from the transient at -5 dBm at 2.40, 2.45 and 2.50 GHz. The rows take the worse of the two. The phase is set by the .ac at every corner (at most 2.84 deg at ss_hot), and the amplitude by the transient at ff_hot (0.60 dB) and by the .ac at tt, ss_cold and ss_hot (0.15, 0.60 and 0.46 dB).
 
 .. image:: datasheet/lo_balun_imbalance.png
 
-The input return loss is from a small-signal .ac at the bias point with the LO off, from a 50 ohm source. In the band it is at least 10.49 dB at the RF port and 13.55 dB at the LO port over the corners, and over 2.0 to 3.0 GHz at least 10.10 and 13.35 dB. The LO port's match under its -5 dBm drive was not simulated, but the lo_pad bench above finds -5.15 to -5.18 dBm of the -5 dBm available going into the pin.
+The input return loss is from a small-signal .ac at the bias point with the LO off, from a 50 ohm source. In the band it is at least 10.31 dB at the RF port and 13.45 dB at the LO port over the corners, and over 2.0 to 3.0 GHz at least 9.91 and 13.26 dB. The LO port's match under its -5 dBm drive was not simulated, but the lo_pad bench above finds -5.15 to -5.18 dBm of the -5 dBm available going into the pin.
 
 .. image:: datasheet/return_loss.png
 
@@ -672,6 +672,6 @@ The model's gain against RF input power from -40 to 0 dBm and its output spectru
 Not built or not met
 --------------------
 
-``signoff/pending`` lists what is open, and CI prints it. At this revision it holds one row: the double-sideband noise figure, a stretch goal, missed at tt, ss_hot and ff_hot as given above.
+``signoff/pending`` lists what is open, and CI prints it. At this revision it holds three rows: the double-sideband noise figure, a stretch goal, missed at tt, ss_hot and ff_hot as given above, the CI time over its budget, and the core's supply drop on the RC extraction, which is not yet reconciled with the figure worked out by hand (``doc/rc_record.rst``).
 
 The design has no logic that acts during a run. pd is a static pin that drives one inverter in lbm_bias, and the gates of the balun clamps and of the IF buffer's power-down switch directly, so there is no logic bench, no OpenROAD flow and no logic fault. No block is a feedback amplifier and none biases itself. Every bias is a mirror or a diode-connected replica fed from iref through lbm_bias, and the only loops are diode connections (two of them, the RF balun's CS replica and the bias network's reference, through a level-shift resistor), so stability and start-up have nothing to show.
