@@ -50,7 +50,7 @@ crossings: deps layout
 lo-budget: deps
 	signoff sim benches/blocks/lo_budget.toml lo_cap_budget --corner ss_cold,ff_hot --schematic
 
-# core layout from the kit's Magic device generators, written to build/layout
+# the layout of every block from the kit's Magic device generators, written to build/layout
 layout: deps
 	$(PYTHON) layout/lbm_core.py
 	$(PYTHON) layout/lbm_if_buffer.py
@@ -61,7 +61,7 @@ pictures: layout
 	$(PYTHON) layout/picture.py build/layout/lbm_core.gds doc/lbm_core_layout.png
 	$(PYTHON) layout/picture.py build/layout/lbm_if_buffer.gds build/layout/lbm_bias.gds doc/lbm_buffer_bias_layout.png 1000 400
 
-# datasheet curves on the extracted core, then their pictures in doc/datasheet
+# datasheet curves on the extracted mixer, then their pictures in doc/datasheet
 datasheet: layout
 	signoff sim benches/datasheet/datasheet.toml lo_balun gain_band return_loss --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/signoff/datasheet
 	signoff sim benches/datasheet/datasheet.toml lo_power --corner tt,ss_hot --samples 0 -j 4 --out build/signoff/datasheet_lo_power
