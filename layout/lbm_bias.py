@@ -3,7 +3,7 @@
 
 import os
 
-from lbm_draw import OUT, Router, cuts, fingers, layout, mos, pin, put, rect, res, row, sizes, span, write
+from lbm_draw import OUT, Router, cuts, fingers, layout, mos, pin, put, rect, res, row, sizes, span, tracks, write
 
 # nfet mirror from west to east, the copy in halves about the reference
 NFETS = ["dummy", "xmcopy_a", "xmref", "xmcopy_b", "dummy"]
@@ -19,7 +19,7 @@ OUTPUTS = [("xmpbuf", "ib_buf"), ("xmpsw", "ib_sw"), ("xmpgm", "ib_gm"), ("xmplo
 def bias():
     cell = layout.create_cell("lbm_bias")
     r = Router(cell)
-    gap, pitch = 0.8, 0.8
+    gap = 0.8
 
     size = sizes("lbm_bias")
     nfet_tiles = [mos("nfet", *fingers(size["xmref" if name == "dummy" else name])) for name in NFETS]
@@ -28,9 +28,6 @@ def bias():
     switch, inv_n = (mos("nfet", *fingers(size[name])) for name in ("xmnsw", "xminvn"))
     pull_up, inv_p = (mos("pfet", *fingers(size[name])) for name in ("xmpup", "xminvp"))
     shift = res(size["xrshift"]["w"], size["xrshift"]["l"])
-
-    def tracks(bottom, names):
-        return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
 
     def link(first, last, name):
         """met2 along one bar from the first tile of a row to the last."""

@@ -5,7 +5,7 @@ import os
 import sys
 
 from lbm_draw import (OUT, Router, cuts, fingers, layout, mim, mos, pin, pins, place, put, rect, res, row,
-                      sizes, span, split, tie, via, wire, write)
+                      sizes, span, split, tie, tracks, via, wire, write)
 
 
 # blocks
@@ -31,9 +31,6 @@ def gilbert():
     rgate, rrep, rdeg = (res(size[name]["w"], size[name]["l"]) for name in ("xrgp", "xrrep", "xrdeg_p"))
     rlob, rlo, rload = (res(size[name]["w"], size[name]["l"]) for name in ("xrlob", "xrlgp", "xrl_p"))
     crf, clo, cif = (mim(size[name]["w"], size[name]["l"]) for name in ("xcrf_p", "xclo_p", "xcif"))
-
-    def tracks(bottom, names):
-        return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
 
     # rf caps and gate feed
     c0 = {"rf_bias": 1.0}
@@ -740,9 +737,6 @@ def lo_balun():
     ccs = [mim(size[name]["w"], size[name]["l"]) for name in ("xcs_cap1", "xcs_cap2")]
     cdec = [mim(size[name]["w"], size[name]["l"]) for name in ("xcg_dec1", "xcg_dec2")]
     trim = mim(size["xtrim"]["w"], size["xtrim"]["l"])
-
-    def tracks(bottom, names, step=pitch):
-        return {name: bottom + step * (index + 1) for index, name in enumerate(names)}
 
     # supply and loads at the bottom, out pins under them
     c_vdd = 2.0

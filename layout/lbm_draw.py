@@ -389,6 +389,11 @@ def row(parent, tiles, x, y, gap=-0.17):
     return [put(parent, tile, shift + offset, y) for tile, offset in zip(tiles, offsets)]
 
 
+def tracks(bottom, names, pitch=0.8):
+    """Heights of horizontal tracks one pitch apart above bottom, by net name."""
+    return {name: bottom + pitch * (index + 1) for index, name in enumerate(names)}
+
+
 # routing: met3 runs vertically, met4 horizontally, and every routed shape belongs to a net
 
 SPACE = {"met3": 0.3, "met4": 0.3, "met5": 1.6}
