@@ -379,14 +379,16 @@ def put(parent, tile, x, y, mirror=False):
     return Placed(tile, x, y, mirror)
 
 
-def row(parent, tiles, x, y, gap=-0.17):
-    """Tiles side by side sharing their guard-ring edges (or gap apart), centred on x, with origins at height y."""
+def row(parent, tiles, x, y, gap=-0.17, mirror_east=False):
+    """Tiles side by side sharing their guard-ring edges (or gap apart), centred on x, with origins at height y.
+
+    mirror_east mirrors every tile whose centre lies east of x = 0."""
     offsets, position = [0.0], 0.0
     for previous, tile in zip(tiles, tiles[1:]):
         position += previous.ring[2] + gap - tile.ring[0]
         offsets.append(position)
     shift = x - (offsets[0] + tiles[0].ring[0] + offsets[-1] + tiles[-1].ring[2]) / 2
-    return [put(parent, tile, shift + offset, y) for tile, offset in zip(tiles, offsets)]
+    return [put(parent, tile, shift + offset, y, mirror_east and shift + offset > 0.01) for tile, offset in zip(tiles, offsets)]
 
 
 def tracks(bottom, names, pitch=0.8):

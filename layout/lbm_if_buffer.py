@@ -3,7 +3,7 @@
 
 import os
 
-from lbm_draw import OUT, Router, fingers, layout, mos, pin, put, rect, sizes, write
+from lbm_draw import OUT, Router, fingers, layout, mos, pin, put, rect, row, sizes, write
 
 
 def if_buffer():
@@ -17,14 +17,6 @@ def if_buffer():
     follower = mos("nfet", *fingers(size["xmfp1"]))
     switch = mos("pfet", *fingers(size["xmpd"]))
 
-    def mirrored_row(tiles, y):
-        """Tiles abutted on their rings and centred on the axis, those east of it mirrored."""
-        offsets = [0.0]
-        for previous, tile in zip(tiles, tiles[1:]):
-            offsets.append(offsets[-1] + previous.ring[2] - 0.17 - tile.ring[0])
-        shift = -(offsets[0] + tiles[0].ring[0] + offsets[-1] + tiles[-1].ring[2]) / 2
-        return [put(cell, tile, shift + offset, y, shift + offset > 0.01) for tile, offset in zip(tiles, offsets)]
-
     def drop(placed, net, offset, bars, y, width):
         """A line from a tile's bars to the track at y, offset east of the tile's centre (west on a mirrored tile)."""
         x = placed.x + (-offset if placed.mirror else offset)
@@ -36,7 +28,7 @@ def if_buffer():
     # sink row p n dio n p, the vss strap between its guard rails and source bars
     # The via pads on the guard rails reach 0.125 um under the rings, to the bottom edge.
     y_sink = 0.125 + sink.ring[3]
-    sinks = mirrored_row([sink, sink, diode, sink, sink], y_sink)
+    sinks = row(cell, [sink, sink, diode, sink, sink], 0, y_sink, mirror_east=True)
     y_vss = y_sink + (sink.bars["b"][3] + sink.bars["s"][1]) / 2
 
     # channel over the sinks
@@ -46,7 +38,7 @@ def if_buffer():
 
     # follower row p n n p
     y_follow = c1["vss"] + 0.6 + follower.ring[3]
-    followers = mirrored_row([follower] * 4, y_follow)
+    followers = row(cell, [follower] * 4, 0, y_follow, mirror_east=True)
     top_follow = y_follow + follower.ring[3]
 
     # channel over the followers
