@@ -38,7 +38,7 @@ Block diagram
                  +----------------------------------------^---------------------------------+
    iref, pd  --> lbm_bias --- ib_rf, ib_lo, ib_gm, ib_sw, ib_buf (100 uA each) -------------+
 
-lbm_core (both baluns and the Gilbert cell) is drawn and is simulated from its extracted layout. lbm_if_buffer and lbm_bias are schematics. The core's layout is 127.4 um by 323.5 um.
+lbm_core, lbm_if_buffer and lbm_bias are drawn, and the mixer is simulated from their extracted layouts. The core's layout is 144.2 um by 323.5 um.
 
 .. image:: lbm_core_layout.png
 
@@ -227,7 +227,7 @@ Each row of the specification and each project row, with its least, typical and 
      - extracted mixer
      - conversion
      - CI
-   * - device_voltage, largest across a core device
+   * - device_voltage, largest across the quad, the gm pair and the balun CG and CS devices
      - 1.28 V (ss_cold)
      - 1.43 V
      - 1.56 V (ff_hot)

@@ -56,7 +56,7 @@ The conversion bench also prints these levels at each corner (same run):
 | RF balun CG gate headroom to vdd | 0.54 V | 0.32 V | 0.39 V | 0.79 V |
 | LO balun CG gate headroom to vdd | 0.58 V | 0.35 V | 0.43 V | 0.83 V |
 
-and the largest voltages across the devices of the core over the 2.45 GHz window. The last line is not a voltage across a device and has no row (see the design review, F7).
+and the largest voltages across the quad, the gm pair and the CG and CS devices of both baluns over the 2.45 GHz window. The last line is not a voltage across a device and has no row (see the design review, F7).
 
 | Largest voltage | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
